@@ -1,0 +1,40 @@
+# =============================================================================
+# Makefile  clewlock build, benches and tests
+# =============================================================================
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+BUILD      := build
+XSCHEM_RC  := $(CURDIR)/xschemrc
+
+LEAVES     := $(notdir $(wildcard cells/*))
+NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
+OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
+
+.PHONY: all netlist osdi clean
+.SECONDEXPANSION:
+
+all: netlist osdi
+
+# Leaf netlists
+# xschem needs a writable ~/.xschem, and runs started in the same second can
+# exit with no netlist unless undo is kept in memory.
+netlist: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: cells/$$*/$$*.sch tools/wireload.py $(wildcard sym/*.sym sym/*/*.sym)
+	@mkdir -p $(BUILD)/xschem $(BUILD)/netlist $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' \
+	    -o $(BUILD)/xschem -N $*.spice $<
+	@grep -q 'IS MISSING' $(BUILD)/xschem/$*.spice && { echo "$<: a symbol is missing"; exit 1; } || true
+	$(PYTHON) tools/wireload.py $(BUILD)/xschem/$*.spice $@
+
+# Verilog-A models
+osdi: $(OSDI)
+
+$(BUILD)/osdi/%.osdi: model/%.va
+	@mkdir -p $(BUILD)/osdi
+	openvaf -o $@ $<
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,122 @@
+# =============================================================================
+# sim.py  ngspice runs at one corner, one thread each
+# =============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "clewlock.limits.toml"
+NETLIST = ROOT / "build" / "netlist"
+OSDI = ROOT / "build" / "osdi"
+
+# Lines that void a run. ngspice can exit 0 after an aborted transient.
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                   r"Timestep too small|doAnalyses: TRAN|no such command|Unable to open|"
+                   r"^Undefined parameter|Too (few|many) parameters for subcircuit|"
+                   r"could not find a valid modelname|unknown subckt", re.M)
+MEASURE_FAILED = re.compile(r"^\s*(?:error: measure\s+|\.?meas\S*\s+\w+\s+)(\S+).*failed", re.M | re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(corner_name):
+    """What signoff's header holds at a corner: models, temperature and parameters."""
+    table = corners()
+    if corner_name not in table:
+        raise SimulationError(f"no corner named {corner_name}; the corners are {', '.join(table)}")
+    corner = table[corner_name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]
+    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def leaf(name):
+    path = NETLIST / f"{name}.spice"
+    if not path.exists():
+        raise SimulationError(f"{path} is missing; run make netlist")
+    return path
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in its own folder and return the log. Any fatal line raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = FATAL.search(log)
+    if done.returncode != 0 or found:
+        why = log[found.start():].split("\n")[0].strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed in {path}: {why}")
+    return log
+
+
+def values(log):
+    """Every 'name = number' line of a log, lower-cased names. Failed measures raise."""
+    if failed := MEASURE_FAILED.findall(log):
+        raise SimulationError(f"measure {', '.join(failed)} failed")
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$|^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s+at=", log, re.M):
+        key = (match.group(1) or match.group(3)).lower()
+        found[key] = float(match.group(2) or match.group(4))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True, help="run folder, one per worker")
+    parser.add_argument("--cells", default="", help="leaf cells to include, comma separated")
+    parser.add_argument("--spice", action="append", default=[], help="parent SPICE files to include")
+    parser.add_argument("--cwire", default="0.15f")
+    args = parser.parse_args(argv)
+    body = Path(args.deck).read_text()
+    title, _, rest = body.partition("\n")
+    parts = [title, header(args.corner), f".param cwire={args.cwire}"]
+    parts += [f'.include "{leaf(name)}"' for name in filter(None, args.cells.split(","))]
+    parts += [f'.include "{Path(path).resolve()}"' for path in args.spice]
+    parts.append(rest)
+    try:
+        log = run("\n".join(parts), args.dir, Path(args.deck).stem)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for key, value in values(log).items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -57,6 +57,31 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def kit_cells(names):
+    """The kit's standard cells by name, with the parasitic subcircuits under them, written for ngspice."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set, so the kit's cells can't be found")
+    text = Path(pdk, "asap7/netlist/asap7sc7p5t_28_L.sp").read_text()
+    wanted, done, out = list(names), set(), []
+    while wanted:
+        name = wanted.pop()
+        if name.lower() in done:
+            continue
+        done.add(name.lower())
+        found = re.search(rf"(?msi)^\.subckt {re.escape(name)}\s.*?^\.ends", text)
+        if not found:
+            raise SimulationError(f"the kit has no cell {name}")
+        body = found.group(0).replace("\n+", " ")
+        for line in body.split("\n")[1:]:
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0] in "xX":
+                wanted.append(words[-1])
+        body = re.sub(r"(?m)^M(\w+)", r"NM\1", body)
+        out.append(re.sub(r"\sW=\S+", "", re.sub(r"\s\$[XY]=\S+", "", body)))
+    return "\n".join(out) + "\n"
+
+
 def leaf(name):
     path = NETLIST / f"{name}.spice"
     if not path.exists():
@@ -87,9 +112,8 @@ def values(log):
     if failed := MEASURE_FAILED.findall(log):
         raise SimulationError(f"measure {', '.join(failed)} failed")
     found = {}
-    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$|^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s+at=", log, re.M):
-        key = (match.group(1) or match.group(3)).lower()
-        found[key] = float(match.group(2) or match.group(4))
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", log, re.M):
+        found[match.group(1).lower()] = float(match.group(2))
     return found
 
 
@@ -100,19 +124,26 @@ def main(argv=None):
     parser.add_argument("--dir", required=True, help="run folder, one per worker")
     parser.add_argument("--cells", default="", help="leaf cells to include, comma separated")
     parser.add_argument("--spice", action="append", default=[], help="parent SPICE files to include")
+    parser.add_argument("--kit", default="", help="kit standard cells to include, comma separated")
     parser.add_argument("--cwire", default="0.15f")
     args = parser.parse_args(argv)
+    try:
+        return _main(args)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+
+def _main(args):
     body = Path(args.deck).read_text()
     title, _, rest = body.partition("\n")
     parts = [title, header(args.corner), f".param cwire={args.cwire}"]
     parts += [f'.include "{leaf(name)}"' for name in filter(None, args.cells.split(","))]
     parts += [f'.include "{Path(path).resolve()}"' for path in args.spice]
+    if args.kit:
+        parts.append(kit_cells(filter(None, args.kit.split(","))))
     parts.append(rest)
-    try:
-        log = run("\n".join(parts), args.dir, Path(args.deck).stem)
-    except SimulationError as error:
-        print(error, file=sys.stderr)
-        return 1
+    log = run("\n".join(parts), args.dir, Path(args.deck).stem)
     for key, value in values(log).items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -32,7 +32,7 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def header(corner_name):
+def header(corner_name, cwire="0.15f"):
     """What signoff's header holds at a corner: models, temperature and parameters."""
     table = corners()
     if corner_name not in table:
@@ -46,6 +46,7 @@ def header(corner_name):
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    lines.append(f".param cwire={cwire}")
     return "\n".join(lines) + "\n"
 
 
@@ -137,7 +138,7 @@ def main(argv=None):
 def _main(args):
     body = Path(args.deck).read_text()
     title, _, rest = body.partition("\n")
-    parts = [title, header(args.corner), f".param cwire={args.cwire}"]
+    parts = [title, header(args.corner, args.cwire)]
     parts += [f'.include "{leaf(name)}"' for name in filter(None, args.cells.split(","))]
     parts += [f'.include "{Path(path).resolve()}"' for path in args.spice]
     if args.kit:

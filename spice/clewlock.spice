@@ -1,0 +1,40 @@
+* =============================================================================
+* clewlock.spice  clewlock analog top, control ports brought out
+* =============================================================================
+* Control ports (band, m, run, hold, pfd_clear, restart, slice and gate
+* enables, bias_en) are where clewlock_ctrl connects.
+
+.subckt clewlock ref_clk band0 band1 band2 band3 m0 m1 m2 run hold pfd_clear restart
++ en0 en1 en2 en3 en4 en5 en6 en7 bias_en gate_en0 gate_en1 gate_en2 gate_en3
++ clk0 clk90 clk180 clk270 div_out vdd vss
+
+* Reference input
+xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
+xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
+
+* Detector, pump and filter
+xpfd ref div pfd_clear up upb dn dnb vdd vss pfd
+xcp up upb dn dnb en0 en1 en2 en3 en4 en5 en6 en7 hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
+xlpf cpp cpn vp vn vss lpf
+xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+
+* Oscillator
+xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
+xring starve_p starve_n band0 band1 band2 band3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+
+* Divider, N = 2M
+xdiv2 ph0 run half half_b vdd vss div2
+xcount half m0 m1 m2 restart div vdd vss counter
+xdivout vss vdd div div_out_n INVx1_ASAP7_75t_L
+xdivoutb vss vdd div_out_n div_out INVx1_ASAP7_75t_L
+
+* Gated quadrature outputs
+xgate0 ph0 gate_en0 gated0 vdd vss outgate
+xgate1 ph2 gate_en1 gated1 vdd vss outgate
+xgate2 ph4 gate_en2 gated2 vdd vss outgate
+xgate3 ph6 gate_en3 gated3 vdd vss outgate
+xbuf0 gated0 clk0 vdd vss outbuf
+xbuf1 gated1 clk90 vdd vss outbuf
+xbuf2 gated2 clk180 vdd vss outbuf
+xbuf3 gated3 clk270 vdd vss outbuf
+.ends clewlock

@@ -271,7 +271,9 @@ def settling_run(ctx, tuning, icp, stop=500e-9, step_at=40e-9):
     """Transistor detector, pump, bias, filter and V-to-I, with the oscillator and divider behavioural."""
     vd = tuning.lock_vd
     c0, c1, c2 = tuning.coefficients
-    first_edge = 4e-9
+    # The divided output must start low. With it high at time zero the
+    # detector's operating point did not converge.
+    first_edge = 0.25 * DIVIDE / float(np.polynomial.polynomial.polyval(vd, tuning.coefficients))
     wave = ctx.folder / "settling.txt"
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -289,13 +291,16 @@ xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
 * Behavioural oscillator and divider fitted to this corner's ring bench
 nvco vp vn ring div_raw vss vcomodel
-.model vcomodel vco f0={c0:.6e} kvco={c1:.6e} k2={c2:.6e} ndiv={DIVIDE} phase={{divphase}} vdd={{vdd}}
-.param divphase={start_phase(tuning, vd, first_edge):.9f}
+* The start phase is written as a number, because a .param in this model
+* card failed the operating point.
+.model vcomodel vco f0={c0:.6e} kvco={c1:.6e} k2={c2:.6e} ndiv={DIVIDE} phase={start_phase(tuning, vd, first_edge):.9f} vdd={{vdd}}
 xdiva vss vdd div_raw div_n INVx1_ASAP7_75t_L
 xdivb vss vdd div_n div INVx1_ASAP7_75t_L
 .ic v(cpp)={VCM + vd / 2} v(cpn)={VCM - vd / 2} v(vp)={VCM + vd / 2} v(vn)={VCM - vd / 2}
 + v(xlpf.zp)={VCM + vd / 2} v(xlpf.zn)={VCM - vd / 2}
-.tran 1p {stop:.4e}
+* The step is held to 5 ps. With 10 ps or more the kit's inverters failed to
+* converge on their edges next to the fast oscillator source.
+.tran 2.5p {stop:.4e} 0 5p
 {wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)'])}
 """
     log, cpu = ctx.run("settling", ctx.deck("clewlock settling, behavioural oscillator", body))
@@ -335,16 +340,22 @@ def top_deck(ctx, band, vd, stop, ref_start=None, ref_offset=0.0, hold_until=Non
     else:
         reference = f"vref ref_src 0 pwl({reference_pwl(ctx.vdd, ref_start + ref_offset, stop)})\n" \
                     f"rref ref_src ref_clk 50"
-    held = hold_until if hold_until is not None else 0.0
+    if hold_until is None:
+        hold = "vhold hold 0 0\nvclear pfd_clear 0 0"
+    else:
+        hold = (f"vhold hold 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)\n"
+                f"vclear pfd_clear 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)")
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vrun run 0 {{vdd}}
+* The ring starts from its standby state, as after a standby exit. The
+* dynamic divider nodes need a shunt to find an operating point.
+vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 ven en 0 {{vdd}}
+.option rshunt=1e10
 {bits}
 {modulus}
-vhold hold 0 pwl(0 {{vdd}} {held:.4e} {{vdd}} {held + 20e-12:.4e} 0)
-vclear pfd_clear 0 pwl(0 {{vdd}} {held:.4e} {{vdd}} {held + 20e-12:.4e} 0)
+{hold}
 vrestart restart 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
 {reference}
 xip ref_clk band0 band1 band2 band3 m0 m1 m2 run hold pfd_clear restart
@@ -357,13 +368,13 @@ cload2 clk180 0 20f
 cload3 clk270 0 20f
 .ic v(xip.cpp)={VCM + vd / 2} v(xip.cpn)={VCM - vd / 2} v(xip.vp)={VCM + vd / 2} v(xip.vn)={VCM - vd / 2}
 + v(xip.xlpf.zp)={VCM + vd / 2} v(xip.xlpf.zn)={VCM - vd / 2}
-.tran 1p {stop:.4e}
+.tran 2.5p {stop:.4e}
 """
 
 
 def whole_cost(ctx, band, vd):
     """CPU seconds of 2 ns of the whole deck."""
-    body = top_deck(ctx, band, vd, 2e-9)
+    body = top_deck(ctx, band, vd, 2e-9) + wave_commands(ctx.folder / "whole_2ns.txt", ["v(xip.div)", "v(xip.ph0)"])
     _, cpu = ctx.run("whole_2ns", ctx.deck("clewlock whole deck, 2 ns", body))
     return cpu
 
@@ -413,7 +424,7 @@ def lock_evidence(ctx, times, columns, start):
 
 def first_band(ctx):
     """A starting guess for the band search, from the ring bench at typical."""
-    return int(os.environ.get("CLEWLOCK_FIRST_BAND", "4"))
+    return int(os.environ.get("CLEWLOCK_FIRST_BAND", "2"))
 
 
 def bench(ctx):

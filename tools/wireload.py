@@ -32,6 +32,8 @@ def nets_of(line):
 
 
 def add_loads(text):
+    # xschem folds a long top .subckt line onto commented "*+" lines.
+    text = re.sub(r"\n\*\+", " ", text)
     out, nets, inside = [], [], False
     for line in text.split("\n"):
         bare = line.strip()

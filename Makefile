@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi test pytest signoff lock plots clean
+.PHONY: all netlist osdi schematics test pytest signoff loop tuning bench clean
 .SECONDEXPANSION:
 
 all: netlist osdi
@@ -29,12 +29,64 @@ $(BUILD)/netlist/%.spice: cells/$$*/$$*.sch tools/wireload.py $(wildcard sym/*.s
 	@grep -q 'IS MISSING' $(BUILD)/xschem/$*.spice && { echo "$<: a symbol is missing"; exit 1; } || true
 	$(PYTHON) tools/wireload.py $(BUILD)/xschem/$*.spice $@
 
+# Leaf schematics
+# The transistor leaves are written by tools/schematic. Edit the script and
+# rerun this target, never the sheet.
+schematics:
+	$(PYTHON) -m tools.schematic $(BUILD)/schematic
+	for sheet in $(BUILD)/schematic/*.sch; do cell=$$(basename $$sheet .sch); cp $$sheet cells/$$cell/; done
+
 # Verilog-A models
 osdi: $(OSDI)
 
 $(BUILD)/osdi/%.osdi: model/%.va
 	@mkdir -p $(BUILD)/osdi
 	openvaf -o $@ $<
+
+# Main job
+# The closed loop at one corner, by hand, with its lock-transient plot.
+CORNER ?= tt
+
+loop: all
+	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --plots doc/img
+
+# Tuning curves of every band at one corner, four runs at a time
+tuning: all
+	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --tuning doc/img --jobs 4
+
+# Block benches
+# make bench BENCH=ring_tune CORNER=ss runs one block bench at one corner.
+CELLS_pfd_phase       := pfd
+CELLS_div2_toggle     := div2
+CELLS_counter_modulus := div2,tspc_dff
+SPICE_counter_modulus := spice/counter.spice
+CELLS_ring_tune       := ring_stage,v2i
+SPICE_ring_tune       := spice/ring.spice
+CELLS_ring_kvco       := ring_stage,v2i
+SPICE_ring_kvco       := spice/ring.spice
+CELLS_ring_run        := ring_stage,v2i
+SPICE_ring_run        := spice/ring.spice
+CELLS_v2i_dc          := ring_stage,v2i
+SPICE_v2i_dc          := spice/ring.spice
+CP_CELLS              := cp_slice,cp_driver,cp_buffer,cp_replica,cp_cmfb,bias,lpf
+CELLS_cp_current      := $(CP_CELLS)
+SPICE_cp_current      := spice/cp.spice
+CELLS_cp_lock         := $(CP_CELLS)
+SPICE_cp_lock         := spice/cp.spice
+CELLS_cp_hold         := $(CP_CELLS)
+SPICE_cp_hold         := spice/cp.spice
+CELLS_bias_dc         := $(CP_CELLS)
+SPICE_bias_dc         := spice/cp.spice
+CELLS_outbuf_drive    := outgate,outbuf
+CELLS_outgate_gating  := outgate,outbuf
+CELLS_outgate_window  := outgate,outbuf
+CELLS_model_vco       :=
+
+bench: all
+	@test -n "$(BENCH)" || { echo "give BENCH=name, one of: $(basename $(notdir $(wildcard benches/*.sp)))"; exit 2; }
+	@test -f benches/$(BENCH).sp || { echo "no bench benches/$(BENCH).sp"; exit 2; }
+	$(PYTHON) -m clewlock.sim benches/$(BENCH).sp --corner $(CORNER) --dir $(BUILD)/run/bench/$(BENCH)/$(CORNER) \
+	    --cells "$(CELLS_$(BENCH))" $(addprefix --spice ,$(SPICE_$(BENCH)))
 
 # Tests and sign-off
 # make test is the project's test command. The pending list is printed

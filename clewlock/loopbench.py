@@ -53,6 +53,7 @@ class Context:
     header: str
     netlist: str
     figures: dict = field(default_factory=dict)
+    plots: str = ""
 
     def deck(self, title, body, kit=()):
         """A whole deck: header, cells, parents, kit cells that the cells lack, then the body."""
@@ -82,7 +83,7 @@ class Context:
         print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def context(corner_name):
+def context(corner_name, purpose="loop"):
     """From signoff's environment if it is set, else for a run by hand."""
     if os.environ.get("SIGNOFF_HEADER"):
         for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
@@ -96,7 +97,7 @@ def context(corner_name):
     table = sim.corners()
     if corner_name not in table:
         raise BenchError(f"no corner named {corner_name}; the corners are {', '.join(table)}")
-    folder = ROOT / "build" / "run" / "loop" / corner_name
+    folder = ROOT / "build" / "run" / purpose / corner_name
     folder.mkdir(parents=True, exist_ok=True)
     cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
     if not cells:
@@ -234,6 +235,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 vhold hold 0 0
+.option rshunt=1e10
 vup upin 0 {{{up}*vdd}}
 vdn dnin 0 {{{dn}*vdd}}
 xiup vss vdd upin up_n INVx2_ASAP7_75t_L
@@ -280,6 +282,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 vzero zero 0 0
+.option rshunt=1e10
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, first_edge, stop, step_at, PHASE_STEP)})
 * Reference through the top's input buffer
 xrefa vss vdd ref_src ref_n INVx2_ASAP7_75t_L
@@ -368,7 +371,9 @@ cload2 clk180 0 20f
 cload3 clk270 0 20f
 .ic v(xip.cpp)={VCM + vd / 2} v(xip.cpn)={VCM - vd / 2} v(xip.vp)={VCM + vd / 2} v(xip.vn)={VCM - vd / 2}
 + v(xip.xlpf.zp)={VCM + vd / 2} v(xip.xlpf.zn)={VCM - vd / 2}
-.tran 2.5p {stop:.4e}
+* The whole deck starts from uic, because its operating point did not
+* converge. The bias and amplifiers settle while the pump is held.
+.tran 2.5p {stop:.4e} uic
 """
 
 
@@ -382,7 +387,7 @@ def whole_cost(ctx, band, vd):
 def whole_in_lock(ctx, band, vd, offset=30e-12, cycles=HOLD_CYCLES):
     """Ten reference cycles on transistors, started in lock with the reference leading by offset."""
     # Pass 1: pump held and detector cleared, to find where the divided edges fall.
-    hold_until = 12e-9
+    hold_until = 8e-9
     probe = ctx.folder / "whole_probe.txt"
     body = top_deck(ctx, band, vd, hold_until) + wave_commands(probe, ["v(xip.div)", "v(xip.ph0)"])
     _, cpu_probe = ctx.run("whole_probe", ctx.deck("clewlock whole deck, divided edges", body))
@@ -455,8 +460,13 @@ def bench(ctx):
 
     # Settling run, behavioural oscillator and divider
     step_at = 40e-9
-    reference, errors, _, cpu = settling_run(ctx, tuning, icp, step_at=step_at)
+    reference, errors, (times, control), cpu = settling_run(ctx, tuning, icp, step_at=step_at)
     final, settle = settle_figures(reference, errors, step_at)
+    if ctx.plots:
+        from clewlock import plots
+        plots.lock_transient(reference, errors, times, control, step_at, Path(ctx.plots) / "lock_transient.png",
+                             f"100 ps reference step at {ctx.corner}: transistor detector, pump and filter, "
+                             "behavioural oscillator (loop bench, settling run)")
     ctx.report("settling_cpu_s", cpu)
     ctx.report("final_phase_error_ps", final * 1e12)
     ctx.report("settle_ns", settle * 1e9 if settle is not None else -1)
@@ -477,12 +487,32 @@ def bench(ctx):
     ctx.report("locked", int(settled and count_right and sign_right))
 
 
+def tuning_sweep(ctx, folder, jobs):
+    """Every band across the control window, for the datasheet's tuning curves."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from clewlock import plots
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(range(16), pool.map(lambda band: tuning_run(ctx, band)[:2], range(16))))
+    for band, (vd, freq) in results.items():
+        print(f"band_{band}_mid_ghz = {np.interp(0.0, vd, freq) / 1e9:.4f}")
+    plots.tuning_curves(results, TARGET, Path(folder) / f"ring_tuning_{ctx.corner}.png",
+                        f"Ring and V-to-I tuning at {ctx.corner}, every band (schematic, loop bench tuning runs)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop bench at one corner")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plots", default="", help="folder for the lock-transient plot")
+    parser.add_argument("--tuning", default="", help="sweep every band and plot into this folder, then stop")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for the sweep")
     args = parser.parse_args(argv)
     try:
-        ctx = context(args.corner)
+        ctx = context(args.corner, "tuning" if args.tuning else "loop")
+        ctx.plots = args.plots
+        if args.tuning:
+            tuning_sweep(ctx, args.tuning, args.jobs)
+            return 0
         bench(ctx)
     except (BenchError, sim.SimulationError, measure.MeasureError) as error:
         print(f"loop bench: {error}", file=sys.stderr)

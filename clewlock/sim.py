@@ -113,7 +113,7 @@ def values(log):
     if failed := MEASURE_FAILED.findall(log):
         raise SimulationError(f"measure {', '.join(failed)} failed")
     found = {}
-    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", log, re.M):
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)(?! *bytes)", log, re.M):
         found[match.group(1).lower()] = float(match.group(2))
     return found
 
@@ -125,7 +125,7 @@ def main(argv=None):
     parser.add_argument("--dir", required=True, help="run folder, one per worker")
     parser.add_argument("--cells", default="", help="leaf cells to include, comma separated")
     parser.add_argument("--spice", action="append", default=[], help="parent SPICE files to include")
-    parser.add_argument("--kit", default="", help="kit standard cells to include, comma separated")
+    parser.add_argument("--kit", default="", help="more kit standard cells, comma separated")
     parser.add_argument("--cwire", default="0.15f")
     args = parser.parse_args(argv)
     try:
@@ -139,10 +139,14 @@ def _main(args):
     body = Path(args.deck).read_text()
     title, _, rest = body.partition("\n")
     parts = [title, header(args.corner, args.cwire)]
-    parts += [f'.include "{leaf(name)}"' for name in filter(None, args.cells.split(","))]
+    leaves = [leaf(name) for name in filter(None, args.cells.split(","))]
+    parts += [f'.include "{path}"' for path in leaves]
     parts += [f'.include "{Path(path).resolve()}"' for path in args.spice]
-    if args.kit:
-        parts.append(kit_cells(filter(None, args.kit.split(","))))
+    # Kit cells that the deck or its cells name come along unless listed.
+    text = body + "".join(Path(path).read_text() for path in [*leaves, *args.spice])
+    named = set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", text)) | set(filter(None, args.kit.split(",")))
+    if named:
+        parts.append(kit_cells(sorted(named)))
     parts.append(rest)
     log = run("\n".join(parts), args.dir, Path(args.deck).stem)
     for key, value in values(log).items():

@@ -433,6 +433,15 @@ def first_band(ctx):
 
 
 def bench(ctx):
+    # Cost of the whole deck first, since it decides the settling run
+    cost = whole_cost(ctx, first_band(ctx), 0.0)
+    ctx.report("whole_2ns_cpu_s", cost)
+    settle_guess = 300e-9
+    projected = cost * settle_guess / 2e-9 / 60
+    ctx.report("whole_settling_cpu_min", projected)
+    if projected <= LIMIT_MINUTES:
+        raise BenchError("the whole deck would settle within the limit; the direct settling run is not written yet")
+
     # Block measurements
     tuning = choose_band(ctx, first_band(ctx))
     ctx.report("band", tuning.band)
@@ -448,15 +457,6 @@ def bench(ctx):
     fc, margin = crossover(icp, tuning.kvco, DIVIDE, network, FREF)
     ctx.report("fc_mhz", fc / 1e6)
     ctx.report("phase_margin_deg", margin)
-
-    # Cost of the whole deck decides the settling run
-    cost = whole_cost(ctx, tuning.band, tuning.lock_vd)
-    ctx.report("whole_2ns_cpu_s", cost)
-    settle_guess = 300e-9
-    projected = cost * settle_guess / 2e-9 / 60
-    ctx.report("whole_settling_cpu_min", projected)
-    if projected <= LIMIT_MINUTES:
-        raise BenchError("the whole deck would settle within the limit; the direct settling run is not written yet")
 
     # Settling run, behavioural oscillator and divider
     step_at = 40e-9

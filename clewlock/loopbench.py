@@ -151,7 +151,10 @@ def tuning_run(ctx, band, low=-0.15, high=0.15, stop=12e-9, step=2.5e-12):
     body = f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vrun run 0 {{vdd}}
+* The ring starts from its standby state, and the dynamic divider nodes need
+* a shunt to find an operating point.
+vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
+.option rshunt=1e10
 {bits}
 * The control ramps slowly, so the ring follows it cycle by cycle.
 vcontrol vd 0 pwl(0 {low} 3n {low} {stop * 0.95:.4e} {high})

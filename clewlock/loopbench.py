@@ -160,7 +160,8 @@ vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 vcontrol vd 0 pwl(0 {low} 3n {low} {stop * 0.95:.4e} {high})
 evp vp 0 vol='{VCM} + v(vd)/2'
 evn vn 0 vol='{VCM} - v(vd)/2'
-xbias run ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+vbias bias_en 0 {{vdd}}
+xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
 xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
 * Tap loads as in the top
@@ -276,22 +277,23 @@ def settling_run(ctx, tuning, icp, stop=500e-9, step_at=40e-9):
     """Transistor detector, pump, bias, filter and V-to-I, with the oscillator and divider behavioural."""
     vd = tuning.lock_vd
     c0, c1, c2 = tuning.coefficients
-    # The divided output must start low. With it high at time zero the
-    # detector's operating point did not converge.
-    first_edge = 0.25 * DIVIDE / float(np.polynomial.polynomial.polyval(vd, tuning.coefficients))
+    # The run starts from uic with the pump held and the detector cleared
+    # while the bias settles. The divided output starts low and its second
+    # rising edge meets the first reference edge after the release.
+    first_edge = 1.25 * DIVIDE / float(np.polynomial.polynomial.polyval(vd, tuning.coefficients))
+    release = first_edge - 1e-9
     wave = ctx.folder / "settling.txt"
     body = f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
-vzero zero 0 0
-.option rshunt=1e10
+vhold hold 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, first_edge, stop, step_at, PHASE_STEP)})
 * Reference through the top's input buffer
 xrefa vss vdd ref_src ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
-xpfd ref div zero up upb dn dnb vdd vss pfd
-xcp up upb dn dnb en en en en en en en en zero cpp cpn ibias_cp ibias_amp vcm vdd vss cp
+xpfd ref div hold up upb dn dnb vdd vss pfd
+xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
 xlpf cpp cpn vp vn vss lpf
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
@@ -306,7 +308,7 @@ xdivb vss vdd div_n div INVx1_ASAP7_75t_L
 + v(xlpf.zp)={VCM + vd / 2} v(xlpf.zn)={VCM - vd / 2}
 * The step is held to 5 ps. With 10 ps or more the kit's inverters failed to
 * converge on their edges next to the fast oscillator source.
-.tran 2.5p {stop:.4e} 0 5p
+.tran 2.5p {stop:.4e} 0 5p uic
 {wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)'])}
 """
     log, cpu = ctx.run("settling", ctx.deck("clewlock settling, behavioural oscillator", body))

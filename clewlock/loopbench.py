@@ -269,11 +269,62 @@ vheldn cpn 0 {VCM - vd / 2}
     return up, dn
 
 
+def bias_point(ctx, vd):
+    """Node voltages of bias, pump and V-to-I at the control point, pump idle.
+
+    The settling run, with the oscillator source beside the transistors,
+    finds no operating point, and its bias loop needs about 100 ns to start
+    from zero. It starts from uic with these voltages instead.
+    """
+    listing = ctx.folder / "bias_point.txt"
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vhold hold 0 0
+.option rshunt=1e10
+vidle idle 0 0
+xiup vss vdd idle up_n INVx2_ASAP7_75t_L
+xiup2 vss vdd up_n up INVx2_ASAP7_75t_L
+xiupb vss vdd up upb INVx2_ASAP7_75t_L
+xidn vss vdd idle dn_n INVx2_ASAP7_75t_L
+xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L
+xidnb vss vdd dn dnb INVx2_ASAP7_75t_L
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
+xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
+* The filter nodes are held at the control point.
+vheldp cpp 0 {VCM + vd / 2}
+vheldn cpn 0 {VCM - vd / 2}
+vctlp vp 0 {VCM + vd / 2}
+vctln vn 0 {VCM - vd / 2}
+.control
+op
+print all > {listing}
+.endc
+"""
+    ctx.run("bias_point", ctx.deck("clewlock bias point", body))
+    points = {}
+    for line in listing.read_text().splitlines():
+        found = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and "#" not in found.group(1):
+            points[found.group(1).lower()] = float(found.group(2))
+    wanted = [name for name in points if name.split(".")[0] in ("xbias", "xcp", "xv2i")
+              or name in ("up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ibias_v2i", "vcm", "starve_p", "starve_n")]
+    if "xbias.pg" not in points or len(wanted) < 50:
+        raise BenchError(f"the bias point listing {listing} holds {len(wanted)} of the nodes it needs")
+    return {name: points[name] for name in wanted}
+
+
+def ic_lines(points, prefix=""):
+    return "\n".join(f".ic v({prefix}{name})={value:.6g}" for name, value in points.items())
+
+
 # =============================================================================
 # Settling with the behavioural oscillator and divider
 # =============================================================================
 
-def settling_run(ctx, tuning, icp, stop=500e-9, step_at=40e-9):
+def settling_run(ctx, tuning, points, stop=500e-9, step_at=40e-9):
     """Transistor detector, pump, bias, filter and V-to-I, with the oscillator and divider behavioural."""
     vd = tuning.lock_vd
     c0, c1, c2 = tuning.coefficients
@@ -306,6 +357,7 @@ xdiva vss vdd div_raw div_n INVx1_ASAP7_75t_L
 xdivb vss vdd div_n div INVx1_ASAP7_75t_L
 .ic v(cpp)={VCM + vd / 2} v(cpn)={VCM - vd / 2} v(vp)={VCM + vd / 2} v(vn)={VCM - vd / 2}
 + v(xlpf.zp)={VCM + vd / 2} v(xlpf.zn)={VCM - vd / 2}
+{ic_lines(points)}
 * The step is held to 5 ps. With 10 ps or more the kit's inverters failed to
 * converge on their edges next to the fast oscillator source.
 .tran 2.5p {stop:.4e} 0 5p uic
@@ -338,7 +390,7 @@ def settle_figures(reference, errors, step_at):
 # Whole transistor deck
 # =============================================================================
 
-def top_deck(ctx, band, vd, stop, ref_start=None, ref_offset=0.0, hold_until=None):
+def top_deck(ctx, band, vd, stop, ref_start=None, ref_offset=0.0, hold_until=1e-9):
     """The whole IP on transistors, with its control ports driven as the logic would hold them."""
     bits = "\n".join(f"vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
     # M - 1 = 7 selects M = 8, so N = 16.
@@ -348,16 +400,14 @@ def top_deck(ctx, band, vd, stop, ref_start=None, ref_offset=0.0, hold_until=Non
     else:
         reference = f"vref ref_src 0 pwl({reference_pwl(ctx.vdd, ref_start + ref_offset, stop)})\n" \
                     f"rref ref_src ref_clk 50"
-    if hold_until is None:
-        hold = "vhold hold 0 0\nvclear pfd_clear 0 0"
-    else:
-        hold = (f"vhold hold 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)\n"
-                f"vclear pfd_clear 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)")
+    hold = (f"vhold hold 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)\n"
+            f"vclear pfd_clear 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)")
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-* The ring starts from its standby state, as after a standby exit. The
-* dynamic divider nodes need a shunt to find an operating point.
+* The ring starts from its standby state, with the pump held and the
+* detector cleared, as after a standby exit. Held so, the deck finds its
+* operating point. The dynamic divider nodes need a shunt for it.
 vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 ven en 0 {{vdd}}
 .option rshunt=1e10
@@ -376,9 +426,7 @@ cload2 clk180 0 20f
 cload3 clk270 0 20f
 .ic v(xip.cpp)={VCM + vd / 2} v(xip.cpn)={VCM - vd / 2} v(xip.vp)={VCM + vd / 2} v(xip.vn)={VCM - vd / 2}
 + v(xip.xlpf.zp)={VCM + vd / 2} v(xip.xlpf.zn)={VCM - vd / 2}
-* The whole deck starts from uic, because its operating point did not
-* converge. The bias and amplifiers settle while the pump is held.
-.tran 2.5p {stop:.4e} uic
+.tran 2.5p {stop:.4e}
 """
 
 
@@ -394,7 +442,7 @@ def whole_in_lock(ctx, band, vd, offset=30e-12, cycles=HOLD_CYCLES):
     # Pass 1: pump held and detector cleared, to find where the divided edges fall.
     hold_until = 8e-9
     probe = ctx.folder / "whole_probe.txt"
-    body = top_deck(ctx, band, vd, hold_until) + wave_commands(probe, ["v(xip.div)", "v(xip.ph0)"])
+    body = top_deck(ctx, band, vd, hold_until, hold_until=hold_until) + wave_commands(probe, ["v(xip.div)", "v(xip.ph0)"])
     _, cpu_probe = ctx.run("whole_probe", ctx.deck("clewlock whole deck, divided edges", body))
     times, columns = read_wave(probe, ["v(xip.div)", "v(xip.ph0)"])
     divided = measure.crossings(times, columns["v(xip.div)"], ctx.vdd / 2)
@@ -465,7 +513,8 @@ def bench(ctx):
 
     # Settling run, behavioural oscillator and divider
     step_at = 40e-9
-    reference, errors, (times, control), cpu = settling_run(ctx, tuning, icp, step_at=step_at)
+    points = bias_point(ctx, tuning.lock_vd)
+    reference, errors, (times, control), cpu = settling_run(ctx, tuning, points, step_at=step_at)
     final, settle = settle_figures(reference, errors, step_at)
     if ctx.plots:
         from clewlock import plots

@@ -108,6 +108,10 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   solution. The oscillator now starts with its divided output low, a quarter
   of a divided period before its first rising edge, which meets the first
   reference edge.
+- With the final pump the settling run's operating point failed again after
+  14 minutes of gmin and source stepping. The run now starts from uic, with
+  the filter preset by .ic and the pump held and the detector cleared until
+  the bias has settled, 1 ns before the first reference edge.
 - With the start phase written as a .param in the oscillator's model card, the
   operating point failed. It is written as a number.
 - With a maximum time step of 10 ps or more, the kit's inverters failed to
@@ -116,6 +120,10 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
 - The ring tuning runs at a 1 ps step took about 9 s of CPU a nanosecond. At a
   2.5 ps step the frequency moved by 0.05% and the CPU time halved, so the ring
   and whole-deck runs use 2.5 ps.
+- The tuning run's ring gave no cycle when the bias block's enable rose
+  together with run at 0.2 ns. The bias block did not start from its enable
+  within 12 ns. The loop bench holds the bias enabled from time zero, and the
+  bias start-up from its enable is an open item for standby.
 - The whole transistor deck found no operating point (the ring and the dynamic
   divider nodes). It starts from uic, with the filter preset by .ic, the ring
   held in its standby state for 0.2 ns, and the pump held until the bias and

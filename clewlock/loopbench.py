@@ -230,6 +230,16 @@ def choose_band(ctx, first_band):
     return best
 
 
+def pump_drive(up, dn):
+    """Static up and dn for the pump's drivers, through kit inverters as from the detector."""
+    return "\n".join([f"xiup vss vdd {up} up_n INVx2_ASAP7_75t_L",
+                      "xiup2 vss vdd up_n up INVx2_ASAP7_75t_L",
+                      "xiupb vss vdd up upb INVx2_ASAP7_75t_L",
+                      f"xidn vss vdd {dn} dn_n INVx2_ASAP7_75t_L",
+                      "xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L",
+                      "xidnb vss vdd dn dnb INVx2_ASAP7_75t_L"])
+
+
 def pump_current(ctx, vd=0.0):
     """Icp of each direction, from the currents into the held outputs."""
     results = {}
@@ -242,12 +252,7 @@ vhold hold 0 0
 .option rshunt=1e10
 vup upin 0 {{{up}*vdd}}
 vdn dnin 0 {{{dn}*vdd}}
-xiup vss vdd upin up_n INVx2_ASAP7_75t_L
-xiup2 vss vdd up_n up INVx2_ASAP7_75t_L
-xiupb vss vdd up upb INVx2_ASAP7_75t_L
-xidn vss vdd dnin dn_n INVx2_ASAP7_75t_L
-xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L
-xidnb vss vdd dn dnb INVx2_ASAP7_75t_L
+{pump_drive("upin", "dnin")}
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
 * The outputs are held at the control point to read the pump's current.
@@ -284,12 +289,7 @@ ven en 0 {{vdd}}
 vhold hold 0 0
 .option rshunt=1e10
 vidle idle 0 0
-xiup vss vdd idle up_n INVx2_ASAP7_75t_L
-xiup2 vss vdd up_n up INVx2_ASAP7_75t_L
-xiupb vss vdd up upb INVx2_ASAP7_75t_L
-xidn vss vdd idle dn_n INVx2_ASAP7_75t_L
-xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L
-xidnb vss vdd dn dnb INVx2_ASAP7_75t_L
+{pump_drive("idle", "idle")}
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
@@ -519,8 +519,8 @@ def bench(ctx):
     if ctx.plots:
         from clewlock import plots
         plots.lock_transient(reference, errors, times, control, step_at, Path(ctx.plots) / "lock_transient.png",
-                             f"100 ps reference step at {ctx.corner}: transistor detector, pump and filter, "
-                             "behavioural oscillator (loop bench, settling run)")
+                             f"100 ps reference step at {ctx.corner}, loop bench settling run\n"
+                             "detector, pump, filter and V-to-I schematic, oscillator and divider behavioural")
     ctx.report("settling_cpu_s", cpu)
     ctx.report("final_phase_error_ps", final * 1e12)
     ctx.report("settle_ns", settle * 1e9 if settle is not None else -1)

@@ -234,7 +234,7 @@ row needs the co-simulated logic and stays open.
 The loop is type II and fourth order. The loop bench computes the loop gain
 from the measured KVCO and Icp of its corner with the filter's exact network
 and the detector's half-period sampling delay (clewlock/loopgain.py). At tt it
-gives fc = LOOP_FC MHz and a phase margin of LOOP_PM°, which shows that the
+gives fc = 8.44 MHz and a phase margin of 62.8°, which shows that the
 review's fix of the filter holds on the measured circuit.
 
 5.2 Lock at the typical corner
@@ -247,35 +247,44 @@ the whole deck, because of the cost in section 6.
 
 The settling run has the detector, pump, bias, filter and V-to-I on
 transistors and the oscillator and divider behavioural (model/vco.va, fitted
-to the tuning run of the same corner). It starts in lock, steps the reference
-100 ps late at 40 ns, and runs to 500 ns. The loop is settled when the phase
+to the tuning run of the same corner). It starts from the operating point of
+the bias, pump and V-to-I with the filter preset, holds the pump until 1 ns
+before the first reference edge, starts in lock, steps the reference 100 ps
+late at 40 ns, and runs to 500 ns. The loop is settled when the phase
 error stays within 1 ps of its final value for 10 reference cycles to the end
 of the run.
 
-The ten-cycle run has the whole IP on transistors. It starts with the pump
-held and the detector cleared until 8 ns, finds where the divided edges fall,
-then runs ten reference cycles with the reference leading by about 30 ps. It
+The ten-cycle run has the whole IP on transistors. It starts as after a
+standby exit, with the filter preset, the ring in its standby state until
+0.2 ns, the counter in restart until 1 ns, and the pump held and the detector
+cleared until 8 ns. A first pass finds where the divided edges fall, and the
+second runs ten reference cycles from there with the reference leading by
+about 30 ps. It
 checks that every divided cycle holds 16 ring cycles and that the control
 moves in the direction that corrects each cycle's phase error.
 
-The table gives the figures at tt.
+The table gives the figures of the loop bench in ``signoff run`` at tt.
 
 ==============================================  ==========  ===================
 Figure                                          Value       Run
 ==============================================  ==========  ===================
-Band, control for 4.0 GHz                       LOOP_BAND   tuning run, schematic
-KVCO at 4.0 GHz                                 LOOP_KVCO   tuning run, schematic
-Icp up / down                                   LOOP_ICP    pump run, schematic
-Settling of the 100 ps step to 1 ps             LOOP_SETTLE settling run
-Phase error after settling                      LOOP_FINAL  settling run
-Ring cycles per divided cycle                   LOOP_COUNT  ten-cycle run, schematic
-Correction of the right sign                    LOOP_SIGN   ten-cycle run, schematic
-Power locked at 4.0 GHz                         LOOP_POWER  ten-cycle run, schematic
-Locked                                          LOOP_LOCKED both runs
+Band, control for 4.0 GHz                       2, +9.4 mV   tuning run, schematic
+KVCO at 4.0 GHz                                 3.50 GHz/V   tuning run, schematic
+Icp up / down                                   103.0 / 103.2 µA    pump run, schematic
+Settling of the 100 ps step to 1 ps             361 ns settling run
+Phase error after settling                      0.67 ps  settling run
+Ring cycles per divided cycle                   16 (9 cycles)  ten-cycle run, schematic
+Correction of the right sign                    yes (9 of 9)   ten-cycle run, schematic
+Power locked at 4.0 GHz                         1.50 mW  ten-cycle run, schematic
+Locked                                          yes both runs
 ==============================================  ==========  ===================
 
 The plot doc/img/lock_transient.png shows the settling run's phase error and
-differential control (``make loop``).
+differential control (``make loop``). After the step the control barely
+moves for about 80 ns before the loop corrects, which the behavioural loop
+does not show. Its cause in the pump is not analysed yet and is listed as
+open. The ten-cycle run judges the sign in every cycle whose phase error
+exceeds 3 ps, which were 9 cycles at tt.
 
 The behavioural loop alone (clewlock/model.py, ``python3 -m clewlock.model
 step``) settles the same step in 332 ns with 11.5% overshoot at tt, from the
@@ -285,16 +294,17 @@ block runs, so the model's agreement row stays open.
 6. Simulation cost
 ------------------
 
-The cost was measured before the first whole-transistor run, on one thread.
-The table gives the figures of the loop bench at tt.
+The cost of the whole deck is the loop bench's first measurement, on one
+thread. The table gives the figures of the loop bench in ``signoff run`` at
+tt. The 2 ns figure includes the deck's operating point and its held start.
 
 =============================================  ===========
 Run                                            CPU
 =============================================  ===========
-2 ns of the whole deck                         COST_2NS s
-Projected settling on the whole deck (300 ns)  COST_PROJ min
-Settling run, 500 ns                           COST_SETTLE s
-Ten-cycle run on the whole deck                COST_WHOLE s
+2 ns of the whole deck                         116 s
+Projected settling on the whole deck (300 ns)  289 min
+Settling run, 500 ns                           740 s
+Ten-cycle run on the whole deck                1148 s
 =============================================  ===========
 
 Because the projected settling on the whole deck is over 30 minutes a corner,

@@ -110,8 +110,11 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   reference edge.
 - With the final pump the settling run's operating point failed again after
   14 minutes of gmin and source stepping. The run now starts from uic, with
-  the filter preset by .ic and the pump held and the detector cleared until
-  the bias has settled, 1 ns before the first reference edge.
+  the filter preset and every node of the bias, pump and V-to-I set from an
+  operating point found with the filter nodes held by sources. Without those
+  presets the bias loop took about 100 ns to start from zero, because VCM
+  settles through a 50 ns filter and the reference amplifier slews its 0.5 pF
+  compensation from 2.4 µA.
 - With the start phase written as a .param in the oscillator's model card, the
   operating point failed. It is written as a number.
 - With a maximum time step of 10 ps or more, the kit's inverters failed to
@@ -121,13 +124,17 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   2.5 ps step the frequency moved by 0.05% and the CPU time halved, so the ring
   and whole-deck runs use 2.5 ps.
 - The tuning run's ring gave no cycle when the bias block's enable rose
-  together with run at 0.2 ns. The bias block did not start from its enable
-  within 12 ns. The loop bench holds the bias enabled from time zero, and the
-  bias start-up from its enable is an open item for standby.
-- The whole transistor deck found no operating point (the ring and the dynamic
-  divider nodes). It starts from uic, with the filter preset by .ic, the ring
-  held in its standby state for 0.2 ns, and the pump held until the bias and
-  amplifiers have settled.
+  together with run at 0.2 ns. The bias block takes about 100 ns to start from
+  its enable (see below). The loop bench holds the bias enabled from time
+  zero, and the bias start-up is an open item for standby.
+- The whole transistor deck found no operating point while the pump ran and
+  the detector was not cleared, because the detector's flops and reset loop
+  have no single DC state. Started from uic instead, the ring did not start
+  within 8 ns, because the V-to-I restarts slowly from standby and the bias
+  started from zero. The deck now starts held, as after a standby exit: the
+  detector cleared, the pump held, the counter in restart and the ring in its
+  standby state. It then finds its operating point, and the ring runs at
+  4.02 GHz within 1 ns of run rising.
 
 3. Limits not met
 -----------------
@@ -143,6 +150,13 @@ the figures that miss there are listed below for the next attempt.
   The proposed fix is starving devices that dominate the stage current, a
   lower fixed capacitance with a wider bank, and a V-to-I gain that tracks the
   capacitor corner.
+- In the loop bench at ff the whole deck stops at 1.9 ns with "timestep too
+  small". At ss the bench stops at the band search, since no band reaches
+  4.0 GHz.
+- After a 100 ps reference step at tt the control barely moved for about
+  80 ns before the loop corrected (settling run, 361 ns to settle within
+  1 ps). The behavioural loop responds at once. The cause in the pump is not
+  analysed yet.
 - The detector's reset on-time is 104 ps at ss and 55 ps at ff, against 60 to
   80 ps planned at tt.
 - Pump up/down match at ±0.2 V differential is +1.37% and -0.70% at tt, and up

@@ -16,19 +16,19 @@ The pump follows the fully-differential replica-matched structure of "Design and
 
 ## Results
 
-The table gives the figures of the loop bench at the typical corner (tt, 0.70 V, 25 °C). Each names its run and says whether it comes from the schematic or the model. Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the rest, with the block benches.
+The table gives the figures of the loop bench in `signoff run` at the typical corner (tt, 0.70 V, 25 °C). Each names its run and says whether it comes from the schematic or the model. Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the rest, with the block benches.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Lock at tt (lock_typical) | RESULT_LOCKED | loop bench, settling run and ten-cycle run | schematic (settling with behavioural oscillator and divider) |
-| Settling of a 100 ps phase step to 1 ps | RESULT_SETTLE ns | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator |
-| Phase error after settling | RESULT_FINAL ps | loop bench, settling run | same |
-| Ring cycles per divided cycle | RESULT_COUNT | loop bench, ten-cycle run | schematic, whole deck |
-| Correction of the right sign | RESULT_SIGN | loop bench, ten-cycle run | schematic, whole deck |
-| Power locked at 4.0 GHz | RESULT_POWER mW | loop bench, ten-cycle run | schematic, whole deck |
-| Band and KVCO at 4.0 GHz | band RESULT_BAND, RESULT_KVCO GHz/V | loop bench, tuning run | schematic |
-| Pump current, up and down | RESULT_ICP µA | loop bench, pump run | schematic |
-| Loop bandwidth and phase margin | RESULT_FC MHz, RESULT_PM° | loop bench, from the measured KVCO and Icp | model (loop-gain formula) |
+| Lock at tt (lock_typical) | met (locked = 1) | loop bench, settling run and ten-cycle run | schematic (settling with behavioural oscillator and divider) |
+| Settling of a 100 ps phase step to 1 ps | 361 ns | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator |
+| Phase error after settling | 0.67 ps | loop bench, settling run | same |
+| Ring cycles per divided cycle | 16 in each of 9 cycles | loop bench, ten-cycle run | schematic, whole deck |
+| Correction of the right sign | yes, in all 9 cycles judged | loop bench, ten-cycle run | schematic, whole deck |
+| Power locked at 4.0 GHz | 1.50 mW | loop bench, ten-cycle run | schematic, whole deck |
+| Band and KVCO at 4.0 GHz | band 2, 3.50 GHz/V | loop bench, tuning run | schematic |
+| Pump current, up and down | 103.0 and 103.2 µA | loop bench, pump run | schematic |
+| Loop bandwidth and phase margin | 8.44 MHz, 62.8° | loop bench, from the measured KVCO and Icp | model (loop-gain formula) |
 
 Every other row of the specification is open and is listed in signoff/pending with its reason. The other corners, the logic, the noise budget, the mismatch runs and standby are later work.
 
@@ -47,7 +47,7 @@ make loop     # the typical closed loop: prints its lock figures, writes doc/img
 make test     # builds everything, runs pytest and signoff run on every configuration, prints signoff/pending
 ```
 
-`make loop` takes about an hour of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make tuning` (the ring's tuning curves at one corner), `make bench BENCH=ring_tune CORNER=ss` (one block bench at one corner), `make schematics` (rewrites the transistor leaf sheets from tools/schematic).
+`make loop` takes about 35 minutes of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make tuning` (the ring's tuning curves at one corner), `make bench BENCH=ring_tune CORNER=ss` (one block bench at one corner), `make schematics` (rewrites the transistor leaf sheets from tools/schematic).
 
 ## Layout of the project
 

@@ -64,7 +64,8 @@ class Context:
         kit_file = self.folder / "kit.spice"
         kit_file.write_text(sim.kit_cells(lacking) if lacking else "* no kit cells needed\n")
         parents = [f'.include "{ROOT / path}"' for path in PARENTS]
-        return "\n".join([title, self.header, ".param cwire=0.15f", ".option method=trap",
+        return "\n".join([title, self.header, ".param cwire=0.15f", ".param mismatch=0",
+                          ".option method=trap",
                           f'.include "{self.netlist}"', f'.include "{kit_file}"', *parents, body, ".end", ""])
 
     @property
@@ -107,7 +108,7 @@ def context(corner_name, purpose="loop"):
     used = sorted(set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", text)))
     netlist.write_text(text + "\n" + sim.kit_cells(used))
     corner = table[corner_name]
-    header = sim.header(corner_name).replace(".param cwire=0.15f\n", "")
+    header = sim.header(corner_name).replace(".param cwire=0.15f\n", "").replace(".param mismatch=0\n", "")
     return Context(corner_name, corner["vdd"], dict(corner.get("params", {})), folder, header, str(netlist))
 
 

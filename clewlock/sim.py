@@ -47,6 +47,7 @@ def header(corner_name, cwire="0.15f"):
              f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     lines.append(f".param cwire={cwire}")
+    lines.append(".param mismatch=0")
     return "\n".join(lines) + "\n"
 
 

@@ -9,6 +9,10 @@ are restored here. Every net of each subcircuit but the supplies gets one capaci
 {cwire*cap_scale}. A net that joins two blocks is counted by both, which errs
 on the heavy side. Benches define cwire (0.15 fF, doubled for the wire-load
 margin run).
+
+Every transistor also gets its own threshold offset, delvtrand drawn from a
+Gaussian of sigma {mismatch}. Benches define mismatch (0 for nominal runs,
+15 mV for the seeded mismatch runs, each seed set by .option seed).
 """
 
 import re
@@ -55,6 +59,8 @@ def add_loads(text):
             continue
         elif inside:
             nets.extend(nets_of(bare))
+            if bare[:1].upper() in "NM":
+                line = f"{line} delvtrand={{mismatch*agauss(0,1,1)}}"
         out.append(line)
     if inside:
         raise SystemExit("wireload: .subckt with no .ends")

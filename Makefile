@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi schematics test pytest signoff loop tuning bench clean
+.PHONY: all netlist osdi test pytest signoff loop tuning bench clean
 .SECONDEXPANSION:
 
 all: netlist osdi
@@ -28,13 +28,6 @@ $(BUILD)/netlist/%.spice: cells/$$*/$$*.sch tools/wireload.py $(wildcard sym/*.s
 	    -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q 'IS MISSING' $(BUILD)/xschem/$*.spice && { echo "$<: a symbol is missing"; exit 1; } || true
 	$(PYTHON) tools/wireload.py $(BUILD)/xschem/$*.spice $@
-
-# Leaf schematics
-# The transistor leaves are written by tools/schematic. Edit the script and
-# rerun this target, never the sheet.
-schematics:
-	$(PYTHON) -m tools.schematic $(BUILD)/schematic
-	for sheet in $(BUILD)/schematic/*.sch; do cell=$$(basename $$sheet .sch); cp $$sheet cells/$$cell/; done
 
 # Verilog-A models
 osdi: $(OSDI)

@@ -32,7 +32,7 @@ ens PMOS 1 fin, holds gb high when gated} 3390 380 0 0 0.2 0.2 {}
 T {2 fins each, two units
 drive the outbuf input} 4240 380 0 0 0.2 0.2 {}
 T {The enable passes three latches, so it reaches ens only while clk is low and the NAND
-changes state between whole pulses. The gate and output stages are repeated 2-fin units,
+changes state between whole pulses. The NAND and the output inverter are repeated units,
 because mismatch is 15 mV per device whatever its width.} 140 500 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 60 90 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} 700 90 0 0 {name=p2 lab=en}

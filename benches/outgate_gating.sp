@@ -87,10 +87,11 @@ xgate9  clk9   en9   gclk9   vdd 0 outgate
 xbuf9   gclk9   out9   vdd 0 outbuf
 cphy9   out9   0 20f
 
-* The operating point of ten latch chains does not converge at ff, so the
-* run starts from zero and the first 0.8 ns is left out of the measures.
-.option method=trap
-.tran 0.5p 4.5n uic
+* rshunt gives the held latch nodes a DC path, which the operating point needs
+* at ff. Latch 2 can settle either way at the operating point, so the first
+* 0.8 ns is left out of the measures.
+.option method=trap rshunt=1e10
+.tran 0.5p 4.5n
 
 * shortest pulses after the start-up settles
 * A pulse that crosses 20% of vdd but not 80% is counted as partial.

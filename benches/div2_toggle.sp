@@ -8,8 +8,8 @@ div2 toggle range and power
 
 * Input drive and load
 * Every copy has its own supply, so the power of the 4 GHz copy is read alone.
-.subckt harness vin_hi rstb_in vss period=250p
-vclk raw vss pulse(0 {vdd} 0 25p 25p {period/2-25p} {period})
+.subckt harness vin_hi rstb_in vss period=250p edge=25p
+vclk raw vss pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 xdrv vss vin_hi raw clkb INVx1_ASAP7_75t_L
 xbuf vss vin_hi clkb clk INVx2_ASAP7_75t_L
 vcell vdd vss {vdd}
@@ -34,6 +34,13 @@ x9g hi rstb 0 harness period={1/9g}
 x10g hi rstb 0 harness period={1/10g}
 x11g hi rstb 0 harness period={1/11g}
 x12g hi rstb 0 harness period={1/12g}
+
+* Above the sweep, to find the margin over the ring's top band
+* The source edges shrink to a quarter period, because 25 ps edges leave no
+* flat top above 20 GHz.
+x16g hi rstb 0 harness period={1/16g} edge=15.625p
+x20g hi rstb 0 harness period={1/20g} edge=12.5p
+x25g hi rstb 0 harness period={1/25g} edge=10p
 
 .tran 1p 5.6n 0 1p
 
@@ -74,10 +81,21 @@ x12g hi rstb 0 harness period={1/12g}
 .meas tran a12 when v(x12g.q)={vdd/2} rise=2
 .meas tran b12 when v(x12g.q)={vdd/2} rise=10
 .meas tran ratio_12g param='(b12-a12)/8/(2/12g)'
+.meas tran a16 when v(x16g.q)={vdd/2} rise=2
+.meas tran b16 when v(x16g.q)={vdd/2} rise=10
+.meas tran ratio_16g param='(b16-a16)/8/(2/16g)'
+.meas tran a20 when v(x20g.q)={vdd/2} rise=2
+.meas tran b20 when v(x20g.q)={vdd/2} rise=10
+.meas tran ratio_20g param='(b20-a20)/8/(2/20g)'
+.meas tran a25 when v(x25g.q)={vdd/2} rise=2
+.meas tran b25 when v(x25g.q)={vdd/2} rise=10
+.meas tran ratio_25g param='(b25-a25)/8/(2/25g)'
 
 * Swing at the top of the sweep
 .meas tran qmax_12g max v(x12g.q) from=2n to=4n
 .meas tran qmin_12g min v(x12g.q) from=2n to=4n
+.meas tran qmax_25g max v(x25g.q) from=2n to=4n
+.meas tran qmin_25g min v(x25g.q) from=2n to=4n
 
 * Power at 4 GHz input
 .meas tran i4g avg i(v.x4g.vcell) from=2n to=4n

@@ -127,3 +127,77 @@ def power(time, current, vdd, start, stop):
         raise MeasureError("the power window lies outside the record")
     grid = np.linspace(start, stop, 20001)
     return vdd * float(np.trapezoid(np.interp(grid, time, current), grid)) / (stop - start)
+
+
+# =============================================================================
+# Pump: charge per cycle, zero-charge phase, spur
+# =============================================================================
+
+def window_charge(time, current, start, stop):
+    """Charge of a current between start and stop, on the simulator's own points."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("a charge needs matching time and current arrays of two points or more")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the charge window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def zero_charge_offset(offsets, charges):
+    """Phase offset at which the net charge per cycle crosses zero, and the slopes each side of it.
+
+    The charge is taken as piecewise linear between the measured offsets. A
+    zero beyond the outer offsets is reached along the outer segment. The
+    charge must rise with the offset, as it does when a lagging divided clock
+    pumps up.
+    """
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.size < 2 or offsets.shape != charges.shape:
+        raise MeasureError("the zero-charge offset needs two offsets or more, each with its charge")
+    if np.any(~np.isfinite(charges)) or np.any(~np.isfinite(offsets)):
+        raise MeasureError("an offset or a charge is not a number")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the offsets must differ")
+    slopes = np.diff(charges) / np.diff(offsets)
+    if np.any(slopes <= 0):
+        raise MeasureError("the net charge does not rise with the phase offset")
+    segment = int(np.clip(np.searchsorted(charges, 0.0) - 1, 0, slopes.size - 1))
+    zero = offsets[segment] - charges[segment] / slopes[segment]
+    return float(zero), slopes
+
+
+def fundamental(time, value, start, period):
+    """Complex amplitude (peak) of the first harmonic of one period, its linear trend removed."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    stop = start + period
+    if period <= 0 or start < time[0] or stop > time[-1]:
+        raise MeasureError("the period to analyse lies outside the record")
+    grid = np.linspace(start, stop, 4097)
+    wave = np.interp(grid, time, value)
+    wave = wave - (wave[0] + (wave[-1] - wave[0]) * (grid - start) / period)
+    turn = np.exp(-2j * np.pi * (grid - start) / period)
+    return complex(2 / period * np.trapezoid(wave * turn, grid))
+
+
+def spur_dbc(kvco, amplitude, fref):
+    """Reference spur of a ripple of peak amplitude on the control, by narrow-band FM."""
+    if kvco <= 0 or fref <= 0:
+        raise MeasureError("the spur needs a positive oscillator gain and reference frequency")
+    if amplitude <= 0:
+        raise MeasureError("the ripple amplitude must be positive")
+    return 20 * math.log10(kvco * amplitude / (2 * fref))
+
+
+def spread_pct(values):
+    """Sample standard deviation as a percentage of the mean."""
+    values = np.asarray(list(values), float)
+    if values.size < 2 or np.any(~np.isfinite(values)):
+        raise MeasureError("a spread needs two finite values or more")
+    mean = float(np.mean(values))
+    if mean == 0:
+        raise MeasureError("a spread of values whose mean is zero")
+    return 100 * float(np.std(values, ddof=1)) / abs(mean)

@@ -1,0 +1,190 @@
+# =============================================================================
+# test_pumpbench.py  known answers for the pump measurements
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from clewlock import measure, pumpbench
+
+PERIOD = 4e-9
+
+
+# Charge in a window
+
+def test_charge_of_a_constant_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, 1e-6)
+    assert measure.window_charge(time, current, 1e-9, 5e-9) == pytest.approx(4e-15, rel=1e-9)
+
+
+def test_charge_keeps_its_sign():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 2e-6, -1e-6)
+    assert measure.window_charge(time, current, 5.05e-9, 9e-9) == pytest.approx(-3.95e-15, rel=1e-6)
+
+
+def test_charge_window_outside_the_record_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charge(time, np.zeros_like(time), 8e-9, 12e-9)
+
+
+def test_charge_needs_matching_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.window_charge(np.linspace(0, 1e-9, 10), np.zeros(9), 0, 1e-9)
+
+
+# Zero-charge offset
+
+def charges(offsets, zero, lag, lead):
+    """Net charge of a pump whose slope changes where the pulses are equal and whose charge is nil at zero."""
+    offsets = np.asarray(offsets)
+    constant = -(lag if zero >= 0 else lead) * zero
+    return constant + np.where(offsets >= 0, lag * offsets, lead * offsets)
+
+
+@pytest.mark.parametrize("zero", [-12e-12, -3e-12, 0.0, 4e-12, 18e-12])
+def test_zero_offset_is_found(zero):
+    offsets = [-25e-12, 0.0, 25e-12]
+    found, slopes = measure.zero_charge_offset(offsets, charges(offsets, zero, 1.16e-4, 1.10e-4))
+    assert found == pytest.approx(zero, abs=1e-15)
+
+
+def test_zero_offset_beyond_the_points_is_extrapolated():
+    offsets = [-25e-12, 0.0, 25e-12]
+    found, _ = measure.zero_charge_offset(offsets, charges(offsets, 40e-12, 1e-4, 1e-4))
+    assert found == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_slopes_are_lead_then_lag():
+    offsets = [0.0, 25e-12, -25e-12]
+    _, slopes = measure.zero_charge_offset(offsets, charges(offsets, 0.0, 1.16e-4, 1.10e-4))
+    assert slopes[0] == pytest.approx(1.10e-4) and slopes[1] == pytest.approx(1.16e-4)
+
+
+def test_charge_falling_with_offset_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_offset([-25e-12, 0.0, 25e-12], [1e-15, 0.0, -1e-15])
+
+
+def test_zero_offset_needs_two_numbers():
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_offset([0.0], [1e-15])
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_offset([0.0, 25e-12], [float("nan"), 1e-15])
+
+
+# Ripple and spur
+
+def test_fundamental_of_a_ripple_on_a_ramp():
+    time = np.linspace(0, 3 * PERIOD, 30001)
+    wave = 0.2 + 1e-3 * np.cos(2 * np.pi * time / PERIOD + 0.3) + 5e3 * time
+    amplitude = measure.fundamental(time, wave, PERIOD, PERIOD)
+    assert abs(amplitude) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_fundamental_ignores_the_second_harmonic():
+    time = np.linspace(0, 2 * PERIOD, 20001)
+    wave = 2e-3 * np.sin(4 * np.pi * time / PERIOD)
+    assert abs(measure.fundamental(time, wave, 0.0, PERIOD)) < 1e-6
+
+
+def test_fundamental_outside_the_record_fails():
+    time = np.linspace(0, PERIOD, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(time, np.zeros_like(time), 0.5 * PERIOD, PERIOD)
+
+
+def test_spur_of_a_known_ripple():
+    # 3.5 GHz/V and 1 mV peak at 250 MHz give a modulation index of 0.014.
+    assert measure.spur_dbc(3.5e9, 1e-3, 250e6) == pytest.approx(20 * math.log10(0.007), abs=1e-9)
+    assert measure.spur_dbc(3.5e9, 2e-3, 250e6) - measure.spur_dbc(3.5e9, 1e-3, 250e6) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_spur_needs_a_ripple_and_a_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(3.5e9, 0.0, 250e6)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(-3.5e9, 1e-3, 250e6)
+
+
+def test_spread_in_percent():
+    assert measure.spread_pct([90.0, 110.0]) == pytest.approx(100 * math.sqrt(200) / 100)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([100.0])
+
+
+# Stimulus and verdicts of the bench
+
+def edges_of(pwl, level=0.35):
+    values = [float(word) for word in pwl.split()]
+    time, value = np.array(values[0::2]), np.array(values[1::2])
+    return measure.crossings(time, value, level)
+
+
+def test_clock_offsets_move_the_edges_the_right_way():
+    edges = edges_of(pumpbench.clock_pwl(0.7, [0.0, 25e-12, -60e-12]))
+    expected = [pumpbench.cycle_start(0), pumpbench.cycle_start(1) + 25e-12, pumpbench.cycle_start(2) - 60e-12]
+    assert np.allclose(edges, expected, rtol=0, atol=0.1e-12)
+
+
+def test_clock_drops_a_missing_edge():
+    edges = edges_of(pumpbench.clock_pwl(0.7, [0.0, None, 0.0]))
+    assert np.allclose(edges, [pumpbench.cycle_start(0), pumpbench.cycle_start(2)], rtol=0, atol=0.1e-12)
+
+
+class Corner:
+    vdd = 0.7
+
+
+def slip_wave(flags, stuck=None):
+    """slip as the lock detector gives it: each verdict from just after the next reference edge."""
+    time = np.linspace(0, pumpbench.cycle_start(len(pumpbench.PLAN) + 1), 20001)
+    slip = np.full_like(time, 0.7)
+    for index in range(len(pumpbench.PLAN)):
+        inside = (time > pumpbench.cycle_start(index + 1) + 40e-12) & (time <= pumpbench.cycle_start(index + 2) + 40e-12)
+        slip[inside] = 0.7 * flags.get(pumpbench.PLAN[index][0], 0)
+    if stuck is not None:
+        slip[time > pumpbench.cycle_start(stuck + 1)] = 0.35
+    return time, slip
+
+
+def test_verdicts_of_a_right_detector():
+    flags = {name: 1 for name in pumpbench.FLAGGED}
+    verdicts = pumpbench.lock_verdicts(Corner, *slip_wave(flags))
+    assert all(verdicts[name] == 1 for name in pumpbench.FLAGGED)
+    assert all(verdicts[name] == 0 for name in pumpbench.UNFLAGGED)
+
+
+def test_verdicts_of_a_detector_that_never_flags():
+    verdicts = pumpbench.lock_verdicts(Corner, *slip_wave({}))
+    assert sum(1 - verdicts[name] for name in pumpbench.FLAGGED) == len(pumpbench.FLAGGED)
+
+
+def test_slip_between_levels_fails():
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.lock_verdicts(Corner, *slip_wave({}, stuck=2))
+
+
+def test_slip_low_while_cleared_fails():
+    time, slip = slip_wave({})
+    slip[:] = 0.0
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.lock_verdicts(Corner, time, slip)
+
+
+def test_worst_phase_error_in_both_orders():
+    assert pumpbench.worst_magnitude([3.0, -14.0, 9.0]) == 14.0
+    assert pumpbench.worst_magnitude([9.0, -14.0, 3.0]) == 14.0
+    assert pumpbench.worst_magnitude([-2.0, 21.0]) == 21.0
+    with pytest.raises(measure.MeasureError):
+        pumpbench.worst_magnitude([])
+
+
+def test_ripple_is_taken_at_the_zero_charge_offset():
+    ripples = {"zero": 1e-3 + 0j, "lag": 2e-3 + 0j, "lead": 0.5e-3 + 0j}
+    assert pumpbench.interpolate_ripple(ripples, 12.5e-12) == pytest.approx(1.5e-3)
+    assert pumpbench.interpolate_ripple(ripples, -25e-12) == pytest.approx(0.5e-3)

@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi schematics test pytest signoff loop tuning bench clean
+.PHONY: all netlist osdi schematics test pytest signoff loop tuning pump bench clean
 .SECONDEXPANSION:
 
 all: netlist osdi
@@ -54,6 +54,12 @@ loop: all
 tuning: all
 	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --tuning doc/img --jobs 4
 
+# Pump bench
+# Static phase error, spur, charge per ps, hold leakage and the lock
+# detector's verdicts over the fixed seeds, at one corner, by hand.
+pump: all
+	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER)
+
 # Block benches
 # make bench BENCH=ring_tune CORNER=ss runs one block bench at one corner.
 CELLS_pfd_phase       := pfd
@@ -68,7 +74,7 @@ CELLS_ring_run        := ring_stage,v2i
 SPICE_ring_run        := spice/ring.spice
 CELLS_v2i_dc          := ring_stage,v2i
 SPICE_v2i_dc          := spice/ring.spice
-CP_CELLS              := cp_slice,cp_driver,cp_buffer,cp_replica,cp_cmfb,bias,lpf
+CP_CELLS              := cp_slice,cp_driver,cp_buffer,cp_replica,cp_cmfb,bias,lpf,lockdet
 CELLS_cp_current      := $(CP_CELLS)
 SPICE_cp_current      := spice/cp.spice
 CELLS_cp_lock         := $(CP_CELLS)

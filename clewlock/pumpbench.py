@@ -24,7 +24,7 @@ WINDOW = 0.2
 MISMATCH = "15m"
 SEEDS = tuple(range(1, 21))
 JOBS = 2
-STEP = "5p"
+STEP = "10p"
 
 # Cycle plan
 # Each run steps the divided clock through these offsets, one reference
@@ -306,6 +306,64 @@ def hold_leak_na(ctx, vd=0.0, seeds=SEEDS, jobs=JOBS):
 
 
 # =============================================================================
+# Preset
+# =============================================================================
+
+def preset_run(ctx, label, start_p, start_n, stop=1.2e-6):
+    """Both filter sides from the given voltages with the pump held and preset asserted.
+
+    Returns the common-mode error against VCM and the differential at 1 us (V).
+    """
+    wave = ctx.folder / f"preset_{label}.txt"
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vhold hold 0 {{vdd}}
+vpreset preset 0 {{vdd}}
+vidle idle 0 0
+.option rshunt=1e10
+xiup vss vdd idle up_n INVx2_ASAP7_75t_L
+xiup2 vss vdd up_n up INVx2_ASAP7_75t_L
+xiupb vss vdd up upb INVx2_ASAP7_75t_L
+xidn vss vdd idle dn_n INVx2_ASAP7_75t_L
+xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L
+xidnb vss vdd dn dnb INVx2_ASAP7_75t_L
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+{pump_instance()}
+xlpf cpp cpn vp vn vss lpf
+xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
+* The filter starts where it was left, every other node at its operating point.
+.ic v(cpp)={start_p} v(xlpf.zp)={start_p} v(vp)={start_p}
+.ic v(cpn)={start_n} v(xlpf.zn)={start_n} v(vn)={start_n}
+.tran 1n {stop:.4e} 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {wave} v(cpp) v(cpn) v(xlpf.zp) v(xlpf.zn) v(vcm)
+.endc
+"""
+    ctx.run(f"preset_{label}", deck(ctx, f"clewlock pump, preset from {label}", body))
+    names = ["v(cpp)", "v(cpn)", "v(xlpf.zp)", "v(xlpf.zn)", "v(vcm)"]
+    time, columns = measure.read_wrdata(wave, names)
+    at = 1e-6
+    vcm = sample(time, columns["v(vcm)"], at)
+    sides = [sample(time, columns[name], at) for name in names[:4]]
+    common = max(abs((sides[0] + sides[1]) / 2 - vcm), abs((sides[2] + sides[3]) / 2 - vcm))
+    differential = max(abs(sides[0] - sides[1]), abs(sides[2] - sides[3]))
+    return common, differential
+
+
+def preset_bench(ctx):
+    vcm = ctx.vdd / 2
+    for label, start_p, start_n in (("discharged", 0.0, 0.0), ("held", vcm + 0.1, vcm - 0.1)):
+        common, differential = preset_run(ctx, label, start_p, start_n)
+        ctx.report(f"preset_{label}_cm_error_mv", common * 1e3)
+        ctx.report(f"preset_{label}_vd_mv", differential * 1e3)
+
+
+# =============================================================================
 # Oscillator gain at 4.0 GHz
 # =============================================================================
 
@@ -383,10 +441,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--preset", action="store_true", help="run the preset start-up cases, then stop")
     args = parser.parse_args(argv)
     try:
         ctx = context(args.corner, "pump")
-        bench(ctx, SEEDS[:args.seeds], args.jobs)
+        if args.preset:
+            preset_bench(ctx)
+        else:
+            bench(ctx, SEEDS[:args.seeds], args.jobs)
     except (BenchError, sim.SimulationError, measure.MeasureError) as error:
         print(f"pump bench: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ xid2 0 vdd dnb dn INVx2_ASAP7_75t_L
 * Pump, bias and filter
 xbias vdd ibias_cp ibias_amp ibias_v2i vcm vdd 0 bias
 NV2I ibias_v2i ibias_v2i vdd vdd pmos_lvt l=40n nfin=4
-xcp up upb dn dnb vdd vdd vdd vdd vdd vdd vdd vdd hold cpp cpn ibias_cp ibias_amp vcm vdd 0 cp
+xcp up upb dn dnb vdd vdd vdd vdd vdd vdd vdd vdd hold 0 cpp cpn ibias_cp ibias_amp vcm vdd 0 cp
 vmp  cpp  inp  0
 vmn  cpn  inn  0
 xlpf inp inn vp vn 0 lpf

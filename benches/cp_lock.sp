@@ -30,7 +30,7 @@ xid2 0 vddl dnb  dn   INVx2_ASAP7_75t_L
 .subckt stage up upb dn dnb cpp cpn inp inn vddp vddb vddl
 xbias vddl ibias_cp ibias_amp ibias_v2i vcm vddb 0 bias
 NV2I ibias_v2i ibias_v2i vddb vddb pmos_lvt l=40n nfin=4
-xcp up upb dn dnb vddl vddl vddl vddl vddl vddl vddl vddl 0 cpp cpn ibias_cp ibias_amp vcm vddp 0 cp
+xcp up upb dn dnb vddl vddl vddl vddl vddl vddl vddl vddl 0 0 cpp cpn ibias_cp ibias_amp vcm vddp 0 cp
 xlpf inp inn vp vn 0 lpf
 .ends
 

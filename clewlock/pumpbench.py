@@ -152,8 +152,11 @@ def deck(ctx, title, body, seed=None):
         lacking = [name for name in used
                    if not re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", ctx.netlist_text)]
         kit.write_text(sim.kit_cells(lacking) if lacking else "* no kit cells needed\n")
-    mismatch = f".param mismatch={MISMATCH}\n.option seed={seed}" if seed is not None else ".param mismatch=0"
-    return "\n".join([title, ctx.header, ".param cwire=0.15f", mismatch, ".option method=trap",
+    # ngspice keeps the first seed option it reads, so the run's own seed goes
+    # ahead of the header's.
+    seed_line = f".option seed={seed}" if seed is not None else "* nominal devices"
+    mismatch = f".param mismatch={MISMATCH}" if seed is not None else ".param mismatch=0"
+    return "\n".join([title, seed_line, ctx.header, ".param cwire=0.15f", mismatch, ".option method=trap",
                       f'.include "{ctx.netlist}"', f'.include "{kit}"', f'.include "{ROOT / "spice" / "cp.spice"}"',
                       body, ".end", ""])
 
@@ -206,7 +209,10 @@ wrdata {wave} i(vmp) i(vmn) v(vcm)
 """
     _, cpu = ctx.run(f"hold_{label}", deck(ctx, "clewlock pump, hold leakage", body, seed))
     time, columns = measure.read_wrdata(wave, ["i(vmp)", "i(vmn)", "v(vcm)"])
-    leak = float(np.mean(columns["i(vmp)"][:3] - columns["i(vmn)"][:3]))
+    # The first point carries the step from the operating point's clamp.
+    if time.size < 4:
+        raise BenchError(f"the hold run {label} wrote {time.size} points")
+    leak = float(np.mean(columns["i(vmp)"][1:4] - columns["i(vmn)"][1:4]))
     return leak, float(columns["v(vcm)"][0]), cpu
 
 
@@ -214,7 +220,7 @@ def analyse(ctx, label, vd, wave, cpu=0.0):
     """Figures of one run of the cycle plan from its waveform file."""
     time, columns = measure.read_wrdata(wave, VECTORS)
     cycles = {name: index for index, (name, _) in enumerate(PLAN)}
-    check_bias(label, time, columns, cycle_start(cycles["zero"]) - 1e-9, STOP)
+    check_bias(label, time, columns, cycle_start(cycles["zero"]), cycle_start(cycles["late"]) - 1e-9)
     differential = (columns["i(vmp)"] - columns["i(vmn)"]) / 2
     charges, offsets = [], []
     for name in CHARGE_CYCLES:
@@ -266,12 +272,12 @@ def sample(time, value, at):
 
 
 def check_bias(label, time, columns, start, stop):
-    """The bias and servo nodes must hold their operating values through the measured cycles.
+    """The bias and servo nodes must hold their operating values through the charge cycles.
 
     The servo gates dip by about 4 mV as the hold is released and recover
-    within a cycle, which the first measured cycle's charge includes.
+    within a nanosecond, inside the first charge cycle's window.
     """
-    for name, limit in (("v(vcm)", 2e-3), ("v(ibias_cp)", 3e-3), ("v(xcp.gate_p)", 6e-3), ("v(xcp.gate_n)", 6e-3)):
+    for name, limit in (("v(vcm)", 2e-3), ("v(ibias_cp)", 3e-3), ("v(xcp.gate_p)", 3e-3), ("v(xcp.gate_n)", 3e-3)):
         first, last = sample(time, columns[name], start), sample(time, columns[name], stop)
         if abs(last - first) > limit:
             raise BenchError(f"run {label}: {name} moved from {first:.4f} to {last:.4f} V across the measured cycles")
@@ -407,6 +413,8 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
     ctx.report("nominal_phase_error_ps", nominal.offset_ps)
     ctx.report("edge_phase_error_ps", runs[1].offset_ps)
     ctx.report("static_phase_error_ps", worst_magnitude(run.offset_ps for run in runs))
+    if len({round(run.offset_ps, 6) for run in seeded_runs}) < len(seeded_runs):
+        raise BenchError("two seeds gave the same phase error, so the seed did not reach the mismatch")
     if len(seeded_runs) >= 2:
         ctx.report("seed_phase_error_sigma_ps", float(np.std([run.offset_ps for run in seeded_runs], ddof=1)))
         icp = [(run.lag_fc_per_ps + run.lead_fc_per_ps) / 2 for run in seeded_runs]

@@ -297,12 +297,12 @@ C {devices/lab_pin.sym} 830 1050 0 0 {name=l222 lab=r5}
 C {devices/lab_pin.sym} 870 1080 0 0 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 870 1050 2 0 {name=l224 lab=vss}
 C {sym/pfet.sym} 1000 900 0 0 {name=NPR7 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1020 870 0 0 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l225 lab=mp1}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l226 lab=r3}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l227 lab=rpulse_n}
 C {devices/lab_pin.sym} 1020 900 2 0 {name=l228 lab=vdd}
 C {sym/pfet.sym} 1150 900 0 0 {name=NPR8 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1170 870 0 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 1170 870 0 0 {name=l229 lab=mp1}
 C {devices/lab_pin.sym} 1130 900 0 0 {name=l230 lab=r6}
 C {devices/lab_pin.sym} 1170 930 0 0 {name=l231 lab=rpulse_n}
 C {devices/lab_pin.sym} 1170 900 2 0 {name=l232 lab=vdd}
@@ -326,6 +326,28 @@ C {devices/lab_pin.sym} 1320 1020 0 0 {name=l245 lab=clear_n}
 C {devices/lab_pin.sym} 1280 1050 0 0 {name=l246 lab=clear}
 C {devices/lab_pin.sym} 1320 1080 0 0 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 1320 1050 2 0 {name=l248 lab=vss}
+T {clear holds rpulse_n low, and NPF1 and NPF2 hold both verdict latches at bad,} 1400 800 0 0 0.25 0.25 {}
+T {so that every latch has one state at the operating point} 1400 830 0 0 0.25 0.25 {}
+C {sym/pfet.sym} 1450 900 0 0 {name=NPR9 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1470 870 0 0 {name=l497 lab=vdd}
+C {devices/lab_pin.sym} 1430 900 0 0 {name=l498 lab=clear}
+C {devices/lab_pin.sym} 1470 930 0 0 {name=l499 lab=mp1}
+C {devices/lab_pin.sym} 1470 900 2 0 {name=l500 lab=vdd}
+C {sym/nfet.sym} 1450 1050 0 0 {name=NNR9 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1470 1020 0 0 {name=l501 lab=rpulse_n}
+C {devices/lab_pin.sym} 1430 1050 0 0 {name=l502 lab=clear}
+C {devices/lab_pin.sym} 1470 1080 0 0 {name=l503 lab=vss}
+C {devices/lab_pin.sym} 1470 1050 2 0 {name=l504 lab=vss}
+C {sym/pfet.sym} 1600 900 0 0 {name=NPF1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l505 lab=vdd}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l506 lab=clear_n}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l507 lab=sa}
+C {devices/lab_pin.sym} 1620 900 2 0 {name=l508 lab=vdd}
+C {sym/pfet.sym} 1750 900 0 0 {name=NPF2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1770 870 0 0 {name=l509 lab=vdd}
+C {devices/lab_pin.sym} 1730 900 0 0 {name=l510 lab=clear_n}
+C {devices/lab_pin.sym} 1770 930 0 0 {name=l511 lab=sc}
+C {devices/lab_pin.sym} 1770 900 2 0 {name=l512 lab=vdd}
 T {error latch: set by either long pulse or by clear, reset by rpulse_n} 40 1200 0 0 0.25 0.25 {}
 C {sym/pfet.sym} 100 1300 0 0 {name=NPE1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l249 lab=vdd}

@@ -362,21 +362,31 @@ def preset_bench(ctx):
 # =============================================================================
 
 def oscillator_gain(ctx, first_band, tries=3):
-    """Band, lock point and KVCO at 4.0 GHz from short tuning runs, stepping toward the target."""
-    band, cpu = first_band, 0.0
+    """Band, lock point, KVCO at 4.0 GHz and whether the ring reaches it, from short tuning runs.
+
+    The runs step toward the target. Where no band tried reaches 4.0 GHz
+    inside the window, the nearest band is used at the window edge, and the
+    last value returned is 0 so that the bench says so.
+    """
+    band, cpu, nearest = first_band, 0.0, None
     for _ in range(tries):
         vd, frequency, seconds = tuning_run(ctx, band, stop=8e-9)
         cpu += seconds
+        coefficients = fit_band(vd, frequency)
         if frequency.min() <= TARGET <= frequency.max():
-            coefficients = fit_band(vd, frequency)
             lock = solve_vd(coefficients, TARGET)
             if abs(lock) <= WINDOW:
-                return band, lock, coefficients[1] + 2 * coefficients[2] * lock, cpu
+                return band, lock, coefficients[1] + 2 * coefficients[2] * lock, cpu, 1
+        miss = min(abs(frequency.max() - TARGET), abs(frequency.min() - TARGET))
+        if nearest is None or miss < nearest[0]:
+            edge = WINDOW if frequency.max() < TARGET else -WINDOW
+            nearest = (miss, band, edge, coefficients[1] + 2 * coefficients[2] * edge)
         step = 1 if np.median(frequency) > TARGET else -1
         if not 0 <= band + step <= 15:
             break
         band += step
-    raise BenchError(f"no band from {first_band} to {band} reaches {TARGET / 1e9:g} GHz inside the window at {ctx.corner}")
+    _, band, edge, kvco = nearest
+    return band, edge, kvco, cpu, 0
 
 
 # =============================================================================
@@ -385,7 +395,8 @@ def oscillator_gain(ctx, first_band, tries=3):
 
 def bench(ctx, seeds=SEEDS, jobs=JOBS):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    band, vd, kvco, _ = oscillator_gain(ctx, int(os.environ.get("CLEWLOCK_FIRST_BAND", "2")))
+    band, vd, kvco, _, reached = oscillator_gain(ctx, int(os.environ.get("CLEWLOCK_FIRST_BAND", "2")))
+    ctx.report("ring_reaches_target", reached)
     ctx.report("band", band)
     ctx.report("lock_vd_mv", vd * 1e3)
     ctx.report("kvco_ghz_per_v", kvco / 1e9)

@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi schematics test pytest signoff loop tuning pump bench clean
+.PHONY: all netlist osdi schematics test pytest signoff loop tuning pump pump_preset bench clean
 .SECONDEXPANSION:
 
 all: netlist osdi
@@ -59,6 +59,10 @@ tuning: all
 # detector's verdicts over the fixed seeds, at one corner, by hand.
 pump: all
 	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER)
+
+# Preset from discharged filter capacitors and from a held 0.2 V differential
+pump_preset: all
+	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER) --preset
 
 # Block benches
 # make bench BENCH=ring_tune CORNER=ss runs one block bench at one corner.

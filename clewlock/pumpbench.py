@@ -3,7 +3,6 @@
 # =============================================================================
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -24,6 +23,8 @@ WINDOW = 0.2
 MISMATCH = "15m"
 SEEDS = tuple(range(1, 21))
 JOBS = 2
+
+# The kit's inverters stop the run with timestep too small at 10 ps here.
 STEP = "5p"
 
 # Cycle plan

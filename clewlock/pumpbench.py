@@ -371,7 +371,13 @@ def oscillator_gain(ctx, first_band, tries=3):
     """
     band, cpu, nearest = first_band, 0.0, None
     for _ in range(tries):
-        vd, frequency, seconds = tuning_run(ctx, band, stop=8e-9)
+        try:
+            vd, frequency, seconds = tuning_run(ctx, band, stop=8e-9)
+        except sim.SimulationError as error:
+            # At ff the kit's cells need a 1 ps step where 2.5 ps stops the run.
+            if "Timestep too small" not in str(error):
+                raise
+            vd, frequency, seconds = tuning_run(ctx, band, stop=8e-9, step=1e-12)
         cpu += seconds
         coefficients = fit_band(vd, frequency)
         if frequency.min() <= TARGET <= frequency.max():

@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi schematics test pytest signoff loop tuning bench clean
+.PHONY: all netlist osdi schematics test pytest signoff loop loop_corners tuning bench clean
 .SECONDEXPANSION:
 
 all: netlist osdi
@@ -49,6 +49,13 @@ CORNER ?= tt
 
 loop: all
 	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --plots doc/img
+
+# The closed loop at every corner, one after another, each log kept
+loop_corners: all
+	@mkdir -p $(BUILD)/run/loop
+	@set -o pipefail; status=0; for corner in tt ff ss; do \
+	    $(PYTHON) -m clewlock.loopbench --corner $$corner 2>&1 | tee $(BUILD)/run/loop/$$corner.out || status=1; \
+	done; exit $$status
 
 # Tuning curves of every band at one corner, four runs at a time
 tuning: all

@@ -5,7 +5,14 @@
 
 Run by signoff as a command bench (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
 and $SIGNOFF_DIR), or by hand with --corner. Every figure is printed as
-"name = value" and names its run in the datasheet.
+"name = value".
+
+The model's agreement (agreement_pct) is the largest difference between the
+model's and the transistors' phase-error responses to the 100 ps reference
+step, as a percentage of the step. Each response is the phase error at every
+reference edge from the first stepped edge on, less the mean error of the
+four locked cycles before the step, and the two are compared cycle by cycle
+over the cycles that both runs hold.
 """
 
 import argparse
@@ -14,12 +21,12 @@ import os
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from clewlock import measure, sim
+from clewlock import measure, model, sim
 from clewlock.loopgain import Filter, crossover
 
 ROOT = sim.ROOT
@@ -29,11 +36,25 @@ PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice", "spice/c
 FREF = 250e6
 DIVIDE = 16
 TARGET = FREF * DIVIDE
-VCM = 0.35
 PHASE_STEP = 100e-12
 TOLERANCE = 1e-12
 HOLD_CYCLES = 10
+STATIC_LIMIT = 25e-12
+JUDGED_ERROR = 3e-12
 LIMIT_MINUTES = 30
+
+# Start in lock
+START_OFFSET = 20e-12
+START_PHASE_LIMIT = 30e-12
+START_FREQUENCY_LIMIT = 5e-4
+TUNE_FREQUENCY_LIMIT = 1e-4
+TUNE_RUNS = 3
+BIAS_TOLERANCE = 10e-3
+BIAS_NODES = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
+
+# Charge per phase error
+CHARGE_OFFSET = 40e-12
+CHARGE_PATTERN = (0.0, 0.0, 1.0, 0.0, -1.0, 0.0)
 
 
 class BenchError(RuntimeError):
@@ -52,6 +73,7 @@ class Context:
     folder: Path
     header: str
     netlist: str
+    vcm: float = 0.0
     figures: dict = field(default_factory=dict)
     plots: str = ""
 
@@ -84,20 +106,34 @@ class Context:
         print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+CORNER_PARAMS = ("res_scale", "cap_scale")
+
+
 def context(corner_name, purpose="loop"):
-    """From signoff's environment if it is set, else for a run by hand."""
+    """From signoff's environment if it is set, else for a run by hand.
+
+    A corner parameter that is missing is an error, never a default.
+    """
     if os.environ.get("SIGNOFF_HEADER"):
-        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                     *(f"SIGNOFF_{key.upper()}" for key in CORNER_PARAMS)):
             if not os.environ.get(name):
                 raise BenchError(f"{name} is not set, though SIGNOFF_HEADER is")
         header = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
-        corner = os.environ["SIGNOFF_CORNER"]
-        params = {key: float(os.environ.get(f"SIGNOFF_{key.upper()}", 1.0)) for key in ("res_scale", "cap_scale")}
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return Context(corner, float(os.environ["SIGNOFF_VDD"]), params, folder, header, os.environ["SIGNOFF_NETLIST"])
+        params = {key: number(os.environ[f"SIGNOFF_{key.upper()}"], f"SIGNOFF_{key.upper()}")
+                  for key in CORNER_PARAMS}
+        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+        return Context(os.environ["SIGNOFF_CORNER"], vdd, params, Path(os.environ["SIGNOFF_DIR"]),
+                       header, os.environ["SIGNOFF_NETLIST"])
+
     table = sim.corners()
     if corner_name not in table:
         raise BenchError(f"no corner named {corner_name}; the corners are {', '.join(table)}")
+    corner = table[corner_name]
+    params = dict(corner.get("params", {}))
+    missing = [key for key in CORNER_PARAMS if key not in params]
+    if missing:
+        raise BenchError(f"corner {corner_name} has no {', '.join(missing)}")
     folder = ROOT / "build" / "run" / purpose / corner_name
     folder.mkdir(parents=True, exist_ok=True)
     cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
@@ -107,13 +143,54 @@ def context(corner_name, purpose="loop"):
     text = "\n".join(path.read_text() for path in cells)
     used = sorted(set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", text)))
     netlist.write_text(text + "\n" + sim.kit_cells(used))
-    corner = table[corner_name]
     header = sim.header(corner_name).replace(".param cwire=0.15f\n", "").replace(".param mismatch=0\n", "")
-    return Context(corner_name, corner["vdd"], dict(corner.get("params", {})), folder, header, str(netlist))
+    return Context(corner_name, float(corner["vdd"]), params, folder, header, str(netlist))
+
+
+def number(text, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{name} is {text!r}, not a number") from None
 
 
 # =============================================================================
-# Waveforms
+# Instances
+# =============================================================================
+
+def subckt_ports(path, name):
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", Path(path).read_text())
+    if not found:
+        raise BenchError(f"{path} holds no subcircuit {name}")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def instance(line_name, cell, path, nets):
+    """An instance line that connects the subcircuit's ports by name."""
+    ports = subckt_ports(path, cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"{cell} has ports {', '.join(missing)} that the bench does not connect")
+    return f"{line_name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def pump(outp="cpp", outn="cpn", enable="en", hold="hold", prefix=""):
+    """The one pump instance of every bench. Preset, where the pump has it, is tied low."""
+    nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": hold, "preset": "vss",
+            "outp": outp, "outn": outn, "ibias_cp": "ibias_cp", "ibias_amp": "ibias_amp",
+            "vcm": "vcm", "vdd": "vdd", "vss": "vss"}
+    nets.update({f"en{slice_}": enable for slice_ in range(8)})
+    return instance(f"{prefix}xcp", "cp", ROOT / "spice" / "cp.spice", nets)
+
+
+def top(nets):
+    """The analog top, with its new control ports tied off where the top has them."""
+    wired = {"preset": "vss", "slip": "slip", "dn_out": "dn_out"} | nets
+    return instance("xip", "clewlock", ROOT / "spice" / "clewlock.spice", wired)
+
+
+# =============================================================================
+# Waveforms and listings
 # =============================================================================
 
 def wave_commands(path, vectors):
@@ -123,6 +200,22 @@ def wave_commands(path, vectors):
 
 def read_wave(path, vectors):
     return measure.read_wrdata(path, vectors)
+
+
+def read_listing(path, needed=()):
+    """Node voltages of an ngspice 'print all' listing, lower-cased names, branch currents left out."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: no operating point listing")
+    points = {}
+    for line in path.read_text().splitlines():
+        found = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and "#" not in found.group(1):
+            points[found.group(1).lower()] = float(found.group(2))
+    missing = [name for name in needed if name not in points]
+    if missing:
+        raise BenchError(f"{path}: no node {', '.join(missing)}")
+    return points
 
 
 def reference_pwl(vdd, start, stop, shift_at=None, shift=0.0, edge=25e-12):
@@ -137,17 +230,166 @@ def reference_pwl(vdd, start, stop, shift_at=None, shift=0.0, edge=25e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
+def window_mean(times, values, start, stop):
+    keep = (times >= start) & (times <= stop)
+    if not keep.any():
+        raise BenchError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(values[keep]))
+
+
+def check_bias(found, expected, tolerance=BIAS_TOLERANCE):
+    """Bias nodes against their operating values: (node, found, expected, within) for each."""
+    rows = []
+    for name in BIAS_NODES:
+        if name not in found or name not in expected:
+            raise BenchError(f"bias node {name} was not read")
+        rows.append((name, found[name], expected[name], abs(found[name] - expected[name]) <= tolerance))
+    return rows
+
+
+def report_bias(ctx, run, rows):
+    for name, value, expected, _ in rows:
+        label = name.split(".")[-1]
+        ctx.report(f"{run}_{label}_v", value, 4)
+        ctx.report(f"{run}_{label}_op_v", expected, 4)
+    off = [f"{name} {value:.4f} V against {expected:.4f} V" for name, value, expected, within in rows if not within]
+    if off:
+        raise BenchError(f"{run} run: bias off its operating point before the step ({'; '.join(off)})")
+
+
 # =============================================================================
-# Block measurements at the corner
+# Bias and pump at the corner
+# =============================================================================
+
+def pump_drive(up, dn):
+    """Static up and dn for the pump's drivers, through kit inverters as from the detector."""
+    return "\n".join([f"xiup vss vdd {up} up_n INVx2_ASAP7_75t_L",
+                      "xiup2 vss vdd up_n up INVx2_ASAP7_75t_L",
+                      "xiupb vss vdd up upb INVx2_ASAP7_75t_L",
+                      f"xidn vss vdd {dn} dn_n INVx2_ASAP7_75t_L",
+                      "xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L",
+                      "xidnb vss vdd dn dnb INVx2_ASAP7_75t_L"])
+
+
+def bias_point(ctx, vd, vcm, name="bias_point"):
+    """Operating point of bias, idle pump and V-to-I, with the filter nodes held at the control point."""
+    listing = ctx.folder / f"{name}.txt"
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vhold hold 0 0
+.option rshunt=1e10
+vidle idle 0 0
+{pump_drive("idle", "idle")}
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+{pump()}
+xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
+vheldp cpp 0 {vcm + vd / 2}
+vheldn cpn 0 {vcm - vd / 2}
+vctlp vp 0 {vcm + vd / 2}
+vctln vn 0 {vcm - vd / 2}
+.control
+op
+print all > {listing}
+.endc
+"""
+    ctx.run(name, ctx.deck("clewlock bias point", body))
+    return read_listing(listing, BIAS_NODES)
+
+
+@dataclass
+class PumpGain:
+    lag: float       # A, charge per second of phase error, divided clock late
+    lead: float      # A, divided clock early
+    reset_time: float
+
+    @property
+    def icp(self):
+        return (self.lag + self.lead) / 2
+
+    @property
+    def mismatch(self):
+        return (self.lag - self.lead) / self.icp
+
+
+def pump_gain(ctx, vd):
+    """Charge per ps of phase error and the reset on-time, from the detector and pump at two offsets."""
+    period = 1 / FREF
+    start = 2e-9
+    stop = start + len(CHARGE_PATTERN) * period
+    reference, divided = [(0.0, 0.0)], [(0.0, 0.0)]
+    for cycle, sign in enumerate(CHARGE_PATTERN):
+        for points, edge in ((reference, start + cycle * period),
+                             (divided, start + cycle * period + sign * CHARGE_OFFSET)):
+            points += [(edge - 12.5e-12, 0.0), (edge + 12.5e-12, ctx.vdd),
+                       (edge + period / 2 - 12.5e-12, ctx.vdd), (edge + period / 2 + 12.5e-12, 0.0)]
+    text = {name: " ".join(f"{t:.6e} {v:g}" for t, v in points)
+            for name, points in (("ref", reference), ("div", divided))}
+    wave = ctx.folder / "pump_gain.txt"
+    vectors = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vheldp)", "i(vheldn)"]
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vhold hold 0 0
+vclear clear 0 0
+.option rshunt=1e10
+vref ref_src 0 pwl({text["ref"]})
+vdiv div_src 0 pwl({text["div"]})
+xrefa vss vdd ref_src ref_n INVx2_ASAP7_75t_L
+xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
+xdiva vss vdd div_src div_n INVx1_ASAP7_75t_L
+xdivb vss vdd div_n div INVx1_ASAP7_75t_L
+xpfd ref div clear up upb dn dnb vdd vss pfd
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+{pump()}
+* The outputs are held at the control point to read the pumped charge.
+vheldp cpp 0 {ctx.vcm + vd / 2}
+vheldn cpn 0 {ctx.vcm - vd / 2}
+.tran 1p {stop:.4e} 0 2.5p
+{wave_commands(wave, vectors)}
+"""
+    _, cpu = ctx.run("pump_gain", ctx.deck("clewlock detector and pump gain", body))
+    times, columns = read_wave(wave, vectors)
+    level = ctx.vdd / 2
+    ref_edges = measure.crossings(times, columns["v(ref)"], level)
+    div_edges = measure.crossings(times, columns["v(div)"], level)
+    if ref_edges.size != len(CHARGE_PATTERN) or div_edges.size != len(CHARGE_PATTERN):
+        raise BenchError(f"pump gain run: {ref_edges.size} reference and {div_edges.size} divided edges "
+                         f"for {len(CHARGE_PATTERN)} cycles")
+    phases = div_edges - ref_edges
+    # Current into a holding source is charge that the pump put on that output.
+    charges = [(measure.charge(times, columns["i(vheldp)"], edge - 1e-9, edge + period - 1e-9)
+                - measure.charge(times, columns["i(vheldn)"], edge - 1e-9, edge + period - 1e-9)) / 2
+               for edge in ref_edges]
+    used = slice(1, None)
+    lag, lead = measure.charge_per_phase(phases[used], charges[used])
+    zero = [index for index, sign in enumerate(CHARGE_PATTERN) if sign == 0 and index > 0]
+    pulses = [measure.pulses(times, columns[name], level) for name in ("v(up)", "v(dn)")]
+    starts = np.concatenate([begins for begins, _ in pulses])
+    widths = np.concatenate([lengths for _, lengths in pulses])
+    centred = [width for width, begin in zip(widths, starts)
+               if any(abs(begin - ref_edges[index]) < 0.5e-9 for index in zero)]
+    if not centred:
+        raise BenchError("pump gain run: no detector pulse in a zero-offset cycle")
+    return PumpGain(lag, lead, float(np.mean(centred))), cpu
+
+
+# =============================================================================
+# Ring tuning at the corner
 # =============================================================================
 
 def band_code(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
+def band_sources(band, prefix="vb", node="b"):
+    return "\n".join(f"{prefix}{bit} {node}{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
+
+
 def tuning_run(ctx, band, low=-0.15, high=0.15, stop=12e-9, step=2.5e-12):
     """Ring and V-to-I with the real bias and tap loads, control ramped across the window."""
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
     wave = ctx.folder / f"tuning_{band}.txt"
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -156,11 +398,10 @@ vss vss 0 0
 * a shunt to find an operating point.
 vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 .option rshunt=1e10
-{bits}
-* The control ramps slowly, so the ring follows it cycle by cycle.
+{band_sources(band)}
 vcontrol vd 0 pwl(0 {low} 3n {low} {stop * 0.95:.4e} {high})
-evp vp 0 vol='{VCM} + v(vd)/2'
-evn vn 0 vol='{VCM} - v(vd)/2'
+evp vp 0 vol='{ctx.vcm} + v(vd)/2'
+evn vn 0 vol='{ctx.vcm} - v(vd)/2'
 vbias bias_en 0 {{vdd}}
 xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
@@ -191,10 +432,15 @@ class Tuning:
     lock_vd: float
     kvco: float
 
+    def through_target(self):
+        """The fitted curve moved to pass through the target at the lock point."""
+        c0, c1, c2 = self.coefficients
+        offset = TARGET - (c0 + c1 * self.lock_vd + c2 * self.lock_vd ** 2)
+        return np.array([c0 + offset, c1, c2])
+
 
 def fit_band(vd, freq):
-    coefficients = np.polynomial.polynomial.polyfit(vd, freq, 2)
-    return coefficients
+    return np.polynomial.polynomial.polyfit(vd, freq, 2)
 
 
 def solve_vd(coefficients, target):
@@ -208,177 +454,223 @@ def solve_vd(coefficients, target):
     return min(real, key=abs)
 
 
-def choose_band(ctx, first_band):
+def next_band(tried, band):
+    """The next band to try: one step towards the target, or a jump once two bands give the step size."""
+    centre = tried[band][0]
+    step = 1 if centre > TARGET else -1
+    others = [other for other in tried if other != band]
+    if others:
+        other = min(others, key=lambda key: abs(key - band))
+        ratio = math.log(tried[other][0] / centre) / (other - band)
+        if ratio < 0:
+            step = int(np.clip(round(math.log(TARGET / centre) / ratio), -4, 4)) or step
+    return band + step
+
+
+def choose_band(ctx, first_band, runs=6):
     """The band whose fitted curve reaches the target nearest mid-window."""
     tried, band, best = {}, first_band, None
-    for _ in range(6):
+    for _ in range(runs):
         vd, freq, _ = tuning_run(ctx, band)
         coefficients = fit_band(vd, freq)
         tried[band] = coefficients
-        middle = coefficients[0]
         if freq.min() <= TARGET <= freq.max():
             lock = solve_vd(coefficients, TARGET)
             if best is None or abs(lock) < abs(best.lock_vd):
                 best = Tuning(band, coefficients, lock, coefficients[1] + 2 * coefficients[2] * lock)
             if abs(lock) < 0.05:
                 break
-        step = 1 if middle > TARGET else -1
-        band += step
+        band = next_band(tried, band)
         if band in tried or not 0 <= band <= 15:
             break
     if best is None:
-        raise BenchError(f"no band tried ({', '.join(map(str, tried))}) reaches {TARGET / 1e9:g} GHz at {ctx.corner}")
+        reach = ", ".join(f"band {band} {np.polynomial.polynomial.polyval(0.15, c) / 1e9:.3f} GHz"
+                          for band, c in sorted(tried.items()))
+        raise BenchError(f"no band tried reaches {TARGET / 1e9:g} GHz at {ctx.corner} "
+                         f"(at +0.15 V: {reach})")
     return best
 
 
-def pump_drive(up, dn):
-    """Static up and dn for the pump's drivers, through kit inverters as from the detector."""
-    return "\n".join([f"xiup vss vdd {up} up_n INVx2_ASAP7_75t_L",
-                      "xiup2 vss vdd up_n up INVx2_ASAP7_75t_L",
-                      "xiupb vss vdd up upb INVx2_ASAP7_75t_L",
-                      f"xidn vss vdd {dn} dn_n INVx2_ASAP7_75t_L",
-                      "xidn2 vss vdd dn_n dn INVx2_ASAP7_75t_L",
-                      "xidnb vss vdd dn dnb INVx2_ASAP7_75t_L"])
+# =============================================================================
+# Lock point of the whole deck's ring
+# =============================================================================
+
+@dataclass
+class LockPoint:
+    vd: float
+    frequency: float
+    divided: np.ndarray       # divided edges of the held deck
+    reference_delay: float    # reference pin to detector input
+    runs: int
 
 
-def pump_current(ctx, vd=0.0):
-    """Icp of each direction, from the currents into the held outputs."""
-    results = {}
-    for case, (up, dn) in {"none": (0, 0), "up": (1, 0), "dn": (0, 1)}.items():
-        body = f"""
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-ven en 0 {{vdd}}
-vhold hold 0 0
-.option rshunt=1e10
-vup upin 0 {{{up}*vdd}}
-vdn dnin 0 {{{dn}*vdd}}
-{pump_drive("upin", "dnin")}
-xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
-* The outputs are held at the control point to read the pump's current.
-vheldp cpp 0 {VCM + vd / 2}
-vheldn cpn 0 {VCM - vd / 2}
-.tran 1p 3n
-.meas tran held_p avg i(vheldp) from=2n to=3n
-.meas tran held_n avg i(vheldn) from=2n to=3n
-"""
-        log, _ = ctx.run(f"pump_{case}", ctx.deck(f"clewlock pump current, {case}", body))
-        found = sim.values(log)
-        for name in ("held_p", "held_n"):
-            if name not in found:
-                raise BenchError(f"pump run {case}: no measure {name}")
-        results[case] = (found["held_p"], found["held_n"])
-    # Current out of the pump into an output flows into the holding source.
-    up = results["up"][0] - results["none"][0]
-    dn = -(results["dn"][0] - results["none"][0])
-    return up, dn
+def control_sources(vcm, vd):
+    return f"vctlp vp 0 {vcm + vd / 2:.6f}\nvctln vn 0 {vcm - vd / 2:.6f}"
 
 
-def bias_point(ctx, vd):
-    """Node voltages of bias, pump and V-to-I at the control point, pump idle.
+def start_sources(release):
+    """Control ports as the logic holds them after standby exit, up to release."""
+    lines = ["vrun run 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+             "ven en 0 {vdd}",
+             "vhold hold 0 0",
+             f"vclear pfd_clear 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
+             "vrestart restart 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)"]
+    # M - 1 = 7 selects M = 8, so N = 16.
+    lines += [f"vm{bit} m{bit} 0 {{vdd}}" for bit in range(3)]
+    return "\n".join(lines)
 
-    The settling run, with the oscillator source beside the transistors,
-    finds no operating point, and its bias loop needs about 100 ns to start
-    from zero. It starts from uic with these voltages instead.
-    """
-    listing = ctx.folder / "bias_point.txt"
+
+def held_run(ctx, band, vd, index, stop=9e-9, reference_start=2e-9):
+    """The top's ring, divider, detector inputs and bias at a static control, detector cleared."""
+    wave = ctx.folder / f"lock_point_{index}.txt"
+    vectors = ["v(ph0)", "v(div)", "v(ref)"]
     body = f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-ven en 0 {{vdd}}
-vhold hold 0 0
 .option rshunt=1e10
-vidle idle 0 0
-{pump_drive("idle", "idle")}
+{start_sources(stop)}
+{band_sources(band, "vband", "band")}
+vref ref_src 0 pwl({reference_pwl(ctx.vdd, reference_start, stop)})
+rref ref_src ref_clk 50
+{control_sources(ctx.vcm, vd)}
+xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
+xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
+xpfd ref div pfd_clear up upb dn dnb vdd vss pfd
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
-xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
-* The filter nodes are held at the control point.
-vheldp cpp 0 {VCM + vd / 2}
-vheldn cpn 0 {VCM - vd / 2}
-vctlp vp 0 {VCM + vd / 2}
-vctln vn 0 {VCM - vd / 2}
-.control
-op
-print all > {listing}
-.endc
+xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
+xring starve_p starve_n band0 band1 band2 band3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+xdiv2 ph0 run half half_b vdd vss div2
+xcount half m0 m1 m2 restart div vdd vss counter
+xdivout vss vdd div div_out_n INVx1_ASAP7_75t_L
+xdivoutb vss vdd div_out_n div_out INVx1_ASAP7_75t_L
+xgate0 ph0 en gated0 vdd vss outgate
+xgate1 ph2 en gated1 vdd vss outgate
+xgate2 ph4 en gated2 vdd vss outgate
+xgate3 ph6 en gated3 vdd vss outgate
+.tran 2.5p {stop:.4e}
+{wave_commands(wave, vectors)}
 """
-    ctx.run("bias_point", ctx.deck("clewlock bias point", body))
-    points = {}
-    for line in listing.read_text().splitlines():
-        found = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found and "#" not in found.group(1):
-            points[found.group(1).lower()] = float(found.group(2))
-    wanted = [name for name in points if name.split(".")[0] in ("xbias", "xcp", "xv2i")
-              or name in ("up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ibias_v2i", "vcm", "starve_p", "starve_n")]
-    if "xbias.pg" not in points or len(wanted) < 50:
-        raise BenchError(f"the bias point listing {listing} holds {len(wanted)} of the nodes it needs")
-    return {name: points[name] for name in wanted}
+    _, cpu = ctx.run(f"lock_point_{index}", ctx.deck("clewlock ring at its lock point", body))
+    times, columns = read_wave(wave, vectors)
+    level = ctx.vdd / 2
+    ring = measure.crossings(times, columns["v(ph0)"], level)
+    ring = ring[ring > 3e-9]
+    if ring.size < 10:
+        raise BenchError(f"lock point run {index}: {ring.size} ring cycles after 3 ns")
+    frequency = (ring.size - 1) / (ring[-1] - ring[0])
+    divided = measure.crossings(times, columns["v(div)"], level)
+    reference = measure.crossings(times, columns["v(ref)"], level)
+    nominal = reference_start + np.arange(reference.size) / FREF
+    if reference.size < 1 or divided.size < 2:
+        raise BenchError(f"lock point run {index}: {reference.size} reference and {divided.size} divided edges")
+    return frequency, divided, float(np.mean(reference - nominal)), cpu
 
 
-def ic_lines(points, prefix=""):
-    return "\n".join(f".ic v({prefix}{name})={value:.6g}" for name, value in points.items())
+def lock_point(ctx, tuning):
+    """Static control that puts the top's ring on the target, by a bounded number of static runs."""
+    vd = tuning.lock_vd
+    for index in range(TUNE_RUNS):
+        frequency, divided, delay, _ = held_run(ctx, tuning.band, vd, index)
+        error = frequency / TARGET - 1
+        if abs(error) <= TUNE_FREQUENCY_LIMIT:
+            return LockPoint(vd, frequency, divided, delay, index + 1)
+        vd -= (frequency - TARGET) / tuning.kvco
+    raise BenchError(f"the ring stays {error * 100:.3f}% off {TARGET / 1e9:g} GHz after {TUNE_RUNS} static runs")
 
 
 # =============================================================================
 # Settling with the behavioural oscillator and divider
 # =============================================================================
 
-def settling_run(ctx, tuning, points, stop=500e-9, step_at=40e-9):
-    """Transistor detector, pump, bias, filter and V-to-I, with the oscillator and divider behavioural."""
+def start_phase(coefficients, vd, first_edge):
+    """Start phase (in ring cycles over N) that puts a divided edge on the first reference edge."""
+    frequency = float(np.polynomial.polynomial.polyval(vd, coefficients))
+    cycles = frequency * first_edge / DIVIDE
+    return math.ceil(cycles) - cycles
+
+
+def settling_times(tuning):
+    """First reference edge and the step, which falls on the sixth edge."""
+    first_edge = 1.25 * DIVIDE / TARGET
+    return first_edge, first_edge + 5 / FREF - 1e-9
+
+
+def settling_body(ctx, tuning, stop, operating=None):
+    """Transistor detector, pump, bias, filter and V-to-I, with the oscillator and divider behavioural.
+
+    Without operating, the body finds the deck's operating point with the
+    divided output held at its start level. With it, every listed node is
+    preset and the run starts from uic.
+    """
     vd = tuning.lock_vd
-    c0, c1, c2 = tuning.coefficients
-    # The run starts from uic with the pump held and the detector cleared
-    # while the bias settles. The divided output starts low and its second
-    # rising edge meets the first reference edge after the release.
-    first_edge = 1.25 * DIVIDE / float(np.polynomial.polynomial.polyval(vd, tuning.coefficients))
+    coefficients = tuning.through_target()
+    first_edge, step_at = settling_times(tuning)
     release = first_edge - 1e-9
-    wave = ctx.folder / "settling.txt"
-    body = f"""
+    phase = start_phase(coefficients, vd, first_edge)
+    divided_high = 0 < phase % 1.0 < 0.5
+    if operating is None:
+        listing = ctx.folder / "settling_op.txt"
+        oscillator = f"vdivraw div_raw 0 {ctx.vdd if divided_high else 0}"
+        analysis = f".control\nop\nprint all > {listing}\n.endc"
+        start = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))
+    else:
+        oscillator = f"""nvco vp vn ring div_raw vss vcomodel
+* The start phase is written as a number, because a .param in this model
+* card failed the operating point.
+.model vcomodel vco f0={coefficients[0]:.6e} kvco={coefficients[1]:.6e} k2={coefficients[2]:.6e} ndiv={DIVIDE} phase={phase:.9f} vdd={{vdd}}"""
+        wave = ctx.folder / "settling.txt"
+        analysis = f"""* The step is held to 5 ps. With 10 ps or more the kit's inverters failed to
+* converge on their edges next to the fast oscillator source.
+.tran 2.5p {stop:.4e} 0 5p uic
+{wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)', *(f'v({node})' for node in BIAS_NODES)])}"""
+        start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
+    return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
-vhold hold 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)
+vhold hold 0 0
+vclear clear 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, first_edge, stop, step_at, PHASE_STEP)})
-* Reference through the top's input buffer
 xrefa vss vdd ref_src ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
-xpfd ref div hold up upb dn dnb vdd vss pfd
-xcp up upb dn dnb en en en en en en en en hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
+xpfd ref div clear up upb dn dnb vdd vss pfd
+{pump()}
 xlpf cpp cpn vp vn vss lpf
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
 * Behavioural oscillator and divider fitted to this corner's ring bench
-nvco vp vn ring div_raw vss vcomodel
-* The start phase is written as a number, because a .param in this model
-* card failed the operating point.
-.model vcomodel vco f0={c0:.6e} kvco={c1:.6e} k2={c2:.6e} ndiv={DIVIDE} phase={start_phase(tuning, vd, first_edge):.9f} vdd={{vdd}}
+{oscillator}
 xdiva vss vdd div_raw div_n INVx1_ASAP7_75t_L
 xdivb vss vdd div_n div INVx1_ASAP7_75t_L
-.ic v(cpp)={VCM + vd / 2} v(cpn)={VCM - vd / 2} v(vp)={VCM + vd / 2} v(vn)={VCM - vd / 2}
-+ v(xlpf.zp)={VCM + vd / 2} v(xlpf.zn)={VCM - vd / 2}
-{ic_lines(points)}
-* The step is held to 5 ps. With 10 ps or more the kit's inverters failed to
-* converge on their edges next to the fast oscillator source.
-.tran 2.5p {stop:.4e} 0 5p uic
-{wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)'])}
+{start}
+{analysis}
 """
-    log, cpu = ctx.run("settling", ctx.deck("clewlock settling, behavioural oscillator", body))
-    times, columns = read_wave(wave, ["v(ref)", "v(div)", "v(vp)", "v(vn)"])
+
+
+def filter_ic(vcm, vd):
+    return [("cpp", vcm + vd / 2), ("cpn", vcm - vd / 2), ("vp", vcm + vd / 2), ("vn", vcm - vd / 2),
+            ("xlpf.zp", vcm + vd / 2), ("xlpf.zn", vcm - vd / 2)]
+
+
+def settling_run(ctx, tuning, stop):
+    """The settling run from uic, every node preset from the deck's own operating point."""
+    _, cpu_op = ctx.run("settling_op", ctx.deck("clewlock settling, operating point",
+                                                settling_body(ctx, tuning, stop)))
+    operating = read_listing(ctx.folder / "settling_op.txt", ("vdd", "en", "clear", *BIAS_NODES))
+    if not math.isclose(operating["vdd"], ctx.vdd, abs_tol=1e-6):
+        raise BenchError(f"settling operating point: vdd is {operating['vdd']:g} V, not {ctx.vdd:g} V")
+    _, cpu = ctx.run("settling", ctx.deck("clewlock settling, behavioural oscillator",
+                                          settling_body(ctx, tuning, stop, operating)))
+    vectors = ["v(ref)", "v(div)", "v(vp)", "v(vn)", *(f"v({node})" for node in BIAS_NODES)]
+    times, columns = read_wave(ctx.folder / "settling.txt", vectors)
+    _, step_at = settling_times(tuning)
+    found = {node: window_mean(times, columns[f"v({node})"], step_at - 4e-9, step_at - 0.5e-9)
+             for node in BIAS_NODES}
     reference = measure.crossings(times, columns["v(ref)"], ctx.vdd / 2)
     divided = measure.crossings(times, columns["v(div)"], ctx.vdd / 2)
     errors = measure.phase_errors(reference, divided)
-    return reference, errors, (times, columns["v(vp)"] - columns["v(vn)"]), cpu
-
-
-def start_phase(tuning, vd, first_edge):
-    """Start phase (in ring cycles over N) that puts a divided edge on the first reference edge."""
-    c0 = tuning.coefficients[0]
-    # The model's phase runs at f0 plus the excess from vd, both from t = 0.
-    frequency = c0 + tuning.coefficients[1] * vd + tuning.coefficients[2] * vd * vd
-    cycles = (c0 * first_edge + (frequency - c0) * first_edge) / DIVIDE
-    return math.ceil(cycles) - cycles
+    control = (times, columns["v(vp)"] - columns["v(vn)"])
+    return reference, errors, control, check_bias(found, operating), cpu + cpu_op
 
 
 def settle_figures(reference, errors, step_at):
@@ -387,159 +679,266 @@ def settle_figures(reference, errors, step_at):
     return final, settle
 
 
+def model_response(ctx, tuning, gain, stop):
+    """The behavioural loop of clewlock.model at this corner's measurements.
+
+    The model's control is taken about the lock point, so that its
+    oscillator starts on the target with its divided edge on the first
+    reference edge. The filter and pump are linear, so the shift leaves the
+    response as it is.
+    """
+    first_edge, step_at = settling_times(tuning)
+    loop = replace(model.Loop(), f0=TARGET, kvco=tuning.kvco, k2=tuning.coefficients[2],
+                   n=DIVIDE, fref=FREF, icp=gain.icp, mismatch=gain.mismatch, reset_time=gain.reset_time,
+                   vp0=ctx.vcm, vn0=ctx.vcm, first_edge=first_edge, step=PHASE_STEP, step_time=step_at, stop=stop)
+    result = model.simulate(loop, ctx.folder / "model", ctx.corner, "model_step")
+    errors = measure.phase_errors(result.ref_edges, result.div_edges)
+    return result.ref_edges, errors, result.cpu_seconds
+
+
 # =============================================================================
 # Whole transistor deck
 # =============================================================================
 
-def top_deck(ctx, band, vd, stop, ref_start=None, ref_offset=0.0, hold_until=1e-9):
-    """The whole IP on transistors, with its control ports driven as the logic would hold them."""
-    bits = "\n".join(f"vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
-    # M - 1 = 7 selects M = 8, so N = 16.
-    modulus = "\n".join(f"vm{bit} m{bit} 0 {{vdd}}" for bit in range(3))
-    if ref_start is None:
-        reference = "vref ref_clk 0 0"
-    else:
-        reference = f"vref ref_src 0 pwl({reference_pwl(ctx.vdd, ref_start + ref_offset, stop)})\n" \
-                    f"rref ref_src ref_clk 50"
-    hold = (f"vhold hold 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)\n"
-            f"vclear pfd_clear 0 pwl(0 {{vdd}} {hold_until:.4e} {{vdd}} {hold_until + 20e-12:.4e} 0)")
+def top_deck(ctx, band, vd, stop, release, reference_edge):
+    """The whole IP on transistors, its control ports driven as the logic holds them after standby exit.
+
+    The pump is never held, so its servo stays at its operating point, and
+    the detector stays cleared until just before the first reference edge,
+    so the pump never runs without the reference.
+    """
+    nets = {name: name for name in ("ref_clk", "run", "hold", "pfd_clear", "restart", "m0", "m1", "m2",
+                                    "clk0", "clk90", "clk180", "clk270", "div_out", "vdd", "vss")}
+    nets |= {f"band{bit}": f"band{bit}" for bit in range(4)}
+    nets |= {name: "en" for name in (*(f"en{slice_}" for slice_ in range(8)), "bias_en",
+                                     *(f"gate_en{gate}" for gate in range(4)))}
+    start = " ".join(f"v(xip.{node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-* The ring starts from its standby state, with the pump held and the
-* detector cleared, as after a standby exit. Held so, the deck finds its
-* operating point. The dynamic divider nodes need a shunt for it.
-vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
-ven en 0 {{vdd}}
+* The ring starts from standby. The dynamic divider nodes need a shunt to
+* find the operating point.
 .option rshunt=1e10
-{bits}
-{modulus}
-{hold}
-vrestart restart 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
-{reference}
-xip ref_clk band0 band1 band2 band3 m0 m1 m2 run hold pfd_clear restart
-+ en en en en en en en en en en en en en
-+ clk0 clk90 clk180 clk270 div_out vdd vss clewlock
+{start_sources(release)}
+{band_sources(band, "vband", "band")}
+vref ref_src 0 pwl({reference_pwl(ctx.vdd, reference_edge, stop)})
+rref ref_src ref_clk 50
+{top(nets)}
 * PHY loads
 cload0 clk0 0 20f
 cload1 clk90 0 20f
 cload2 clk180 0 20f
 cload3 clk270 0 20f
-.ic v(xip.cpp)={VCM + vd / 2} v(xip.cpn)={VCM - vd / 2} v(xip.vp)={VCM + vd / 2} v(xip.vn)={VCM - vd / 2}
-+ v(xip.xlpf.zp)={VCM + vd / 2} v(xip.xlpf.zn)={VCM - vd / 2}
+.ic {start}
 .tran 2.5p {stop:.4e}
 """
 
 
-def whole_cost(ctx, band, vd):
-    """CPU seconds of 2 ns of the whole deck."""
-    body = top_deck(ctx, band, vd, 2e-9) + wave_commands(ctx.folder / "whole_2ns.txt", ["v(xip.div)", "v(xip.ph0)"])
-    _, cpu = ctx.run("whole_2ns", ctx.deck("clewlock whole deck, 2 ns", body))
-    return cpu
+WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.vn)", "i(vdd)",
+                 *(f"v(xip.{node})" for node in BIAS_NODES)]
 
 
-def whole_in_lock(ctx, band, vd, offset=30e-12, cycles=HOLD_CYCLES):
-    """Ten reference cycles on transistors, started in lock with the reference leading by offset."""
-    # Pass 1: pump held and detector cleared, to find where the divided edges fall.
-    hold_until = 8e-9
-    probe = ctx.folder / "whole_probe.txt"
-    body = top_deck(ctx, band, vd, hold_until, hold_until=hold_until) + wave_commands(probe, ["v(xip.div)", "v(xip.ph0)"])
-    _, cpu_probe = ctx.run("whole_probe", ctx.deck("clewlock whole deck, divided edges", body))
-    times, columns = read_wave(probe, ["v(xip.div)", "v(xip.ph0)"])
-    divided = measure.crossings(times, columns["v(xip.div)"], ctx.vdd / 2)
-    if divided.size < 2:
-        raise BenchError(f"the whole deck gave {divided.size} divided edges in {hold_until * 1e9:g} ns")
-    period = divided[-1] - divided[-2]
-    next_edge = divided[-1] + period * math.ceil((hold_until + 0.5e-9 - divided[-1]) / period)
-    # Pass 2: the same until the hold ends, then the reference leads the next divided edge.
-    stop = next_edge + cycles / FREF + 1e-9
+def whole_in_lock(ctx, tuning, point):
+    """Ten reference cycles on transistors, started in lock with the reference leading by START_OFFSET."""
+    period = 1 / FREF
+    first = point.divided[point.divided > 5e-9]
+    if first.size == 0:
+        raise BenchError("the lock point run gave no divided edge after 5 ns")
+    first_cycle = float(first[0])
+    stop = first_cycle + HOLD_CYCLES * period + 0.3e-9
+    release = first_cycle - 1e-9
+    edge = first_cycle - START_OFFSET - point.reference_delay
     wave = ctx.folder / "whole.txt"
-    vectors = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.vn)", "i(vdd)"]
-    body = top_deck(ctx, band, vd, stop, ref_start=next_edge - offset - 60e-12, hold_until=hold_until)
-    body += wave_commands(wave, vectors)
+    body = top_deck(ctx, tuning.band, point.vd, stop, release, edge) + wave_commands(wave, WHOLE_VECTORS)
     _, cpu = ctx.run("whole", ctx.deck("clewlock whole deck, ten cycles in lock", body))
-    times, columns = read_wave(wave, vectors)
-    return times, columns, cpu + cpu_probe, next_edge
+    times, columns = read_wave(wave, WHOLE_VECTORS)
+    return times, columns, cpu, first_cycle, stop
 
 
-def lock_evidence(ctx, times, columns, start):
-    reference = measure.crossings(times, columns["v(xip.ref)"], ctx.vdd / 2)
-    divided = measure.crossings(times, columns["v(xip.div)"], ctx.vdd / 2)
-    ring = measure.crossings(times, columns["v(xip.ph0)"], ctx.vdd / 2)
-    reference = reference[reference > start - 1e-9]
-    divided = divided[divided > start - 2e-9]
+@dataclass
+class Evidence:
+    counts: list
+    errors: np.ndarray
+    moves: np.ndarray
+    start_frequency: float
+    start_bias: dict
+
+
+def lock_evidence(ctx, times, columns, first_cycle):
+    level = ctx.vdd / 2
+    reference = measure.crossings(times, columns["v(xip.ref)"], level)
+    divided = measure.crossings(times, columns["v(xip.div)"], level)
+    ring = measure.crossings(times, columns["v(xip.ph0)"], level)
+    reference = reference[reference > first_cycle - 0.5 / FREF][:HOLD_CYCLES]
+    before = divided[divided < first_cycle - 0.5 / FREF]
+    divided = divided[divided > first_cycle - 0.5 / FREF][:HOLD_CYCLES + 1]
+    if reference.size < 2 or divided.size < 2 or before.size < 1:
+        raise BenchError(f"whole deck: {reference.size} reference and {divided.size} divided edges in lock")
     counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(divided[:-1], divided[1:])]
-    errors = measure.phase_errors(reference[:-1], divided)
+    errors = measure.phase_errors(reference, divided)
     control = columns["v(xip.vp)"] - columns["v(xip.vn)"]
-    # Change of the control across each detector pulse.
-    before = np.interp(reference[:-1] - 0.2e-9, times, control)
-    after = np.interp(reference[:-1] + 1.0e-9, times, control)
-    return counts, errors, after - before
+    # Change of the control across each detector pulse
+    moves = np.interp(reference + 1.0e-9, times, control) - np.interp(reference - 0.2e-9, times, control)
+    start_frequency = DIVIDE / (divided[0] - before[-1])
+    start_bias = {node: window_mean(times, columns[f"v(xip.{node})"], reference[0] - 1.5e-9, reference[0] - 0.5e-9)
+                  for node in BIAS_NODES}
+    return Evidence(counts, errors, moves, start_frequency, start_bias)
+
+
+# =============================================================================
+# Lock judgement
+# =============================================================================
+
+@dataclass
+class Verdict:
+    settled: bool
+    count_right: bool
+    cycles_judged: int
+    wrong_signs: int
+    sign_right: bool
+
+    @property
+    def locked(self):
+        return self.settled and self.count_right and self.sign_right
+
+
+def judge(final, settle, counts, errors, moves):
+    """Lock from the settling run and the ten cycles on transistors.
+
+    The settling run must settle within TOLERANCE of a final error that
+    lies inside the static phase error limit. Every one of the ten divided
+    cycles must count DIVIDE ring cycles. A cycle whose error exceeds
+    JUDGED_ERROR is judged: a lagging divided edge must raise the control
+    and a leading one lower it. More than half of the ten cycles must be
+    judged and none may be wrong.
+    """
+    if len(errors) != len(moves):
+        raise BenchError("every judged cycle needs an error and a control move")
+    settled = settle is not None and math.isfinite(final) and abs(final) <= STATIC_LIMIT
+    count_right = len(counts) >= HOLD_CYCLES and all(count == DIVIDE for count in counts[:HOLD_CYCLES])
+    judged = [(error, move) for error, move in zip(errors[:HOLD_CYCLES], moves[:HOLD_CYCLES])
+              if abs(error) > JUDGED_ERROR]
+    wrong = sum(1 for error, move in judged if np.sign(error) != np.sign(move))
+    sign_right = len(errors) >= HOLD_CYCLES and 2 * len(judged) > HOLD_CYCLES and wrong == 0
+    return Verdict(settled, count_right, len(judged), wrong, sign_right)
+
+
+def start_in_lock(evidence):
+    """Reasons why the ten-cycle run did not start in lock, none when it did."""
+    reasons = []
+    offset = evidence.start_frequency / TARGET - 1
+    if abs(offset) > START_FREQUENCY_LIMIT:
+        reasons.append(f"the ring runs {offset * 100:+.3f}% off {TARGET / 1e9:g} GHz at the first cycle")
+    if abs(evidence.errors[0]) > START_PHASE_LIMIT:
+        reasons.append(f"the first phase error is {evidence.errors[0] * 1e12:+.1f} ps")
+    return reasons
 
 
 # =============================================================================
 # Main
 # =============================================================================
 
-def first_band(ctx):
-    """A starting guess for the band search, from the ring bench at typical."""
-    return int(os.environ.get("CLEWLOCK_FIRST_BAND", "2"))
+FIRST_BAND = {"tt": 2, "ss": 0, "ff": 2}
+
+
+def first_band(corner):
+    """A starting guess for the band search, from the loop bench's own tuning runs."""
+    if os.environ.get("CLEWLOCK_FIRST_BAND"):
+        return int(os.environ["CLEWLOCK_FIRST_BAND"])
+    return FIRST_BAND.get(corner, 2)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 def bench(ctx):
-    # Cost of the whole deck first, since it decides the settling run
-    cost = whole_cost(ctx, first_band(ctx), 0.0)
-    ctx.report("whole_2ns_cpu_s", cost)
-    settle_guess = 300e-9
-    projected = cost * settle_guess / 2e-9 / 60
-    ctx.report("whole_settling_cpu_min", projected)
+    # Common mode from the corner's bias
+    guess = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")
+    ctx.vcm = guess["vcm"]
+    ctx.report("vcm_v", ctx.vcm, 4)
+
+    # Ring tuning and lock point
+    tuning = choose_band(ctx, first_band(ctx.corner))
+    ctx.report("band", tuning.band)
+    ctx.report("kvco_ghz_per_v", tuning.kvco / 1e9)
+    ctx.report("ramp_lock_vd_mv", tuning.lock_vd * 1e3)
+    point = lock_point(ctx, tuning)
+    tuning = replace(tuning, lock_vd=point.vd)
+    ctx.report("lock_vd_mv", point.vd * 1e3)
+    ctx.report("lock_point_ghz", point.frequency / 1e9, 7)
+    ctx.report("lock_point_runs", point.runs)
+
+    # Detector and pump gain
+    gain, _ = pump_gain(ctx, point.vd)
+    ctx.report("charge_lag_fc_per_ps", gain.lag * 1e3, 4)
+    ctx.report("charge_lead_fc_per_ps", gain.lead * 1e3, 4)
+    ctx.report("reset_time_ps", gain.reset_time * 1e12, 4)
+
+    # Loop gain with the detector's sampling delay
+    network = Filter().scaled(ctx.params["res_scale"], ctx.params["cap_scale"])
+    fc, margin = crossover(gain.icp, tuning.kvco, DIVIDE, network, FREF)
+    ctx.report("fc_mhz", fc / 1e6, 4)
+    ctx.report("phase_margin_deg", margin, 4)
+
+    # Ten cycles on transistors, started in lock
+    operating = bias_point(ctx, point.vd, ctx.vcm)
+    times, columns, whole_cpu, first_cycle, whole_stop = whole_in_lock(ctx, tuning, point)
+    ctx.report("whole_cpu_s", whole_cpu, 4)
+    evidence = lock_evidence(ctx, times, columns, first_cycle)
+    ctx.report("start_frequency_offset_pct", (evidence.start_frequency / TARGET - 1) * 100, 3)
+    ctx.report("start_phase_error_ps", evidence.errors[0] * 1e12, 4)
+    report_bias(ctx, "whole", check_bias(evidence.start_bias, operating))
+    reasons = start_in_lock(evidence)
+    if reasons:
+        raise BenchError(f"the ten-cycle run did not start in lock: {'; '.join(reasons)}")
+    ctx.report("power_mw", measure.power(times, -columns["i(vdd)"], ctx.vdd, first_cycle, times[-1]) * 1e3, 4)
+
+    # Model's step response, which also sets the settling run's length
+    first_edge, step_at = settling_times(tuning)
+    model_reference, model_errors, model_cpu = model_response(ctx, tuning, gain, 600e-9)
+    model_final, model_settle = settle_figures(model_reference, model_errors, step_at)
+    ctx.report("model_settle_ns", model_settle * 1e9 if model_settle is not None else -1, 4)
+    ctx.report("model_cpu_s", model_cpu, 4)
+    hold = (HOLD_CYCLES + 3) / FREF
+    stop = step_at + (max(1.5 * model_settle, 150e-9) + hold if model_settle is not None else 500e-9)
+
+    # A whole-deck settling run would be the direct test, if it fit the limit.
+    projected = whole_cpu / (whole_stop * 1e9) * stop * 1e9 / 60
+    ctx.report("whole_settling_cpu_min", projected, 4)
     if projected <= LIMIT_MINUTES:
         raise BenchError("the whole deck would settle within the limit; the direct settling run is not written yet")
 
-    # Block measurements
-    tuning = choose_band(ctx, first_band(ctx))
-    ctx.report("band", tuning.band)
-    ctx.report("lock_vd_mv", tuning.lock_vd * 1e3)
-    ctx.report("kvco_ghz_per_v", tuning.kvco / 1e9)
-    icp_up, icp_dn = pump_current(ctx, tuning.lock_vd)
-    ctx.report("icp_up_ua", icp_up * 1e6)
-    ctx.report("icp_dn_ua", icp_dn * 1e6)
-    icp = (icp_up + icp_dn) / 2
-
-    # Loop gain with the detector's sampling delay
-    network = Filter().scaled(ctx.params.get("res_scale", 1.0), ctx.params.get("cap_scale", 1.0))
-    fc, margin = crossover(icp, tuning.kvco, DIVIDE, network, FREF)
-    ctx.report("fc_mhz", fc / 1e6)
-    ctx.report("phase_margin_deg", margin)
-
     # Settling run, behavioural oscillator and divider
-    step_at = 40e-9
-    points = bias_point(ctx, tuning.lock_vd)
-    reference, errors, (times, control), cpu = settling_run(ctx, tuning, points, step_at=step_at)
+    reference, errors, (control_times, control), bias_rows, settling_cpu = settling_run(ctx, tuning, stop)
+    ctx.report("settling_cpu_s", settling_cpu, 4)
+    report_bias(ctx, "settling", bias_rows)
     final, settle = settle_figures(reference, errors, step_at)
     if ctx.plots:
         from clewlock import plots
-        plots.lock_transient(reference, errors, times, control, step_at, Path(ctx.plots) / "lock_transient.png",
+        plots.lock_transient(reference, errors, control_times, control, step_at,
+                             Path(ctx.plots) / "lock_transient.png",
                              f"100 ps reference step at {ctx.corner}, loop bench settling run\n"
                              "detector, pump, filter and V-to-I schematic, oscillator and divider behavioural")
-    ctx.report("settling_cpu_s", cpu)
-    ctx.report("final_phase_error_ps", final * 1e12)
-    ctx.report("settle_ns", settle * 1e9 if settle is not None else -1)
-    settled = settle is not None
+    ctx.report("final_phase_error_ps", final * 1e12, 4)
+    ctx.report("settle_ns", settle * 1e9 if settle is not None else -1, 4)
 
-    # Ten cycles on transistors, started in lock
-    times, columns, cpu, start = whole_in_lock(ctx, tuning.band, tuning.lock_vd)
-    ctx.report("whole_cpu_s", cpu)
-    counts, pulse_errors, moves = lock_evidence(ctx, times, columns, start)
-    count_right = len(counts) >= HOLD_CYCLES - 1 and all(count == DIVIDE for count in counts)
-    ctx.report("ring_cycles_per_division", min(counts) if counts else 0)
-    # A lagging divided edge must raise the control, a leading one lower it.
-    signed = [(error, move) for error, move in zip(pulse_errors, moves) if abs(error) > 3e-12]
-    sign_right = bool(signed) and all(np.sign(error) == np.sign(move) for error, move in signed)
-    ctx.report("correction_sign_right", int(sign_right))
-    ctx.report("cycles_judged", len(signed))
-    ctx.report("power_mw", measure.power(times, -columns["i(vdd)"], ctx.vdd, start, times[-1]) * 1e3)
-    ctx.report("locked", int(settled and count_right and sign_right))
+    # Model against transistors
+    transistor = measure.step_response(reference, errors, step_at)
+    behavioural = measure.step_response(model_reference, model_errors, step_at)
+    ctx.report("agreement_pct", measure.agreement(behavioural, transistor, PHASE_STEP), 4)
+
+    # Lock
+    verdict = judge(final, settle, evidence.counts, evidence.errors, evidence.moves)
+    ctx.report("ring_cycles_per_division", min(evidence.counts))
+    ctx.report("divided_cycles_counted", len(evidence.counts))
+    ctx.report("cycles_judged", verdict.cycles_judged)
+    ctx.report("wrong_signs", verdict.wrong_signs)
+    ctx.report("correction_sign_right", int(verdict.sign_right))
+    ctx.report("locked", int(verdict.locked))
+    ctx.report("cpu_s", cpu_seconds(), 5)
 
 
 def tuning_sweep(ctx, folder, jobs):
@@ -547,6 +946,7 @@ def tuning_sweep(ctx, folder, jobs):
     from concurrent.futures import ThreadPoolExecutor
 
     from clewlock import plots
+    ctx.vcm = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")["vcm"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(zip(range(16), pool.map(lambda band: tuning_run(ctx, band)[:2], range(16))))
     for band, (vd, freq) in results.items():
@@ -569,7 +969,7 @@ def main(argv=None):
             tuning_sweep(ctx, args.tuning, args.jobs)
             return 0
         bench(ctx)
-    except (BenchError, sim.SimulationError, measure.MeasureError) as error:
+    except (BenchError, sim.SimulationError, measure.MeasureError, model.ModelError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -116,6 +116,95 @@ def worst(values):
     return max(values, key=abs)
 
 
+# Detector and pump
+
+def pulses(time, value, level):
+    """Start times and widths of the high pulses that both start and end inside the record."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size == 0:
+        raise MeasureError("no rising edge, so no pulse to measure")
+    ends = np.searchsorted(falls, rises)
+    keep = ends < falls.size
+    if not keep.any():
+        raise MeasureError("no pulse ends inside the record")
+    return rises[keep], falls[ends[keep]] - rises[keep]
+
+
+def charge(time, current, start, stop):
+    """Charge carried by a current between start and stop."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("charge needs matching time and current arrays")
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the charge window must lie inside the record and end after it starts")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def charge_per_phase(phases, charges):
+    """Charge per second of phase error on the lagging and the leading side.
+
+    phases and charges hold one value a reference cycle: the divided edge
+    minus the reference edge, and the charge pumped into the output in that
+    cycle. The median cycle and those within 2 ps of it are the zero point,
+    so zero cycles must outnumber each side. Both slopes are positive for a
+    pump of the right sense.
+    """
+    phases, charges = np.asarray(phases, float), np.asarray(charges, float)
+    if phases.shape != charges.shape or phases.size < 3:
+        raise MeasureError("charge per phase needs a phase and a charge for three cycles or more")
+    if np.any(~np.isfinite(phases)) or np.any(~np.isfinite(charges)):
+        raise MeasureError("a phase or a charge is not a number")
+    zero = np.abs(phases - np.median(phases)) <= 2e-12
+    lag = ~zero & (phases > phases[zero].mean())
+    lead = ~zero & (phases < phases[zero].mean())
+    if not lag.any() or not lead.any():
+        raise MeasureError("charge per phase needs a lagging, a leading and a zero cycle")
+    origin_phase, origin_charge = phases[zero].mean(), charges[zero].mean()
+    lag_slope = (charges[lag].mean() - origin_charge) / (phases[lag].mean() - origin_phase)
+    lead_slope = (origin_charge - charges[lead].mean()) / (origin_phase - phases[lead].mean())
+    return float(lag_slope), float(lead_slope)
+
+
+# Phase-step response
+
+def step_response(reference, errors, step_at, baseline_cycles=4):
+    """Phase error after a step, less the locked error before it, one value a reference cycle.
+
+    The locked error is the mean of the last baseline_cycles cycles before
+    step_at. The response starts at the first reference edge at or after step_at.
+    """
+    reference, errors = np.asarray(reference, float), np.asarray(errors, float)
+    if reference.shape != errors.shape:
+        raise MeasureError("a step response needs one error for each reference edge")
+    before = errors[reference < step_at]
+    after = errors[reference >= step_at]
+    if before.size < baseline_cycles or after.size < 2:
+        raise MeasureError(f"a step response needs {baseline_cycles} cycles before the step and two after it, "
+                           f"not {before.size} and {after.size}")
+    return after - before[-baseline_cycles:].mean()
+
+
+def agreement(first, second, step):
+    """Largest difference between two step responses, as a percentage of the step.
+
+    Both responses hold one value a reference cycle from the first stepped
+    edge, and are compared over the cycles that both hold.
+    """
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if step == 0:
+        raise MeasureError("the step must not be zero")
+    cycles = min(first.size, second.size)
+    if cycles < 10:
+        raise MeasureError(f"the responses share {cycles} cycles, too few to compare")
+    difference = first[:cycles] - second[:cycles]
+    if np.any(~np.isfinite(difference)):
+        raise MeasureError("a response holds a value that is not a number")
+    return 100 * float(np.max(np.abs(difference))) / abs(step)
+
+
 # Power
 
 def power(time, current, vdd, start, stop):

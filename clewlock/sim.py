@@ -99,7 +99,10 @@ def run(deck, folder, name="run"):
         spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH, so no deck can run") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = FATAL.search(log)

@@ -1,8 +1,6 @@
 * =============================================================================
 * clewlock.spice  clewlock analog top, control ports brought out
 * =============================================================================
-* Control ports (band, m, run, hold, pfd_clear, restart, slice and gate
-* enables, bias_en) are where clewlock_ctrl connects.
 
 .subckt clewlock ref_clk band0 band1 band2 band3 m0 m1 m2 run hold pfd_clear restart
 + en0 en1 en2 en3 en4 en5 en6 en7 bias_en gate_en0 gate_en1 gate_en2 gate_en3
@@ -37,4 +35,38 @@ xbuf0 gated0 clk0 vdd vss outbuf
 xbuf1 gated1 clk90 vdd vss outbuf
 xbuf2 gated2 clk180 vdd vss outbuf
 xbuf3 gated3 clk270 vdd vss outbuf
+
+* Estimated wire loads
+cw_ref_n     ref_n     vss {cwire*cap_scale}
+cw_ref       ref       vss {cwire*cap_scale}
+cw_div       div       vss {cwire*cap_scale}
+cw_up        up        vss {cwire*cap_scale}
+cw_upb       upb       vss {cwire*cap_scale}
+cw_dn        dn        vss {cwire*cap_scale}
+cw_dnb       dnb       vss {cwire*cap_scale}
+cw_cpp       cpp       vss {cwire*cap_scale}
+cw_cpn       cpn       vss {cwire*cap_scale}
+cw_vp        vp        vss {cwire*cap_scale}
+cw_vn        vn        vss {cwire*cap_scale}
+cw_ibias_cp  ibias_cp  vss {cwire*cap_scale}
+cw_ibias_amp ibias_amp vss {cwire*cap_scale}
+cw_ibias_v2i ibias_v2i vss {cwire*cap_scale}
+cw_vcm       vcm       vss {cwire*cap_scale}
+cw_starve_p  starve_p  vss {cwire*cap_scale}
+cw_starve_n  starve_n  vss {cwire*cap_scale}
+cw_ph0       ph0       vss {cwire*cap_scale}
+cw_ph1       ph1       vss {cwire*cap_scale}
+cw_ph2       ph2       vss {cwire*cap_scale}
+cw_ph3       ph3       vss {cwire*cap_scale}
+cw_ph4       ph4       vss {cwire*cap_scale}
+cw_ph5       ph5       vss {cwire*cap_scale}
+cw_ph6       ph6       vss {cwire*cap_scale}
+cw_ph7       ph7       vss {cwire*cap_scale}
+cw_half      half      vss {cwire*cap_scale}
+cw_half_b    half_b    vss {cwire*cap_scale}
+cw_div_out_n div_out_n vss {cwire*cap_scale}
+cw_gated0    gated0    vss {cwire*cap_scale}
+cw_gated1    gated1    vss {cwire*cap_scale}
+cw_gated2    gated2    vss {cwire*cap_scale}
+cw_gated3    gated3    vss {cwire*cap_scale}
 .ends clewlock

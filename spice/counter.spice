@@ -62,9 +62,11 @@ cw_ndiv  ndiv    vss {cwire*cap_scale}
 cw_c0    c0      vss {cwire*cap_scale}
 cw_c0b   c0b     vss {cwire*cap_scale}
 cw_c1    c1      vss {cwire*cap_scale}
+cw_c1b   c1b     vss {cwire*cap_scale}
 cw_c2    c2      vss {cwire*cap_scale}
+cw_c2b   c2b     vss {cwire*cap_scale}
 cw_divq  divq    vss {cwire*cap_scale}
-cw_div   div     vss {cwire*cap_scale}
+cw_divqb divqb   vss {cwire*cap_scale}
 cw_eq0   eq0     vss {cwire*cap_scale}
 cw_eq1   eq1     vss {cwire*cap_scale}
 cw_eq2   eq2     vss {cwire*cap_scale}
@@ -76,6 +78,8 @@ cw_t2    t2      vss {cwire*cap_scale}
 cw_ge1   ge1     vss {cwire*cap_scale}
 cw_ge2   ge2     vss {cwire*cap_scale}
 cw_ge    ge      vss {cwire*cap_scale}
+cw_j1a   j1a     vss {cwire*cap_scale}
+cw_j1b   j1b     vss {cwire*cap_scale}
 cw_j1    j1      vss {cwire*cap_scale}
 cw_j3b   j3b     vss {cwire*cap_scale}
 

@@ -78,3 +78,23 @@ def test_wire_load_needs_vss(tmp_path):
 def test_wire_load_rejects_garbage(tmp_path):
     done, _ = wireload(tmp_path, "no circuit here\n")
     assert done.returncode != 0
+
+
+# Missing tool
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(sim.SimulationError, match="ngspice is not on the PATH"):
+        sim.run("title\n.end\n", tmp_path / "run")
+
+
+def test_aborted_run_fails_though_ngspice_exits_0(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.87e-09'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(sim.SimulationError, match="Timestep too small"):
+        sim.run("title\n.end\n", tmp_path / "run")

@@ -43,6 +43,11 @@ STATIC_LIMIT = 25e-12
 JUDGED_ERROR = 3e-12
 LIMIT_MINUTES = 30
 
+# Maximum steps
+# Twice these failed with timestep too small in the kit's reference inverters.
+WHOLE_STEP = 2.5e-12
+SETTLING_STEP = 5e-12
+
 # Start in lock
 START_OFFSET = 20e-12
 START_PHASE_LIMIT = 30e-12
@@ -54,7 +59,7 @@ BIAS_NODES = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
 
 # Charge per phase error
 CHARGE_OFFSET = 40e-12
-CHARGE_PATTERN = (0.0, 0.0, 1.0, 0.0, -1.0, 0.0)
+CHARGE_PATTERN = (0.0, 1.0, 0.0, -1.0, 0.0)
 
 
 class BenchError(RuntimeError):
@@ -77,7 +82,7 @@ class Context:
     figures: dict = field(default_factory=dict)
     plots: str = ""
 
-    def deck(self, title, body, kit=()):
+    def deck(self, title, body, kit=(), klu=False):
         """A whole deck: header, cells, parents, kit cells that the cells lack, then the body."""
         parents_text = "\n".join((ROOT / path).read_text() for path in PARENTS)
         used = sorted(set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", parents_text + body)) | set(kit))
@@ -86,8 +91,12 @@ class Context:
         kit_file = self.folder / "kit.spice"
         kit_file.write_text(sim.kit_cells(lacking) if lacking else "* no kit cells needed\n")
         parents = [f'.include "{ROOT / path}"' for path in PARENTS]
+        # KLU runs the large decks 1.75 times faster than Sparse 1.3, with edges
+        # equal to 0.2 fs, but it failed operating points that Sparse found. It
+        # is used only in runs that start from uic with every node preset.
+        solver = " klu" if klu else ""
         return "\n".join([title, self.header, ".param cwire=0.15f", ".param mismatch=0",
-                          ".option method=trap",
+                          f".option method=trap{solver}",
                           f'.include "{self.netlist}"', f'.include "{kit_file}"', *parents, body, ".end", ""])
 
     @property
@@ -209,7 +218,7 @@ def read_listing(path, needed=()):
         raise BenchError(f"{path}: no operating point listing")
     points = {}
     for line in path.read_text().splitlines():
-        found = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        found = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if found and "#" not in found.group(1):
             points[found.group(1).lower()] = float(found.group(2))
     missing = [name for name in needed if name not in points]
@@ -347,7 +356,7 @@ xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 * The outputs are held at the control point to read the pumped charge.
 vheldp cpp 0 {ctx.vcm + vd / 2}
 vheldn cpn 0 {ctx.vcm - vd / 2}
-.tran 1p {stop:.4e} 0 2.5p
+.tran 2.5p {stop:.4e}
 {wave_commands(wave, vectors)}
 """
     _, cpu = ctx.run("pump_gain", ctx.deck("clewlock detector and pump gain", body))
@@ -508,21 +517,59 @@ def control_sources(vcm, vd):
     return f"vctlp vp 0 {vcm + vd / 2:.6f}\nvctln vn 0 {vcm - vd / 2:.6f}"
 
 
+RESTART = 3e-9
+
+
 def start_sources(release):
-    """Control ports as the logic holds them after standby exit, up to release."""
+    """Control ports as the logic holds them after standby exit, up to release.
+
+    The counter leaves restart once the V-to-I and the ring have settled
+    from standby, which takes about 2 ns.
+    """
     lines = ["vrun run 0 pwl(0 0 0.2n 0 0.22n {vdd})",
              "ven en 0 {vdd}",
              "vhold hold 0 0",
              f"vclear pfd_clear 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
-             "vrestart restart 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)"]
+             f"vrestart restart 0 pwl(0 {{vdd}} {RESTART:.4e} {{vdd}} {RESTART + 20e-12:.4e} 0)"]
     # M - 1 = 7 selects M = 8, so N = 16.
     lines += [f"vm{bit} m{bit} 0 {{vdd}}" for bit in range(3)]
     return "\n".join(lines)
 
 
-def held_run(ctx, band, vd, index, stop=9e-9, reference_start=2e-9):
+def static_run(ctx, band, vd, index, stop=6e-9):
+    """Ring frequency at a static control, with the real bias and tap loads, from standby."""
+    wave = ctx.folder / f"static_{index}.txt"
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
+.option rshunt=1e10
+{band_sources(band)}
+{control_sources(ctx.vcm, vd)}
+vbias bias_en 0 {{vdd}}
+xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
+xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+xdiv2 ph0 run half half_b vdd vss div2
+xg0 ph0 bias_en g0 vdd vss outgate
+xg1 ph2 bias_en g1 vdd vss outgate
+xg2 ph4 bias_en g2 vdd vss outgate
+xg3 ph6 bias_en g3 vdd vss outgate
+.tran 2.5p {stop:.4e}
+{wave_commands(wave, ['v(ph0)'])}
+"""
+    _, cpu = ctx.run(f"static_{index}", ctx.deck("clewlock ring at a static control", body))
+    times, columns = read_wave(wave, ["v(ph0)"])
+    ring = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
+    ring = ring[ring > 3.5e-9]
+    if ring.size < 8:
+        raise BenchError(f"static run {index}: {ring.size} ring cycles after 3.5 ns")
+    return (ring.size - 1) / (ring[-1] - ring[0])
+
+
+def held_run(ctx, band, vd, stop=RESTART + 2.3e-9, reference_start=2e-9):
     """The top's ring, divider, detector inputs and bias at a static control, detector cleared."""
-    wave = ctx.folder / f"lock_point_{index}.txt"
+    wave = ctx.folder / "held.txt"
     vectors = ["v(ph0)", "v(div)", "v(ref)"]
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -547,32 +594,28 @@ xgate0 ph0 en gated0 vdd vss outgate
 xgate1 ph2 en gated1 vdd vss outgate
 xgate2 ph4 en gated2 vdd vss outgate
 xgate3 ph6 en gated3 vdd vss outgate
-.tran 2.5p {stop:.4e}
+.tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e}
 {wave_commands(wave, vectors)}
 """
-    _, cpu = ctx.run(f"lock_point_{index}", ctx.deck("clewlock ring at its lock point", body))
+    _, cpu = ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held", body))
     times, columns = read_wave(wave, vectors)
     level = ctx.vdd / 2
-    ring = measure.crossings(times, columns["v(ph0)"], level)
-    ring = ring[ring > 3e-9]
-    if ring.size < 10:
-        raise BenchError(f"lock point run {index}: {ring.size} ring cycles after 3 ns")
-    frequency = (ring.size - 1) / (ring[-1] - ring[0])
     divided = measure.crossings(times, columns["v(div)"], level)
     reference = measure.crossings(times, columns["v(ref)"], level)
     nominal = reference_start + np.arange(reference.size) / FREF
-    if reference.size < 1 or divided.size < 2:
-        raise BenchError(f"lock point run {index}: {reference.size} reference and {divided.size} divided edges")
-    return frequency, divided, float(np.mean(reference - nominal)), cpu
+    if reference.size < 1 or divided.size < 1:
+        raise BenchError(f"held run: {reference.size} reference and {divided.size} divided edges")
+    return divided, float(np.mean(reference - nominal))
 
 
 def lock_point(ctx, tuning):
-    """Static control that puts the top's ring on the target, by a bounded number of static runs."""
+    """Static control that puts the ring on the target, by a bounded number of static runs."""
     vd = tuning.lock_vd
     for index in range(TUNE_RUNS):
-        frequency, divided, delay, _ = held_run(ctx, tuning.band, vd, index)
+        frequency = static_run(ctx, tuning.band, vd, index)
         error = frequency / TARGET - 1
         if abs(error) <= TUNE_FREQUENCY_LIMIT:
+            divided, delay = held_run(ctx, tuning.band, vd)
             return LockPoint(vd, frequency, divided, delay, index + 1)
         vd -= (frequency - TARGET) / tuning.kvco
     raise BenchError(f"the ring stays {error * 100:.3f}% off {TARGET / 1e9:g} GHz after {TUNE_RUNS} static runs")
@@ -619,9 +662,7 @@ def settling_body(ctx, tuning, stop, operating=None):
 * card failed the operating point.
 .model vcomodel vco f0={coefficients[0]:.6e} kvco={coefficients[1]:.6e} k2={coefficients[2]:.6e} ndiv={DIVIDE} phase={phase:.9f} vdd={{vdd}}"""
         wave = ctx.folder / "settling.txt"
-        analysis = f"""* The step is held to 5 ps. With 10 ps or more the kit's inverters failed to
-* converge on their edges next to the fast oscillator source.
-.tran 2.5p {stop:.4e} 0 5p uic
+        analysis = f""".tran 2.5p {stop:.4e} 0 {SETTLING_STEP:.3e} uic
 {wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)', *(f'v({node})' for node in BIAS_NODES)])}"""
         start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
     return f"""
@@ -631,7 +672,8 @@ ven en 0 {{vdd}}
 vhold hold 0 0
 vclear clear 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, first_edge, stop, step_at, PHASE_STEP)})
-xrefa vss vdd ref_src ref_n INVx2_ASAP7_75t_L
+rref ref_src ref_clk 50
+xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
 xpfd ref div clear up upb dn dnb vdd vss pfd
 {pump()}
@@ -640,7 +682,8 @@ xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
 * Behavioural oscillator and divider fitted to this corner's ring bench
 {oscillator}
-xdiva vss vdd div_raw div_n INVx1_ASAP7_75t_L
+rdiv div_raw div_in 50
+xdiva vss vdd div_in div_n INVx1_ASAP7_75t_L
 xdivb vss vdd div_n div INVx1_ASAP7_75t_L
 {start}
 {analysis}
@@ -660,7 +703,7 @@ def settling_run(ctx, tuning, stop):
     if not math.isclose(operating["vdd"], ctx.vdd, abs_tol=1e-6):
         raise BenchError(f"settling operating point: vdd is {operating['vdd']:g} V, not {ctx.vdd:g} V")
     _, cpu = ctx.run("settling", ctx.deck("clewlock settling, behavioural oscillator",
-                                          settling_body(ctx, tuning, stop, operating)))
+                                          settling_body(ctx, tuning, stop, operating), klu=True))
     vectors = ["v(ref)", "v(div)", "v(vp)", "v(vn)", *(f"v({node})" for node in BIAS_NODES)]
     times, columns = read_wave(ctx.folder / "settling.txt", vectors)
     _, step_at = settling_times(tuning)
@@ -700,19 +743,27 @@ def model_response(ctx, tuning, gain, stop):
 # Whole transistor deck
 # =============================================================================
 
-def top_deck(ctx, band, vd, stop, release, reference_edge):
+def top_deck(ctx, band, vd, stop, release, reference_edge, operating=None):
     """The whole IP on transistors, its control ports driven as the logic holds them after standby exit.
 
     The pump is never held, so its servo stays at its operating point, and
     the detector stays cleared until just before the first reference edge,
-    so the pump never runs without the reference.
+    so the pump never runs without the reference. Without operating, the
+    body finds and lists the operating point. With it, every listed node is
+    preset and the run starts from uic.
     """
     nets = {name: name for name in ("ref_clk", "run", "hold", "pfd_clear", "restart", "m0", "m1", "m2",
                                     "clk0", "clk90", "clk180", "clk270", "div_out", "vdd", "vss")}
     nets |= {f"band{bit}": f"band{bit}" for bit in range(4)}
     nets |= {name: "en" for name in (*(f"en{slice_}" for slice_ in range(8)), "bias_en",
                                      *(f"gate_en{gate}" for gate in range(4)))}
-    start = " ".join(f"v(xip.{node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))
+    if operating is None:
+        start = ".ic " + " ".join(f"v(xip.{node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))
+        analysis = f".control\nop\nprint all > {ctx.folder / 'whole_op.txt'}\n.endc"
+    else:
+        start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
+        analysis = (f".tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e} uic\n"
+                    f"{wave_commands(ctx.folder / 'whole.txt', WHOLE_VECTORS)}")
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -729,8 +780,8 @@ cload0 clk0 0 20f
 cload1 clk90 0 20f
 cload2 clk180 0 20f
 cload3 clk270 0 20f
-.ic {start}
-.tran 2.5p {stop:.4e}
+{start}
+{analysis}
 """
 
 
@@ -741,18 +792,22 @@ WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.v
 def whole_in_lock(ctx, tuning, point):
     """Ten reference cycles on transistors, started in lock with the reference leading by START_OFFSET."""
     period = 1 / FREF
-    first = point.divided[point.divided > 5e-9]
+    first = point.divided[point.divided > RESTART + 1e-9]
     if first.size == 0:
-        raise BenchError("the lock point run gave no divided edge after 5 ns")
+        raise BenchError("the held run gave no divided edge after the counter's restart")
     first_cycle = float(first[0])
     stop = first_cycle + HOLD_CYCLES * period + 0.3e-9
     release = first_cycle - 1e-9
     edge = first_cycle - START_OFFSET - point.reference_delay
-    wave = ctx.folder / "whole.txt"
-    body = top_deck(ctx, tuning.band, point.vd, stop, release, edge) + wave_commands(wave, WHOLE_VECTORS)
-    _, cpu = ctx.run("whole", ctx.deck("clewlock whole deck, ten cycles in lock", body))
-    times, columns = read_wave(wave, WHOLE_VECTORS)
-    return times, columns, cpu, first_cycle, stop
+    arguments = (ctx, tuning.band, point.vd, stop, release, edge)
+    _, cpu_op = ctx.run("whole_op", ctx.deck("clewlock whole deck, operating point", top_deck(*arguments)))
+    needed = ("vdd", "en", *(f"xip.{node}" for node in BIAS_NODES))
+    operating = read_listing(ctx.folder / "whole_op.txt", needed)
+    _, cpu = ctx.run("whole", ctx.deck("clewlock whole deck, ten cycles in lock",
+                                       top_deck(*arguments, operating), klu=True))
+    times, columns = read_wave(ctx.folder / "whole.txt", WHOLE_VECTORS)
+    bias_op = {node: operating[f"xip.{node}"] for node in BIAS_NODES}
+    return times, columns, cpu + cpu_op, first_cycle, stop, bias_op
 
 
 @dataclass
@@ -770,16 +825,18 @@ def lock_evidence(ctx, times, columns, first_cycle):
     divided = measure.crossings(times, columns["v(xip.div)"], level)
     ring = measure.crossings(times, columns["v(xip.ph0)"], level)
     reference = reference[reference > first_cycle - 0.5 / FREF][:HOLD_CYCLES]
-    before = divided[divided < first_cycle - 0.5 / FREF]
     divided = divided[divided > first_cycle - 0.5 / FREF][:HOLD_CYCLES + 1]
-    if reference.size < 2 or divided.size < 2 or before.size < 1:
+    if reference.size < 2 or divided.size < 2:
         raise BenchError(f"whole deck: {reference.size} reference and {divided.size} divided edges in lock")
     counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(divided[:-1], divided[1:])]
     errors = measure.phase_errors(reference, divided)
     control = columns["v(xip.vp)"] - columns["v(xip.vn)"]
     # Change of the control across each detector pulse
     moves = np.interp(reference + 1.0e-9, times, control) - np.interp(reference - 0.2e-9, times, control)
-    start_frequency = DIVIDE / (divided[0] - before[-1])
+    settled = ring[(ring > reference[0] - 2e-9) & (ring < reference[0])]
+    if settled.size < 4:
+        raise BenchError(f"whole deck: {settled.size} ring cycles in the 2 ns before the first reference edge")
+    start_frequency = (settled.size - 1) / (settled[-1] - settled[0])
     start_bias = {node: window_mean(times, columns[f"v(xip.{node})"], reference[0] - 1.5e-9, reference[0] - 0.5e-9)
                   for node in BIAS_NODES}
     return Evidence(counts, errors, moves, start_frequency, start_bias)
@@ -884,8 +941,7 @@ def bench(ctx):
     ctx.report("phase_margin_deg", margin, 4)
 
     # Ten cycles on transistors, started in lock
-    operating = bias_point(ctx, point.vd, ctx.vcm)
-    times, columns, whole_cpu, first_cycle, whole_stop = whole_in_lock(ctx, tuning, point)
+    times, columns, whole_cpu, first_cycle, whole_stop, operating = whole_in_lock(ctx, tuning, point)
     ctx.report("whole_cpu_s", whole_cpu, 4)
     evidence = lock_evidence(ctx, times, columns, first_cycle)
     ctx.report("start_frequency_offset_pct", (evidence.start_frequency / TARGET - 1) * 100, 3)

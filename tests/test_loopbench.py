@@ -61,9 +61,11 @@ def test_context_by_hand_missing_parameter_fails(monkeypatch):
 
 def test_listing_reads_node_voltages(tmp_path):
     path = tmp_path / "op.txt"
-    path.write_text("vcm = 3.467e-01\nxcp.gate_p = 3.1e-01\nvdd#branch = -4.4e-04\n")
+    path.write_text("vcm = 3.467e-01\nxcp.gate_p = 3.1e-01\nvdd#branch = -4.4e-04\n"
+                    "xrefa.x_pm_invx2_asap7_75t_l%a.4 = 8.7e-11\nn.xbias.n1#di = 1.3e-01\n")
     points = loopbench.read_listing(path, ["vcm"])
-    assert points == {"vcm": pytest.approx(0.3467), "xcp.gate_p": pytest.approx(0.31)}
+    assert points == {"vcm": pytest.approx(0.3467), "xcp.gate_p": pytest.approx(0.31),
+                      "xrefa.x_pm_invx2_asap7_75t_l%a.4": pytest.approx(8.7e-11)}
     with pytest.raises(BenchError, match="ibias_cp"):
         loopbench.read_listing(path, ["ibias_cp"])
     with pytest.raises(BenchError):

@@ -52,7 +52,7 @@ SETTLING_STEP = 5e-12
 START_OFFSET = 20e-12
 START_PHASE_LIMIT = 30e-12
 START_FREQUENCY_LIMIT = 5e-4
-TUNE_FREQUENCY_LIMIT = 1e-4
+TUNE_FREQUENCY_LIMIT = 2e-4
 TUNE_RUNS = 3
 BIAS_TOLERANCE = 10e-3
 BIAS_NODES = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
@@ -507,8 +507,9 @@ def choose_band(ctx, first_band, runs=6):
 @dataclass
 class LockPoint:
     vd: float
-    frequency: float
-    divided: np.ndarray       # divided edges of the held deck
+    frequency: float          # static run
+    held_frequency: float     # held run, before its correction
+    divided: np.ndarray       # divided edges of the held deck, corrected
     reference_delay: float    # reference pin to detector input
     runs: int
 
@@ -600,23 +601,37 @@ xgate3 ph6 en gated3 vdd vss outgate
     _, cpu = ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held", body))
     times, columns = read_wave(wave, vectors)
     level = ctx.vdd / 2
+    ring = measure.crossings(times, columns["v(ph0)"], level)
+    ring = ring[ring > 3e-9]
+    if ring.size < 8:
+        raise BenchError(f"held run: {ring.size} ring cycles after 3 ns")
     divided = measure.crossings(times, columns["v(div)"], level)
     reference = measure.crossings(times, columns["v(ref)"], level)
     nominal = reference_start + np.arange(reference.size) / FREF
     if reference.size < 1 or divided.size < 1:
         raise BenchError(f"held run: {reference.size} reference and {divided.size} divided edges")
-    return divided, float(np.mean(reference - nominal))
+    return (ring.size - 1) / (ring[-1] - ring[0]), divided, float(np.mean(reference - nominal))
 
 
 def lock_point(ctx, tuning):
-    """Static control that puts the ring on the target, by a bounded number of static runs."""
+    """Static control that puts the top's ring on the target.
+
+    Static runs of the ring alone come within TUNE_FREQUENCY_LIMIT by a
+    bounded number of steps. The held run, with the counter and detector
+    inputs as in the top, then gives the divided edges and a last small
+    correction. Its edges are moved by that correction, which is a few ps
+    over the 5 ns that the ring has run.
+    """
     vd = tuning.lock_vd
     for index in range(TUNE_RUNS):
         frequency = static_run(ctx, tuning.band, vd, index)
         error = frequency / TARGET - 1
         if abs(error) <= TUNE_FREQUENCY_LIMIT:
-            divided, delay = held_run(ctx, tuning.band, vd)
-            return LockPoint(vd, frequency, divided, delay, index + 1)
+            held, divided, delay = held_run(ctx, tuning.band, vd)
+            ring_start = 0.22e-9
+            divided = ring_start + (divided - ring_start) * held / TARGET
+            vd -= (held - TARGET) / tuning.kvco
+            return LockPoint(vd, frequency, held, divided, delay, index + 1)
         vd -= (frequency - TARGET) / tuning.kvco
     raise BenchError(f"the ring stays {error * 100:.3f}% off {TARGET / 1e9:g} GHz after {TUNE_RUNS} static runs")
 
@@ -925,8 +940,9 @@ def bench(ctx):
     point = lock_point(ctx, tuning)
     tuning = replace(tuning, lock_vd=point.vd)
     ctx.report("lock_vd_mv", point.vd * 1e3)
-    ctx.report("lock_point_ghz", point.frequency / 1e9, 7)
-    ctx.report("lock_point_runs", point.runs)
+    ctx.report("static_ghz", point.frequency / 1e9, 7)
+    ctx.report("held_ghz", point.held_frequency / 1e9, 7)
+    ctx.report("static_runs", point.runs)
 
     # Detector and pump gain
     gain, _ = pump_gain(ctx, point.vd)

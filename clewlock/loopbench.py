@@ -343,12 +343,15 @@ vss vss 0 0
 ven en 0 {{vdd}}
 vhold hold 0 0
 vclear clear 0 0
-.option rshunt=1e10
 vref ref_src 0 pwl({text["ref"]})
 vdiv div_src 0 pwl({text["div"]})
-xrefa vss vdd ref_src ref_n INVx2_ASAP7_75t_L
+* Both clocks come through 50 ohms. Driven straight from a source, the
+* first reference inverter read nan in the operating point.
+rref ref_src ref_clk 50
+rdiv div_src div_in 50
+xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
-xdiva vss vdd div_src div_n INVx1_ASAP7_75t_L
+xdiva vss vdd div_in div_n INVx1_ASAP7_75t_L
 xdivb vss vdd div_n div INVx1_ASAP7_75t_L
 xpfd ref div clear up upb dn dnb vdd vss pfd
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias

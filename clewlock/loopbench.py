@@ -748,13 +748,17 @@ def model_response(ctx, tuning, gain, stop):
     reference edge. The filter and pump are linear, so the shift leaves the
     response as it is.
     """
-    first_edge, step_at = settling_times(tuning)
+    # The model's detector is never cleared, so its first reference edge comes
+    # before its second divided edge. The step falls on the sixth edge, as in
+    # the settling run.
+    first_edge = 2e-9
+    step_at = first_edge + 5 / FREF - 1e-9
     loop = replace(model.Loop(), f0=TARGET, kvco=tuning.kvco, k2=tuning.coefficients[2],
                    n=DIVIDE, fref=FREF, icp=gain.icp, mismatch=gain.mismatch, reset_time=gain.reset_time,
                    vp0=ctx.vcm, vn0=ctx.vcm, first_edge=first_edge, step=PHASE_STEP, step_time=step_at, stop=stop)
     result = model.simulate(loop, ctx.folder / "model", ctx.corner, "model_step")
     errors = measure.phase_errors(result.ref_edges, result.div_edges)
-    return result.ref_edges, errors, result.cpu_seconds
+    return result.ref_edges, errors, step_at, result.cpu_seconds
 
 
 # =============================================================================
@@ -973,8 +977,8 @@ def bench(ctx):
 
     # Model's step response, which also sets the settling run's length
     first_edge, step_at = settling_times(tuning)
-    model_reference, model_errors, model_cpu = model_response(ctx, tuning, gain, 600e-9)
-    model_final, model_settle = settle_figures(model_reference, model_errors, step_at)
+    model_reference, model_errors, model_step_at, model_cpu = model_response(ctx, tuning, gain, 600e-9)
+    model_final, model_settle = settle_figures(model_reference, model_errors, model_step_at)
     ctx.report("model_settle_ns", model_settle * 1e9 if model_settle is not None else -1, 4)
     ctx.report("model_cpu_s", model_cpu, 4)
     hold = (HOLD_CYCLES + 3) / FREF
@@ -1002,7 +1006,7 @@ def bench(ctx):
 
     # Model against transistors
     transistor = measure.step_response(reference, errors, step_at)
-    behavioural = measure.step_response(model_reference, model_errors, step_at)
+    behavioural = measure.step_response(model_reference, model_errors, model_step_at)
     ctx.report("agreement_pct", measure.agreement(behavioural, transistor, PHASE_STEP), 4)
 
     # Lock

@@ -33,32 +33,32 @@ ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice", "spice/clewlock.spice"]
 
 # Loop plan
-FREF = 250e6
-DIVIDE = 16
-TARGET = FREF * DIVIDE
-PHASE_STEP = 100e-12
-TOLERANCE = 1e-12
-HOLD_CYCLES = 10
-STATIC_LIMIT = 25e-12
-JUDGED_ERROR = 3e-12
+FREF          = 250e6
+DIVIDE        = 16
+TARGET        = FREF * DIVIDE
+PHASE_STEP    = 100e-12
+TOLERANCE     = 1e-12
+HOLD_CYCLES   = 10
+STATIC_LIMIT  = 25e-12
+JUDGED_ERROR  = 3e-12
 LIMIT_MINUTES = 30
 
 # Maximum steps
 # Twice these failed with timestep too small in the kit's reference inverters.
-WHOLE_STEP = 2.5e-12
+WHOLE_STEP    = 2.5e-12
 SETTLING_STEP = 5e-12
 
 # Start in lock
-START_OFFSET = 20e-12
-START_PHASE_LIMIT = 30e-12
+START_OFFSET          = 20e-12
+START_PHASE_LIMIT     = 30e-12
 START_FREQUENCY_LIMIT = 5e-4
-TUNE_FREQUENCY_LIMIT = 2e-4
-TUNE_RUNS = 3
-BIAS_TOLERANCE = 10e-3
-BIAS_NODES = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
+TUNE_FREQUENCY_LIMIT  = 2e-4
+TUNE_RUNS             = 3
+BIAS_TOLERANCE        = 10e-3
+BIAS_NODES            = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
 
 # Charge per phase error
-CHARGE_OFFSET = 40e-12
+CHARGE_OFFSET  = 40e-12
 CHARGE_PATTERN = (0.0, 1.0, 0.0, -1.0, 0.0)
 
 
@@ -289,7 +289,8 @@ vss vss 0 0
 ven en 0 {{vdd}}
 vhold hold 0 0
 .option rshunt=1e10
-vidle idle 0 0
+vidle idle_src 0 0
+ridle idle_src idle 50
 {pump_drive("idle", "idle")}
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 {pump()}
@@ -728,6 +729,7 @@ def settling_run(ctx, tuning, stop):
     found = {node: window_mean(times, columns[f"v({node})"], step_at - 4e-9, step_at - 0.5e-9)
              for node in BIAS_NODES}
     reference = measure.crossings(times, columns["v(ref)"], ctx.vdd / 2)
+    reference = reference[reference < times[-1] - 1e-9]
     divided = measure.crossings(times, columns["v(div)"], ctx.vdd / 2)
     errors = measure.phase_errors(reference, divided)
     control = (times, columns["v(vp)"] - columns["v(vn)"])
@@ -757,8 +759,8 @@ def model_response(ctx, tuning, gain, stop):
                    n=DIVIDE, fref=FREF, icp=gain.icp, mismatch=gain.mismatch, reset_time=gain.reset_time,
                    vp0=ctx.vcm, vn0=ctx.vcm, first_edge=first_edge, step=PHASE_STEP, step_time=step_at, stop=stop)
     result = model.simulate(loop, ctx.folder / "model", ctx.corner, "model_step")
-    errors = measure.phase_errors(result.ref_edges, result.div_edges)
-    return result.ref_edges, errors, step_at, result.cpu_seconds
+    reference = result.ref_edges[result.ref_edges < result.time[-1] - 1e-9]
+    return reference, measure.phase_errors(reference, result.div_edges), step_at, result.cpu_seconds
 
 
 # =============================================================================
@@ -978,7 +980,7 @@ def bench(ctx):
     # Model's step response, which also sets the settling run's length
     first_edge, step_at = settling_times(tuning)
     model_reference, model_errors, model_step_at, model_cpu = model_response(ctx, tuning, gain, 600e-9)
-    model_final, model_settle = settle_figures(model_reference, model_errors, model_step_at)
+    _, model_settle = settle_figures(model_reference, model_errors, model_step_at)
     ctx.report("model_settle_ns", model_settle * 1e9 if model_settle is not None else -1, 4)
     ctx.report("model_cpu_s", model_cpu, 4)
     hold = (HOLD_CYCLES + 3) / FREF

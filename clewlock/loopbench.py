@@ -343,7 +343,8 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 vhold hold 0 0
-vclear clear 0 0
+* The detector's flops have no single operating point until cleared.
+vclear clear 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
 vref ref_src 0 pwl({text["ref"]})
 vdiv div_src 0 pwl({text["div"]})
 * Both clocks come through 50 ohms. Driven straight from a source, the

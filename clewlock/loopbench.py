@@ -515,6 +515,7 @@ class LockPoint:
     frequency: float          # static run
     held_frequency: float     # held run, before its correction
     divided: np.ndarray       # divided edges of the held deck, corrected
+    operating: dict           # held deck's operating point
     reference_delay: float    # reference pin to detector input
     runs: int
 
@@ -600,7 +601,19 @@ xgate0 ph0 en gated0 vdd vss outgate
 xgate1 ph2 en gated1 vdd vss outgate
 xgate2 ph4 en gated2 vdd vss outgate
 xgate3 ph6 en gated3 vdd vss outgate
+xbuf0 gated0 clk0 vdd vss outbuf
+xbuf1 gated1 clk90 vdd vss outbuf
+xbuf2 gated2 clk180 vdd vss outbuf
+xbuf3 gated3 clk270 vdd vss outbuf
+cload0 clk0 0 20f
+cload1 clk90 0 20f
+cload2 clk180 0 20f
+cload3 clk270 0 20f
 .tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e}
+.control
+op
+print all > {ctx.folder / "held_op.txt"}
+.endc
 {wave_commands(wave, vectors)}
 """
     _, cpu = ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held", body))
@@ -633,10 +646,11 @@ def lock_point(ctx, tuning):
         error = frequency / TARGET - 1
         if abs(error) <= TUNE_FREQUENCY_LIMIT:
             held, divided, delay = held_run(ctx, tuning.band, vd)
+            operating = read_listing(ctx.folder / "held_op.txt", ("vdd", "run", "xring.s0p"))
             ring_start = 0.22e-9
             divided = ring_start + (divided - ring_start) * held / TARGET
             vd -= (held - TARGET) / tuning.kvco
-            return LockPoint(vd, frequency, held, divided, delay, index + 1)
+            return LockPoint(vd, frequency, held, divided, operating, delay, index + 1)
         vd -= (frequency - TARGET) / tuning.kvco
     raise BenchError(f"the ring stays {error * 100:.3f}% off {TARGET / 1e9:g} GHz after {TUNE_RUNS} static runs")
 
@@ -768,32 +782,23 @@ def model_response(ctx, tuning, gain, stop):
 # Whole transistor deck
 # =============================================================================
 
-def top_deck(ctx, band, vd, stop, release, reference_edge, operating=None):
+def top_deck(ctx, band, vd, stop, release, reference_edge, operating):
     """The whole IP on transistors, its control ports driven as the logic holds them after standby exit.
 
     The pump is never held, so its servo stays at its operating point, and
     the detector stays cleared until just before the first reference edge,
-    so the pump never runs without the reference. Without operating, the
-    body finds and lists the operating point. With it, every listed node is
-    preset and the run starts from uic.
+    so the pump never runs without the reference. Every node is preset from
+    operating, and the run starts from uic.
     """
     nets = {name: name for name in ("ref_clk", "run", "hold", "pfd_clear", "restart", "m0", "m1", "m2",
                                     "clk0", "clk90", "clk180", "clk270", "div_out", "vdd", "vss")}
     nets |= {f"band{bit}": f"band{bit}" for bit in range(4)}
     nets |= {name: "en" for name in (*(f"en{slice_}" for slice_ in range(8)), "bias_en",
                                      *(f"gate_en{gate}" for gate in range(4)))}
-    if operating is None:
-        start = ".ic " + " ".join(f"v(xip.{node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))
-        analysis = f".control\nop\nprint all > {ctx.folder / 'whole_op.txt'}\n.endc"
-    else:
-        start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
-        analysis = (f".tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e} uic\n"
-                    f"{wave_commands(ctx.folder / 'whole.txt', WHOLE_VECTORS)}")
+    start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-* The ring starts from standby. The dynamic divider nodes need a shunt to
-* find the operating point.
 .option rshunt=1e10
 {start_sources(release)}
 {band_sources(band, "vband", "band")}
@@ -806,9 +811,31 @@ cload1 clk90 0 20f
 cload2 clk180 0 20f
 cload3 clk270 0 20f
 {start}
-{analysis}
+.tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e} uic
+{wave_commands(ctx.folder / 'whole.txt', WHOLE_VECTORS)}
 """
 
+
+BENCH_NETS = {"vdd", "vss", "run", "en", "hold", "pfd_clear", "restart", "m0", "m1", "m2", "ref_src", "ref_clk",
+              "clk0", "clk90", "clk180", "clk270", "div_out", "band0", "band1", "band2", "band3"}
+
+
+def top_operating(held, pump, vcm, vd):
+    """The whole deck's start, from the held deck, the pump's own operating point and the filter.
+
+    The whole deck's operating point took over 10 minutes without an
+    answer, with or without node sets. The held deck holds every node of the
+    top but the pump and filter, in the same state, and the pump's operating
+    point with its outputs at the control point holds the rest.
+    """
+    start = {(node if node in BENCH_NETS else f"xip.{node}"): value for node, value in held.items()}
+    start |= {f"xip.{node}": value for node, value in pump.items()
+              if node.split(".")[0] in ("xbias", "xcp") or node in PUMP_NETS}
+    start |= {f"xip.{node}": value for node, value in filter_ic(vcm, vd)}
+    return start
+
+
+PUMP_NETS = ("ibias_cp", "ibias_amp", "ibias_v2i", "vcm")
 
 WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.vn)", "i(vdd)",
                  *(f"v(xip.{node})" for node in BIAS_NODES)]
@@ -824,15 +851,14 @@ def whole_in_lock(ctx, tuning, point):
     stop = first_cycle + HOLD_CYCLES * period + 0.3e-9
     release = first_cycle - 1e-9
     edge = first_cycle - START_OFFSET - point.reference_delay
-    arguments = (ctx, tuning.band, point.vd, stop, release, edge)
-    _, cpu_op = ctx.run("whole_op", ctx.deck("clewlock whole deck, operating point", top_deck(*arguments)))
-    needed = ("vdd", "en", *(f"xip.{node}" for node in BIAS_NODES))
-    operating = read_listing(ctx.folder / "whole_op.txt", needed)
+    pump_point = bias_point(ctx, point.vd, ctx.vcm, "bias_lock")
+    operating = top_operating(point.operating, pump_point, ctx.vcm, point.vd)
     _, cpu = ctx.run("whole", ctx.deck("clewlock whole deck, ten cycles in lock",
-                                       top_deck(*arguments, operating), klu=True))
+                                       top_deck(ctx, tuning.band, point.vd, stop, release, edge, operating),
+                                       klu=True))
     times, columns = read_wave(ctx.folder / "whole.txt", WHOLE_VECTORS)
-    bias_op = {node: operating[f"xip.{node}"] for node in BIAS_NODES}
-    return times, columns, cpu + cpu_op, first_cycle, stop, bias_op
+    bias_op = {node: pump_point[node] for node in BIAS_NODES}
+    return times, columns, cpu, first_cycle, stop, bias_op
 
 
 @dataclass

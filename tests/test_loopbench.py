@@ -249,3 +249,17 @@ def test_band_search_jumps_by_the_measured_step():
     assert loopbench.next_band({2: [5.6e9], 3: [5.3e9]}, 3) == 7
     assert loopbench.next_band({2: [4.4e9], 3: [4.2e9]}, 3) == 4
     assert loopbench.next_band({5: [3.8e9], 4: [4.0e9 * 1.05]}, 5) == 4
+
+
+# Start of the whole deck
+
+def test_whole_deck_start_maps_every_node():
+    held = {"vdd": 0.7, "run": 0.0, "ref_clk": 0.0, "clk0": 0.7, "xring.s0p": 0.7, "ibias_cp": 0.05, "vp": 0.35}
+    pump = {"xcp.gate_p": 0.31, "ibias_cp": 0.42, "up": 0.0, "idle": 0.0, "vcm": 0.3467}
+    start = loopbench.top_operating(held, pump, 0.3467, 0.004)
+    assert start["vdd"] == 0.7 and start["ref_clk"] == 0.0 and start["clk0"] == 0.7
+    assert start["xip.xring.s0p"] == 0.7
+    # The pump's own point wins where the held deck left the pump out.
+    assert start["xip.ibias_cp"] == 0.42 and start["xip.xcp.gate_p"] == 0.31
+    assert "xip.idle" not in start and "xip.up" not in start
+    assert start["xip.vp"] == pytest.approx(0.3487) and start["xip.xlpf.zn"] == pytest.approx(0.3447)

@@ -904,14 +904,17 @@ class Verdict:
     cycles_judged: int
     wrong_signs: int
     sign_right: bool
+    started: bool
 
     @property
     def locked(self):
-        return self.settled and self.count_right and self.sign_right
+        return self.settled and self.count_right and self.sign_right and self.started
 
 
-def judge(final, settle, counts, errors, moves):
+def judge(final, settle, counts, errors, moves, started=True):
     """Lock from the settling run and the ten cycles on transistors.
+
+    A ten-cycle run that did not start in lock (started false) proves nothing.
 
     The settling run must settle within TOLERANCE of a final error that
     lies inside the static phase error limit. Every one of the ten divided
@@ -928,7 +931,7 @@ def judge(final, settle, counts, errors, moves):
               if abs(error) > JUDGED_ERROR]
     wrong = sum(1 for error, move in judged if np.sign(error) != np.sign(move))
     sign_right = len(errors) >= HOLD_CYCLES and 2 * len(judged) > HOLD_CYCLES and wrong == 0
-    return Verdict(settled, count_right, len(judged), wrong, sign_right)
+    return Verdict(settled, count_right, len(judged), wrong, sign_right, started)
 
 
 def start_in_lock(evidence):
@@ -1000,8 +1003,9 @@ def bench(ctx):
     ctx.report("start_phase_error_ps", evidence.errors[0] * 1e12, 4)
     report_bias(ctx, "whole", check_bias(evidence.start_bias, operating))
     reasons = start_in_lock(evidence)
-    if reasons:
-        raise BenchError(f"the ten-cycle run did not start in lock: {'; '.join(reasons)}")
+    for reason in reasons:
+        print(f"loop bench: the ten-cycle run did not start in lock, {reason}", file=sys.stderr, flush=True)
+    ctx.report("start_in_lock", int(not reasons))
     ctx.report("power_mw", measure.power(times, -columns["i(vdd)"], ctx.vdd, first_cycle, times[-1]) * 1e3, 4)
 
     # Model's step response, which also sets the settling run's length
@@ -1039,7 +1043,7 @@ def bench(ctx):
     ctx.report("agreement_pct", measure.agreement(behavioural, transistor, PHASE_STEP), 4)
 
     # Lock
-    verdict = judge(final, settle, evidence.counts, evidence.errors, evidence.moves)
+    verdict = judge(final, settle, evidence.counts, evidence.errors, evidence.moves, not reasons)
     ctx.report("ring_cycles_per_division", min(evidence.counts))
     ctx.report("divided_cycles_counted", len(evidence.counts))
     ctx.report("cycles_judged", verdict.cycles_judged)

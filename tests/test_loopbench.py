@@ -263,3 +263,8 @@ def test_whole_deck_start_maps_every_node():
     assert start["xip.ibias_cp"] == 0.42 and start["xip.xcp.gate_p"] == 0.31
     assert "xip.idle" not in start and "xip.up" not in start
     assert start["xip.vp"] == pytest.approx(0.3487) and start["xip.xlpf.zn"] == pytest.approx(0.3447)
+
+
+def test_a_start_out_of_lock_fails_the_judgement():
+    counts, errors, moves = ten_cycles()
+    assert not loopbench.judge(0.0, 180e-9, counts, errors, moves, started=False).locked

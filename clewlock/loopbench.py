@@ -586,7 +586,10 @@ vss vss 0 0
 {band_sources(band, "vband", "band")}
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, reference_start, stop)})
 rref ref_src ref_clk 50
-{control_sources(ctx.vcm, vd)}
+* The control sits on the filter, as in the top. From ideal sources the
+* ring started 18 ps earlier than in the top.
+xlpf cpp cpn vp vn vss lpf
+.ic {" ".join(f"v({node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))}
 xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
 xpfd ref div pfd_clear up upb dn dnb vdd vss pfd

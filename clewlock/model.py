@@ -1,5 +1,5 @@
 # =============================================================================
-# model.py  behavioural loop deck, its run and its phase error
+# model.py  behavioural loop and model top decks
 # =============================================================================
 
 import argparse
@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from clewlock import sim
+from clewlock import measure, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
+TOP = MODEL / "clewlock_model.spice"
 WAVES = "waves.txt"
 DIVIDER_LAG = 2.5e-12
 COLUMNS = ("time", "v(ref)", "v(div)", "v(vp)", "v(vn)", "v(up)", "v(dn)")
@@ -174,71 +175,15 @@ def deck(loop, corner="tt"):
 
 
 # =============================================================================
-# Waveforms and edges
+# Waveforms
 # =============================================================================
 
 def read_waves(path):
-    path = Path(path)
-    if not path.exists():
-        raise ModelError(f"waveform file {path} is missing, so ngspice wrote no wrdata output")
-    text = path.read_text()
-    if not text.strip():
-        raise ModelError(f"waveform file {path} is empty")
-    head, _, body = text.partition("\n")
-    names = head.split()
-    if tuple(names) != COLUMNS:
-        raise ModelError(f"waveform file {path} has columns {names}, expected {list(COLUMNS)}")
     try:
-        data = np.loadtxt(body.splitlines(), ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"waveform file {path} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
-        raise ModelError(f"waveform file {path} holds {data.shape[0]} rows of {data.shape[1]} columns")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def rising_edges(time, value, level):
-    """Times where value rises through level, linearly interpolated."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    below = value[:-1] < level
-    above = value[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def phase_error(ref_edges, div_edges, period):
-    """Divided edge minus its nearest reference edge, per reference cycle.
-
-    Positive means the divided clock lags the reference, which makes the detector pump UP.
-    Reference cycles with no divided edge within half a period are left out.
-    """
-    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
-    if ref_edges.size == 0 or div_edges.size == 0:
-        raise ModelError(f"no edges to compare ({ref_edges.size} reference, {div_edges.size} divided)")
-    if np.any(np.diff(div_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
-        raise ModelError("edge times are not in increasing order")
-    after = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
-    before = after - 1
-    if div_edges.size == 1:
-        nearest = np.zeros(ref_edges.size, int)
-    else:
-        later = np.abs(div_edges[after] - ref_edges) < np.abs(div_edges[before] - ref_edges)
-        nearest = np.where(later, after, before)
-    error = div_edges[nearest] - ref_edges
-    keep = np.abs(error) < period / 2
-    return ref_edges[keep], error[keep]
-
-
-def settling_time(cycle_times, error, start, tolerance=1e-12, cycles=10):
-    """Time from start to the first cycle after which |error| stays within tolerance for cycles cycles."""
-    times, error = np.asarray(cycle_times), np.asarray(error)
-    inside = np.abs(error) <= tolerance
-    for index in np.nonzero(times >= start)[0]:
-        run = inside[index:index + cycles]
-        if run.size == cycles and run.all():
-            return times[index] - start
-    return math.nan
+        time, columns = measure.read_wrdata(path, COLUMNS[1:])
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return {"time": time, **columns}
 
 
 def overshoot(cycle_times, error, start):
@@ -270,11 +215,21 @@ def simulate(loop, folder, corner="tt", name="loop"):
     table = read_waves(waves)
     vdd = float(sim.corners()[corner]["vdd"])
     time = table["time"]
-    ref_edges = rising_edges(time, table["v(ref)"], 0.5 * vdd)
-    div_edges = rising_edges(time, table["v(div)"], 0.5 * vdd)
-    cycle_times, error = phase_error(ref_edges, div_edges, 1.0 / loop.fref)
+    ref_edges = measure.crossings(time, table["v(ref)"], 0.5 * vdd)
+    div_edges = measure.crossings(time, table["v(div)"], 0.5 * vdd)
+    try:
+        error = measure.phase_errors(ref_edges, div_edges)
+    except measure.MeasureError as failure:
+        raise ModelError(str(failure)) from None
+    cycle_times = ref_edges
     return Result(loop, time, table["v(vp)"], table["v(vn)"], ref_edges, div_edges,
                   cycle_times, error, cpu, time.size, log)
+
+
+def settled(times, error, tolerance, start, cycles=10):
+    """Settling in ns, NaN when the error never stays within tolerance."""
+    found = measure.settling(times, error, tolerance, cycles, start)
+    return math.nan if found is None else found * 1e9
 
 
 def figures(result):
@@ -295,13 +250,72 @@ def figures(result):
     if loop.step and loop.step_time < loop.stop:
         stepped = times[times >= loop.step_time][0]
         found["step_edge_ns"] = stepped * 1e9
-        found["settle_ns"] = settling_time(times, error, stepped) * 1e9
-        found["settle_5ps_ns"] = settling_time(times, error, stepped, 5e-12) * 1e9
+        found["settle_ns"] = settled(times, error, 1e-12, stepped)
+        found["settle_5ps_ns"] = settled(times, error, 5e-12, stepped)
         found["overshoot_pct"] = overshoot(times, error, stepped) * 100
         found["peak_error_ps"] = float(np.max(np.abs(error[times >= stepped]))) * 1e12
     else:
-        found["settle_ns"] = settling_time(times, error, start) * 1e9
+        found["settle_ns"] = settled(times, error, 1e-12, start)
     return found
+
+
+# =============================================================================
+# Model top
+# =============================================================================
+
+PORTS = ("ref_clk", "band0", "band1", "band2", "band3", "m0", "m1", "m2", "run", "hold", "preset",
+         "pfd_clear", "restart", "en0", "en1", "en2", "en3", "en4", "en5", "en6", "en7", "bias_en",
+         "gate_en0", "gate_en1", "gate_en2", "gate_en3", "clk0", "clk90", "clk180", "clk270",
+         "div_out", "slip", "dn_out", "vdd", "vss")
+BANDS = 16
+
+
+@dataclass
+class Top:
+    """Parameters of clewlock_model. None leaves the subcircuit's own value."""
+    curves: dict = field(default_factory=dict)  # band -> (f0, kvco, k2)
+    restart_tau: float = None
+    outdiv: int = None
+    icp_up: float = None
+    icp_dn: float = None
+    ileak: float = None
+    vcm: float = None
+    rpreset: float = None
+    ton: float = None
+    window: float = None
+
+    def params(self):
+        words = []
+        for band, (f0, kvco, k2) in sorted(self.curves.items()):
+            if not 0 <= band < BANDS:
+                raise ModelError(f"band {band} is outside 0 to {BANDS - 1}")
+            words += [f"f0_{band}={f0:.9g}", f"kvco_{band}={kvco:.9g}", f"k2_{band}={k2:.9g}"]
+        for name in ("restart_tau", "outdiv", "icp_up", "icp_dn", "ileak", "vcm", "rpreset", "ton", "window"):
+            value = getattr(self, name)
+            if value is not None:
+                words.append(f"{name}={value:.9g}")
+        return words
+
+
+def top_instance(top, nodes=None, name="Xtop"):
+    """An instance of clewlock_model, ports named as the subcircuit's unless mapped in nodes."""
+    nodes = nodes or {}
+    unknown = set(nodes) - set(PORTS)
+    if unknown:
+        raise ModelError(f"clewlock_model has no port {', '.join(sorted(unknown))}")
+    words = [name, *(nodes.get(port, port) for port in PORTS), "clewlock_model", *top.params()]
+    lines, line = [], ""
+    for word in words:
+        if len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += (" " if line else "") + word
+    return "\n".join(lines + [line])
+
+
+def top_includes(header):
+    """The lines that every deck of the model top needs after its header."""
+    return "\n".join([header.rstrip(), f'.include "{sim.leaf("lpf")}"', f'.include "{TOP}"'])
 
 
 CASES = {

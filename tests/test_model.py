@@ -15,76 +15,41 @@ PERIOD = 4e-9
 REF = 2e-9 + PERIOD * np.arange(40)
 
 
-# Phase error sign and scale
+# Overshoot
 
-def test_lagging_divider_is_positive():
-    times, error = model.phase_error(REF, REF + 30e-12, PERIOD)
-    assert times.size == REF.size
-    assert np.allclose(error, 30e-12, rtol=0, atol=1e-16)
-
-
-def test_leading_divider_is_negative():
-    times, error = model.phase_error(REF, REF - 30e-12, PERIOD)
-    assert np.allclose(error, -30e-12, rtol=0, atol=1e-16)
-
-
-def test_nearest_edge_is_paired():
-    # A stray early edge is ignored and a cycle with no divided edge is left out.
-    divided = np.concatenate([[REF[0] - 3e-9], np.delete(REF + 1.5e-9, 5)])
-    times, error = model.phase_error(REF, divided, PERIOD)
-    assert times.size == REF.size - 1
-    assert REF[5] not in times
-    assert np.allclose(error, 1.5e-9, rtol=0, atol=1e-15)
-
-
-def test_crossings_interpolate():
-    time = np.linspace(0, 10e-9, 20001)
-    square = 0.35 * (1 + np.tanh(40 * np.sin(2 * np.pi * (time - 1.234e-9) / PERIOD)))
-    edges = model.rising_edges(time, square, 0.35)
-    assert np.allclose(edges, [1.234e-9, 5.234e-9, 9.234e-9], rtol=0, atol=0.05e-12)
-
-
-def test_settling_and_overshoot():
+def test_overshoot_of_a_ringing_step():
     error = np.zeros(REF.size)
     error[5:] = -100e-12 * np.exp(-np.arange(REF.size - 5) / 5.0)
     error[8] = 20e-12
-    start = REF[5]
-    assert model.overshoot(REF, error, start) == pytest.approx(0.2)
-    first_inside = 5 + int(np.ceil(5 * np.log(100)))
-    settle = model.settling_time(REF, error, start, tolerance=1e-12, cycles=10)
-    assert settle == pytest.approx(REF[first_inside] - start)
+    assert model.overshoot(REF, error, REF[5]) == pytest.approx(0.2)
+    assert model.overshoot(REF, -error, REF[5]) == pytest.approx(0.2)
 
 
 # Bad input
 
-def test_no_edges_fails():
-    with pytest.raises(model.ModelError, match="no edges"):
-        model.phase_error(REF, [], PERIOD)
-
-
 def test_missing_waves_fail(tmp_path):
-    with pytest.raises(model.ModelError, match="missing"):
+    with pytest.raises(model.ModelError, match="no such waveform"):
         model.read_waves(tmp_path / "waves.txt")
 
 
 def test_empty_waves_fail(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("")
-    with pytest.raises(model.ModelError, match="empty"):
+    with pytest.raises(model.ModelError, match="too few lines"):
         model.read_waves(path)
 
 
 def test_garbled_waves_fail(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text(" ".join(model.COLUMNS) + "\n0 0 0 0.35 0.35 0 0\n1e-12 0 zero 0.35 0.35 0 0\n")
-    with pytest.raises(model.ModelError, match="garbled"):
+    with pytest.raises(model.ModelError, match="not numbers"):
         model.read_waves(path)
 
 
 def test_wrong_columns_fail(tmp_path):
     path = tmp_path / "waves.txt"
-    path.write_text("time v(ref)\n0 0\n1e-12 0\n")
-    with pytest.raises(model.ModelError, match="columns"):
+    path.write_text("time v(ref)\n0 0\n1e-12 0\n2e-12 0\n")
+    with pytest.raises(model.ModelError, match="no column"):
         model.read_waves(path)
 
 
@@ -111,19 +76,57 @@ def test_deck_holds_the_loop():
         model.deck(model.Loop(form="half"))
 
 
-# One short run
+# Runs
+# A missing tool or build fails these tests, never skips them.
 
-needs_ngspice = pytest.mark.skipif(
-    not shutil.which("ngspice") or not os.environ.get("PDK_ROOT")
-    or not all((sim.OSDI / f"{name}.osdi").exists() for name in ("vco", "stepguard"))
-    or not (sim.NETLIST / "lpf.spice").exists(),
-    reason="needs ngspice, PDK_ROOT, make osdi and make netlist")
+@pytest.fixture
+def tools():
+    missing = [name for name in ("ngspice",) if not shutil.which(name)]
+    if not os.environ.get("PDK_ROOT"):
+        missing.append("PDK_ROOT")
+    missing += [f"build/osdi/{name}.osdi" for name in ("vco", "stepguard", "ring_model")
+                if not (sim.OSDI / f"{name}.osdi").exists()]
+    if not (sim.NETLIST / "lpf.spice").exists():
+        missing.append("build/netlist/lpf.spice")
+    if missing:
+        pytest.fail(f"needs {', '.join(missing)} (make netlist osdi)")
 
 
-@needs_ngspice
-def test_short_run_holds_lock(tmp_path):
+def test_short_run_holds_lock(tools, tmp_path):
     loop = replace(model.Loop(), step=0.0, stop=60e-9)
     result = model.simulate(loop, tmp_path)
     assert result.phase_error.size >= 14
     assert np.max(np.abs(result.phase_error)) < 1e-12
     assert np.max(np.abs(result.vp - result.vn)) < 1e-3
+
+
+def free_running(tmp_path, modulus, band=2, stop=40e-9):
+    """The model top with its pump held, so the ring runs at the band's f0."""
+    code = modulus - 1
+    levels = {"run": 1, "hold": 1, "bias_en": 1, "preset": 0, "pfd_clear": 0, "restart": 0,
+              **{f"band{bit}": (band >> bit) & 1 for bit in range(4)},
+              **{f"m{bit}": (code >> bit) & 1 for bit in range(3)},
+              **{f"en{slice}": 1 for slice in range(8)},
+              **{f"gate_en{phase}": 0 for phase in range(4)}}
+    sources = [f"v{port} {port} 0 {{{level}*vdd}}" for port, level in levels.items()]
+    waves = tmp_path / "free.txt"
+    body = "\n".join([
+        "clewlock model top, free-running divider",
+        model.top_includes(sim.header("tt")),
+        "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vref ref_clk 0 0", *sources,
+        model.top_instance(model.Top(outdiv=16)),
+        ".option method=trap",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 1p {stop:.4g} 0 50p", f"wrdata {waves} v(xtop.ring) v(div_out)", ".endc", ".end", ""])
+    sim.run(body, tmp_path, f"free_{modulus}")
+    time, columns = model.measure.read_wrdata(waves, ["v(xtop.ring)", "v(div_out)"])
+    ring = model.measure.frequency(time, columns["v(xtop.ring)"], 0.35, start=5e-9)
+    divided = model.measure.frequency(time, columns["v(div_out)"], 0.35, start=5e-9)
+    return ring, divided
+
+
+@pytest.mark.parametrize("modulus", [4, 5, 6, 7, 8])
+def test_model_top_divides_by_twice_the_modulus(tools, tmp_path, modulus):
+    ring, divided = free_running(tmp_path, modulus)
+    assert ring == pytest.approx(3.851e9, rel=1e-3)
+    assert ring / divided == pytest.approx(2 * modulus, rel=1e-4)

@@ -25,6 +25,10 @@
 .model cl_adc    adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model cl_dac    dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 +                           t_rise=10p t_fall=10p)
+* The pump's gates ramp in 2 ps, so that the step bound over each ramp
+* costs few time points.
+.model cl_gate   dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
++                           t_rise=2p t_fall=2p)
 .model cl_dff    d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
 +                      data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15)
 .model cl_latch  d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=0
@@ -45,7 +49,7 @@
 .model cl_reset  d_buffer(rise_delay={ton-3p} fall_delay=1p input_load=1e-15)
 * lockdet's delay copies the reset path plus the window. A pulse shorter
 * than the delay never reaches the output, as in the transistor delay line.
-.model cl_window d_buffer(rise_delay={ton+window-1p} fall_delay=1p input_load=1e-15)
+.model cl_window d_buffer(rise_delay={ton+window} fall_delay=1p input_load=1e-15)
 .model cl_slow   d_inverter(rise_delay=5p fall_delay=5p input_load=1e-15)
 
 Aone     one   cl_one
@@ -54,6 +58,10 @@ Azero    zero  cl_zero
 * -----------------------------------------------------------------------------
 * Control inputs
 * -----------------------------------------------------------------------------
+* A time point is placed just past every reference crossing.
+Nrefedge ref_clk vss cl_edge
+.model cl_edge edgeguard(vdd={vdd})
+
 Ain      [ref_clk m0 m1 m2 run bias_en pfd_clear restart gate_en0 gate_en1 gate_en2 gate_en3]
 +        [ref_d   m0_d m1_d m2_d run_d bias_d clear_d restart_d ge0_d ge1_d ge2_d ge3_d] cl_adc
 
@@ -145,7 +153,7 @@ Aslip    held_verdict ref_d clear_d zero slip_d slip_b cl_dff
 * -----------------------------------------------------------------------------
 * Pump and filter
 * -----------------------------------------------------------------------------
-Apfdout  [up_d dn_d] [up dn] cl_dac
+Apfdout  [up_d dn_d] [up dn] cl_gate
 Nguard   up dn vss cl_guard
 .model cl_guard stepguard(vdd={vdd} step=0.5p)
 

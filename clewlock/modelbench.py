@@ -1,0 +1,660 @@
+# =============================================================================
+# modelbench.py  block fits and relock after standby on the model
+# =============================================================================
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from clewlock import measure, model, sim
+from clewlock.loopbench import BenchError, band_code, context, pump_drive
+
+ROOT = sim.ROOT
+PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
+RTL = ["rtl/clewlock_ctrl_cosim.sv", "rtl/clewlock_ctrl.sv"]
+
+# Loop plan
+FREF = 250e6
+PERIOD = 1 / FREF
+MODULUS = 8
+DIVIDE = 2 * MODULUS
+TARGET = FREF * DIVIDE
+FIRST_BAND = 2
+
+# Relock run
+RESET_RELEASE = 20e-9
+STANDBY_ENTRY = 6e-6
+STANDBY = 10e-6
+AFTER_EXIT = 1.5e-6
+QUALIFY = 16
+WINDOW_EDGE = 0.2
+MAX_STEP = 200e-12
+
+# Design values used where no transistor cell exists yet
+DESIGN_WINDOW = 40e-12
+
+# Hold leakage seeds, 15 mV sigma on every transistor
+SEEDS = range(1, 11)
+SIGMA = "15m"
+
+# The detector takes the divided edge from the counter, 6 ps before div_out
+# crosses mid-rail (a 10 ps output bridge and the reference input's 1 ps).
+PIN_LAG = 6e-12
+
+
+# =============================================================================
+# Decks
+# =============================================================================
+
+class Bench:
+    def __init__(self, ctx):
+        self.ctx = ctx
+        self.cpu = 0.0
+        self.figures = {}
+
+    def deck(self, title, body, mismatch="0", seed=None):
+        """Header, cells, parents and the kit cells that the cells lack, then the body."""
+        ctx = self.ctx
+        parents_text = "\n".join((ROOT / path).read_text() for path in PARENTS)
+        used = sorted(set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", parents_text + body)))
+        netlist_text = Path(ctx.netlist).read_text()
+        lacking = [name for name in used
+                   if not re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text)]
+        kit_file = ctx.folder / "kit.spice"
+        kit_file.write_text(sim.kit_cells(lacking) if lacking else "* no kit cells needed\n")
+        lines = [title, ctx.header, ".param cwire=0.15f", f".param mismatch={mismatch}", ".option method=trap"]
+        if seed is not None:
+            lines.append(f".option seed={seed}")
+        lines += [f'.include "{ctx.netlist}"', f'.include "{kit_file}"']
+        lines += [f'.include "{ROOT / path}"' for path in PARENTS]
+        return "\n".join([*lines, body, ".end", ""])
+
+    def run(self, name, deck):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = sim.run(deck, self.ctx.folder, name)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        return log
+
+    def report(self, name, value, digits=6):
+        self.figures[name] = value
+        print(f"model.{name} = {value:.{digits}g}", flush=True)
+
+
+def subckt_ports(name):
+    """Port names of a parent subcircuit, as its file defines them."""
+    for path in PARENTS:
+        text = (ROOT / path).read_text().replace("\n+", " ")
+        found = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)", text)
+        if found:
+            return [word for word in found.group(1).split() if "=" not in word and word != "params:"]
+    raise BenchError(f"no subcircuit {name} in {', '.join(PARENTS)}")
+
+
+def pump_instance(nodes):
+    """The pump by port name, so that a pump with or without preset fits."""
+    ports = subckt_ports("cp")
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"the bench has no net for cp port {', '.join(missing)}")
+    return "xcp " + " ".join(nodes[port] for port in ports) + " cp"
+
+
+def pump_nodes(hold, **extra):
+    nodes = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": hold, "preset": "vss",
+             "outp": "cpp", "outn": "cpn", "ibias_cp": "ibias_cp", "ibias_amp": "ibias_amp",
+             "vcm": "vcm", "vdd": "vdd", "vss": "vss"}
+    nodes.update({f"en{index}": "vdd" for index in range(8)})
+    nodes.update(extra)
+    return nodes
+
+
+def op_values(log, names):
+    found = sim.values(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the operating point gave no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# =============================================================================
+# Block measurements
+# =============================================================================
+
+@dataclass
+class Ring:
+    band: int
+    coefficients: np.ndarray  # f = c0 + c1 vd + c2 vd^2
+    lock_vd: float
+    restart_tau: float
+
+
+def ring_run(bench, band, hold_vd=0.0, low=-0.15, high=0.15):
+    """Ring and V-to-I with the real bias and tap loads, started from run.
+
+    The bias is on from the operating point. run rises at 0.2 ns with the
+    control held, which gives the ring's own restart, and the control then
+    ramps across the window.
+    """
+    ctx = bench.ctx
+    start, ramp_from, stop, step = 0.2e-9, 3e-9, 8.5e-9, 2.5e-12
+    bits = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
+    wave = ctx.folder / f"ring_{band}.txt"
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vrun run 0 pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{vdd}})
+.option rshunt=1e10
+{bits}
+vcontrol vd 0 pwl(0 {hold_vd} {ramp_from:.4e} {hold_vd} {ramp_from + 0.1e-9:.4e} {low} {stop:.4e} {high})
+.param vcm_level={{vdd/2}}
+evp vp 0 vol='vcm_level + v(vd)/2'
+evn vn 0 vol='vcm_level - v(vd)/2'
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
+xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
+* Tap loads as in the top
+xdiv2 ph0 run half half_b vdd vss div2
+xg0 ph0 run g0 vdd vss outgate
+xg1 ph2 run g1 vdd vss outgate
+xg2 ph4 run g2 vdd vss outgate
+xg3 ph6 run g3 vdd vss outgate
+.tran {step:.3e} {stop:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {wave} v(ph0) v(vd)
+.endc
+"""
+    bench.run(f"ring_{band}", bench.deck(f"clewlock ring restart and tuning, band {band}", body))
+    times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vd)"])
+    edges = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
+    if edges.size < 25:
+        raise BenchError(f"band {band}: the ring gave {edges.size} cycles at {ctx.corner}")
+    middle = (edges[1:] + edges[:-1]) / 2
+    frequency = 1 / np.diff(edges)
+    return middle, frequency, np.interp(middle, times, columns["v(vd)"]), (start, ramp_from)
+
+
+def bias_restart(bench, stop=300e-9):
+    """63% time of the V-to-I's current after the bias and V-to-I are enabled together."""
+    ctx = bench.ctx
+    start = 1e-9
+    wave = ctx.folder / "bias_restart.txt"
+    body = f"""
+vdd vdd 0 {{vdd}}
+vddv vddv 0 {{vdd}}
+vss vss 0 0
+ven en 0 pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{vdd}})
+vp vp 0 {{vdd/2}}
+vn vn 0 {{vdd/2}}
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+* The stopped ring is left off the V-to-I's outputs. With it the run stopped
+* at 148 ns with timestep too small at xbias.enb, and up to there the
+* current followed the unloaded run within 1%.
+xv2i vp vn en ibias_v2i starve_p starve_n vddv vss v2i
+.tran 1p {stop:.4e} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {wave} i(vddv)
+.endc
+"""
+    bench.run("bias_restart", bench.deck("clewlock bias and V-to-I restart", body))
+    times, columns = measure.read_wrdata(wave, ["i(vddv)"])
+    current = -columns["i(vddv)"]
+    final = float(np.mean(current[times > stop - 20e-9]))
+    if final <= 0:
+        raise BenchError("the V-to-I draws no current after its restart")
+    # The current must have settled, or the time constant is not known.
+    late = current[(times > stop - 60e-9) & (times < stop - 40e-9)]
+    if abs(float(np.mean(late)) - final) > 0.02 * final:
+        raise BenchError(f"the V-to-I current has not settled {stop * 1e9:.0f} ns after its restart")
+    level = (1 - np.exp(-1)) * final
+    reached = measure.crossings(times, current, level)
+    reached = reached[reached > start]
+    if reached.size == 0:
+        raise BenchError("the V-to-I current never reached 63% after its restart")
+    return float(reached[0] - start)
+
+
+def restart_time(middle, frequency, start, settled_from, settled_to):
+    """Time constant of the frequency ramp after start, from its 63% point."""
+    final = float(np.median(frequency[(middle > settled_from) & (middle < settled_to)]))
+    early = (middle > start) & (middle < settled_to)
+    reached = np.nonzero(frequency[early] >= (1 - np.exp(-1)) * final)[0]
+    if reached.size == 0:
+        raise BenchError("the ring never reached 63% of its frequency after restart")
+    index = reached[0]
+    if index == 0:
+        return max(middle[early][0] - start, 1e-12)
+    times, values = middle[early], frequency[early]
+    level = (1 - np.exp(-1)) * final
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(times[index - 1] + share * (times[index] - times[index - 1]) - start)
+
+
+def solve_vd(coefficients, target):
+    c0, c1, c2 = coefficients
+    if abs(c2) < 1e-3 * abs(c1):
+        return (target - c0) / c1
+    roots = np.roots([c2, c1, c0 - target])
+    real = [root.real for root in roots if abs(root.imag) < 1e-9]
+    if not real:
+        raise BenchError("the tuning curve never reaches the target")
+    return min(real, key=abs)
+
+
+def ring_fit(bench, first_band):
+    """The band that reaches 4.0 GHz nearest mid-window, its curve and its restart."""
+    tried, band, best = set(), first_band, None
+    for _ in range(4):
+        tried.add(band)
+        middle, frequency, vd, (start, ramp_from) = ring_run(bench, band)
+        ramp = middle > ramp_from + 0.3e-9
+        if ramp.sum() < 20:
+            raise BenchError(f"band {band}: only {ramp.sum()} cycles on the tuning ramp")
+        coefficients = np.polynomial.polynomial.polyfit(vd[ramp], frequency[ramp], 2)
+        if frequency[ramp].min() <= TARGET <= frequency[ramp].max():
+            lock = solve_vd(coefficients, TARGET)
+            tau = restart_time(middle, frequency, start, ramp_from - 1e-9, ramp_from)
+            candidate = Ring(band, coefficients, lock, tau)
+            if best is None or abs(lock) < abs(best.lock_vd):
+                best = candidate
+            if abs(lock) < 0.08:
+                break
+        band += 1 if coefficients[0] > TARGET else -1
+        if band in tried or not 0 <= band <= 15:
+            break
+    if best is None:
+        raise BenchError(f"no band tried ({', '.join(map(str, sorted(tried)))}) reaches "
+                         f"{TARGET / 1e9:g} GHz at {bench.ctx.corner}")
+    return best
+
+
+def pump_currents(bench, vd):
+    """Up and down current of all eight slices into outputs held at the control point."""
+    found = {}
+    vcm = bench.ctx.vdd / 2
+    for case, (up, dn) in {"none": (0, 0), "up": (1, 0), "dn": (0, 1)}.items():
+        body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+.option rshunt=1e10
+vup upin 0 {{{up}*vdd}}
+vdn dnin 0 {{{dn}*vdd}}
+{pump_drive("upin", "dnin")}
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+{pump_instance(pump_nodes("vss"))}
+* The outputs are held at the control point to read the pump's current.
+vheldp cpp 0 {vcm + vd / 2}
+vheldn cpn 0 {vcm - vd / 2}
+.control
+op
+let held_p = i(vheldp)
+let held_n = i(vheldn)
+print held_p held_n
+.endc
+"""
+        log = bench.run(f"pump_{case}", bench.deck(f"clewlock pump current, {case}", body))
+        found[case] = op_values(log, ["held_p", "held_n"])
+    # Current out of the pump into an output flows into its holding source.
+    up = found["up"][0] - found["none"][0]
+    dn = -(found["dn"][0] - found["none"][0])
+    if not (up > 0 and dn > 0):
+        raise BenchError(f"pump currents of the wrong sign (up {up:.3g} A, down {dn:.3g} A)")
+    return up, dn
+
+
+def hold_leakage(bench, vd):
+    """Differential leakage into the held filter, worst over the mismatch seeds."""
+    vcm = bench.ctx.vdd / 2
+    worst = 0.0
+    for seed in SEEDS:
+        body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+.option rshunt=1e10
+vidle idle 0 0
+{pump_drive("idle", "idle")}
+xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+{pump_instance(pump_nodes("vdd"))}
+vheldp cpp 0 {vcm + vd / 2}
+vheldn cpn 0 {vcm - vd / 2}
+.control
+op
+let held_p = i(vheldp)
+let held_n = i(vheldn)
+print held_p held_n
+.endc
+"""
+        log = bench.run(f"hold_{seed}", bench.deck(f"clewlock held pump leakage, seed {seed}", body,
+                                                   mismatch=SIGMA, seed=seed))
+        into_p, into_n = op_values(log, ["held_p", "held_n"])
+        # A holding source's current is what the pump pushes into that node.
+        leak = (into_p - into_n) / 2
+        worst = measure.worst([worst, leak])
+    return worst
+
+
+def reset_time(bench):
+    """Reset on-time of the transistor detector, from its widths at zero phase."""
+    body = """
+.option rshunt=1e10
+vhi hi 0 {vdd}
+vdd vdd 0 {vdd}
+vref refraw 0 pulse(0 {vdd} 1n 25p 25p 2n 4n)
+vdiv divraw 0 pulse(0 {vdd} 1n 25p 25p 2n 4n)
+xref1 0 hi refraw refb INVx1_ASAP7_75t_L
+xref2 0 hi refb ref INVx2_ASAP7_75t_L
+xdiv1 0 hi divraw divb INVx1_ASAP7_75t_L
+xdiv2 0 hi divb div INVx2_ASAP7_75t_L
+vclr clear 0 pwl(0 {vdd} 500p {vdd} 525p 0)
+xdut ref div clear up upb dn dnb vdd 0 pfd
+xlup 0 hi up upload INVx2_ASAP7_75t_L
+xlupb 0 hi upb upbload INVx2_ASAP7_75t_L
+xldn 0 hi dn dnload INVx2_ASAP7_75t_L
+xldnb 0 hi dnb dnbload INVx2_ASAP7_75t_L
+.tran 1p 1.8n 0 1p
+.meas tran up_width trig v(up) val={vdd/2} rise=1 targ v(up) val={vdd/2} fall=1
+.meas tran dn_width trig v(dn) val={vdd/2} rise=1 targ v(dn) val={vdd/2} fall=1
+"""
+    log = bench.run("pfd_reset", bench.deck("clewlock detector reset on-time", body))
+    up, dn = op_values(log, ["up_width", "dn_width"])
+    return (up + dn) / 2
+
+
+def lockdet_window(bench):
+    """lockdet's window W, or None while the netlist has no lockdet cell."""
+    if not re.search(r"(?im)^\.subckt\s+lockdet\s", Path(bench.ctx.netlist).read_text()):
+        return None
+    raise BenchError("a lockdet cell is present but this bench cannot measure its window yet")
+
+
+# =============================================================================
+# Logic
+# =============================================================================
+
+def cosim_library(bench):
+    """clewlock_ctrl compiled by Verilator for d_cosim, through ngspice's vlnggen."""
+    missing = [path for path in RTL if not (ROOT / path).exists()]
+    if missing:
+        raise BenchError(f"the logic is missing ({', '.join(missing)})")
+    if not shutil.which("verilator"):
+        raise BenchError("verilator is not installed")
+    folder = bench.ctx.folder / "cosim"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # vlnggen names its library after a .v source, so an .sv design comes out as ".so".
+    done = subprocess.run(["ngspice", "vlnggen", "--top-module", "clewlock_ctrl_cosim",
+                           *(str(ROOT / path) for path in RTL)],
+                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
+    built = folder / ".so"
+    if done.returncode != 0 or not built.exists():
+        raise BenchError(f"vlnggen built no library, see {folder / 'vlnggen.log'}")
+    library = folder / "clewlock_ctrl_cosim.so"
+    built.rename(library)
+    return library
+
+
+# Control vector bits, most significant first as d_cosim takes them
+COSIM_IN = ([f"reg_wdata{bit}" for bit in range(7, -1, -1)] + [f"reg_addr{bit}" for bit in range(3, -1, -1)]
+            + ["reg_we", "window_edge", "dn", "slip", "standby", "rst_n", "div_clk", "ref_clk"])
+COSIM_OUT = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
+             + ["cal_fail", "ref_lost", "locked", "gate_en", "bias_en"]
+             + [f"slice_en{bit}" for bit in range(7, -1, -1)]
+             + ["restart", "pfd_clear", "preset", "hold", "run"]
+             + [f"m_code{bit}" for bit in range(2, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)])
+
+
+# =============================================================================
+# Relock after standby
+# =============================================================================
+
+def reference_pwl(stop, first=2e-9, edge=20e-12):
+    """A 250 MHz reference whose ramps have a corner at mid-rail."""
+    points, time = ["0 0"], first
+    while time + PERIOD < stop:
+        for at, low, high in ((time, "0", "{vdd}"), (time + PERIOD / 2, "{vdd}", "0")):
+            points += [f"{at - edge / 2:.6e} {low}", f"{at:.6e} {{vdd/2}}", f"{at + edge / 2:.6e} {high}"]
+        time += PERIOD
+    return "\n".join("+ " + " ".join(points[index:index + 6]) for index in range(0, len(points), 6))
+
+
+def relock_deck(bench, top, library, stop):
+    exit_time = STANDBY_ENTRY + STANDBY
+    wave = bench.ctx.folder / "relock.txt"
+    ports = {port: port for port in model.PORTS}
+    ports.update({"m0": "m_code0", "m1": "m_code1", "m2": "m_code2",
+                  **{f"en{bit}": f"slice_en{bit}" for bit in range(8)},
+                  **{f"gate_en{bit}": "gate_en" for bit in range(4)},
+                  "dn_out": "dn"})
+    ports.pop("vdd"), ports.pop("vss")
+    analog_in = ["ref_clk", "div_out", "rst_n", "standby", "slip", "dn", "window_edge"]
+    digital = {"ref_clk": "ref_d", "div_out": "div_d", "rst_n": "rst_d", "standby": "standby_d",
+               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}
+    inputs = [{"div_clk": "div_d", "ref_clk": "ref_d", "rst_n": "rst_d", "standby": "standby_d",
+               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}.get(name, "zero") for name in COSIM_IN]
+    outputs = [f"{name}_q" for name in COSIM_OUT]
+    driven = [name for name in COSIM_OUT if not name.startswith("reg_rdata")]
+    body = f"""
+.include "{bench.ctx.netlist}"
+.include "{model.TOP}"
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+
+* Reference, reset and standby
+vref ref_clk 0 pwl(
+{reference_pwl(stop)})
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
+vstandby standby 0 pwl(0 0 {STANDBY_ENTRY:.4e} 0 {STANDBY_ENTRY + 20e-12:.4e} {{vdd}}
++ {exit_time:.4e} {{vdd}} {exit_time + 20e-12:.4e} 0)
+
+* Window edge of the control, +-{WINDOW_EDGE:g} V differential
+bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE})'
+
+* Logic
+.model cl_in  adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
+.model cl_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1e-15 t_rise=10p t_fall=10p)
+.model cl_low d_pulldown(load=1e-15)
+.model cl_ctrl d_cosim simulation="{library}"
+Alow zero cl_low
+Ain [{" ".join(analog_in)}] [{" ".join(digital[name] for name in analog_in)}] cl_in
+Actrl [{" ".join(inputs)}]
++ [{" ".join(outputs)}] cl_ctrl
+Aout [{" ".join(f"{name}_q" for name in driven)}]
++ [{" ".join(driven)}] cl_out
+
+* Model top
+{model.top_instance(top, ports)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.6e} 0 {MAX_STEP:.3e}
+wrdata {wave} v(ref_clk) v(div_out) v(standby) v(locked) v(hold) v(run) v(xtop.vp) v(xtop.vn)
+.endc
+"""
+    return body, wave
+
+
+def relock_run(bench, top, library):
+    stop = STANDBY_ENTRY + STANDBY + AFTER_EXIT
+    body, wave = relock_deck(bench, top, library, stop)
+    header = bench.ctx.header
+    deck = "\n".join(["clewlock model, relock after standby", header, ".param cwire=0.15f",
+                      ".param mismatch=0", ".option method=trap", body, ".end", ""])
+    bench.run("relock", deck)
+    names = ["v(ref_clk)", "v(div_out)", "v(standby)", "v(locked)", "v(hold)", "v(run)", "v(xtop.vp)", "v(xtop.vn)"]
+    return measure.read_wrdata(wave, names)
+
+
+def relock_times(time, standby, locked, reference, divided, window, vdd, qualify=QUALIFY, lag=PIN_LAG):
+    """Time from every standby exit to the locked flag, checked against the phase error.
+
+    locked may rise only once the phase error has stayed inside window for the
+    qualify reference cycles before it. Returns the exit times and the relock
+    times. An exit after which locked never rises gives no relock time and an
+    error, as does a flag that rises with the error outside the window.
+    """
+    time = np.asarray(time, float)
+    for name, values in (("standby", standby), ("locked", locked)):
+        values = np.asarray(values, float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{name} is not a finite waveform on the time axis")
+    if window <= 0:
+        raise measure.MeasureError("the lock window must be positive")
+    level = vdd / 2
+    entries = measure.crossings(time, standby, level, "rise")
+    exits = measure.crossings(time, standby, level, "fall")
+    if exits.size == 0:
+        raise measure.MeasureError("standby never ends")
+    rises = measure.crossings(time, locked, level, "rise")
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    found = []
+    for exit_time in exits:
+        if not np.any(entries < exit_time):
+            raise measure.MeasureError(f"standby exit at {exit_time:.6g} s has no entry before it")
+        later = entries[entries > exit_time]
+        until = later[0] if later.size else time[-1]
+        after = rises[(rises > exit_time) & (rises < until)]
+        if after.size == 0:
+            raise measure.MeasureError(f"locked does not rise between the exit at {exit_time:.6g} s and {until:.6g} s")
+        lock = after[0]
+        judged = reference[(reference <= lock) & (reference > lock - (qualify + 0.5) * PERIOD)]
+        if judged.size < qualify:
+            raise measure.MeasureError(f"only {judged.size} reference edges before the lock at {lock:.6g} s")
+        nearby = divided[(divided > judged[0] - PERIOD) & (divided < judged[-1] + PERIOD)]
+        errors = measure.phase_errors(judged, nearby) - lag
+        if np.max(np.abs(errors)) > window:
+            worst = measure.worst(errors)
+            raise measure.MeasureError(f"locked rose at {lock:.6g} s with a phase error of {worst * 1e12:.1f} ps, "
+                                       f"outside the {window * 1e12:.0f} ps window")
+        found.append(lock - exit_time)
+    return exits, np.array(found)
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+
+def bench_run(bench):
+    ctx = bench.ctx
+
+    # Block measurements
+    ring = ring_fit(bench, int(os.environ.get("CLEWLOCK_FIRST_BAND", FIRST_BAND)))
+    bench.report("band", ring.band)
+    bench.report("lock_vd_mv", ring.lock_vd * 1e3)
+    bench.report("kvco_ghz_per_v", (ring.coefficients[1] + 2 * ring.coefficients[2] * ring.lock_vd) / 1e9)
+    bench.report("ring_restart_ns", ring.restart_tau * 1e9)
+    bias_tau = bias_restart(bench)
+    bench.report("bias_restart_ns", bias_tau * 1e9)
+    # Two first-order stages are taken as one with the sum of their times.
+    restart_tau = ring.restart_tau + bias_tau
+    bench.report("restart_tau_ns", restart_tau * 1e9)
+    icp_up, icp_dn = pump_currents(bench, ring.lock_vd)
+    bench.report("icp_up_ua", icp_up * 1e6)
+    bench.report("icp_dn_ua", icp_dn * 1e6)
+    bench.report("icp_mismatch_pct", 100 * (icp_up - icp_dn) / ((icp_up + icp_dn) / 2))
+    ton = reset_time(bench)
+    bench.report("reset_time_ps", ton * 1e12)
+    window = lockdet_window(bench)
+    bench.report("window_measured", int(window is not None))
+    window = DESIGN_WINDOW if window is None else window
+    bench.report("window_ps", window * 1e12)
+    leak = hold_leakage(bench, ring.lock_vd)
+    bench.report("hold_leak_na", leak * 1e9)
+    held_capacitance = (100e-12 + 1.6e-12 + 0.3e-12) * ctx.params.get("cap_scale", 1.0)
+    bench.report("hold_drift_mv", 2 * leak * STANDBY / held_capacitance * 1e3)
+    bench.report("blocks_cpu_s", bench.cpu)
+
+    # Fit
+    # Only the chosen band is measured. The others keep their default curves
+    # scaled by the measured band's offset, so that the search still finds it.
+    defaults = default_curves()
+    scale = ring.coefficients[0] / defaults[ring.band][0]
+    curves = {band: (f0 * scale, kvco * scale, k2 * scale) for band, (f0, kvco, k2) in defaults.items()}
+    curves[ring.band] = tuple(float(value) for value in ring.coefficients)
+    top = model.Top(curves=curves, restart_tau=restart_tau, outdiv=DIVIDE, icp_up=icp_up, icp_dn=icp_dn,
+                    ileak=leak, vcm=ctx.vdd / 2, ton=ton, window=window)
+
+    # Relock with the logic in d_cosim
+    library = cosim_library(bench)
+    started = bench.cpu
+    time, columns = relock_run(bench, top, library)
+    run_cpu = bench.cpu - started
+    bench.report("relock_run_ns_per_cpu_s", (time[-1] - time[0]) * 1e9 / run_cpu)
+
+    level = ctx.vdd / 2
+    locked_before = measure.crossings(time, columns["v(locked)"], level, "rise")
+    if not np.any(locked_before < STANDBY_ENTRY):
+        raise BenchError(f"the loop was not locked before standby at {STANDBY_ENTRY * 1e6:g} us")
+    reference = measure.crossings(time, columns["v(ref_clk)"], level)
+    divided = measure.crossings(time, columns["v(div_out)"], level)
+    held = columns["v(xtop.vp)"] - columns["v(xtop.vn)"]
+    entry, exit_time = STANDBY_ENTRY, STANDBY_ENTRY + STANDBY
+    bench.report("standby_drift_mv", (np.interp(exit_time, time, held) - np.interp(entry + 100e-9, time, held)) * 1e3)
+    try:
+        _, relocks = relock_times(time, columns["v(standby)"], columns["v(locked)"], reference, divided,
+                                  window, ctx.vdd)
+        bench.report("relocked", 1)
+        bench.report("relock_ns", float(np.max(relocks)) * 1e9)
+    except measure.MeasureError as error:
+        if "does not rise" not in str(error):
+            raise
+        # No lock by the end of the run. The run after exit is printed as a
+        # lower bound, so the row fails rather than going unjudged.
+        print(f"model bench: {error}", file=sys.stderr)
+        bench.report("relocked", 0)
+        bench.report("relock_ns", AFTER_EXIT * 1e9)
+    bench.report("cpu_s", bench.cpu)
+
+
+def default_curves():
+    """The band curves that clewlock_model.spice holds as its defaults."""
+    text = model.TOP.read_text().replace("\n+", " ")
+    curves = {}
+    for band in range(model.BANDS):
+        values = []
+        for name in ("f0", "kvco", "k2"):
+            found = re.search(rf"\b{name}_{band}=([-+0-9.eE]+)", text)
+            if not found:
+                raise BenchError(f"clewlock_model.spice holds no default {name}_{band}")
+            values.append(float(found.group(1)))
+        curves[band] = tuple(values)
+    return curves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench: block fits and relock after standby")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    try:
+        bench = Bench(context(args.corner, "model"))
+        bench_run(bench)
+    except (BenchError, sim.SimulationError, measure.MeasureError, model.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+// =============================================================================
+// clewlock_ctrl_cosim.sv  clewlock_ctrl on one input and one output vector
+// =============================================================================
+
+// vlnggen orders separate ports by their own rule, so the d_cosim instance
+// sees exactly one input vector and one output vector.
+module clewlock_ctrl_cosim (
+    input  logic [19:0] in,
+    output logic [32:0] out
+);
+
+    clewlock_ctrl ctrl (
+        .ref_clk     (in[0]),
+        .div_clk     (in[1]),
+        .rst_n       (in[2]),
+        .standby     (in[3]),
+        .slip        (in[4]),
+        .dn          (in[5]),
+        .window_edge (in[6]),
+        .reg_we      (in[7]),
+        .reg_addr    (in[11:8]),
+        .reg_wdata   (in[19:12]),
+        .band        (out[3:0]),
+        .m_code      (out[6:4]),
+        .run         (out[7]),
+        .hold        (out[8]),
+        .preset      (out[9]),
+        .pfd_clear   (out[10]),
+        .restart     (out[11]),
+        .slice_en    (out[19:12]),
+        .bias_en     (out[20]),
+        .gate_en     (out[21]),
+        .locked      (out[22]),
+        .ref_lost    (out[23]),
+        .cal_fail    (out[24]),
+        .reg_rdata   (out[32:25])
+    );
+
+endmodule

@@ -19,7 +19,7 @@ from clewlock.loopbench import BenchError, band_code, context, pump_drive
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
-RTL = ["rtl/clewlock_ctrl_cosim.sv", "rtl/clewlock_ctrl.sv"]
+RTL_TOP = "rtl/clewlock_ctrl_cosim.sv"
 
 # Loop plan
 FREF = 250e6
@@ -31,7 +31,7 @@ FIRST_BAND = 2
 
 # Relock run
 RESET_RELEASE = 20e-9
-STANDBY_ENTRY = 6e-6
+STANDBY_ENTRY = 7e-6
 STANDBY = 10e-6
 AFTER_EXIT = 1.5e-6
 QUALIFY = 16
@@ -231,7 +231,10 @@ wrdata {wave} i(vddv)
 
 def restart_time(middle, frequency, start, settled_from, settled_to):
     """Time constant of the frequency ramp after start, from its 63% point."""
-    final = float(np.median(frequency[(middle > settled_from) & (middle < settled_to)]))
+    settled = frequency[(middle > settled_from) & (middle < settled_to)]
+    if settled.size < 3:
+        raise BenchError(f"only {settled.size} ring cycles to take the settled frequency from")
+    final = float(np.median(settled))
     early = (middle > start) & (middle < settled_to)
     reached = np.nonzero(frequency[early] >= (1 - np.exp(-1)) * final)[0]
     if reached.size == 0:
@@ -390,9 +393,9 @@ def lockdet_window(bench):
 
 def cosim_library(bench):
     """clewlock_ctrl compiled by Verilator for d_cosim, through ngspice's vlnggen."""
-    missing = [path for path in RTL if not (ROOT / path).exists()]
-    if missing:
-        raise BenchError(f"the logic is missing ({', '.join(missing)})")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if (ROOT / RTL_TOP) not in sources:
+        raise BenchError(f"the logic is missing ({RTL_TOP})")
     if not shutil.which("verilator"):
         raise BenchError("verilator is not installed")
     folder = bench.ctx.folder / "cosim"
@@ -400,18 +403,21 @@ def cosim_library(bench):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # vlnggen names its library after a .v source, so an .sv design comes out as ".so".
+    # POSIXLY_CORRECT stops ngspice taking the Verilator options as its own.
+    # vlnggen names its library after a .v source, so sources that are all
+    # .sv come out as a library with no stem.
     done = subprocess.run(["ngspice", "vlnggen", "--top-module", "clewlock_ctrl_cosim",
-                           *(str(ROOT / path) for path in RTL)],
-                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                           *(str(path) for path in sources)],
+                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env={**os.environ, "POSIXLY_CORRECT": "1"})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
-    built = folder / ".so"
-    if done.returncode != 0 or not built.exists():
+    built = [path for path in (folder / ".so", folder / "verilated.so") if path.exists()]
+    if done.returncode != 0 or len(built) != 1:
         raise BenchError(f"vlnggen built no library, see {folder / 'vlnggen.log'}")
     library = folder / "clewlock_ctrl_cosim.so"
-    built.rename(library)
+    built[0].rename(library)
     return library
 
 
@@ -429,12 +435,15 @@ COSIM_OUT = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
 # Relock after standby
 # =============================================================================
 
+RECORD = ["ref_clk", "div_out", "standby", "locked", "hold", "run", "xtop.vp", "xtop.vn",
+          "reg_rdata4", "reg_rdata5", "reg_rdata6", "reg_rdata7"]
+
 def reference_pwl(stop, first=2e-9, edge=20e-12):
     """A 250 MHz reference whose ramps have a corner at mid-rail."""
     points, time = ["0 0"], first
     while time + PERIOD < stop:
         for at, low, high in ((time, "0", "{vdd}"), (time + PERIOD / 2, "{vdd}", "0")):
-            points += [f"{at - edge / 2:.6e} {low}", f"{at:.6e} {{vdd/2}}", f"{at + edge / 2:.6e} {high}"]
+            points += [f"{at - edge / 2:.9e} {low}", f"{at:.9e} {{vdd/2}}", f"{at + edge / 2:.9e} {high}"]
         time += PERIOD
     return "\n".join("+ " + " ".join(points[index:index + 6]) for index in range(0, len(points), 6))
 
@@ -451,10 +460,13 @@ def relock_deck(bench, top, library, stop):
     analog_in = ["ref_clk", "div_out", "rst_n", "standby", "slip", "dn", "window_edge"]
     digital = {"ref_clk": "ref_d", "div_out": "div_d", "rst_n": "rst_d", "standby": "standby_d",
                "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}
+    # The register port reads STATUS throughout, so the sequencer state is
+    # in the record.
     inputs = [{"div_clk": "div_d", "ref_clk": "ref_d", "rst_n": "rst_d", "standby": "standby_d",
-               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}.get(name, "zero") for name in COSIM_IN]
+               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d",
+               "reg_addr0": "one", "reg_addr1": "one"}.get(name, "zero") for name in COSIM_IN]
     outputs = [f"{name}_q" for name in COSIM_OUT]
-    driven = [name for name in COSIM_OUT if not name.startswith("reg_rdata")]
+    driven = [name for name in COSIM_OUT if name not in ("reg_rdata3", "reg_rdata2", "reg_rdata1", "reg_rdata0")]
     body = f"""
 .include "{bench.ctx.netlist}"
 .include "{model.TOP}"
@@ -464,9 +476,9 @@ vvss vss 0 0
 * Reference, reset and standby
 vref ref_clk 0 pwl(
 {reference_pwl(stop)})
-vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
-vstandby standby 0 pwl(0 0 {STANDBY_ENTRY:.4e} 0 {STANDBY_ENTRY + 20e-12:.4e} {{vdd}}
-+ {exit_time:.4e} {{vdd}} {exit_time + 20e-12:.4e} 0)
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9e} 0 {RESET_RELEASE + 20e-12:.9e} {{vdd}})
+vstandby standby 0 pwl(0 0 {STANDBY_ENTRY:.9e} 0 {STANDBY_ENTRY + 20e-12:.9e} {{vdd}}
++ {exit_time:.9e} {{vdd}} {exit_time + 20e-12:.9e} 0)
 
 * Window edge of the control, +-{WINDOW_EDGE:g} V differential
 bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE})'
@@ -475,6 +487,8 @@ bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE}
 .model cl_in  adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 .model cl_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1e-15 t_rise=10p t_fall=10p)
 .model cl_low d_pulldown(load=1e-15)
+.model cl_high d_pullup(load=1e-15)
+Ahigh one cl_high
 .model cl_ctrl d_cosim simulation="{library}"
 Alow zero cl_low
 Ain [{" ".join(analog_in)}] [{" ".join(digital[name] for name in analog_in)}] cl_in
@@ -490,7 +504,7 @@ Aout [{" ".join(f"{name}_q" for name in driven)}]
 set wr_singlescale
 set wr_vecnames
 tran 20p {stop:.6e} 0 {MAX_STEP:.3e}
-wrdata {wave} v(ref_clk) v(div_out) v(standby) v(locked) v(hold) v(run) v(xtop.vp) v(xtop.vn)
+wrdata {wave} {" ".join(f"v({name})" for name in RECORD)}
 .endc
 """
     return body, wave
@@ -503,8 +517,35 @@ def relock_run(bench, top, library):
     deck = "\n".join(["clewlock model, relock after standby", header, ".param cwire=0.15f",
                       ".param mismatch=0", ".option method=trap", body, ".end", ""])
     bench.run("relock", deck)
-    names = ["v(ref_clk)", "v(div_out)", "v(standby)", "v(locked)", "v(hold)", "v(run)", "v(xtop.vp)", "v(xtop.vn)"]
-    return measure.read_wrdata(wave, names)
+    return read_record(wave)
+
+
+def read_record(path):
+    """The relock record, with the repeated time points of event steps dropped."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    head = [word.lower() for word in lines[0].split()] if lines else []
+    if head != ["time", *(f"v({name})" for name in RECORD)]:
+        raise measure.MeasureError(f"{path}: columns {' '.join(head)} are not the relock record's")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: a line that is not numbers ({error})") from None
+    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] != len(head):
+        raise measure.MeasureError(f"{path}: too few rows or rows of another width")
+    keep = np.append(np.diff(rows[:, 0]) > 0, True)
+    rows = rows[keep]
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise measure.MeasureError(f"{path}: time runs backwards")
+    return rows[:, 0], {name: rows[:, index + 1] for index, name in enumerate(RECORD)}
+
+
+def sequencer_state(columns, vdd):
+    """STATUS[7:4] from the register port's record, one value a time point."""
+    bits = [columns[f"reg_rdata{bit}"] > vdd / 2 for bit in range(4, 8)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
 
 
 def relock_times(time, standby, locked, reference, divided, window, vdd, qualify=QUALIFY, lag=PIN_LAG):
@@ -604,16 +645,16 @@ def bench_run(bench):
     bench.report("relock_run_ns_per_cpu_s", (time[-1] - time[0]) * 1e9 / run_cpu)
 
     level = ctx.vdd / 2
-    locked_before = measure.crossings(time, columns["v(locked)"], level, "rise")
+    locked_before = measure.crossings(time, columns["locked"], level, "rise")
     if not np.any(locked_before < STANDBY_ENTRY):
         raise BenchError(f"the loop was not locked before standby at {STANDBY_ENTRY * 1e6:g} us")
-    reference = measure.crossings(time, columns["v(ref_clk)"], level)
-    divided = measure.crossings(time, columns["v(div_out)"], level)
-    held = columns["v(xtop.vp)"] - columns["v(xtop.vn)"]
+    reference = measure.crossings(time, columns["ref_clk"], level)
+    divided = measure.crossings(time, columns["div_out"], level)
+    held = columns["xtop.vp"] - columns["xtop.vn"]
     entry, exit_time = STANDBY_ENTRY, STANDBY_ENTRY + STANDBY
     bench.report("standby_drift_mv", (np.interp(exit_time, time, held) - np.interp(entry + 100e-9, time, held)) * 1e3)
     try:
-        _, relocks = relock_times(time, columns["v(standby)"], columns["v(locked)"], reference, divided,
+        _, relocks = relock_times(time, columns["standby"], columns["locked"], reference, divided,
                                   window, ctx.vdd)
         bench.report("relocked", 1)
         bench.report("relock_ns", float(np.max(relocks)) * 1e9)

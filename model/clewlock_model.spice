@@ -178,6 +178,13 @@ Bleak    cpn cpp I = '{ileak} * (1 - v(active,vss))'
 Bprep    cpp vss I = '(v(cpp,vss) - {vcm}) / {rpreset} * v(presetting,vss)'
 Bpren    cpn vss I = '(v(cpn,vss) - {vcm}) / {rpreset} * v(presetting,vss)'
 
+* A held filter has no DC path, so each side gets 1 GOhm to VCM for the
+* operating point. With 20 mV held it drains 10 pA, which moves the held
+* control by 1 uV in 10 us.
+Bvcm     vcm_dc vss V = '{vcm}'
+Rdcp     cpp vcm_dc 1e9
+Rdcn     cpn vcm_dc 1e9
+
 xlpf     cpp cpn vp vn vss lpf
 
 * -----------------------------------------------------------------------------

@@ -435,8 +435,7 @@ COSIM_OUT = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
 # Relock after standby
 # =============================================================================
 
-RECORD = ["ref_clk", "div_out", "standby", "locked", "hold", "run", "xtop.vp", "xtop.vn",
-          "reg_rdata4", "reg_rdata5", "reg_rdata6", "reg_rdata7"]
+RECORD = ["ref_clk", "div_out", "standby", "locked", "hold", "run", "preset", "xtop.vp", "xtop.vn"]
 
 def reference_pwl(stop, first=2e-9, edge=20e-12):
     """A 250 MHz reference whose ramps have a corner at mid-rail."""
@@ -460,13 +459,10 @@ def relock_deck(bench, top, library, stop):
     analog_in = ["ref_clk", "div_out", "rst_n", "standby", "slip", "dn", "window_edge"]
     digital = {"ref_clk": "ref_d", "div_out": "div_d", "rst_n": "rst_d", "standby": "standby_d",
                "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}
-    # The register port reads STATUS throughout, so the sequencer state is
-    # in the record.
     inputs = [{"div_clk": "div_d", "ref_clk": "ref_d", "rst_n": "rst_d", "standby": "standby_d",
-               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d",
-               "reg_addr0": "one", "reg_addr1": "one"}.get(name, "zero") for name in COSIM_IN]
+               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}.get(name, "zero") for name in COSIM_IN]
     outputs = [f"{name}_q" for name in COSIM_OUT]
-    driven = [name for name in COSIM_OUT if name not in ("reg_rdata3", "reg_rdata2", "reg_rdata1", "reg_rdata0")]
+    driven = [name for name in COSIM_OUT if not name.startswith("reg_rdata")]
     body = f"""
 .include "{bench.ctx.netlist}"
 .include "{model.TOP}"
@@ -487,8 +483,6 @@ bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE}
 .model cl_in  adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 .model cl_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1e-15 t_rise=10p t_fall=10p)
 .model cl_low d_pulldown(load=1e-15)
-.model cl_high d_pullup(load=1e-15)
-Ahigh one cl_high
 .model cl_ctrl d_cosim simulation="{library}"
 Alow zero cl_low
 Ain [{" ".join(analog_in)}] [{" ".join(digital[name] for name in analog_in)}] cl_in
@@ -540,12 +534,6 @@ def read_record(path):
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise measure.MeasureError(f"{path}: time runs backwards")
     return rows[:, 0], {name: rows[:, index + 1] for index, name in enumerate(RECORD)}
-
-
-def sequencer_state(columns, vdd):
-    """STATUS[7:4] from the register port's record, one value a time point."""
-    bits = [columns[f"reg_rdata{bit}"] > vdd / 2 for bit in range(4, 8)]
-    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
 
 
 def relock_times(time, standby, locked, reference, divided, window, vdd, qualify=QUALIFY, lag=PIN_LAG):
@@ -652,6 +640,9 @@ def bench_run(bench):
     divided = measure.crossings(time, columns["div_out"], level)
     held = columns["xtop.vp"] - columns["xtop.vn"]
     entry, exit_time = STANDBY_ENTRY, STANDBY_ENTRY + STANDBY
+    # A preset after exit means the logic took a full start-up, not a wake.
+    presets = measure.crossings(time, columns["preset"], level, "rise")
+    bench.report("exit_full_startup", int(np.any(presets > exit_time)))
     bench.report("standby_drift_mv", (np.interp(exit_time, time, held) - np.interp(entry + 100e-9, time, held)) * 1e3)
     try:
         _, relocks = relock_times(time, columns["standby"], columns["locked"], reference, divided,

@@ -58,12 +58,16 @@ Azero    zero  cl_zero
 * -----------------------------------------------------------------------------
 * Control inputs
 * -----------------------------------------------------------------------------
-* A time point is placed just past every reference crossing.
+* Steps are bounded to 2 ps on the reference's edges. A reference ramp with
+* a corner at mid-rail is taken exactly on that corner, since the threshold
+* sits just under mid-rail.
 Nrefedge ref_clk vss cl_edge
-.model cl_edge edgeguard(vdd={vdd})
+.model cl_edge edgeguard(vdd={vdd} step=2p)
+.model cl_ref_adc adc_bridge(in_low={0.4995*vdd} in_high={0.4995*vdd} rise_delay=1p fall_delay=1p)
+Aref_in  [ref_clk] [ref_d] cl_ref_adc
 
-Ain      [ref_clk m0 m1 m2 run bias_en pfd_clear restart gate_en0 gate_en1 gate_en2 gate_en3]
-+        [ref_d   m0_d m1_d m2_d run_d bias_d clear_d restart_d ge0_d ge1_d ge2_d ge3_d] cl_adc
+Ain      [m0 m1 m2 run bias_en pfd_clear restart gate_en0 gate_en1 gate_en2 gate_en3]
++        [m0_d m1_d m2_d run_d bias_d clear_d restart_d ge0_d ge1_d ge2_d ge3_d] cl_adc
 
 * -----------------------------------------------------------------------------
 * Oscillator

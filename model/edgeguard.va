@@ -1,5 +1,5 @@
 // =============================================================================
-// edgeguard.va  time point just past each mid-rail crossing
+// edgeguard.va  time-step bound while an input crosses mid-rail
 // =============================================================================
 
 `include "disciplines.vams"
@@ -7,32 +7,20 @@
 module edgeguard(in, vss);
     input in;
     inout vss;
-    electrical in, vss, slope;
+    electrical in, vss;
 
-    parameter real vdd       = 0.7;
-    parameter real edge_step = 0.1e-12 from (0:inf);
-    parameter real near      = 2e-12 from (0:inf);
-
-    real level, rate, to_cross;
+    parameter real vdd  = 0.7;
+    parameter real step = 2e-12 from (0:inf);
+    parameter real band = 0.45 from (0:0.5);
 
     analog begin
-        // Slope of the input in V/ps on an internal node
-        I(slope) <+ V(slope) - ddt(1e-12 * V(in, vss));
-
         // An adc_bridge takes an edge at the first time point past its
         // threshold, and a source ramp holds time points only at its corners.
-        // The crossing is extrapolated from the slope, and steps halve
-        // towards it until it is near, then end just past it.
-        level = 0.5 * vdd;
-        rate = V(slope) / 1e-12;
-        to_cross = -1;
-        if (rate > 1e6 && V(in, vss) < level)
-            to_cross = (level - V(in, vss)) / rate;
-        if (rate < -1e6 && V(in, vss) > level)
-            to_cross = (level - V(in, vss)) / rate;
-        if (to_cross > near)
-            $bound_step(0.5 * to_cross);
-        else if (to_cross >= 0)
-            $bound_step(to_cross + edge_step);
+        // Steps are bounded while the input is in the middle of its swing.
+        // An earlier form extrapolated the crossing from ddt of the input,
+        // and trap integration left that slope ringing on flat inputs, which
+        // held the step near 1 ps for whole microseconds.
+        if (abs(V(in, vss) - 0.5 * vdd) < band * vdd)
+            $bound_step(step);
     end
 endmodule

@@ -33,7 +33,6 @@ module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
     // Start-up and outputs
     parameter real    vdd       = 0.7;
     parameter real    restart   = 5e-9 from (0:inf);
-    parameter real    stop_time = 10e-12 from (0:inf);
     parameter integer outdiv    = 1 from [1:inf);
     parameter real    tedge     = 10e-12 from (0:inf);
     parameter real    cin       = 0.1e-15 from [0:inf);
@@ -43,7 +42,7 @@ module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
     // currents stay near unit size.
     localparam real scale = 1e-9;
 
-    real vd, f0, kvco, k2, freq, full, start, gain, cycles, outer;
+    real vd, f0, kvco, k2, freq, full, start, cycles, outer;
     real k_ring, k_out, to_ring, to_out, to_edge, rate;
     integer band;
 
@@ -77,13 +76,11 @@ module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
             full = 0.1 * f0;
 
         // Starving current
-        // It ramps up with the restart time constant once run is high, and
-        // collapses within stop_time when run falls, as the stages stop.
-        if (V(run, vss) > 0.5 * vdd)
-            gain = 1.0;
-        else
-            gain = restart / stop_time;
-        I(starve) <+ restart * ddt(V(starve)) + gain * V(starve) - (V(run, vss) > 0.5 * vdd);
+        // It follows run with the restart time constant both ways. The ring
+        // itself stops at once when run falls. A faster decay made the node
+        // stiff against the long steps of standby, and trap integration rang
+        // on it and held the step small.
+        I(starve) <+ restart * ddt(V(starve)) + V(starve) - (V(run, vss) > 0.5 * vdd);
         rate = max(V(starve), 0.0);
         if (V(run, vss) <= 0.5 * vdd)
             rate = 0.0;

@@ -7,7 +7,7 @@ clewlock_model (clewlock_model.spice) is a behavioural twin of the analog top, s
 | Block | Model |
 |---|---|
 | Ring and V-to-I | Verilog-A ring_model (ring_model.va). The phase is a node integrated with ddt. The band is read from band0 to band3 and sets f = f0 + kvco·vd + k2·vd² with vd = vp - vn |
-| Standby and bias restart | The ring runs while run and bias_en are both high. When either falls the phase freezes. When both rise, the starving current ramps as 1 - exp(-t/restart_tau) |
+| Standby and bias restart | The ring runs while run and bias_en are both high. When either falls the phase freezes. When both rise, the starving current ramps as 1 - exp(-t/restart_tau), and it decays with the same time constant |
 | div2 and counter | XSPICE flops and gates, gate for gate as spice/counter.spice, with div2 held in reset while run is low. m2..m0 carry M - 1 and N = 2M. restart clears the count synchronously and holds div_out low |
 | PFD | XSPICE tri-state detector. UP and DN are ton wide in lock. pfd_clear resets both flops |
 | lockdet | XSPICE. A window runs from one falling ref_clk edge to the next. Its verdict is 1 if UP or DN stayed high longer than ton + window, or if either pulse was missing, and it is shown on slip from the next rising ref_clk edge for one reference period. slip is 1 while pfd_clear is high |

@@ -50,6 +50,11 @@ CORNER ?= tt
 loop: all
 	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --plots doc/img
 
+# Model bench at one corner, by hand
+.PHONY: model
+model: all
+	$(PYTHON) -m clewlock.modelbench --corner $(CORNER)
+
 # Tuning curves of every band at one corner, four runs at a time
 tuning: all
 	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --tuning doc/img --jobs 4

@@ -39,11 +39,15 @@ clk0 to clk270 run at the ring rate by default. The model bench's standby run se
 
 ## 4. Speed
 
-The model top was run locked at 4.0 GHz at tt for 1 µs, with the gates open. The results are given below as model time per CPU second of one thread.
+The model top was run locked at 4.0 GHz at tt for 1 µs with the gates open, a pulse reference and a 200 ps maximum step. The results are given below as model time per CPU second of one thread.
 
-| outdiv | Time points | Model time per CPU second |
-|---|---|---|
-| 1 | 195 k | 74 ns/s |
-| 16 | 69 k | 225 ns/s |
+| outdiv | Time points | CPU time | Model time per CPU second |
+|---|---|---|---|
+| 1 | 190 k | 16.1 s | 62 ns/s |
+| 16 | 40 k | 3.7 s | 271 ns/s |
 
-While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only.
+While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. With the logic in d_cosim, start-up from reset through band search to lock (5 µs) took 28 s of CPU at tt.
+
+## 5. Open issue
+
+In the model bench's relock run at tt, the run slows to a crawl some time between 5.0 and 5.6 µs, with the loop locked and before standby is entered. Runs to 5.0 µs take 28 s, and runs to 5.6 µs do not finish in 75 s. Two earlier causes of the same kind were found and removed: a slope taken with ddt on the reference (ring of the trap integrator on flat inputs) and a 10 ps decay of the starving node in standby. The cause of this one has not been found, so the bench gives no relock figure yet.

@@ -46,8 +46,8 @@ The model top was run locked at 4.0 GHz at tt for 1 µs with the gates open, a p
 | 1 | 190 k | 16.1 s | 62 ns/s |
 | 16 | 40 k | 3.7 s | 271 ns/s |
 
-While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. With the logic in d_cosim, start-up from reset through band search to lock (5 µs) took 28 s of CPU at tt.
+While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. With the logic in d_cosim and the fitted tt parameters, the run from reset through preset and band search to lock (locked at 4.0 µs) and on to 4.9 µs took 30 s of CPU.
 
 ## 5. Open issue
 
-In the model bench's relock run at tt, the run slows to a crawl some time between 5.0 and 5.6 µs, with the loop locked and before standby is entered. Runs to 5.0 µs take 28 s, and runs to 5.6 µs do not finish in 75 s. Two earlier causes of the same kind were found and removed: a slope taken with ddt on the reference (ring of the trap integrator on flat inputs) and a 10 ps decay of the starving node in standby. The cause of this one has not been found, so the bench gives no relock figure yet.
+In the model bench's relock run at tt, the run slows to a crawl between 4.90 and 5.05 µs, with the loop locked at vd = 14.2 mV and before standby is entered. Up to 4.90 µs it takes a steady 36 time points a nanosecond, and a run stopped at 5.05 µs did not get there in 70 s of CPU. Two earlier causes of the same kind were found and removed: a slope taken with ddt on the reference (ring of the trap integrator on flat inputs) and a 10 ps decay of the starving node in standby. The cause of this one has not been found, so the bench gives no relock figure yet.

@@ -50,6 +50,11 @@ loop_corners: all
 	    $(PYTHON) -m clewlock.loopbench --corner $$corner 2>&1 | tee $(BUILD)/run/loop/$$corner.out || status=1; \
 	done; exit $$status
 
+# Model bench at one corner, by hand
+.PHONY: model
+model: all
+	$(PYTHON) -m clewlock.modelbench --corner $(CORNER)
+
 # Tuning curves of every band at one corner, four runs at a time
 tuning: all
 	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --tuning doc/img --jobs 4

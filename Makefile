@@ -108,3 +108,22 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Logic
+# The d_cosim library of clewlock_ctrl, built by ngspice's vlnggen. vlnggen
+# names its output after a .v source, so the library is renamed here.
+RTL_SOURCES := rtl/clewlock_ctrl_cosim.sv rtl/clewlock_ctrl.sv rtl/clewlock_sync.sv rtl/clewlock_count.sv rtl/clewlock_lor.sv
+COSIM_LIB   := $(BUILD)/cosim/clewlock_ctrl.so
+
+.PHONY: cosim logic
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL_SOURCES)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module clewlock_ctrl_cosim $(addprefix ../../,$(RTL_SOURCES)) > vlnggen.log 2>&1
+	@test -f $(BUILD)/cosim/.so || { echo "vlnggen built no library, see $(BUILD)/cosim/vlnggen.log"; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+# The logic bench by hand, outside signoff
+logic: all cosim
+	$(PYTHON) -m clewlock.logicbench

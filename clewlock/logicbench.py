@@ -1,0 +1,754 @@
+# =============================================================================
+# logicbench.py  self-checking bench of clewlock_ctrl around the model
+# =============================================================================
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from clewlock import measure, sim
+
+ROOT = sim.ROOT
+RTL = ["rtl/clewlock_ctrl.sv", "rtl/clewlock_sync.sv", "rtl/clewlock_count.sv", "rtl/clewlock_lor.sv"]
+RESET_TEST = "tests/logic/reset_test.sv"
+COSIM = ROOT / "build" / "cosim" / "clewlock_ctrl.so"
+MODEL = ROOT / "model" / "clewlock_model.spice"
+MODEL_NAME = "clewlock_model"
+MODEL_OSDI = ["ring_model.osdi", "stepguard.osdi"]
+
+# Loop plan and rules of the logic
+FREF = 250e6
+EDGE = 20e-12
+GATE_PERIODS = 8
+LOCK_CYCLES = 16
+WINDOW = 40e-12
+FINE_REACH = 8
+
+# Register map
+CTRL, BAND, PUMP, STATUS, COUNT = range(5)
+STATE_TRACK, STATE_STANDBY = 6, 8
+
+# Ring curves at tt, f = f0 + kvco * vd, bands in falling order of frequency
+TT_F0 = [4.600e9, 4.209e9, 3.851e9, 3.524e9, 3.224e9, 2.950e9, 2.700e9, 2.470e9,
+         2.260e9, 2.068e9, 1.892e9, 1.731e9, 1.584e9, 1.450e9, 1.326e9, 1.214e9]
+TT_KVCO = [0.875 * f for f in TT_F0]
+
+# Digital vectors of the d_cosim instance, most significant bit first
+INPUTS = ([f"d_wdata{bit}" for bit in range(7, -1, -1)] + [f"d_addr{bit}" for bit in range(3, -1, -1)]
+          + ["d_we", "d_wedge", "d_dn", "d_slip", "d_standby", "d_rst", "d_div", "d_ref"])
+OUTPUTS = ([f"d_rdata{bit}" for bit in range(7, -1, -1)]
+           + ["d_cal_fail", "d_ref_lost", "d_locked", "d_gate", "d_bias"]
+           + [f"d_en{bit}" for bit in range(7, -1, -1)]
+           + ["d_restart", "d_clear", "d_preset", "d_hold", "d_run"]
+           + [f"d_m{bit}" for bit in range(2, -1, -1)] + [f"d_band{bit}" for bit in range(3, -1, -1)])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# =============================================================================
+# Waveforms
+# =============================================================================
+
+@dataclass
+class Trace:
+    """One digital signal as its change times and the value from each on."""
+    times: np.ndarray
+    values: np.ndarray
+
+    def at(self, when):
+        index = np.searchsorted(self.times, when, side="right") - 1
+        return int(self.values[index]) if index >= 0 else 0
+
+    def edges(self, rising=True, start=0.0, stop=math.inf):
+        wanted = 1 if rising else 0
+        chosen = (self.values == wanted) & (self.times >= start) & (self.times < stop)
+        if self.times.size:
+            chosen[0] &= self.times[0] > 0
+        return self.times[chosen]
+
+    def first(self, value, start=0.0, stop=math.inf):
+        """First time from start on at which the signal holds value, or None."""
+        if self.at(start) == value:
+            return start
+        found = self.times[(self.values == value) & (self.times > start) & (self.times < stop)]
+        return float(found[0]) if found.size else None
+
+    def high_anywhere(self, start, stop):
+        return self.at(start) == 1 or bool(np.any((self.values == 1) & (self.times > start) & (self.times < stop)))
+
+
+def read_vcd(path):
+    """Traces of a VCD file of one-bit signals, as ngspice's eprvcd writes it."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: no such VCD file")
+    codes, changes, scale, now, body = {}, {}, None, 0.0, False
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    words = path.read_text().split()
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if word == "$timescale":
+            text = ""
+            index += 1
+            while words[index] != "$end":
+                text += words[index]
+                index += 1
+            found = re.fullmatch(r"(\d+)\s*(s|ms|us|ns|ps|fs)", text)
+            if not found:
+                raise BenchError(f"{path}: timescale {text} not understood")
+            scale = int(found.group(1)) * units[found.group(2)]
+        elif word == "$var":
+            if index + 5 >= len(words) or words[index + 2] != "1":
+                raise BenchError(f"{path}: only one-bit signals are read")
+            codes[words[index + 3]] = words[index + 4]
+            changes[words[index + 4]] = []
+            index += 5
+        elif word == "$enddefinitions":
+            body = True
+        elif body and word.startswith("#"):
+            if scale is None:
+                raise BenchError(f"{path}: no timescale before the first time")
+            now = int(word[1:]) * scale
+        elif body and word[0] in "01xXzZ" and word[1:] in codes:
+            value = {"0": 0, "1": 1}.get(word[0], -1)
+            changes[codes[word[1:]]].append((now, value))
+        elif body and not word.startswith("$"):
+            raise BenchError(f"{path}: unexpected word {word}")
+        index += 1
+    if not body or not codes:
+        raise BenchError(f"{path}: no signals")
+    traces = {}
+    for name, points in changes.items():
+        times = np.array([point[0] for point in points], float)
+        values = np.array([point[1] for point in points], int)
+        traces[name] = Trace(times, values)
+    return traces
+
+
+def bus(traces, stem, width, when):
+    return sum(traces[f"{stem}{bit}"].at(when) << bit for bit in range(width))
+
+
+def phase_errors(reference, divided):
+    """Each divided rising edge against the nearest reference rising edge, in seconds."""
+    if reference.size == 0 or divided.size == 0:
+        return np.array([])
+    index = np.clip(np.searchsorted(reference, divided), 1, reference.size - 1)
+    before, after = reference[index - 1], reference[index]
+    nearest = np.where(divided - before < after - divided, before, after)
+    return divided - nearest
+
+
+# =============================================================================
+# Stimulus
+# =============================================================================
+
+@dataclass
+class Stimulus:
+    stop: float
+    period: float = 1 / FREF
+    start: float = 2e-9
+    gaps: list = field(default_factory=list)      # (last edge kept before, resume at, shift)
+    writes: list = field(default_factory=list)    # (time, address, data)
+    standby: list = field(default_factory=list)   # (from, to)
+    params: dict = field(default_factory=dict)
+
+    def reference_edges(self):
+        edges, when, shift = [], self.start, 0.0
+        gaps = sorted(self.gaps)
+        while when + shift < self.stop:
+            edge = when + shift
+            inside = [gap for gap in gaps if gap[0] < edge < gap[1]]
+            if inside:
+                gap = inside[0]
+                shift += gap[2]
+                when = gap[1] + (self.period - (gap[1] - self.start) % self.period) % self.period - shift
+                gaps.remove(gap)
+                continue
+            edges.append(edge)
+            when += self.period
+        return np.array(edges)
+
+    def write_edges(self):
+        """Each write moved onto the first reference edge after its time."""
+        edges = self.reference_edges()
+        placed = []
+        for when, address, data in self.writes:
+            later = edges[edges > when + self.period / 2]
+            if later.size == 0:
+                raise BenchError(f"no reference edge after the write at {when * 1e9:.0f} ns")
+            placed.append((float(later[0]), address, data))
+        return placed
+
+
+def pwl(points):
+    return " ".join(f"{when:.6e} {value:g}" for when, value in points)
+
+
+def level_pwl(intervals, vdd, edge=EDGE):
+    points = [(0.0, 0.0)]
+    for start, stop in sorted(intervals):
+        points += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
+                   (stop - edge / 2, vdd), (stop + edge / 2, 0.0)]
+    return pwl(points)
+
+
+def reference_pwl(edges, period, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
+                   (edge + period / 2 - EDGE / 2, vdd), (edge + period / 2 + EDGE / 2, 0.0)]
+    return pwl(points)
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+
+@dataclass
+class Context:
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    osdi: list
+    cpu: float = 0.0
+    simulated: float = 0.0
+    figures: dict = field(default_factory=dict)
+
+    def deck(self, title, stimulus):
+        vdd = self.vdd
+        period = stimulus.period
+        edges = stimulus.reference_edges()
+        writes = stimulus.write_edges()
+        half = period / 2
+
+        # Register port, held for one reference edge per write
+        write_windows = [(when - half, when + half) for when, _, _ in writes]
+        bit_windows = {f"addr{bit}": [] for bit in range(4)} | {f"wdata{bit}": [] for bit in range(8)}
+        for when, address, data in writes:
+            for bit in range(4):
+                if address >> bit & 1:
+                    bit_windows[f"addr{bit}"].append((when - half, when + half))
+            for bit in range(8):
+                if data >> bit & 1:
+                    bit_windows[f"wdata{bit}"].append((when - half, when + half))
+        sources = [f"vref ref_clk 0 pwl({reference_pwl(edges, period, vdd)})",
+                   f"vrst rst 0 pwl(0 0 5n 0 {5e-9 + EDGE:.4e} {vdd})",
+                   f"vstandby standby 0 pwl({level_pwl(stimulus.standby, vdd)})",
+                   f"vwe we 0 pwl({level_pwl(write_windows, vdd)})",
+                   "vzero zero 0 0"]
+        sources += [f"v{name} {name} 0 pwl({level_pwl(windows, vdd)})" for name, windows in bit_windows.items()]
+
+        model_params = " ".join(f"{name}={value:.6g}" for name, value in stimulus.params.items())
+        inputs = ("ref_clk div_out rst standby slip dn_out zero we addr0 addr1 addr2 addr3 "
+                  + " ".join(f"wdata{bit}" for bit in range(8)))
+        digital_in = ("d_ref d_div d_rst d_standby d_slip d_dn d_wedge d_we d_addr0 d_addr1 d_addr2 d_addr3 "
+                      + " ".join(f"d_wdata{bit}" for bit in range(8)))
+        controls = ("band0 band1 band2 band3 m0 m1 m2 run hold preset pfd_clear restart "
+                    + " ".join(f"en{bit}" for bit in range(8)) + " bias_en gate_en0 gate_en1 gate_en2 gate_en3")
+        digital_controls = ("d_band0 d_band1 d_band2 d_band3 d_m0 d_m1 d_m2 d_run d_hold d_preset d_clear "
+                            "d_restart " + " ".join(f"d_en{bit}" for bit in range(8))
+                            + " d_bias d_gate d_gate d_gate d_gate")
+        recorded = ["d_ref", "d_div", "d_slip", "d_dn", "d_clk0", "d_standby", "d_we", *OUTPUTS]
+        vcd = self.folder / f"{title}.vcd"
+        wave = self.folder / f"{title}.txt"
+        osdi = "\n".join(f"pre_osdi {path}" for path in self.osdi)
+        return f"""clewlock logic bench, {title}
+{self.header}
+.param cwire=0.15f
+.param mismatch=0
+.option method=trap
+.include "{self.netlist}"
+.include "{MODEL}"
+
+* Supplies and bench inputs
+vdd vdd 0 {vdd}
+vss vss 0 0
+{chr(10).join(sources)}
+
+* Bridges
+* Every bridge and the co-simulated logic take 1 ps, so that no delay of
+* their own defaults to 1 ns.
+.model to_logic adc_bridge(in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd:.4g} input_load=1e-15
++                           t_rise=10p t_fall=10p)
+.model logic d_cosim simulation="{COSIM}" delay=1p
+abench [{inputs} clk0] [{digital_in} d_clk0] to_logic
+alogic [{" ".join(INPUTS)}] [{" ".join(OUTPUTS)}] logic
+acontrols [{digital_controls}] [{controls}] to_analog
+
+* Behavioural top
+xtop ref_clk {controls} clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss {MODEL_NAME} {model_params}
+
+.control
+{osdi}
+tran 1n {stimulus.stop:.6e} 0 200p uic
+eprvcd {" ".join(recorded)} > {vcd}
+linearize v(xtop.vp) v(xtop.vn)
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} v(xtop.vp) v(xtop.vn)
+.endc
+.end
+"""
+
+    def run(self, title, stimulus):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        sim.run(self.deck(title, stimulus), self.folder, title)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.simulated += stimulus.stop
+        traces = read_vcd(self.folder / f"{title}.vcd")
+        missing = [name for name in ["d_ref", "d_div", "d_clk0", *OUTPUTS] if name not in traces]
+        if missing:
+            raise BenchError(f"{title}: the VCD lacks {', '.join(missing)}")
+        times, columns = measure.read_wrdata(self.folder / f"{title}.txt", ["v(xtop.vp)", "v(xtop.vn)"])
+        return Run(title, stimulus, traces, times, columns["v(xtop.vp)"] - columns["v(xtop.vn)"])
+
+
+@dataclass
+class Run:
+    title: str
+    stimulus: Stimulus
+    traces: dict
+    times: np.ndarray
+    control: np.ndarray
+
+    def __getitem__(self, name):
+        return self.traces[f"d_{name}"]
+
+    def band(self, when):
+        return bus(self.traces, "d_band", 4, when)
+
+    def m(self, when):
+        return bus(self.traces, "d_m", 3, when) + 1
+
+    def rdata(self, when):
+        return bus(self.traces, "d_rdata", 8, when)
+
+    def vd(self, when):
+        return float(np.interp(when, self.times, self.control))
+
+    def references(self, start=0.0, stop=math.inf):
+        return self["ref"].edges(True, start, stop)
+
+    def divided(self, start=0.0, stop=math.inf):
+        return self["div"].edges(True, start, stop)
+
+    def clock_pulses(self, start, stop):
+        return self["clk0"].edges(True, start, stop).size
+
+
+# =============================================================================
+# Checks
+# =============================================================================
+
+class Checks:
+    def __init__(self, case):
+        self.case = case
+        self.failed = []
+        self.count = 0
+
+    def expect(self, name, passed, detail=""):
+        self.count += 1
+        if not passed:
+            self.failed.append(f"{self.case}: {name}" + (f" ({detail})" if detail else ""))
+        return passed
+
+
+def best_band(f0, target, period):
+    """Band whose free-running count over 64 reference cycles lies nearest 64."""
+    counts = [64 * f / target for f in f0]
+    return int(np.argmin([abs(count - 64) for count in counts])), counts
+
+
+def expect_lock(checks, run, start, stop, divide, label="lock"):
+    """locked rises in the span, and only with the loop in lock at the reference rate."""
+    rise = run["locked"].first(1, start, stop)
+    if not checks.expect(f"{label}: locked rises", rise is not None,
+                         f"no rise between {start * 1e9:.0f} and {stop * 1e9:.0f} ns"):
+        return None
+    period = run.stimulus.period
+    divided = run.divided(rise - LOCK_CYCLES * period, rise)
+    errors = phase_errors(run.references(rise - (LOCK_CYCLES + 2) * period, rise + period), divided)
+    worst = float(np.max(np.abs(errors))) if errors.size else math.inf
+    checks.expect(f"{label}: phase inside the window over the qualification", worst < WINDOW + 20e-12,
+                  f"worst {worst * 1e12:.0f} ps")
+    if divided.size > 2:
+        rate = (divided.size - 1) / (divided[-1] - divided[0])
+        checks.expect(f"{label}: divided clock at the reference rate", abs(rate * period - 1) < 2e-3,
+                      f"{rate / 1e6:.2f} MHz")
+    checks.expect(f"{label}: divide ratio", run.m(rise) * 2 == divide, f"N {run.m(rise) * 2}")
+    gate = run["gate"].first(1, start, stop)
+    checks.expect(f"{label}: output released at lock, not before", gate is not None and abs(gate - rise) < 1e-9,
+                  f"gate at {gate}")
+    first_pulse = run["clk0"].edges(True, start, stop)
+    checks.expect(f"{label}: no output pulse before release",
+                  first_pulse.size == 0 or first_pulse[0] >= rise, "")
+    return rise
+
+
+def expect_gated(checks, run, start, stop, label):
+    checks.expect(f"{label}: output gated", not run["gate"].high_anywhere(start, stop))
+    checks.expect(f"{label}: no output pulse", run.clock_pulses(start, stop) == 0,
+                  f"{run.clock_pulses(start, stop)} pulses")
+    checks.expect(f"{label}: locked low", not run["locked"].high_anywhere(start, stop))
+
+
+def search_end(run, start, stop):
+    """Time at which preset falls after start, which ends a band search."""
+    return run["preset"].first(0, start, stop)
+
+
+# =============================================================================
+# Cases
+# =============================================================================
+
+def channel_curves(shift=1.0):
+    params = {}
+    for band, (f0, kvco) in enumerate(zip(TT_F0, TT_KVCO)):
+        params[f"f0_{band}"] = f0 * shift
+        params[f"kvco_{band}"] = kvco * shift
+    return params
+
+
+def ctrl_word(m, standby=0, enable=1):
+    return (m << 4) | (standby << 1) | enable
+
+
+def case_startup(ctx, m):
+    """Start-up from reset on one channel, M written while the filter is preset."""
+    name = f"startup_m{m}"
+    checks = Checks(name)
+    stimulus = Stimulus(stop=5.0e-6 if m >= 7 else 3.6e-6, params=channel_curves())
+    if m != 8:
+        stimulus.writes.append((100e-9, CTRL, ctrl_word(m)))
+    run = ctx.run(name, stimulus)
+    target = 2 * m * FREF
+    expected, counts = best_band(TT_F0, target, stimulus.period)
+    end = search_end(run, 200e-9, stimulus.stop)
+    if checks.expect("band search ends", end is not None):
+        band = run.band(end)
+        near = sorted(range(16), key=lambda b: abs(counts[b] - 64))[:2]
+        checks.expect("best band chosen", band == expected or (band in near and
+                      abs(abs(counts[band] - 64) - abs(counts[expected] - 64)) < 1.5),
+                      f"band {band}, expected {expected}")
+        checks.expect("no calibration failure", run["cal_fail"].at(stimulus.stop) == 0)
+        checks.expect("filter preset to zero differential", abs(run.vd(end - 5e-9)) < 5e-3,
+                      f"{run.vd(end - 5e-9) * 1e3:.1f} mV")
+        expect_lock(checks, run, end, stimulus.stop, 2 * m)
+        # Direction of the search from band 8
+        bands = [run.band(when) for when in run["band0"].times[run["band0"].times > 0]] or [8]
+        if m == 4:
+            checks.expect("search from above steps to slower bands", max(bands) > 8, f"bands {bands}")
+        if m == 8:
+            checks.expect("search from below steps to faster bands", min(bands) < 8, f"bands {bands}")
+    return checks, run
+
+
+def case_calibration_failure(ctx, name, period, m):
+    """A reference outside every band: cal_fail set and the output gated."""
+    checks = Checks(name)
+    stimulus = Stimulus(stop=0, period=period, params=channel_curves())
+    steps = 8
+    stimulus.stop = (256 + steps * 90 + 200) * period
+    if m != 8:
+        stimulus.writes.append((20 * period, CTRL, ctrl_word(m)))
+    run = ctx.run(name, stimulus)
+    fail = run["cal_fail"].first(1, 0, stimulus.stop)
+    flagged = checks.expect("cal_fail set", fail is not None)
+    expect_gated(checks, run, 0, stimulus.stop, "whole run")
+    if flagged:
+        checks.expect("band at the end of the range", run.band(fail) in (0, 15), f"band {run.band(fail)}")
+        checks.expect("cal_fail held", run["cal_fail"].at(stimulus.stop) == 1)
+        checks.expect("no reference loss flagged while searching",
+                      not run["ref_lost"].high_anywhere(0, stimulus.stop))
+    return checks, run, flagged and not checks.failed
+
+
+def main_run(ctx):
+    """Lock at 4.0 GHz, then reference loss, standby, writes and channel changes in turn."""
+    name = "sequence_m8"
+    checks = Checks(name)
+    period = 1 / FREF
+    stimulus = Stimulus(stop=0, params=channel_curves())
+    plan = {}
+    when = 5.0e-6
+    # Reference loss and return in phase
+    plan["loss"] = when
+    stimulus.gaps.append((when, when + 200e-9, 0.0))
+    when += 1.2e-6
+    # Reference loss and return 2 ns out of phase
+    plan["loss_shift"] = when
+    stimulus.gaps.append((when, when + 200e-9, 2e-9))
+    when += 1.4e-6
+    # Standby from lock
+    plan["standby"] = when
+    stimulus.standby.append((when, when + 1.0e-6))
+    when += 1.8e-6
+    # Standby by register with M unchanged
+    plan["standby_write"] = when
+    stimulus.writes.append((when, CTRL, ctrl_word(8, standby=1)))
+    stimulus.writes.append((when + 0.6e-6, CTRL, ctrl_word(8)))
+    when += 1.5e-6
+    # Illegal M, then a status read
+    plan["illegal"] = when
+    stimulus.writes.append((when, CTRL, ctrl_word(9)))
+    stimulus.writes.append((when + 20 * period, PUMP, 0xff))
+    when += 0.4e-6
+    # Channel change to 2.0 GHz and back
+    plan["down"] = when
+    stimulus.writes.append((when, CTRL, ctrl_word(4)))
+    when += 3.5e-6
+    plan["up"] = when
+    stimulus.writes.append((when, CTRL, ctrl_word(8)))
+    when += 4.6e-6
+    stimulus.stop = when
+    run = ctx.run(name, stimulus)
+
+    # Start-up
+    first = expect_lock(checks, run, 0, plan["loss"], 16, "start-up")
+
+    # Loss and return, in phase and out of phase
+    for key, label in (("loss", "reference loss"), ("loss_shift", "reference loss, 2 ns out of phase")):
+        start = plan[key]
+        refs = run.references(0, start + period)
+        last = refs[refs < start][-1]
+        gated = run["gate"].first(0, last, start + 200e-9)
+        lost = run["ref_lost"].first(1, last, start + 200e-9)
+        checks.expect(f"{label}: ref_lost set", lost is not None)
+        checks.expect(f"{label}: gated within {GATE_PERIODS} periods",
+                      gated is not None and gated - last <= GATE_PERIODS * period,
+                      f"{(gated - last) / period:.2f} periods" if gated else "never")
+        checks.expect(f"{label}: locked cleared with the gate",
+                      run["locked"].first(0, last, start + 200e-9) is not None and
+                      gated is not None and run["locked"].first(0, last, start + 200e-9) <= gated + 1e-12)
+        drift = abs(run.vd(start + 190e-9) - run.vd(last))
+        checks.expect(f"{label}: control held", drift < 5e-3, f"{drift * 1e3:.1f} mV")
+        divided = run.divided(last + 2 * period, start + 190e-9)
+        if divided.size > 3:
+            rate = (divided.size - 1) / (divided[-1] - divided[0])
+            checks.expect(f"{label}: ring kept its frequency", abs(rate * period - 1) < 0.01,
+                          f"{rate / 1e6:.1f} MHz")
+        back = start + 200e-9
+        checks.expect(f"{label}: no search after return", not run["preset"].high_anywhere(back, back + 1e-6))
+        rise = expect_lock(checks, run, back, back + 1.0e-6, 16, f"{label}: relock")
+        if rise is not None:
+            checks.expect(f"{label}: fresh qualification", rise - back >= LOCK_CYCLES * period,
+                          f"{(rise - back) * 1e9:.0f} ns")
+        if key == "loss":
+            ctx.figures["logic.relock_reference_ns"] = (rise - back) * 1e9 if rise else math.nan
+
+    # Standby entry and exit from lock
+    start, stop = plan["standby"], plan["standby"] + 1.0e-6
+    expect_gated(checks, run, start + 20e-9, stop, "standby")
+    checks.expect("standby: ring stopped", run["run"].at(start + 50e-9) == 0 and
+                  run.divided(start + 50e-9, stop).size == 0)
+    checks.expect("standby: bias off, pump held, PFD cleared",
+                  run["bias"].at(start + 50e-9) == 0 and run["hold"].at(start + 50e-9) == 1
+                  and run["clear"].at(start + 50e-9) == 1)
+    band = run.band(start - 10e-9)
+    checks.expect("standby: band kept", run.band(stop - 10e-9) == band and run.band(stop + 500e-9) == band)
+    checks.expect("standby: no search on exit", not run["preset"].high_anywhere(stop, stop + 600e-9))
+    drift = abs(run.vd(stop) - run.vd(start))
+    checks.expect("standby: held control", drift < 5e-3, f"{drift * 1e3:.1f} mV")
+    rise = expect_lock(checks, run, stop, stop + 0.8e-6, 16, "standby exit")
+    if rise is not None:
+        ctx.figures["logic.relock_standby_ns"] = (rise - stop) * 1e9
+        checks.expect("standby exit: relock within 400 ns", rise - stop <= 400e-9, f"{(rise - stop) * 1e9:.0f} ns")
+
+    # Standby by register, M unchanged
+    start = plan["standby_write"]
+    written = [when for when, address, _ in stimulus.write_edges() if when >= start - period][:2]
+    checks.expect("standby write, M unchanged: no preset", not run["preset"].high_anywhere(start, start + 1.5e-6))
+    checks.expect("standby write, M unchanged: standby entered", run["run"].first(0, start, written[1]) is not None)
+    expect_lock(checks, run, written[1], written[1] + 0.8e-6, 16, "standby write, M unchanged")
+
+    # Illegal M
+    start = plan["illegal"]
+    checks.expect("illegal M: loop untouched", run["locked"].at(start - 10e-9) == 1 and
+                  not run["preset"].high_anywhere(start, start + 0.3e-6) and
+                  run["locked"].first(0, start, start + 0.3e-6) is None)
+    checks.expect("illegal M: M kept", run.m(start + 0.3e-6) == 8)
+
+    # Channel change down and up
+    for key, m, window in (("down", 4, 3.5e-6), ("up", 8, 4.6e-6)):
+        start = plan[key]
+        label = f"channel change to {2 * m * FREF / 1e9:.1f} GHz"
+        edge = [when for when, address, data in stimulus.write_edges() if when >= start - period][0]
+        gate_off = run["gate"].first(0, edge, edge + 20e-9)
+        checks.expect(f"{label}: output gated at the write", gate_off is not None and gate_off - edge < 3 * period)
+        checks.expect(f"{label}: pump held and preset", run["hold"].at(edge + 20e-9) == 1
+                      and run["preset"].at(edge + 20e-9) == 1)
+        checks.expect(f"{label}: counter restarted with the new M", run["restart"].at(edge + 20e-9) == 1
+                      and run.m(edge + 20e-9) == m)
+        end = search_end(run, edge + 20e-9, start + window)
+        if checks.expect(f"{label}: search ends", end is not None):
+            expected, _ = best_band(TT_F0, 2 * m * FREF, period)
+            checks.expect(f"{label}: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
+            expect_lock(checks, run, end, start + window, 2 * m, label)
+    return checks, run, plan
+
+
+def status_run(ctx):
+    """Register reads: STATUS after an illegal M, and the reset values."""
+    name = "registers"
+    checks = Checks(name)
+    period = 1 / FREF
+    stimulus = Stimulus(stop=900e-9, params=channel_curves())
+    stimulus.writes += [(40e-9, STATUS, 0), (200e-9, CTRL, ctrl_word(3)), (240e-9, STATUS, 0),
+                        (400e-9, CTRL, ctrl_word(7)), (440e-9, STATUS, 0), (600e-9, CTRL, 0)]
+    run = ctx.run(name, stimulus)
+    placed = stimulus.write_edges()
+    # reg_rdata[7:6] are left out, because ngspice's Verilator shim misreads
+    # bits 31 and 32 of the output vector.
+    read = lambda index: run.rdata(placed[index][0] + 0.5 * period) & 0x3f
+    checks.expect("STATUS after reset", read(0) == (1 << 4), f"{read(0):#04x}")
+    checks.expect("illegal M flagged", read(2) & 0x08 == 0x08, f"{read(2):#04x}")
+    checks.expect("legal M clears the flag", read(4) & 0x08 == 0, f"{read(4):#04x}")
+    checks.expect("legal M taken in a search", run.m(placed[3][0] + 20e-9) == 7)
+    checks.expect("M = 0 ignored", run["bias"].at(stimulus.stop) == 1 and run.m(stimulus.stop) == 7)
+    checks.expect("all slices on", all(run[f"en{bit}"].at(stimulus.stop) == 1 for bit in range(8)))
+    return checks, run
+
+
+def bench(ctx, only=None):
+    results = []
+    runs = {
+        "sequence_m8": lambda: main_run(ctx)[0],
+        "registers": lambda: status_run(ctx)[0],
+    }
+    for m in (4, 5, 6, 7):
+        runs[f"startup_m{m}"] = lambda m=m: case_startup(ctx, m)[0]
+    for name in runs:
+        if only and name not in only:
+            continue
+        started = time.process_time()
+        checks = runs[name]()
+        results.append(checks)
+        print(f"case {name}: {checks.count} checks, {len(checks.failed)} failed", flush=True)
+        for line in checks.failed:
+            print(f"  failed {line}", flush=True)
+    flagged = 0
+    for name, period, m in (("calibration_above", 1 / 350e6, 8), ("calibration_below", 1 / 120e6, 4)):
+        if only and name not in only:
+            continue
+        checks, _, ok = case_calibration_failure(ctx, name, period, m)
+        results.append(checks)
+        flagged += ok
+        print(f"case {name}: {checks.count} checks, {len(checks.failed)} failed", flush=True)
+        for line in checks.failed:
+            print(f"  failed {line}", flush=True)
+    return results, flagged
+
+
+# =============================================================================
+# Reset test
+# =============================================================================
+
+def reset_test(folder):
+    """Run the Icarus reset test and return the unknown output bits it counts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset_test.vvp"
+    sources = [str(ROOT / RESET_TEST)] + [str(ROOT / path) for path in RTL]
+    try:
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources],
+                               capture_output=True, text=True)
+        if built.returncode != 0:
+            raise BenchError(f"iverilog failed: {built.stderr.strip()}")
+        done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    except FileNotFoundError as error:
+        raise BenchError(f"the reset test needs Icarus Verilog: {error}") from None
+    (folder / "reset_test.log").write_text(done.stdout + done.stderr)
+    return reset_unknowns(done.stdout, done.returncode)
+
+
+def reset_unknowns(log, returncode=0):
+    found = re.findall(r"^logic\.reset_unknowns = (\d+)$", log, re.M)
+    if returncode != 0 or len(found) != 1 or "$finish called" not in log and "checks = " not in log:
+        raise BenchError("the reset test ended without its count of unknown outputs")
+    return int(found[0])
+
+
+# =============================================================================
+# Context and main
+# =============================================================================
+
+def build_cosim():
+    """The Verilator library for d_cosim, rebuilt by make when the RTL is newer."""
+    done = subprocess.run(["make", "-s", "cosim"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not COSIM.exists():
+        raise BenchError(f"make cosim failed: {(done.stdout + done.stderr).strip()[-400:]}")
+
+
+def context():
+    if os.environ.get("SIGNOFF_HEADER"):
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set, though SIGNOFF_HEADER is")
+        header = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = ROOT / "build" / "run" / "logic"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = str(sim.leaf("lpf"))
+        header = sim.header("tt").replace(".param cwire=0.15f\n", "").replace(".param mismatch=0\n", "")
+        vdd = sim.corners()["tt"]["vdd"]
+    osdi = [ROOT / "build" / "osdi" / name for name in MODEL_OSDI]
+    missing = [str(path) for path in osdi if not path.exists()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing; run make osdi")
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    return Context(folder, header, netlist, vdd, osdi)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="self-checking bench of clewlock_ctrl around the model")
+    parser.add_argument("--only", action="append", default=[], help="run only these cases")
+    args = parser.parse_args(argv)
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        ctx = context()
+        build_cosim()
+        unknowns = reset_test(ctx.folder / "reset")
+        results, flagged = bench(ctx, set(args.only))
+    except (BenchError, sim.SimulationError, measure.MeasureError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+           + children.ru_utime + children.ru_stime)
+    failures = [line for checks in results for line in checks.failed]
+    for name, value in ctx.figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"logic.cases = {len(results)}")
+    print(f"logic.checks = {sum(checks.count for checks in results)}")
+    print(f"logic.simulated_us = {ctx.simulated * 1e6:.4g}")
+    print(f"logic.failures = {len(failures)}")
+    print(f"logic.calibration_failures_flagged = {flagged}")
+    print(f"logic.reset_unknowns = {unknowns}")
+    print(f"logic.cpu_s = {cpu:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

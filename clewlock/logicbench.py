@@ -23,7 +23,7 @@ RESET_TEST = "tests/logic/reset_test.sv"
 COSIM = ROOT / "build" / "cosim" / "clewlock_ctrl.so"
 MODEL = ROOT / "model" / "clewlock_model.spice"
 MODEL_NAME = "clewlock_model"
-MODEL_OSDI = ["ring_model.osdi", "stepguard.osdi"]
+MODEL_OSDI = ["ring_model.osdi", "stepguard.osdi", "edgeguard.osdi"]
 
 # Loop plan and rules of the logic
 FREF = 250e6
@@ -270,7 +270,9 @@ class Context:
 {self.header}
 .param cwire=0.15f
 .param mismatch=0
-.option method=trap
+* Gear, because trap rings on the model's integrated phase and edge-slope
+* nodes and can stall the step near a reference edge.
+.option method=gear
 .include "{self.netlist}"
 .include "{MODEL}"
 
@@ -418,7 +420,9 @@ def search_end(run, start, stop):
 # =============================================================================
 
 def channel_curves(shift=1.0):
-    params = {}
+    # The outputs carry the divided phase, which is all that the gating
+    # checks need and keeps the time step long.
+    params = {"outdiv": 16}
     for band, (f0, kvco) in enumerate(zip(TT_F0, TT_KVCO)):
         params[f"f0_{band}"] = f0 * shift
         params[f"kvco_{band}"] = kvco * shift
@@ -625,6 +629,114 @@ def status_run(ctx):
     return checks, run
 
 
+def standby_search_run(ctx):
+    """Standby entered mid-search, then a new M written in standby."""
+    name = "standby_search"
+    checks = Checks(name)
+    stimulus = Stimulus(stop=10.8e-6, params=channel_curves())
+    stimulus.standby += [(2.0e-6, 2.6e-6), (7.0e-6, 7.8e-6)]
+    stimulus.writes.append((7.3e-6, CTRL, ctrl_word(6)))
+    run = ctx.run(name, stimulus)
+    period = stimulus.period
+
+    # Mid-search
+    checks.expect("mid-search: search under way at entry", run["preset"].at(2.0e-6 - 10e-9) == 1)
+    expect_gated(checks, run, 2.02e-6, 2.6e-6, "mid-search standby")
+    checks.expect("mid-search: ring stopped", run.divided(2.05e-6, 2.6e-6).size == 0)
+    restart = run["preset"].first(1, 2.6e-6, 2.7e-6)
+    checks.expect("mid-search: full start-up on exit", restart is not None)
+    end = search_end(run, 2.7e-6, 7.0e-6)
+    if checks.expect("mid-search: preset held for the whole start-up",
+                     end is not None and end - 2.6e-6 >= 256 * period):
+        expected, _ = best_band(TT_F0, 16 * FREF, period)
+        checks.expect("mid-search: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
+        expect_lock(checks, run, end, 7.0e-6, 16, "mid-search: lock after exit")
+
+    # New M in standby
+    checks.expect("new M in standby: M stored, counter untouched", run.m(7.6e-6) == 8)
+    checks.expect("new M in standby: ring stays stopped", run.divided(7.05e-6, 7.8e-6).size == 0)
+    restart = run["preset"].first(1, 7.8e-6, 7.9e-6)
+    checks.expect("new M in standby: full start-up on exit", restart is not None)
+    end = search_end(run, 7.9e-6, stimulus.stop)
+    if checks.expect("new M in standby: search ends", end is not None):
+        expected, _ = best_band(TT_F0, 12 * FREF, period)
+        checks.expect("new M in standby: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
+        expect_lock(checks, run, end, stimulus.stop, 12, "new M in standby: lock")
+    return checks, run
+
+
+def lost_standby_run(ctx):
+    """Reference lost, standby requested, reference back with standby still requested."""
+    name = "lost_standby"
+    checks = Checks(name)
+    stimulus = Stimulus(stop=6.9e-6, params=channel_curves())
+    stimulus.gaps.append((5.0e-6, 5.6e-6, 0.0))
+    stimulus.standby.append((5.15e-6, 6.0e-6))
+    run = ctx.run(name, stimulus)
+    period = stimulus.period
+
+    expect_lock(checks, run, 0, 5.0e-6, 16, "start-up")
+    checks.expect("reference lost before the request", run["ref_lost"].at(5.15e-6) == 1)
+    stopped = run["run"].first(0, 5.15e-6, 5.6e-6)
+    checks.expect("standby carried out without the reference", stopped is not None and stopped < 5.15e-6 + 60e-9,
+                  f"run falls at {stopped * 1e9:.0f} ns" if stopped else "run stays high")
+    checks.expect("bias off and PFD cleared without the reference",
+                  run["bias"].at(5.3e-6) == 0 and run["clear"].at(5.3e-6) == 1 and run["hold"].at(5.3e-6) == 1)
+    checks.expect("ring stopped without the reference", run.divided(5.25e-6, 5.6e-6).size == 0)
+    expect_gated(checks, run, 5.1e-6, 6.0e-6, "loss and standby")
+    checks.expect("standby wins when the reference returns",
+                  run.divided(5.6e-6, 6.0e-6).size == 0 and run["run"].at(5.9e-6) == 0)
+    checks.expect("ref_lost cleared in standby", run["ref_lost"].at(5.9e-6) == 0)
+    checks.expect("no search on exit", not run["preset"].high_anywhere(6.0e-6, stimulus.stop))
+    rise = expect_lock(checks, run, 6.0e-6, stimulus.stop, 16, "exit")
+    if rise is not None:
+        checks.expect("exit: relock within 400 ns", rise - 6.0e-6 <= 400e-9, f"{(rise - 6.0e-6) * 1e9:.0f} ns")
+    return checks, run
+
+
+def pinned_run(ctx):
+    """A ring that peaks 1% below 4.0 GHz in the band that the search picks."""
+    name = "ring_pinned_slow"
+    checks = Checks(name)
+    target = 16 * FREF
+    params = channel_curves()
+    params |= {"f0_1": 0.97 * target, "kvco_1": 0.4 * target, "k2_1": -2.0 * target}
+    stimulus = Stimulus(stop=7.5e-6, params=params)
+    run = ctx.run(name, stimulus)
+    end = search_end(run, 200e-9, stimulus.stop)
+    if checks.expect("search ends", end is not None):
+        checks.expect("pinned band chosen", run.band(end) == 1, f"band {run.band(end)}")
+        close = run["hold"].first(0, end, stimulus.stop)
+        checks.expect("loop closed", close is not None)
+        expect_gated(checks, run, end, stimulus.stop, "pinned ring")
+        flagged = run["slip"].edges(True, end, stimulus.stop).size
+        checks.expect("slips flagged", flagged > 0)
+    return checks, run
+
+
+def fast_ring_run(ctx, offset):
+    """The chosen band 12% fast, with the reference started at a swept phase."""
+    name = f"fast_ring_{round(offset * 1e12)}ps"
+    checks = Checks(name)
+    target = 16 * FREF
+    params = channel_curves() | {"f0_8": 1.12 * target, "kvco_8": 0.875 * 1.12 * target,
+                                 "f0_9": 0.8 * target, "kvco_9": 0.875 * 0.8 * target}
+    stimulus = Stimulus(stop=4.2e-6, start=2e-9 + offset, params=params)
+    run = ctx.run(name, stimulus)
+    end = search_end(run, 200e-9, stimulus.stop)
+    if checks.expect("search ends", end is not None):
+        checks.expect("12% fast band chosen", run.band(end) == 8, f"band {run.band(end)}")
+        close = run["hold"].first(0, end, stimulus.stop)
+        rise = expect_lock(checks, run, end, stimulus.stop, 16)
+        if close is not None:
+            stop = rise if rise is not None else stimulus.stop
+            checks.expect("no pump hold during acquisition",
+                          run["hold"].first(1, close, stop) is None)
+            checks.expect("no reference loss during acquisition",
+                          not run["ref_lost"].high_anywhere(close, stop))
+    return checks, run
+
+
 def bench(ctx, only=None):
     results = []
     runs = {
@@ -633,6 +745,11 @@ def bench(ctx, only=None):
     }
     for m in (4, 5, 6, 7):
         runs[f"startup_m{m}"] = lambda m=m: case_startup(ctx, m)[0]
+    runs["standby_search"] = lambda: standby_search_run(ctx)[0]
+    runs["lost_standby"] = lambda: lost_standby_run(ctx)[0]
+    runs["ring_pinned_slow"] = lambda: pinned_run(ctx)[0]
+    for offset in (0.0, 1.33e-9, 2.67e-9):
+        runs[f"fast_ring_{round(offset * 1e12)}ps"] = lambda offset=offset: fast_ring_run(ctx, offset)[0]
     for name in runs:
         if only and name not in only:
             continue
@@ -659,12 +776,12 @@ def bench(ctx, only=None):
 # Reset test
 # =============================================================================
 
-def reset_test(folder):
+def reset_test(folder, rtl=None):
     """Run the Icarus reset test and return the unknown output bits it counts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset_test.vvp"
-    sources = [str(ROOT / RESET_TEST)] + [str(ROOT / path) for path in RTL]
+    sources = [str(ROOT / RESET_TEST)] + [str(path) for path in rtl or [ROOT / path for path in RTL]]
     try:
         built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources],
                                capture_output=True, text=True)

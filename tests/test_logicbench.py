@@ -1,0 +1,138 @@
+# =============================================================================
+# test_logicbench.py  known answers for the logic bench's measurements
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clewlock import logicbench
+
+VCD = """$date today $end
+$timescale 1 fs $end
+$var wire 1 ! d_ref $end
+$var wire 1 " d_locked $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#2000000
+1!
+#4000000
+0!
+#5000000
+1"
+#6000000
+1!
+"""
+
+
+# VCD reading
+
+def test_vcd_changes_and_values(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD)
+    traces = logicbench.read_vcd(path)
+    assert traces["d_ref"].edges(True).tolist() == pytest.approx([2e-9, 6e-9])
+    assert traces["d_ref"].edges(False).tolist() == pytest.approx([4e-9])
+    assert traces["d_locked"].first(1) == pytest.approx(5e-9)
+    assert traces["d_locked"].at(4.9e-9) == 0 and traces["d_locked"].at(5.1e-9) == 1
+
+
+def test_vcd_timescale_is_applied(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD.replace("1 fs", "1 ps"))
+    assert logicbench.read_vcd(path)["d_locked"].first(1) == pytest.approx(5e-6)
+
+
+def test_vcd_missing_fails(tmp_path):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.read_vcd(tmp_path / "none.vcd")
+
+
+def test_vcd_garbled_fails(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD.replace("#4000000", "#4000000 junk"))
+    with pytest.raises(logicbench.BenchError):
+        logicbench.read_vcd(path)
+
+
+def test_vcd_without_signals_fails(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text("$timescale 1 fs $end\n$enddefinitions $end\n#0\n")
+    with pytest.raises(logicbench.BenchError):
+        logicbench.read_vcd(path)
+
+
+# Phase error
+
+def test_late_divided_edge_reads_positive():
+    reference = np.arange(10) * 4e-9
+    errors = logicbench.phase_errors(reference, reference[2:8] + 30e-12)
+    assert errors == pytest.approx(np.full(6, 30e-12))
+
+
+def test_early_divided_edge_reads_negative():
+    reference = np.arange(10) * 4e-9
+    errors = logicbench.phase_errors(reference, reference[2:8] - 1.5e-9)
+    assert errors == pytest.approx(np.full(6, -1.5e-9))
+
+
+# Reference schedule
+
+def test_gap_drops_edges_and_shift_moves_the_rest():
+    stimulus = logicbench.Stimulus(stop=60e-9, period=4e-9, start=2e-9, gaps=[(20e-9, 30e-9, 2e-9)])
+    edges = stimulus.reference_edges()
+    assert edges[edges < 20e-9] == pytest.approx([2e-9, 6e-9, 10e-9, 14e-9, 18e-9])
+    assert not np.any((edges > 20e-9) & (edges < 30e-9))
+    assert edges[edges > 30e-9][0] == pytest.approx(36e-9)
+    assert np.diff(edges[edges > 30e-9]) == pytest.approx(np.full(edges[edges > 30e-9].size - 1, 4e-9))
+
+
+def test_write_lands_on_the_next_edge():
+    stimulus = logicbench.Stimulus(stop=40e-9, period=4e-9, start=2e-9, writes=[(7e-9, 0, 0x81)])
+    assert stimulus.write_edges()[0][0] == pytest.approx(10e-9)
+
+
+# Band choice
+
+def test_best_band_is_nearest_64_in_both_orders():
+    band, counts = logicbench.best_band([4.4e9, 4.1e9, 3.8e9], 4.0e9, 4e-9)
+    assert band == 1 and counts[1] == pytest.approx(65.6)
+    band, _ = logicbench.best_band([3.8e9, 4.1e9, 4.4e9], 4.0e9, 4e-9)
+    assert band == 1
+
+
+# Reset test
+
+def test_reset_count_is_read():
+    log = "checks = 253\nlogic.reset_unknowns = 3\nreset_test.sv:77: $finish called at 1028000 (1ps)\n"
+    assert logicbench.reset_unknowns(log) == 3
+
+
+def test_reset_count_missing_fails():
+    with pytest.raises(logicbench.BenchError):
+        logicbench.reset_unknowns("checks = 253\n")
+
+
+def test_reset_test_failing_simulator_fails():
+    with pytest.raises(logicbench.BenchError):
+        logicbench.reset_unknowns("logic.reset_unknowns = 0\n$finish called\n", returncode=1)
+
+
+def test_reset_test_runs_clean(tmp_path):
+    assert logicbench.reset_test(tmp_path) == 0
+
+
+def test_reset_test_counts_an_unreset_output(tmp_path):
+    sources = []
+    for path in logicbench.RTL:
+        text = (logicbench.ROOT / path).read_text()
+        if path.endswith("clewlock_ctrl.sv"):
+            assert "            reg_rdata <= '0;\n" in text
+            text = text.replace("            reg_rdata <= '0;\n", "            ;\n")
+        sources.append(tmp_path / Path(path).name)
+        sources[-1].write_text(text)
+    assert logicbench.reset_test(tmp_path / "run", sources) > 0

@@ -32,10 +32,14 @@ GATE_PERIODS = 8
 LOCK_CYCLES = 16
 WINDOW = 40e-12
 FINE_REACH = 8
+HELD_DRIFT = 6e-3      # 0.5% of 4.0 GHz at the typical gain of 3.4 GHz/V
 
 # Register map
 CTRL, BAND, PUMP, STATUS, COUNT = range(5)
 STATE_TRACK, STATE_STANDBY = 6, 8
+
+# First band of the search for each M, as the logic's band plan has it
+START_BAND = {8: 1, 7: 3, 6: 5, 5: 7, 4: 9}
 
 # Ring curves at tt, f = f0 + kvco * vd, bands in falling order of frequency
 TT_F0 = [4.600e9, 4.209e9, 3.851e9, 3.524e9, 3.224e9, 2.950e9, 2.700e9, 2.470e9,
@@ -174,7 +178,7 @@ class Stimulus:
             if inside:
                 gap = inside[0]
                 shift += gap[2]
-                when = gap[1] + (self.period - (gap[1] - self.start) % self.period) % self.period - shift
+                when = gap[1] + (self.period - (gap[1] - self.start) % self.period) % self.period
                 gaps.remove(gap)
                 continue
             edges.append(edge)
@@ -437,7 +441,7 @@ def case_startup(ctx, m):
     """Start-up from reset on one channel, M written while the filter is preset."""
     name = f"startup_m{m}"
     checks = Checks(name)
-    stimulus = Stimulus(stop=5.0e-6 if m >= 7 else 3.6e-6, params=channel_curves())
+    stimulus = Stimulus(stop=2.9e-6, params=channel_curves())
     if m != 8:
         stimulus.writes.append((100e-9, CTRL, ctrl_word(m)))
     run = ctx.run(name, stimulus)
@@ -454,12 +458,15 @@ def case_startup(ctx, m):
         checks.expect("filter preset to zero differential", abs(run.vd(end - 5e-9)) < 5e-3,
                       f"{run.vd(end - 5e-9) * 1e3:.1f} mV")
         expect_lock(checks, run, end, stimulus.stop, 2 * m)
-        # Direction of the search from band 8
-        bands = [run.band(when) for when in run["band0"].times[run["band0"].times > 0]] or [8]
-        if m == 4:
-            checks.expect("search from above steps to slower bands", max(bands) > 8, f"bands {bands}")
-        if m == 8:
-            checks.expect("search from below steps to faster bands", min(bands) < 8, f"bands {bands}")
+        # Direction of the search from the band of the plan
+        start = START_BAND[m]
+        bands = [run.band(when) for when in run["band0"].times[run["band0"].times > 200e-9]]
+        if counts[start] > 64:
+            checks.expect("search from above steps to slower bands", max(bands, default=start) > start,
+                          f"bands {bands}")
+        else:
+            checks.expect("search from below steps to faster bands", min(bands, default=start) < start,
+                          f"bands {bands}")
     return checks, run
 
 
@@ -467,8 +474,8 @@ def case_calibration_failure(ctx, name, period, m):
     """A reference outside every band: cal_fail set and the output gated."""
     checks = Checks(name)
     stimulus = Stimulus(stop=0, period=period, params=channel_curves())
-    steps = 8
-    stimulus.stop = (256 + steps * 90 + 200) * period
+    steps = 2 if m == 8 else 7
+    stimulus.stop = (256 + steps * 90 + 100) * period
     if m != 8:
         stimulus.writes.append((20 * period, CTRL, ctrl_word(m)))
     run = ctx.run(name, stimulus)
@@ -490,7 +497,7 @@ def main_run(ctx):
     period = 1 / FREF
     stimulus = Stimulus(stop=0, params=channel_curves())
     plan = {}
-    when = 5.0e-6
+    when = 3.0e-6
     # Reference loss and return in phase
     plan["loss"] = when
     stimulus.gaps.append((when, when + 200e-9, 0.0))
@@ -516,10 +523,10 @@ def main_run(ctx):
     # Channel change to 2.0 GHz and back
     plan["down"] = when
     stimulus.writes.append((when, CTRL, ctrl_word(4)))
-    when += 3.5e-6
+    when += 2.9e-6
     plan["up"] = when
     stimulus.writes.append((when, CTRL, ctrl_word(8)))
-    when += 4.6e-6
+    when += 2.9e-6
     stimulus.stop = when
     run = ctx.run(name, stimulus)
 
@@ -541,7 +548,7 @@ def main_run(ctx):
                       run["locked"].first(0, last, start + 200e-9) is not None and
                       gated is not None and run["locked"].first(0, last, start + 200e-9) <= gated + 1e-12)
         drift = abs(run.vd(start + 190e-9) - run.vd(last))
-        checks.expect(f"{label}: control held", drift < 5e-3, f"{drift * 1e3:.1f} mV")
+        checks.expect(f"{label}: control held", drift < HELD_DRIFT, f"{drift * 1e3:.1f} mV")
         divided = run.divided(last + 2 * period, start + 190e-9)
         if divided.size > 3:
             rate = (divided.size - 1) / (divided[-1] - divided[0])
@@ -568,7 +575,7 @@ def main_run(ctx):
     checks.expect("standby: band kept", run.band(stop - 10e-9) == band and run.band(stop + 500e-9) == band)
     checks.expect("standby: no search on exit", not run["preset"].high_anywhere(stop, stop + 600e-9))
     drift = abs(run.vd(stop) - run.vd(start))
-    checks.expect("standby: held control", drift < 5e-3, f"{drift * 1e3:.1f} mV")
+    checks.expect("standby: held control", drift < HELD_DRIFT, f"{drift * 1e3:.1f} mV")
     rise = expect_lock(checks, run, stop, stop + 0.8e-6, 16, "standby exit")
     if rise is not None:
         ctx.figures["logic.relock_standby_ns"] = (rise - stop) * 1e9
@@ -589,7 +596,7 @@ def main_run(ctx):
     checks.expect("illegal M: M kept", run.m(start + 0.3e-6) == 8)
 
     # Channel change down and up
-    for key, m, window in (("down", 4, 3.5e-6), ("up", 8, 4.6e-6)):
+    for key, m, window in (("down", 4, 2.9e-6), ("up", 8, 2.9e-6)):
         start = plan[key]
         label = f"channel change to {2 * m * FREF / 1e9:.1f} GHz"
         edge = [when for when, address, data in stimulus.write_edges() if when >= start - period][0]
@@ -633,31 +640,32 @@ def standby_search_run(ctx):
     """Standby entered mid-search, then a new M written in standby."""
     name = "standby_search"
     checks = Checks(name)
-    stimulus = Stimulus(stop=10.8e-6, params=channel_curves())
-    stimulus.standby += [(2.0e-6, 2.6e-6), (7.0e-6, 7.8e-6)]
-    stimulus.writes.append((7.3e-6, CTRL, ctrl_word(6)))
+    stimulus = Stimulus(stop=7.9e-6, params=channel_curves())
+    stimulus.standby += [(1.2e-6, 1.6e-6), (4.3e-6, 5.0e-6)]
+    stimulus.writes.append((4.6e-6, CTRL, ctrl_word(6)))
     run = ctx.run(name, stimulus)
     period = stimulus.period
 
     # Mid-search
-    checks.expect("mid-search: search under way at entry", run["preset"].at(2.0e-6 - 10e-9) == 1)
-    expect_gated(checks, run, 2.02e-6, 2.6e-6, "mid-search standby")
-    checks.expect("mid-search: ring stopped", run.divided(2.05e-6, 2.6e-6).size == 0)
-    restart = run["preset"].first(1, 2.6e-6, 2.7e-6)
+    checks.expect("mid-search: search under way at entry", run["preset"].at(1.2e-6 - 10e-9) == 1
+                  and run["restart"].at(1.2e-6 - 10e-9) == 0)
+    expect_gated(checks, run, 1.22e-6, 1.6e-6, "mid-search standby")
+    checks.expect("mid-search: ring stopped", run.divided(1.25e-6, 1.6e-6).size == 0)
+    restart = run["preset"].first(1, 1.6e-6, 1.7e-6)
     checks.expect("mid-search: full start-up on exit", restart is not None)
-    end = search_end(run, 2.7e-6, 7.0e-6)
+    end = search_end(run, 1.7e-6, 4.3e-6)
     if checks.expect("mid-search: preset held for the whole start-up",
-                     end is not None and end - 2.6e-6 >= 256 * period):
+                     end is not None and end - 1.6e-6 >= 256 * period):
         expected, _ = best_band(TT_F0, 16 * FREF, period)
         checks.expect("mid-search: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
-        expect_lock(checks, run, end, 7.0e-6, 16, "mid-search: lock after exit")
+        expect_lock(checks, run, end, 4.3e-6, 16, "mid-search: lock after exit")
 
     # New M in standby
-    checks.expect("new M in standby: M stored, counter untouched", run.m(7.6e-6) == 8)
-    checks.expect("new M in standby: ring stays stopped", run.divided(7.05e-6, 7.8e-6).size == 0)
-    restart = run["preset"].first(1, 7.8e-6, 7.9e-6)
+    checks.expect("new M in standby: M stored, counter untouched", run.m(4.9e-6) == 8)
+    checks.expect("new M in standby: ring stays stopped", run.divided(4.35e-6, 5.0e-6).size == 0)
+    restart = run["preset"].first(1, 5.0e-6, 5.1e-6)
     checks.expect("new M in standby: full start-up on exit", restart is not None)
-    end = search_end(run, 7.9e-6, stimulus.stop)
+    end = search_end(run, 5.1e-6, stimulus.stop)
     if checks.expect("new M in standby: search ends", end is not None):
         expected, _ = best_band(TT_F0, 12 * FREF, period)
         checks.expect("new M in standby: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
@@ -669,28 +677,28 @@ def lost_standby_run(ctx):
     """Reference lost, standby requested, reference back with standby still requested."""
     name = "lost_standby"
     checks = Checks(name)
-    stimulus = Stimulus(stop=6.9e-6, params=channel_curves())
-    stimulus.gaps.append((5.0e-6, 5.6e-6, 0.0))
-    stimulus.standby.append((5.15e-6, 6.0e-6))
+    stimulus = Stimulus(stop=4.9e-6, params=channel_curves())
+    stimulus.gaps.append((3.0e-6, 3.6e-6, 0.0))
+    stimulus.standby.append((3.15e-6, 4.0e-6))
     run = ctx.run(name, stimulus)
     period = stimulus.period
 
-    expect_lock(checks, run, 0, 5.0e-6, 16, "start-up")
-    checks.expect("reference lost before the request", run["ref_lost"].at(5.15e-6) == 1)
-    stopped = run["run"].first(0, 5.15e-6, 5.6e-6)
-    checks.expect("standby carried out without the reference", stopped is not None and stopped < 5.15e-6 + 60e-9,
+    expect_lock(checks, run, 0, 3.0e-6, 16, "start-up")
+    checks.expect("reference lost before the request", run["ref_lost"].at(3.15e-6) == 1)
+    stopped = run["run"].first(0, 3.15e-6, 3.6e-6)
+    checks.expect("standby carried out without the reference", stopped is not None and stopped < 3.15e-6 + 60e-9,
                   f"run falls at {stopped * 1e9:.0f} ns" if stopped else "run stays high")
     checks.expect("bias off and PFD cleared without the reference",
-                  run["bias"].at(5.3e-6) == 0 and run["clear"].at(5.3e-6) == 1 and run["hold"].at(5.3e-6) == 1)
-    checks.expect("ring stopped without the reference", run.divided(5.25e-6, 5.6e-6).size == 0)
-    expect_gated(checks, run, 5.1e-6, 6.0e-6, "loss and standby")
+                  run["bias"].at(3.3e-6) == 0 and run["clear"].at(3.3e-6) == 1 and run["hold"].at(3.3e-6) == 1)
+    checks.expect("ring stopped without the reference", run.divided(3.25e-6, 3.6e-6).size == 0)
+    expect_gated(checks, run, 3.1e-6, 4.0e-6, "loss and standby")
     checks.expect("standby wins when the reference returns",
-                  run.divided(5.6e-6, 6.0e-6).size == 0 and run["run"].at(5.9e-6) == 0)
-    checks.expect("ref_lost cleared in standby", run["ref_lost"].at(5.9e-6) == 0)
-    checks.expect("no search on exit", not run["preset"].high_anywhere(6.0e-6, stimulus.stop))
-    rise = expect_lock(checks, run, 6.0e-6, stimulus.stop, 16, "exit")
+                  run.divided(3.6e-6, 4.0e-6).size == 0 and run["run"].at(3.9e-6) == 0)
+    checks.expect("ref_lost cleared in standby", run["ref_lost"].at(3.9e-6) == 0)
+    checks.expect("no search on exit", not run["preset"].high_anywhere(4.0e-6, stimulus.stop))
+    rise = expect_lock(checks, run, 4.0e-6, stimulus.stop, 16, "exit")
     if rise is not None:
-        checks.expect("exit: relock within 400 ns", rise - 6.0e-6 <= 400e-9, f"{(rise - 6.0e-6) * 1e9:.0f} ns")
+        checks.expect("exit: relock within 400 ns", rise - 4.0e-6 <= 400e-9, f"{(rise - 4.0e-6) * 1e9:.0f} ns")
     return checks, run
 
 
@@ -701,7 +709,7 @@ def pinned_run(ctx):
     target = 16 * FREF
     params = channel_curves()
     params |= {"f0_1": 0.97 * target, "kvco_1": 0.4 * target, "k2_1": -2.0 * target}
-    stimulus = Stimulus(stop=7.5e-6, params=params)
+    stimulus = Stimulus(stop=4.0e-6, params=params)
     run = ctx.run(name, stimulus)
     end = search_end(run, 200e-9, stimulus.stop)
     if checks.expect("search ends", end is not None):
@@ -719,13 +727,13 @@ def fast_ring_run(ctx, offset):
     name = f"fast_ring_{round(offset * 1e12)}ps"
     checks = Checks(name)
     target = 16 * FREF
-    params = channel_curves() | {"f0_8": 1.12 * target, "kvco_8": 0.875 * 1.12 * target,
-                                 "f0_9": 0.8 * target, "kvco_9": 0.875 * 0.8 * target}
-    stimulus = Stimulus(stop=4.2e-6, start=2e-9 + offset, params=params)
+    params = channel_curves() | {"f0_1": 1.12 * target, "kvco_1": 0.875 * 1.12 * target,
+                                 "f0_2": 0.8 * target, "kvco_2": 0.875 * 0.8 * target}
+    stimulus = Stimulus(stop=3.4e-6, start=2e-9 + offset, params=params)
     run = ctx.run(name, stimulus)
     end = search_end(run, 200e-9, stimulus.stop)
     if checks.expect("search ends", end is not None):
-        checks.expect("12% fast band chosen", run.band(end) == 8, f"band {run.band(end)}")
+        checks.expect("12% fast band chosen", run.band(end) == 1, f"band {run.band(end)}")
         close = run["hold"].first(0, end, stimulus.stop)
         rise = expect_lock(checks, run, end, stimulus.stop, 16)
         if close is not None:

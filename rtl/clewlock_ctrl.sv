@@ -403,6 +403,12 @@ module clewlock_ctrl (
             if (state == S_POWER && state_next == S_RELEASE)
                 band_valid <= 1'b1;
 
+            // The search starts where the channel sits in the band plan
+            // (bands 1, 3, 5, 7 and 9 for M = 8 down to 4), so it takes one or
+            // two steps at the typical corner.
+            if (state == S_POWER && state_next == S_SETTLE)
+                band_q <= ((4'd8 - ctrl_m) << 1) | 4'd1;
+
             // Band search step
             if (state == S_COUNT && (result_ready || result_missing)) begin
                 count_last     <= result;

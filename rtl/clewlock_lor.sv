@@ -28,7 +28,7 @@ module clewlock_lor #(
     logic       slow_meta, slow_sync, slow_last;
     logic       armed_meta, armed_sync;
     logic       standby_meta, standby_sync;
-    logic       dn_meta;
+    logic       marked;
     logic       hold_mark;
     logic [6:0] quiet;
     logic       activity;
@@ -62,7 +62,6 @@ module clewlock_lor #(
             armed_sync   <= 1'b0;
             standby_meta <= 1'b0;
             standby_sync <= 1'b0;
-            dn_meta      <= 1'b0;
         end else begin
             toggle_meta  <= ref_toggle;
             toggle_sync  <= toggle_meta;
@@ -74,7 +73,6 @@ module clewlock_lor #(
             armed_sync   <= armed_meta;
             standby_meta <= standby;
             standby_sync <= standby_meta;
-            dn_meta      <= dn;
         end
     end
 
@@ -101,21 +99,28 @@ module clewlock_lor #(
     end
 
     // Pump hold on a missing reference edge
-    // The hold flop is the second stage of the DN synchroniser, so the pump
-    // holds one divided period after the falling edge that first finds DN
-    // set. hold_mark records the reference toggle as it stood then, and any
-    // later reference edge releases the hold unless ref_lost has set.
+    // DN is launched by the rising divided edge, so it is taken here as a
+    // half-cycle path with no synchroniser, and the pump holds at the first
+    // falling edge that finds it set. In lock DN ends long before that edge.
+    // One edge later the synchronised reference toggle is recorded, and any
+    // reference edge after that releases the hold unless ref_lost has set.
     always_ff @(negedge div_clk or negedge reset_sync) begin
         if (!reset_sync) begin
             dn_hold   <= 1'b0;
+            marked    <= 1'b0;
             hold_mark <= 1'b0;
         end else if (!armed_sync) begin
             dn_hold   <= 1'b0;
-        end else if (!dn_hold && dn_meta) begin
+            marked    <= 1'b0;
+        end else if (!dn_hold && dn) begin
             dn_hold   <= 1'b1;
+            marked    <= 1'b0;
+        end else if (dn_hold && !marked) begin
+            marked    <= 1'b1;
             hold_mark <= toggle_sync;
         end else if (dn_hold && !ref_lost && toggle_sync != hold_mark) begin
             dn_hold   <= 1'b0;
+            marked    <= 1'b0;
         end
     end
 

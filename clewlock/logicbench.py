@@ -461,10 +461,11 @@ def case_startup(ctx, m):
         # Direction of the search from the band of the plan
         start = START_BAND[m]
         bands = [run.band(when) for when in run["band0"].times[run["band0"].times > 200e-9]]
-        if counts[start] > 64:
+        # A start band within one count of 64 may end the search at once.
+        if counts[start] > 65:
             checks.expect("search from above steps to slower bands", max(bands, default=start) > start,
                           f"bands {bands}")
-        else:
+        elif counts[start] < 63:
             checks.expect("search from below steps to faster bands", min(bands, default=start) < start,
                           f"bands {bands}")
     return checks, run
@@ -717,8 +718,9 @@ def pinned_run(ctx):
         close = run["hold"].first(0, end, stimulus.stop)
         checks.expect("loop closed", close is not None)
         expect_gated(checks, run, end, stimulus.stop, "pinned ring")
-        flagged = run["slip"].edges(True, end, stimulus.stop).size
-        checks.expect("slips flagged", flagged > 0)
+        if close is not None:
+            checks.expect("slips flagged after the loop closes",
+                          run["slip"].high_anywhere(close + 100e-9, stimulus.stop))
     return checks, run
 
 

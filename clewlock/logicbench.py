@@ -9,7 +9,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -375,7 +374,7 @@ class Checks:
         return passed
 
 
-def best_band(f0, target, period):
+def best_band(f0, target):
     """Band whose free-running count over 64 reference cycles lies nearest 64."""
     counts = [64 * f / target for f in f0]
     return int(np.argmin([abs(count - 64) for count in counts])), counts
@@ -446,7 +445,7 @@ def case_startup(ctx, m):
         stimulus.writes.append((100e-9, CTRL, ctrl_word(m)))
     run = ctx.run(name, stimulus)
     target = 2 * m * FREF
-    expected, counts = best_band(TT_F0, target, stimulus.period)
+    expected, counts = best_band(TT_F0, target)
     end = search_end(run, 200e-9, stimulus.stop)
     if checks.expect("band search ends", end is not None):
         band = run.band(end)
@@ -545,6 +544,9 @@ def main_run(ctx):
         checks.expect(f"{label}: gated within {GATE_PERIODS} periods",
                       gated is not None and gated - last <= GATE_PERIODS * period,
                       f"{(gated - last) / period:.2f} periods" if gated else "never")
+        if gated is not None:
+            worst = max(ctx.figures.get("gating_periods", 0.0), (gated - last) / period)
+            ctx.figures["gating_periods"] = worst
         checks.expect(f"{label}: locked cleared with the gate",
                       run["locked"].first(0, last, start + 200e-9) is not None and
                       gated is not None and run["locked"].first(0, last, start + 200e-9) <= gated + 1e-12)
@@ -562,7 +564,7 @@ def main_run(ctx):
             checks.expect(f"{label}: fresh qualification", rise - back >= LOCK_CYCLES * period,
                           f"{(rise - back) * 1e9:.0f} ns")
         if key == "loss":
-            ctx.figures["logic.relock_reference_ns"] = (rise - back) * 1e9 if rise else math.nan
+            ctx.figures["relock_reference_ns"] = (rise - back) * 1e9 if rise else math.nan
 
     # Standby entry and exit from lock
     start, stop = plan["standby"], plan["standby"] + 1.0e-6
@@ -579,7 +581,7 @@ def main_run(ctx):
     checks.expect("standby: held control", drift < HELD_DRIFT, f"{drift * 1e3:.1f} mV")
     rise = expect_lock(checks, run, stop, stop + 0.8e-6, 16, "standby exit")
     if rise is not None:
-        ctx.figures["logic.relock_standby_ns"] = (rise - stop) * 1e9
+        ctx.figures["relock_standby_ns"] = (rise - stop) * 1e9
         checks.expect("standby exit: relock within 400 ns", rise - stop <= 400e-9, f"{(rise - stop) * 1e9:.0f} ns")
 
     # Standby by register, M unchanged
@@ -609,7 +611,7 @@ def main_run(ctx):
                       and run.m(edge + 20e-9) == m)
         end = search_end(run, edge + 20e-9, start + window)
         if checks.expect(f"{label}: search ends", end is not None):
-            expected, _ = best_band(TT_F0, 2 * m * FREF, period)
+            expected, _ = best_band(TT_F0, 2 * m * FREF)
             checks.expect(f"{label}: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
             expect_lock(checks, run, end, start + window, 2 * m, label)
     return checks, run, plan
@@ -627,12 +629,15 @@ def status_run(ctx):
     placed = stimulus.write_edges()
     # reg_rdata[7:6] are left out, because ngspice's Verilator shim misreads
     # bits 31 and 32 of the output vector.
-    read = lambda index: run.rdata(placed[index][0] + 0.5 * period) & 0x3f
+
+    def read(index):
+        return run.rdata(placed[index][0] + 0.5 * period) & 0x3f
+
     checks.expect("STATUS after reset", read(0) == (1 << 4), f"{read(0):#04x}")
     checks.expect("illegal M flagged", read(2) & 0x08 == 0x08, f"{read(2):#04x}")
     checks.expect("legal M clears the flag", read(4) & 0x08 == 0, f"{read(4):#04x}")
     checks.expect("legal M taken in a search", run.m(placed[3][0] + 20e-9) == 7)
-    checks.expect("M = 0 ignored", run["bias"].at(stimulus.stop) == 1 and run.m(stimulus.stop) == 7)
+    checks.expect("M of 0 ignored", run["bias"].at(stimulus.stop) == 1 and run.m(stimulus.stop) == 7)
     checks.expect("all slices on", all(run[f"en{bit}"].at(stimulus.stop) == 1 for bit in range(8)))
     return checks, run
 
@@ -657,7 +662,7 @@ def standby_search_run(ctx):
     end = search_end(run, 1.7e-6, 4.3e-6)
     if checks.expect("mid-search: preset held for the whole start-up",
                      end is not None and end - 1.6e-6 >= 256 * period):
-        expected, _ = best_band(TT_F0, 16 * FREF, period)
+        expected, _ = best_band(TT_F0, 16 * FREF)
         checks.expect("mid-search: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
         expect_lock(checks, run, end, 4.3e-6, 16, "mid-search: lock after exit")
 
@@ -668,7 +673,7 @@ def standby_search_run(ctx):
     checks.expect("new M in standby: full start-up on exit", restart is not None)
     end = search_end(run, 5.1e-6, stimulus.stop)
     if checks.expect("new M in standby: search ends", end is not None):
-        expected, _ = best_band(TT_F0, 12 * FREF, period)
+        expected, _ = best_band(TT_F0, 12 * FREF)
         checks.expect("new M in standby: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
         expect_lock(checks, run, end, stimulus.stop, 12, "new M in standby: lock")
     return checks, run
@@ -763,7 +768,6 @@ def bench(ctx, only=None):
     for name in runs:
         if only and name not in only:
             continue
-        started = time.process_time()
         checks = runs[name]()
         results.append(checks)
         print(f"case {name}: {checks.count} checks, {len(checks.failed)} failed", flush=True)
@@ -867,13 +871,13 @@ def main(argv=None):
     failures = [line for checks in results for line in checks.failed]
     for name, value in ctx.figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"logic.cases = {len(results)}")
-    print(f"logic.checks = {sum(checks.count for checks in results)}")
-    print(f"logic.simulated_us = {ctx.simulated * 1e6:.4g}")
-    print(f"logic.failures = {len(failures)}")
-    print(f"logic.calibration_failures_flagged = {flagged}")
-    print(f"logic.reset_unknowns = {unknowns}")
-    print(f"logic.cpu_s = {cpu:.4g}")
+    print(f"cases = {len(results)}")
+    print(f"checks = {sum(checks.count for checks in results)}")
+    print(f"simulated_us = {ctx.simulated * 1e6:.4g}")
+    print(f"failures = {len(failures)}")
+    print(f"calibration_failures_flagged = {flagged}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {cpu:.4g}")
     return 0
 
 

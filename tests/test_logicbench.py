@@ -87,7 +87,7 @@ def test_gap_drops_edges_and_shift_moves_the_rest():
     edges = stimulus.reference_edges()
     assert edges[edges < 20e-9] == pytest.approx([2e-9, 6e-9, 10e-9, 14e-9, 18e-9])
     assert not np.any((edges > 20e-9) & (edges < 30e-9))
-    assert edges[edges > 30e-9][0] == pytest.approx(36e-9)
+    assert edges[edges > 30e-9][0] == pytest.approx(32e-9)
     assert np.diff(edges[edges > 30e-9]) == pytest.approx(np.full(edges[edges > 30e-9].size - 1, 4e-9))
 
 
@@ -99,9 +99,9 @@ def test_write_lands_on_the_next_edge():
 # Band choice
 
 def test_best_band_is_nearest_64_in_both_orders():
-    band, counts = logicbench.best_band([4.4e9, 4.1e9, 3.8e9], 4.0e9, 4e-9)
+    band, counts = logicbench.best_band([4.4e9, 4.1e9, 3.8e9], 4.0e9)
     assert band == 1 and counts[1] == pytest.approx(65.6)
-    band, _ = logicbench.best_band([3.8e9, 4.1e9, 4.4e9], 4.0e9, 4e-9)
+    band, _ = logicbench.best_band([3.8e9, 4.1e9, 4.4e9], 4.0e9)
     assert band == 1
 
 

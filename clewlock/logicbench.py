@@ -166,12 +166,16 @@ class Stimulus:
     gaps: list = field(default_factory=list)      # (last edge kept before, resume at, shift)
     writes: list = field(default_factory=list)    # (time, address, data)
     standby: list = field(default_factory=list)   # (from, to)
+    window_edge: list = field(default_factory=list)  # (from, to)
+    steps: list = field(default_factory=list)     # (time, new period)
     params: dict = field(default_factory=dict)
 
     def reference_edges(self):
-        edges, when, shift = [], self.start, 0.0
-        gaps = sorted(self.gaps)
+        edges, when, shift, period = [], self.start, 0.0, self.period
+        gaps, steps = sorted(self.gaps), sorted(self.steps)
         while when + shift < self.stop:
+            if steps and when >= steps[0][0]:
+                period = steps.pop(0)[1]
             edge = when + shift
             inside = [gap for gap in gaps if gap[0] < edge < gap[1]]
             if inside:
@@ -181,7 +185,7 @@ class Stimulus:
                 gaps.remove(gap)
                 continue
             edges.append(edge)
-            when += self.period
+            when += period
         return np.array(edges)
 
     def write_edges(self):
@@ -209,10 +213,13 @@ def level_pwl(intervals, vdd, edge=EDGE):
 
 
 def reference_pwl(edges, period, vdd):
+    """Square wave with a rising edge at each of edges, high for half its own period."""
     points = [(0.0, 0.0)]
-    for edge in edges:
+    for index, edge in enumerate(edges):
+        own = edges[index + 1] - edge if index + 1 < len(edges) else period
+        half = (own if own < 1.5 * period else period) / 2
         points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
-                   (edge + period / 2 - EDGE / 2, vdd), (edge + period / 2 + EDGE / 2, 0.0)]
+                   (edge + half - EDGE / 2, vdd), (edge + half + EDGE / 2, 0.0)]
     return pwl(points)
 
 
@@ -252,11 +259,12 @@ class Context:
                    f"vrst rst 0 pwl(0 0 5n 0 {5e-9 + EDGE:.4e} {vdd})",
                    f"vstandby standby 0 pwl({level_pwl(stimulus.standby, vdd)})",
                    f"vwe we 0 pwl({level_pwl(write_windows, vdd)})",
+                   f"vwindow window_edge 0 pwl({level_pwl(stimulus.window_edge, vdd)})",
                    "vzero zero 0 0"]
         sources += [f"v{name} {name} 0 pwl({level_pwl(windows, vdd)})" for name, windows in bit_windows.items()]
 
         model_params = " ".join(f"{name}={value:.6g}" for name, value in stimulus.params.items())
-        inputs = ("ref_clk div_out rst standby slip dn_out zero we addr0 addr1 addr2 addr3 "
+        inputs = ("ref_clk div_out rst standby slip dn_out window_edge we addr0 addr1 addr2 addr3 "
                   + " ".join(f"wdata{bit}" for bit in range(8)))
         digital_in = ("d_ref d_div d_rst d_standby d_slip d_dn d_wedge d_we d_addr0 d_addr1 d_addr2 d_addr3 "
                       + " ".join(f"d_wdata{bit}" for bit in range(8)))
@@ -380,13 +388,13 @@ def best_band(f0, target):
     return int(np.argmin([abs(count - 64) for count in counts])), counts
 
 
-def expect_lock(checks, run, start, stop, divide, label="lock"):
+def expect_lock(checks, run, start, stop, divide, label="lock", period=None):
     """locked rises in the span, and only with the loop in lock at the reference rate."""
     rise = run["locked"].first(1, start, stop)
     if not checks.expect(f"{label}: locked rises", rise is not None,
                          f"no rise between {start * 1e9:.0f} and {stop * 1e9:.0f} ns"):
         return None
-    period = run.stimulus.period
+    period = period or run.stimulus.period
     divided = run.divided(rise - LOCK_CYCLES * period, rise)
     errors = phase_errors(run.references(rise - (LOCK_CYCLES + 2) * period, rise + period), divided)
     worst = float(np.max(np.abs(errors))) if errors.size else math.inf
@@ -752,6 +760,50 @@ def fast_ring_run(ctx, offset):
     return checks, run
 
 
+
+def lock_loss_run(ctx):
+    """The reference steps 25% up out of the band's reach, then the control reaches a window edge."""
+    name = "lock_loss"
+    checks = Checks(name)
+    step_at, edge_at = 2.6e-6, 5.6e-6
+    period = 1 / FREF
+    faster = period / 1.25
+    # Band 2 peaks at 4.3 GHz, because the model's curves have no window of
+    # their own and a linear band would reach 5.0 GHz at 0.34 V.
+    params = channel_curves() | {"k2_2": -6.3e9}
+    stimulus = Stimulus(stop=7.6e-6, params=params)
+    stimulus.steps.append((step_at, faster))
+    stimulus.window_edge.append((edge_at, edge_at + 20e-9))
+    run = ctx.run(name, stimulus)
+
+    expect_lock(checks, run, 0, step_at, 16, "start-up")
+    fall = run["locked"].first(0, step_at, step_at + 400e-9)
+    if checks.expect("locked falls after the step", fall is not None):
+        again = run["preset"].first(1, fall, edge_at)
+        checks.expect("no new search within 256 reference cycles",
+                      again is None or again - fall >= 250 * faster,
+                      f"after {(again - fall) / faster:.0f} cycles" if again else "")
+        if checks.expect("new search from preset once 256 cycles pass",
+                         again is not None and again - fall <= 270 * faster,
+                         f"after {(again - fall) / faster:.0f} cycles" if again else "never"):
+            end = search_end(run, again, edge_at)
+            if checks.expect("search ends", end is not None):
+                expected, _ = best_band(TT_F0, 16 / faster)
+                checks.expect("band for the new reference", run.band(end) == expected, f"band {run.band(end)}")
+                checks.expect("no calibration failure", run["cal_fail"].at(end + 10e-9) == 0)
+                expect_lock(checks, run, end, edge_at, 16, "relock", faster)
+
+    # Window edge
+    checks.expect("locked before the window edge", run["locked"].at(edge_at) == 1)
+    again = run["preset"].first(1, edge_at, edge_at + 100e-9)
+    checks.expect("window edge: search from preset", again is not None)
+    checks.expect("window edge: output gated at once", run["gate"].first(0, edge_at, edge_at + 20e-9) is not None)
+    end = search_end(run, edge_at + 20e-9, stimulus.stop)
+    if checks.expect("window edge: search ends", end is not None):
+        expect_lock(checks, run, end, stimulus.stop, 16, "window edge: relock", faster)
+    return checks, run
+
+
 def bench(ctx, only=None):
     results = []
     runs = {
@@ -762,6 +814,7 @@ def bench(ctx, only=None):
         runs[f"startup_m{m}"] = lambda m=m: case_startup(ctx, m)[0]
     runs["standby_search"] = lambda: standby_search_run(ctx)[0]
     runs["lost_standby"] = lambda: lost_standby_run(ctx)[0]
+    runs["lock_loss"] = lambda: lock_loss_run(ctx)[0]
     runs["ring_pinned_slow"] = lambda: pinned_run(ctx)[0]
     for offset in (0.0, 1.33e-9, 2.67e-9):
         runs[f"fast_ring_{round(offset * 1e12)}ps"] = lambda offset=offset: fast_ring_run(ctx, offset)[0]

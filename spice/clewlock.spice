@@ -2,9 +2,9 @@
 * clewlock.spice  clewlock analog top, control ports brought out
 * =============================================================================
 
-.subckt clewlock ref_clk band0 band1 band2 band3 m0 m1 m2 run hold pfd_clear restart
+.subckt clewlock ref_clk band0 band1 band2 band3 m0 m1 m2 run hold preset pfd_clear restart
 + en0 en1 en2 en3 en4 en5 en6 en7 bias_en gate_en0 gate_en1 gate_en2 gate_en3
-+ clk0 clk90 clk180 clk270 div_out vdd vss
++ clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss
 
 * Reference input
 xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
@@ -12,9 +12,14 @@ xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
 
 * Detector, pump and filter
 xpfd ref div pfd_clear up upb dn dnb vdd vss pfd
-xcp up upb dn dnb en0 en1 en2 en3 en4 en5 en6 en7 hold cpp cpn ibias_cp ibias_amp vcm vdd vss cp
+xcp up upb dn dnb en0 en1 en2 en3 en4 en5 en6 en7 hold preset cpp cpn ibias_cp ibias_amp vcm vdd vss cp
 xlpf cpp cpn vp vn vss lpf
 xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
+
+* Phase window and DN for the logic
+xlock up dn ref pfd_clear slip vdd vss lockdet
+xdna vss vdd dn dn_n INVx1_ASAP7_75t_L
+xdnb vss vdd dn_n dn_out INVx1_ASAP7_75t_L
 
 * Oscillator
 xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
@@ -44,6 +49,7 @@ cw_up        up        vss {cwire*cap_scale}
 cw_upb       upb       vss {cwire*cap_scale}
 cw_dn        dn        vss {cwire*cap_scale}
 cw_dnb       dnb       vss {cwire*cap_scale}
+cw_dn_n      dn_n      vss {cwire*cap_scale}
 cw_cpp       cpp       vss {cwire*cap_scale}
 cw_cpn       cpn       vss {cwire*cap_scale}
 cw_vp        vp        vss {cwire*cap_scale}

@@ -12,10 +12,10 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi test pytest signoff loop tuning bench clean pump pump_preset loop_corners
+.PHONY: all netlist osdi test pytest signoff ring loop tuning bench clean pump pump_preset loop_corners
 .SECONDEXPANSION:
 
-all: netlist osdi
+all: netlist osdi cosim
 
 # Leaf netlists
 # xschem needs a writable ~/.xschem, so it gets a home of its own. Runs started in the same second can
@@ -54,6 +54,13 @@ loop_corners: all
 .PHONY: model
 model: all
 	$(PYTHON) -m clewlock.modelbench --corner $(CORNER)
+
+# make ring CORNER=ss runs the ring bench by hand at one corner, two runs at a
+# time. RING_ARGS=--quick leaves out the mismatch seeds.
+RING_ARGS ?=
+
+ring: all
+	$(PYTHON) -m clewlock.ringbench --corner $(CORNER) --jobs 2 $(RING_ARGS)
 
 # Tuning curves of every band at one corner, four runs at a time
 tuning: all

@@ -290,3 +290,99 @@ def spread_pct(values):
     if mean == 0:
         raise MeasureError("a spread of values whose mean is zero")
     return 100 * float(np.std(values, ddof=1)) / abs(mean)
+
+
+# =============================================================================
+# Ring: band coverage and quadrature
+# =============================================================================
+
+def band_range(frequencies):
+    """Lowest and highest frequency that a band reaches over its control points."""
+    values = np.asarray(frequencies, float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("a band needs two control points or more")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a band frequency is not a positive number")
+    return float(values.min()), float(values.max())
+
+
+def bands_covering(ranges, low, high, resolution=1e6):
+    """Fewest adjacent bands that reach any one frequency from low to high.
+
+    ranges maps a band code to its (lowest, highest) frequency. Bands are taken
+    in order of their middle frequency, which is the order of the band search,
+    and only a run of neighbours in that order counts at each frequency.
+    """
+    if not ranges:
+        raise MeasureError("no band ranges")
+    if not 0 < low < high:
+        raise MeasureError("the covered span needs 0 < low < high")
+    table = []
+    for band, pair in ranges.items():
+        try:
+            lowest, highest = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise MeasureError(f"band {band}: a range is a pair of numbers") from None
+        if not (math.isfinite(lowest) and math.isfinite(highest)) or not 0 < lowest < highest:
+            raise MeasureError(f"band {band}: range {lowest:g} to {highest:g} is not a rising pair of frequencies")
+        table.append((lowest + highest, lowest, highest))
+    table.sort()
+    lows = np.array([row[1] for row in table])
+    highs = np.array([row[2] for row in table])
+
+    # Every band edge inside the span, and a grid between them
+    grid = np.arange(low, high, resolution)
+    edges = np.concatenate([lows, highs, np.nextafter(lows, 0), np.nextafter(highs, np.inf)])
+    probe = np.unique(np.concatenate([grid, [high], edges[(edges >= low) & (edges <= high)]]))
+
+    inside = (probe[:, None] >= lows[None, :]) & (probe[:, None] <= highs[None, :])
+    fewest = len(table)
+    for row in inside:
+        run, longest = 0, 0
+        for covered in row:
+            run = run + 1 if covered else 0
+            longest = max(longest, run)
+        fewest = min(fewest, longest)
+    return fewest
+
+
+def quadrature_errors(edges):
+    """Spacing errors in degrees of four phases, one row of four a cycle of the first phase.
+
+    edges holds the rising-edge times of clk0, clk90, clk180 and clk270. Each
+    row gives the spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and
+    clk270 to the next clk0, less 90 degrees. A positive error is a spacing
+    longer than a quarter period.
+    """
+    if len(edges) != 4:
+        raise MeasureError(f"quadrature needs four phases, not {len(edges)}")
+    phases = [np.asarray(times, float) for times in edges]
+    for index, times in enumerate(phases):
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise MeasureError(f"phase {index}: edge times must be finite and rising")
+    first = phases[0]
+    if first.size < 2:
+        raise MeasureError("quadrature needs two edges of clk0 or more")
+    rows = []
+    for start, stop in zip(first[:-1], first[1:]):
+        picked = [start]
+        for index, times in enumerate(phases[1:], 1):
+            within = times[(times > start) & (times < stop)]
+            if within.size != 1:
+                raise MeasureError(f"phase {index} has {within.size} edges in the clk0 cycle from {start:.6g} s")
+            picked.append(float(within[0]))
+        picked.append(stop)
+        rows.append(360.0 * np.diff(picked) / (stop - start) - 90.0)
+    return np.array(rows)
+
+
+def quadrature_error(edges, cycles=None):
+    """The worst spacing error in degrees, with its sign, over the last cycles of clk0."""
+    rows = quadrature_errors(edges)
+    if cycles is not None:
+        if cycles < 1:
+            raise MeasureError("quadrature needs one cycle or more")
+        if rows.shape[0] < cycles:
+            raise MeasureError(f"quadrature asked for {cycles} cycles and the record holds {rows.shape[0]}")
+        rows = rows[-cycles:]
+    return worst(rows.ravel())

@@ -12,8 +12,8 @@ was fixed and no requirement was eased. The findings are listed below with the
 test or run that covers each. Where that run comes with later work, the table
 says so.
 
-1. Findings
------------
+1. Review of the plan
+---------------------
 
 The table gives each finding, its failing case, its severity, the fix that is
 now in the design, and the run that covers it.
@@ -43,8 +43,8 @@ now in the design, and the run that covers it.
      - Blocks relock after standby.
      - Lock is qualified on phase (UP and DN narrower than τ + 20 ps for 16
        cycles). Count windows serve band search and loss of lock.
-     - Later work: the model bench's relock run with the logic in d_cosim, and
-       a logic bench case that times lock from standby exit.
+     - The model bench's relock run (model.relock_ns) with the logic in
+       d_cosim, and the logic bench's standby cases.
    * - DR-3
      - The CMFB returned its branch mismatch into the held filter (25 to 30 mV
        at 2.5σ in 10 µs), and the PFD's UP flop stayed set through standby and
@@ -52,39 +52,43 @@ now in the design, and the run that covers it.
      - Blocks relock after standby.
      - In hold the slice sources are off, series switches isolate the filter
        and the CMFB return is opened. The PFD is cleared through standby.
-     - The pump's hold bench (drift at tt). Later work: the hold-leakage run at
-       125 °C over the mismatch seeds and the model's relock run.
+     - The pump bench's hold-leakage run over its mismatch seeds
+       (pump.hold_leak_na), which the model bench measures again and feeds to
+       its relock run.
    * - DR-4
      - One replica leg a side set the NMOS bias of all eight slices, so its
        mismatch did not average (worst of 20 seeds about 38 ps).
      - Blocks static phase error.
      - A replica leg in every slice and τ of 60 to 80 ps.
-     - Later work: the pump bench's static phase error over the mismatch seeds.
+     - The pump bench's static phase error over 20 fixed seeds
+       (pump.static_phase_error_ps).
    * - DR-5
      - With equal capacitance steps the top two steps make 1.40, above a fine
        range of 1.30, so at ss the 3.5 GHz channel sat in one band only.
      - Blocks band coverage.
      - A fine range of 1.45 at every corner, or redundant bank weights near
        0.29, 0.34, 0.79 and 1.79 × C0 with a fine range of 1.35.
-     - The ring's tuning bench at tt. Later work: the ring bench's coverage
-       figure at every corner.
+     - The ring bench's coverage from the real steps at every corner
+       (ring.bands_covering). Not yet covered: the ring's redesign is open
+       (design failures, section 3).
    * - DR-6
      - A 90° spacing spans two half-stage delays, so σ is 1.22 times the stage
        σ, and the output path and the divider tap add more.
      - Blocks quadrature error.
      - Every delay device repeated, repeated output stages, and the same tap
        load on every phase.
-     - Later work: the ring bench's quadrature over 20 seeds at the gated
-       outputs.
+     - The output path's mismatch run (24 copies, 0.59° σ a spacing at tt).
+       The ring bench's quadrature over 20 seeds is open with the ring's
+       redesign.
    * - DR-7
      - A counter on the 250 MHz reference aliases the divided clock, so bands
        20% fast and 20% slow read the same count.
      - Blocks the logic bench and the calibration-failure case.
      - The counters run on the divided clock, with windows synchronised from
        the reference and results returned by handshake.
-     - Later work: the logic bench's band search above and below the target,
-       and the flow's slack on the divided clock. The divide-by-2 bench checks
-       the division at the top band's frequency now.
+     - The logic bench's searches from above and from below, and div2_toggle
+       (divides up to 25 GHz at every corner). The flow's slack on the divided
+       clock is later work.
    * - DR-8
      - After the last reference edge the PFD holds DN and the ring slows, so
        seven divided cycles last 8.35 reference periods. The 4-cycle rule
@@ -92,5 +96,228 @@ now in the design, and the run that covers it.
      - Blocks gating after reference loss.
      - The pump holds at the first divided edge that finds DN still set. The
        4-cycle threshold applies only while locked, 64 cycles while searching.
-     - Later work: the gate bench's gating_periods at every corner and a logic
-       bench case with a reference below every band.
+     - The logic bench's reference-loss cases and its case with a reference
+       outside every band. The gate bench's gating_periods is later work.
+
+2. Second review and review of the changed plan
+-----------------------------------------------
+
+A second review of the plan, by reading only, found five more faults, and the
+plan that carried their fixes was reviewed once more. The table gives the ten
+findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - With 22 ps of static phase error, which the specification accepts,
+       UP or DN is τ + 22 ps wide, so a τ + 20 ps rule never locks. Logic
+       clocked at 1 to 4 ns cannot time 20 ps, and τ moves from 55 to 110 ps
+       over the corners.
+     - Blocks relock and every use of locked.
+     - lockdet, a transistor leaf whose delay devices copy the detector's
+       reset path, flags a cycle whose UP or DN outlasts τ + 40 ps. Lock is
+       16 unflagged cycles in a row.
+     - The pump bench's lockdet runs at every corner and seed (25 ps never
+       flagged, 60 ps always, a missing pulse always), and the model's
+       lockdet fitted to the measured window.
+   * - DR-10
+     - At power-up both filter sides sit at 0 V and the held pump cannot
+       move them. After a reset from lock the held filter keeps up to 0.2 V
+       of differential, and the search picks a band for it.
+     - Blocks coverage in use, relock and start-up.
+     - Preset switches tie both pump outputs to a buffered VCM before every
+       band search and are released with the pump still held.
+     - The pump bench's start-up run from discharged capacitors and from a
+       held 0.2 V differential, and the logic bench's searches after a reset
+       from lock and after a channel change.
+   * - DR-11
+     - A ring left 12% fast sets DN, and the next divided edge finds DN still
+       set, so the reference-loss hold fires with the reference present and
+       nothing releases it.
+     - Blocks lock in use.
+     - The DN hold is armed only while locked and released at the next
+       reference edge unless ref_lost has set.
+     - The logic bench's case that sweeps the starting phase with a fast
+       ring.
+   * - DR-12
+     - A ring limited at 3.96 GHz counts 63 or 64 in 64 cycles, so it slips
+       a cycle every 100 reference cycles while locked stays high, and a
+       reference that returns 2 ns out of phase reopens the gate before
+       relock.
+     - Blocks gating in use.
+     - locked falls on ref_lost or after 4 flagged lockdet cycles in a row,
+       and release needs a fresh 16-cycle qualification.
+     - The logic bench's cases of a ring pinned 1% slow and of a reference
+       returning 2 ns out of phase.
+   * - DR-13
+     - A write of M = 8 while locked at 2.0 GHz leaves the old band, whose
+       range ends at 2.9 GHz, and a loss of lock or an interrupted search
+       leads nowhere.
+     - Blocks the channel plan in use.
+     - A change of M gates, holds, presets, restarts the counter and runs the
+       search. A loss of lock that lasts 256 cycles, or a window edge, does
+       the same, and standby entered mid-search ends in a full start-up.
+     - The logic bench's channel change 2.0 to 4.0 GHz and back, and its
+       standby entered mid-search.
+   * - DR-14
+     - In standby the detector is cleared, so no cycle is flagged and locked
+       would qualify while the bias ramps at exit.
+     - Would measure relock falsely.
+     - lockdet also flags a cycle that lacks either pulse, qualification
+       counts only with the loop closed, and locked is cleared on standby,
+       preset and a change of M.
+     - The pump bench's missing-pulse case and the model bench's relock run,
+       which checks the phase error when locked rises.
+   * - DR-15
+     - A register write of standby with M unchanged counted as a channel
+       change, and a new M written in standby started a search with the ring
+       stopped.
+     - Blocks relock after standby.
+     - Only a change of M acts, and an M written in standby or during a
+       search acts at exit or at the search's end.
+     - The logic bench's cases of a standby write with M unchanged and of a
+       new M written in standby.
+   * - DR-16
+     - The counter restarted on the first reference edge after exit while
+       the starving current still ramped, losing up to 3.9 ns of phase.
+     - Risks relock where fc is lowest.
+     - The detector stays cleared and the counter in restart until the bias
+       is ready and the ring runs, then the counter restarts on a reference
+       edge.
+     - The logic bench's standby cases hold the counter in restart for 8
+       reference cycles. Open: the bias restarts in about 150 ns at tt (model
+       bench), and the relock run gives no figure yet.
+   * - DR-17
+     - A fine range of 1.45 over ±0.2 V is about 1.32 over ±0.15 V, below the
+       1.40 that binary steps need.
+     - Would block coverage.
+     - Coverage is required inside ±0.2 V, and drift after calibration starts
+       a new search at a window edge.
+     - Open with the ring's redesign.
+   * - DR-18
+     - When the reference stops, locked is a flop on ref_clk and stays high,
+       and a standby requested then has no clock.
+     - Blocks gating and relock in use.
+     - ref_lost clears locked and gates the output asynchronously, standby
+       requested while ref_lost is set runs on the divided clock, and
+       standby has priority when the reference returns.
+     - The logic bench's cases of reference loss followed by standby and of
+       the reference returning with standby requested.
+
+3. Review of the first loop
+---------------------------
+
+The first loop that locked at tt was reviewed on its netlists, benches and
+waveforms, and its pump, ring and loop benches were run again on separate
+decks. The table gives each finding with its fix and the run or test that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-1
+     - 13 of 14 leaf sheets were written by a program, with no wires.
+     - The sheets are the sources. Every leaf but bias, ring_stage, v2i and
+       lockdet is drawn by hand with wires and a reason beside each device,
+       and the generator, its test and its make target are gone. Those four
+       are still drawn with a label on every pin.
+     - Reading the sheets and comparing each redrawn netlist with the old one
+       device by device.
+   * - LR-2
+     - The settling run started from uic with vdd at 0 V, and the supply step
+       lifted the bias gate to 1.05 V, so the pump pumped nothing for about
+       100 ns after the step. The 361 ns settling figure was void.
+     - Every run starts from an operating point or presets every node,
+       supplies included.
+     - The loop bench, which prints ibias_cp, gate_p, gate_n and vcm before
+       the step and fails when one is off its operating value.
+   * - LR-3
+     - The bias slewed back for about 100 ns after its enable.
+     - A start-up path and slew current.
+     - Open. A redesign restarted in 3 to 8 ns at the corners and 10.34 ns at
+       slow-cold, and is not in this design (design failures).
+   * - LR-4
+     - Hold pulled the replica servo's output to 0 V, so the sinks were
+       starved for about 15 cycles after every release.
+     - A series switch disconnects the amplifier in hold, and its gate
+       capacitor keeps the level.
+     - The pump bench's hold-release run, net charge per cycle from the
+       first cycle.
+   * - LR-5
+     - The NMOS-only CMFB return dropped 29 mV at slow-cold.
+     - Transmission gates for every mid-rail switch.
+     - The pump bench at tt and ss. cp_current at the crossings is not run.
+   * - LR-6
+     - With the real bias and loads the ring missed 4.0 GHz at ss and
+       slow-cold and 2.0 GHz at fast-hot-low.
+     - Less fixed capacitance and a V-to-I floor that does not follow the
+       resistor corner.
+     - Open. The ring bench runs with the real bias and tap loads, and the
+       redesign it measured is not in this design (design failures).
+   * - LR-7
+     - div2 on ph0 alone gave 4.7° of quadrature error before mismatch.
+     - The same load on all eight taps, with dummy dividers and gates inside
+       the ring.
+     - Open with the ring's redesign.
+   * - LR-8
+     - The lock judgement could pass unlocked.
+     - The final error is bounded by the static phase error limit, ten counts
+       are required, and most cycles must be judged with no wrong sign.
+     - Known-answer tests of the judgement (tests/test_loopbench.py).
+   * - LR-9
+     - A missing ngspice skipped, the model kept weaker copies of the
+       measures, and the slip test cut its slip off.
+     - A missing tool fails, clewlock.measure is the one measurement module,
+       and the slip test holds a real slip.
+     - pytest.
+   * - LR-10
+     - Local nets of the parents carried no wire load.
+     - A wire load on every local net of every parent.
+     - Reading the netlists of the top, the counter and the pump. The ring's
+       parent is open with its redesign.
+   * - LR-11
+     - VCM was 0.35 V at every corner, and a missing res_scale became 1.0.
+     - VCM from the corner's bias, and a missing parameter fails.
+     - Tests of the bench's context (tests/test_loopbench.py).
+   * - LR-12
+     - docutils reported two malformed tables in the datasheet.
+     - Valid tables, each figure with its run and source.
+     - Building the documents (tests/test_docs.py).
+   * - LR-13
+     - 2 ns of the whole deck at ff stopped with timestep too small.
+     - A 1 ps maximum step.
+     - Open: the loop bench has not run at ff.
+   * - LR-14
+     - The CMFB return's branch mismatch set about 10 ps σ of static phase
+       error.
+     - A return whose branches differ by under 50 nA σ.
+     - The pump bench (window-edge shift of +1.0 ps at tt), and the CMFB
+       fault caught by hand at tt (38.9 ps against 6.1 ps).
+   * - LR-15
+     - The mirrors to the slices gave Icp 33% σ.
+     - Low gm/Id and repeated instances in the mirrors.
+     - The pump bench's Icp spread over its seeds (pump.icp_sigma_pct).
+   * - LR-16
+     - The ten-cycle run was not in lock (0.51% fast, gate_p recovering,
+       phase error walking from +81 to -111 ps).
+     - The run starts in lock from a static lock point with the pump's bias
+       at its operating value.
+     - The loop bench, which prints and checks the starting frequency and
+       phase errors.
+   * - LR-17
+     - The loop gain used the static Icp, 5 to 12% below the delivered
+       charge.
+     - The measured charge per ps of phase error at the corner, lag and lead.
+     - The loop bench's pump gain run and its fc and phase margin.

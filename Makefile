@@ -123,7 +123,9 @@ pytest:
 signoff: all
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
+	    start=$$(date +%s); \
 	    signoff run $$config -j $(JOBS) || status=1; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

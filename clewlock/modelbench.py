@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from clewlock import measure, model, sim
-from clewlock.loopbench import BenchError, band_code, context, pump_drive
+from clewlock.loopbench import BenchError, band_code, context, pump_drive, solve_vd
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
@@ -246,17 +246,6 @@ def restart_time(middle, frequency, start, settled_from, settled_to):
     level = (1 - np.exp(-1)) * final
     share = (level - values[index - 1]) / (values[index] - values[index - 1])
     return float(times[index - 1] + share * (times[index] - times[index - 1]) - start)
-
-
-def solve_vd(coefficients, target):
-    c0, c1, c2 = coefficients
-    if abs(c2) < 1e-3 * abs(c1):
-        return (target - c0) / c1
-    roots = np.roots([c2, c1, c0 - target])
-    real = [root.real for root in roots if abs(root.imag) < 1e-9]
-    if not real:
-        raise BenchError("the tuning curve never reaches the target")
-    return min(real, key=abs)
 
 
 def ring_fit(bench, first_band):

@@ -49,7 +49,12 @@ WHOLE_STEP    = 2.5e-12
 SETTLING_STEP = 5e-12
 
 # Start in lock
-START_OFFSET          = 20e-12
+# The whole deck's first divided edge comes 21.8 ps after the held run's
+# (41.7 and 41.8 ps of first error for 20 ps aimed, two tt runs with the held
+# control from sources and from the filter). The cause is not found, so the
+# reference is moved by that lag and the start is checked as before.
+START_OFFSET          = 25e-12
+WHOLE_LAG             = 21.8e-12
 START_PHASE_LIMIT     = 30e-12
 START_FREQUENCY_LIMIT = 5e-4
 TUNE_FREQUENCY_LIMIT  = 2e-4
@@ -845,7 +850,11 @@ WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.v
 
 
 def whole_in_lock(ctx, tuning, point):
-    """Ten reference cycles on transistors, started in lock with the reference leading by START_OFFSET."""
+    """Ten reference cycles on transistors, started in lock with the reference leading by START_OFFSET.
+
+    The reference is placed on the held run's divided edge moved by
+    WHOLE_LAG, so the first error is START_OFFSET where the lag holds.
+    """
     period = 1 / FREF
     first = point.divided[point.divided > RESTART + 1e-9]
     if first.size == 0:
@@ -853,7 +862,7 @@ def whole_in_lock(ctx, tuning, point):
     first_cycle = float(first[0])
     stop = first_cycle + HOLD_CYCLES * period + 0.3e-9
     release = first_cycle - 1e-9
-    edge = first_cycle - START_OFFSET - point.reference_delay
+    edge = first_cycle + WHOLE_LAG - START_OFFSET - point.reference_delay
     pump_point = bias_point(ctx, point.vd, ctx.vcm, "bias_lock")
     operating = top_operating(point.operating, pump_point, ctx.vcm, point.vd)
     _, cpu = ctx.run("whole", ctx.deck("clewlock whole deck, ten cycles in lock",

@@ -229,9 +229,14 @@ starved inverters at l = 40 nm, a cross-coupled latch and a bank of 5.2, 6.1,
 repeated four times. Every phase has its own INVx1 tap, and run low holds the
 ring in the state it stops in.
 
-At tt every frequency from 2.0 to 4.0 GHz is reached by two adjacent bands,
-and the fine range is 1.44 to 1.46 (ring_tune). KVCO is 3.50 GHz/V in band 2
-near 4.0 GHz (loop bench tuning run, schematic). The plot
+The ring bench (clewlock/ringbench.py, ``make ring``) runs the ring with the
+V-to-I, the real bias block and the top's tap loads at five static control
+points a band. At tt without its mismatch seeds it gives three adjacent bands
+over every frequency from 2.0 to 4.0 GHz, a fine range of at least 1.42,
+3.29 GHz/V in band 2 near 4.0 GHz, division by two at the top band
+(5.09 GHz) and 4.93° of quadrature error before mismatch, because div2 loads
+ph0 alone (schematic, 36 CPU-minutes). The loop bench's tuning run gives
+3.50 GHz/V in band 2 (schematic). The plot
 doc/img/ring_tuning_tt.png shows every band (``make tuning``, schematic). At
 ss band 0 spans only 3.18 to 3.61 GHz, so 4.0 GHz is out of reach, and at ff
 the gain is about 9 GHz/V. A redesign with 2 fF of fixed capacitance reached
@@ -352,7 +357,24 @@ at a final error inside the static phase error limit.
 
 The table gives the loop bench's figures at tt.
 
-TT_TABLE
+=============================  =====================  ===============================
+Figure                         Value                  Run
+=============================  =====================  ===============================
+Band and control for 4.0 GHz   2, +4.12 mV            static and held runs, schematic
+KVCO at 4.0 GHz                3.50 GHz/V             tuning run, schematic
+Charge per ps, lag / lead      0.1039 / 0.1082 fC/ps  pump gain run, schematic
+Reset on-time τ                75.3 ps                pump gain run, schematic
+fc and phase margin            8.69 MHz, 62.5°        loop-gain formula (model)
+Start: frequency, phase error  -0.0362%, +25.0 ps     ten-cycle run, schematic
+Ring cycles per divided cycle  16 in all ten           ten-cycle run, schematic
+Cycles judged, wrong signs     8, 0                   ten-cycle run, schematic
+Power locked at 4.0 GHz        1.76 mW                ten-cycle run, schematic
+Settling of 100 ps to 1 ps     405 ns                 settling run, see 7.2
+Phase error after settling     0.30 ps                settling run, see 7.2
+Model settling to 1 ps         321 ns                 model
+Model agreement                45.9%                  model against the settling run
+Locked                         1                      both runs
+=============================  =====================  ===============================
 
 The settling time of the first loop (361 ns) is withdrawn, because that run
 started with the bias starved. The plot doc/img/lock_transient.png shows the
@@ -367,9 +389,21 @@ step, as a share of the step.
 8. Simulation cost
 ------------------
 
-CPU times are of one thread. The table gives the loop bench's parts at tt.
+CPU times are of one thread, from the loop bench in ``signoff run`` at tt,
+and the last row is the wall time of the whole ``signoff run`` on 8 jobs in
+CI's clean clone. The loop bench at tt sets that time, because its runs follow
+one another, so two cores need about the same.
 
-COST_TABLE
+====================================  ========
+Run                                   Time
+====================================  ========
+Block measurements and model          11.8 min
+Ten-cycle run on the whole deck       19.2 min
+Settling run                          33.9 min
+Loop bench at tt in all               64.9 min
+Projected settling on the whole deck  238 min
+signoff run, 8 jobs, wall time        71.0 min
+====================================  ========
 
 The pump bench (about 95 CPU-minutes a corner) and the ring bench (about
 80 CPU-minutes at ss) are run by hand and are not part of the sign-off until

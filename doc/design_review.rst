@@ -68,9 +68,9 @@ now in the design, and the run that covers it.
      - Blocks band coverage.
      - A fine range of 1.45 at every corner, or redundant bank weights near
        0.29, 0.34, 0.79 and 1.79 × C0 with a fine range of 1.35.
-     - The ring bench's coverage from the real steps at every corner
-       (ring.bands_covering). Not yet covered: the ring's redesign is open
-       (design failures, section 3).
+     - The ring bench's coverage from the real steps (ring.bands_covering),
+       run by hand at tt (three bands). The slow and fast corners are open
+       with the ring's redesign (design failures, section 3).
    * - DR-6
      - A 90° spacing spans two half-stage delays, so σ is 1.22 times the stage
        σ, and the output path and the divider tap add more.
@@ -298,7 +298,8 @@ covers it.
    * - LR-13
      - 2 ns of the whole deck at ff stopped with timestep too small.
      - A 1 ps maximum step.
-     - Open: the loop bench has not run at ff.
+     - Open: at ff the loop bench's tuning run stops with timestep too small
+       at the bias enable (signoff run).
    * - LR-14
      - The CMFB return's branch mismatch set about 10 ps σ of static phase
        error.
@@ -315,7 +316,7 @@ covers it.
      - The run starts in lock from a static lock point with the pump's bias
        at its operating value.
      - The loop bench, which prints and checks the starting frequency and
-       phase errors.
+       phase errors (-0.036% and +25.0 ps at tt in signoff run).
    * - LR-17
      - The loop gain used the static Icp, 5 to 12% below the delivered
        charge.

@@ -18,7 +18,23 @@ The pump follows the fully-differential replica-matched structure of "Design and
 
 The table gives the figures of the loop bench and the logic bench in `signoff run` at the typical corner (tt, 0.70 V, 25 °C). Each names its run and says whether it comes from the schematic or the model. Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the rest, with the block benches.
 
-RESULTS
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Band and control for 4.0 GHz | 2, +4.12 mV | loop bench, static and held runs | schematic |
+| KVCO at 4.0 GHz | 3.50 GHz/V | loop bench, tuning run | schematic |
+| Charge per ps, lag / lead | 0.1039 / 0.1082 fC/ps | loop bench, pump gain run | schematic |
+| Reset on-time τ | 75.3 ps | loop bench, pump gain run | schematic |
+| fc and phase margin | 8.69 MHz, 62.5° | loop bench, loop-gain formula (model) | loop-gain formula (model) |
+| Start: frequency, phase error | -0.0362%, +25.0 ps | loop bench, ten-cycle run | schematic |
+| Ring cycles per divided cycle | 16 in all ten divided cycles | loop bench, ten-cycle run | schematic |
+| Cycles judged, wrong signs | 8, 0 | loop bench, ten-cycle run | schematic |
+| Power locked at 4.0 GHz | 1.76 mW | loop bench, ten-cycle run | schematic |
+| Settling of 100 ps to 1 ps | 405 ns | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
+| Phase error after settling | 0.30 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
+| Model settling to 1 ps | 321 ns | loop bench, behavioural loop | model |
+| Model agreement (loop.agreement_pct) | 45.9% | loop bench, model against the settling run | model and schematic; the row is open |
+| Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic (settling with behavioural oscillator and divider) |
+| Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 
 Every other row of the specification is open and is listed in signoff/pending with its reason and its best figure.
 

@@ -4,7 +4,7 @@ ring standby entry and exit through run
 * =============================================================================
 
 .param vd=0
-.param vcm=0.35
+.param vcm={vdd/2}
 .param bit0=0 bit1=1 bit2=0 bit3=0
 .param tstop=2n trun=4n
 
@@ -29,7 +29,10 @@ Rfp     ctlp  vp   {6k*res_scale}
 Rfn     ctln  vn   {6k*res_scale}
 Cfp     vp    0    {0.3p*cap_scale}
 Cfn     vn    0    {0.3p*cap_scale}
-Ibias   ibias 0    10u
+Vbias   vdd_bias  0  {vdd}
+Xbias   vdd_bias icp iamp ibias vcm_bias vdd_bias 0 bias
+Ncp     icp  icp  vdd_bias vdd_bias pmos_lvt l=40n nfin=8
+Namp    iamp iamp 0 0 nmos_lvt l=20n nfin=4
 Vb0     b0  0  {bit0*vdd}
 Vb1     b1  0  {bit1*vdd}
 Vb2     b2  0  {bit2*vdd}
@@ -40,14 +43,11 @@ Vb3     b3  0  {bit3*vdd}
 * -----------------------------------------------------------------------------
 Xv2i   vp vn run ibias starve_p starve_n vdd_v2i 0 v2i
 Xring  starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring
-Xload0 0 vdd_load ph0 y0 INVx1_ASAP7_75t_L
-Xload1 0 vdd_load ph1 y1 INVx1_ASAP7_75t_L
-Xload2 0 vdd_load ph2 y2 INVx1_ASAP7_75t_L
-Xload3 0 vdd_load ph3 y3 INVx1_ASAP7_75t_L
-Xload4 0 vdd_load ph4 y4 INVx1_ASAP7_75t_L
-Xload5 0 vdd_load ph5 y5 INVx1_ASAP7_75t_L
-Xload6 0 vdd_load ph6 y6 INVx1_ASAP7_75t_L
-Xload7 0 vdd_load ph7 y7 INVx1_ASAP7_75t_L
+Xdiv2   ph0 run half half_b vdd_load 0 div2
+Xgate0  ph0 vdd_load g0 vdd_load 0 outgate
+Xgate1  ph2 vdd_load g1 vdd_load 0 outgate
+Xgate2  ph4 vdd_load g2 vdd_load 0 outgate
+Xgate3  ph6 vdd_load g3 vdd_load 0 outgate
 
 .option method=trap
 .ic v(xring.s0p)=0 v(xring.s0n)={vdd}

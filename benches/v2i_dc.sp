@@ -3,7 +3,7 @@ V-to-I transfer and standby bias into the ring
 * v2i_dc.sp  starve bias over the control window
 * =============================================================================
 
-.param vcm=0.35
+.param vcm={vdd/2}
 
 * -----------------------------------------------------------------------------
 * Supplies and drive
@@ -19,21 +19,21 @@ Rfp     ctlp  vp   {6k*res_scale}
 Rfn     ctln  vn   {6k*res_scale}
 Cfp     vp    0    {0.3p*cap_scale}
 Cfn     vn    0    {0.3p*cap_scale}
-Ibias   ibias 0    10u
+Vbias   vdd_bias  0  {vdd}
+Xbias   vdd_bias icp iamp ibias vcm_bias vdd_bias 0 bias
+Ncp     icp  icp  vdd_bias vdd_bias pmos_lvt l=40n nfin=8
+Namp    iamp iamp 0 0 nmos_lvt l=20n nfin=4
 
 * -----------------------------------------------------------------------------
 * Block and its load
 * -----------------------------------------------------------------------------
 Xv2i   vp vn run ibias starve_p starve_n vdd_v2i 0 v2i
 Xring  starve_p starve_n 0 0 0 0 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring
-Xload0 0 vdd_load ph0 y0 INVx1_ASAP7_75t_L
-Xload1 0 vdd_load ph1 y1 INVx1_ASAP7_75t_L
-Xload2 0 vdd_load ph2 y2 INVx1_ASAP7_75t_L
-Xload3 0 vdd_load ph3 y3 INVx1_ASAP7_75t_L
-Xload4 0 vdd_load ph4 y4 INVx1_ASAP7_75t_L
-Xload5 0 vdd_load ph5 y5 INVx1_ASAP7_75t_L
-Xload6 0 vdd_load ph6 y6 INVx1_ASAP7_75t_L
-Xload7 0 vdd_load ph7 y7 INVx1_ASAP7_75t_L
+Xdiv2   ph0 run half half_b vdd_load 0 div2
+Xgate0  ph0 vdd_load g0 vdd_load 0 outgate
+Xgate1  ph2 vdd_load g1 vdd_load 0 outgate
+Xgate2  ph4 vdd_load g2 vdd_load 0 outgate
+Xgate3  ph6 vdd_load g3 vdd_load 0 outgate
 
 .control
 dc vdiff -0.2 0.2 0.05

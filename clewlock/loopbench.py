@@ -42,25 +42,29 @@ HOLD_CYCLES   = 10
 STATIC_LIMIT  = 25e-12
 JUDGED_ERROR  = 3e-12
 LIMIT_MINUTES = 30
+SETTLE_MARGIN = 1.4
 
 # Maximum steps
-# Twice these failed with timestep too small in the kit's reference inverters.
+# Twice these failed with timestep too small in the kit's reference inverters,
+# and at ff the ring decks stop at 2.5 ps, so ff takes its own.
 WHOLE_STEP    = 2.5e-12
 SETTLING_STEP = 5e-12
+CORNER_STEPS  = {"ff": (1e-12, 2.5e-12)}
 
 # Start in lock
-# The whole deck's first divided edge comes 21.8 ps after the held run's
-# (41.7 and 41.8 ps of first error for 20 ps aimed, two tt runs with the held
-# control from sources and from the filter). The cause is not found, so the
-# reference is moved by that lag and the start is checked as before.
 START_OFFSET          = 25e-12
-WHOLE_LAG             = 21.8e-12
 START_PHASE_LIMIT     = 30e-12
 START_FREQUENCY_LIMIT = 5e-4
 TUNE_FREQUENCY_LIMIT  = 2e-4
 TUNE_RUNS             = 3
 BIAS_TOLERANCE        = 10e-3
 BIAS_NODES            = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
+
+# Pump slices
+# Icp times KVCO is held at its design value by the number of enabled slices.
+SLICES        = 8
+SLICE_CURRENT = 12.5e-6
+DESIGN_GAIN   = 100e-6 * 3.5e9
 
 # Charge per phase error
 CHARGE_OFFSET  = 40e-12
@@ -84,6 +88,7 @@ class Context:
     header: str
     netlist: str
     vcm: float = 0.0
+    slices: int = SLICES
     figures: dict = field(default_factory=dict)
     plots: str = ""
 
@@ -161,6 +166,11 @@ def context(corner_name, purpose="loop"):
     return Context(corner_name, float(corner["vdd"]), params, folder, header, str(netlist))
 
 
+def max_steps(corner):
+    """Maximum steps of the transistor decks and of the settling run at a corner."""
+    return CORNER_STEPS.get(corner, (WHOLE_STEP, SETTLING_STEP))
+
+
 def number(text, name):
     try:
         return float(text)
@@ -188,12 +198,26 @@ def instance(line_name, cell, path, nets):
     return f"{line_name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def pump(outp="cpp", outn="cpn", enable="en", hold="hold", prefix=""):
+def slice_count(kvco):
+    """Enabled slices that bring Icp times KVCO nearest its design value."""
+    if not kvco > 0:
+        raise BenchError(f"the oscillator gain is {kvco:g} Hz/V, so no slice count fits")
+    return int(np.clip(round(DESIGN_GAIN / (SLICE_CURRENT * kvco)), 1, SLICES))
+
+
+def slice_enables(slices, enable="en"):
+    """Thermometer code of the PUMP register: en0 up to the slice count on, the rest tied low."""
+    if not 1 <= slices <= SLICES:
+        raise BenchError(f"{slices} slices asked of a pump with {SLICES}")
+    return {f"en{slice_}": enable if slice_ < slices else "vss" for slice_ in range(SLICES)}
+
+
+def pump(outp="cpp", outn="cpn", enable="en", hold="hold", prefix="", slices=SLICES):
     """The one pump instance of every bench. Preset, where the pump has it, is tied low."""
     nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": hold, "preset": "vss",
             "outp": outp, "outn": outn, "ibias_cp": "ibias_cp", "ibias_amp": "ibias_amp",
             "vcm": "vcm", "vdd": "vdd", "vss": "vss"}
-    nets.update({f"en{slice_}": enable for slice_ in range(8)})
+    nets.update(slice_enables(slices, enable))
     return instance(f"{prefix}xcp", "cp", ROOT / "spice" / "cp.spice", nets)
 
 
@@ -298,7 +322,7 @@ vidle idle_src 0 0
 ridle idle_src idle 50
 {pump_drive("idle", "idle")}
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-{pump()}
+{pump(slices=ctx.slices)}
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
 vheldp cpp 0 {vcm + vd / 2}
 vheldn cpn 0 {vcm - vd / 2}
@@ -362,11 +386,11 @@ xdiva vss vdd div_in div_n INVx1_ASAP7_75t_L
 xdivb vss vdd div_n div INVx1_ASAP7_75t_L
 xpfd ref div clear up upb dn dnb vdd vss pfd
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-{pump()}
+{pump(slices=ctx.slices)}
 * The outputs are held at the control point to read the pumped charge.
 vheldp cpp 0 {ctx.vcm + vd / 2}
 vheldn cpn 0 {ctx.vcm - vd / 2}
-.tran 2.5p {stop:.4e}
+.tran {max_steps(ctx.corner)[0]:.3e} {stop:.4e}
 {wave_commands(wave, vectors)}
 """
     _, cpu = ctx.run("pump_gain", ctx.deck("clewlock detector and pump gain", body))
@@ -490,7 +514,7 @@ def choose_band(ctx, first_band, runs=6):
     """The band whose fitted curve reaches the target nearest mid-window."""
     tried, band, best = {}, first_band, None
     for _ in range(runs):
-        vd, freq, _ = tuning_run(ctx, band)
+        vd, freq, _ = tuning_run(ctx, band, step=max_steps(ctx.corner)[0])
         coefficients = fit_band(vd, freq)
         tried[band] = coefficients
         if freq.min() <= TARGET <= freq.max():
@@ -567,7 +591,7 @@ xg0 ph0 bias_en g0 vdd vss outgate
 xg1 ph2 bias_en g1 vdd vss outgate
 xg2 ph4 bias_en g2 vdd vss outgate
 xg3 ph6 bias_en g3 vdd vss outgate
-.tran 2.5p {stop:.4e}
+.tran {max_steps(ctx.corner)[0]:.3e} {stop:.4e}
 {wave_commands(wave, ['v(ph0)'])}
 """
     _, cpu = ctx.run(f"static_{index}", ctx.deck("clewlock ring at a static control", body))
@@ -580,10 +604,17 @@ xg3 ph6 bias_en g3 vdd vss outgate
 
 
 def held_run(ctx, band, vd, stop=RESTART + 2.3e-9, reference_start=2e-9):
-    """The top's ring, divider, detector inputs and bias at a static control, detector cleared."""
+    """The top's ring, divider, detector inputs and bias at a static control, detector cleared.
+
+    The operating point is found with the filter held at the control by
+    sources, and the transient starts from uic with every node preset from
+    it. The whole deck starts from the same listing, so both rings start
+    alike. A transient operating point with .ic on the filter failed with the
+    redesigned ring (every node nan after gmin and source stepping).
+    """
     wave = ctx.folder / "held.txt"
     vectors = ["v(ph0)", "v(div)", "v(ref)"]
-    body = f"""
+    circuit = f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 .option rshunt=1e10
@@ -591,10 +622,7 @@ vss vss 0 0
 {band_sources(band, "vband", "band")}
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, reference_start, stop)})
 rref ref_src ref_clk 50
-* The control sits on the filter, as in the top. From ideal sources the
-* ring started 18 ps earlier than in the top.
 xlpf cpp cpn vp vn vss lpf
-.ic {" ".join(f"v({node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))}
 xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
 xpfd ref div pfd_clear up upb dn dnb vdd vss pfd
@@ -617,14 +645,25 @@ cload0 clk0 0 20f
 cload1 clk90 0 20f
 cload2 clk180 0 20f
 cload3 clk270 0 20f
-.tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e}
-.control
-op
-print all > {ctx.folder / "held_op.txt"}
-.endc
-{wave_commands(wave, vectors)}
 """
-    _, cpu = ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held", body))
+
+    # Operating point, filter held
+    listing = ctx.folder / "held_op.txt"
+    held = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}"
+    _, cpu_op = ctx.run("held_op", ctx.deck("clewlock held deck, operating point",
+                                            f"{circuit}{held}\n.control\nop\nprint all > {listing}\n.endc\n"))
+    operating = read_listing(listing, ("vdd", "run", "cpp", "cpn", "vp", "vn", "xring.s0p"))
+    if not math.isclose(operating["vp"] - operating["vn"], vd, abs_tol=1e-5):
+        raise BenchError(f"held operating point: the control is {operating['vp'] - operating['vn']:g} V, "
+                         f"not {vd:g} V")
+
+    # Transient from the preset point
+    start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
+    _, cpu = ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held",
+                                      f"""{circuit}{start}
+.tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[0]:.3e} uic
+{wave_commands(wave, vectors)}
+""", klu=True))
     times, columns = read_wave(wave, vectors)
     level = ctx.vdd / 2
     ring = measure.crossings(times, columns["v(ph0)"], level)
@@ -636,7 +675,7 @@ print all > {ctx.folder / "held_op.txt"}
     nominal = reference_start + np.arange(reference.size) / FREF
     if reference.size < 1 or divided.size < 1:
         raise BenchError(f"held run: {reference.size} reference and {divided.size} divided edges")
-    return (ring.size - 1) / (ring[-1] - ring[0]), divided, float(np.mean(reference - nominal))
+    return (ring.size - 1) / (ring[-1] - ring[0]), divided, float(np.mean(reference - nominal)), operating
 
 
 def lock_point(ctx, tuning):
@@ -653,8 +692,7 @@ def lock_point(ctx, tuning):
         frequency = static_run(ctx, tuning.band, vd, index)
         error = frequency / TARGET - 1
         if abs(error) <= TUNE_FREQUENCY_LIMIT:
-            held, divided, delay = held_run(ctx, tuning.band, vd)
-            operating = read_listing(ctx.folder / "held_op.txt", ("vdd", "run", "xring.s0p"))
+            held, divided, delay, operating = held_run(ctx, tuning.band, vd)
             ring_start = 0.22e-9
             divided = ring_start + (divided - ring_start) * held / TARGET
             vd -= (held - TARGET) / tuning.kvco
@@ -697,14 +735,16 @@ def settling_body(ctx, tuning, stop, operating=None):
         listing = ctx.folder / "settling_op.txt"
         oscillator = f"vdivraw div_raw 0 {ctx.vdd if divided_high else 0}"
         analysis = f".control\nop\nprint all > {listing}\n.endc"
-        start = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in filter_ic(ctx.vcm, vd))
+        # An op command ignores .ic, and the idle pump leaves the filter's
+        # difference free, so the outputs are held at the lock point.
+        start = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}"
     else:
         oscillator = f"""nvco vp vn ring div_raw vss vcomodel
 * The start phase is written as a number, because a .param in this model
 * card failed the operating point.
 .model vcomodel vco f0={coefficients[0]:.6e} kvco={coefficients[1]:.6e} k2={coefficients[2]:.6e} ndiv={DIVIDE} phase={phase:.9f} vdd={{vdd}}"""
         wave = ctx.folder / "settling.txt"
-        analysis = f""".tran 2.5p {stop:.4e} 0 {SETTLING_STEP:.3e} uic
+        analysis = f""".tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[1]:.3e} uic
 {wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)', *(f'v({node})' for node in BIAS_NODES)])}"""
         start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
     return f"""
@@ -718,7 +758,7 @@ rref ref_src ref_clk 50
 xrefa vss vdd ref_clk ref_n INVx2_ASAP7_75t_L
 xrefb vss vdd ref_n ref INVx2_ASAP7_75t_L
 xpfd ref div clear up upb dn dnb vdd vss pfd
-{pump()}
+{pump(slices=ctx.slices)}
 xlpf cpp cpn vp vn vss lpf
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 xv2i vp vn en ibias_v2i starve_p starve_n vdd vss v2i
@@ -801,8 +841,8 @@ def top_deck(ctx, band, vd, stop, release, reference_edge, operating):
     nets = {name: name for name in ("ref_clk", "run", "hold", "pfd_clear", "restart", "m0", "m1", "m2",
                                     "clk0", "clk90", "clk180", "clk270", "div_out", "vdd", "vss")}
     nets |= {f"band{bit}": f"band{bit}" for bit in range(4)}
-    nets |= {name: "en" for name in (*(f"en{slice_}" for slice_ in range(8)), "bias_en",
-                                     *(f"gate_en{gate}" for gate in range(4)))}
+    nets |= slice_enables(ctx.slices)
+    nets |= {name: "en" for name in ("bias_en", *(f"gate_en{gate}" for gate in range(4)))}
     start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
     return f"""
 vdd vdd 0 {{vdd}}
@@ -819,7 +859,7 @@ cload1 clk90 0 20f
 cload2 clk180 0 20f
 cload3 clk270 0 20f
 {start}
-.tran 2.5p {stop:.4e} 0 {WHOLE_STEP:.3e} uic
+.tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[0]:.3e} uic
 {wave_commands(ctx.folder / 'whole.txt', WHOLE_VECTORS)}
 """
 
@@ -852,8 +892,8 @@ WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.v
 def whole_in_lock(ctx, tuning, point):
     """Ten reference cycles on transistors, started in lock with the reference leading by START_OFFSET.
 
-    The reference is placed on the held run's divided edge moved by
-    WHOLE_LAG, so the first error is START_OFFSET where the lag holds.
+    The held run and this deck start from the same operating point, so the
+    reference is placed START_OFFSET ahead of the held run's divided edge.
     """
     period = 1 / FREF
     first = point.divided[point.divided > RESTART + 1e-9]
@@ -862,7 +902,7 @@ def whole_in_lock(ctx, tuning, point):
     first_cycle = float(first[0])
     stop = first_cycle + HOLD_CYCLES * period + 0.3e-9
     release = first_cycle - 1e-9
-    edge = first_cycle + WHOLE_LAG - START_OFFSET - point.reference_delay
+    edge = first_cycle - START_OFFSET - point.reference_delay
     pump_point = bias_point(ctx, point.vd, ctx.vcm, "bias_lock")
     operating = top_operating(point.operating, pump_point, ctx.vcm, point.vd)
     _, cpu = ctx.run("whole", ctx.deck("clewlock whole deck, ten cycles in lock",
@@ -988,6 +1028,9 @@ def bench(ctx):
     ctx.report("band", tuning.band)
     ctx.report("kvco_ghz_per_v", tuning.kvco / 1e9)
     ctx.report("ramp_lock_vd_mv", tuning.lock_vd * 1e3)
+    ctx.slices = slice_count(tuning.kvco)
+    ctx.report("slices", ctx.slices)
+    ctx.report("slice_icp_kvco_ratio", ctx.slices * SLICE_CURRENT * tuning.kvco / DESIGN_GAIN, 4)
     point = lock_point(ctx, tuning)
     tuning = replace(tuning, lock_vd=point.vd)
     ctx.report("lock_vd_mv", point.vd * 1e3)
@@ -1006,6 +1049,8 @@ def bench(ctx):
     fc, margin = crossover(gain.icp, tuning.kvco, DIVIDE, network, FREF)
     ctx.report("fc_mhz", fc / 1e6, 4)
     ctx.report("phase_margin_deg", margin, 4)
+
+    ctx.report("blocks_cpu_s", cpu_seconds(), 4)
 
     # Ten cycles on transistors, started in lock
     times, columns, whole_cpu, first_cycle, whole_stop, operating = whole_in_lock(ctx, tuning, point)
@@ -1027,7 +1072,7 @@ def bench(ctx):
     ctx.report("model_settle_ns", model_settle * 1e9 if model_settle is not None else -1, 4)
     ctx.report("model_cpu_s", model_cpu, 4)
     hold = (HOLD_CYCLES + 3) / FREF
-    stop = step_at + (max(1.5 * model_settle, 150e-9) + hold if model_settle is not None else 500e-9)
+    stop = step_at + (max(SETTLE_MARGIN * model_settle, 150e-9) + hold if model_settle is not None else 500e-9)
 
     # A whole-deck settling run would be the direct test, if it fit the limit.
     projected = whole_cpu / (whole_stop * 1e9) * stop * 1e9 / 60

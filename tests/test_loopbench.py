@@ -116,6 +116,43 @@ def test_pump_line_follows_the_pump_ports():
         assert words[1 + ports.index("preset")] == "vss"
 
 
+# Pump slices
+
+def test_slices_hold_icp_times_kvco():
+    assert loopbench.slice_count(3.5e9) == 8
+    assert loopbench.slice_count(7.0e9) == 4
+    assert loopbench.slice_count(14.0e9) == 2
+    assert loopbench.slice_count(6.99e9) == 4
+    assert loopbench.slice_count(5.0e9) == 6
+
+
+def test_slices_stay_within_the_pump():
+    assert loopbench.slice_count(1e12) == 1
+    assert loopbench.slice_count(1e9) == 8
+    for kvco in (0.0, -3.5e9, float("nan")):
+        with pytest.raises(BenchError):
+            loopbench.slice_count(kvco)
+
+
+def test_slice_enables_are_a_thermometer_code():
+    enables = loopbench.slice_enables(3)
+    assert [enables[f"en{bit}"] for bit in range(8)] == ["en"] * 3 + ["vss"] * 5
+    for slices in (0, 9):
+        with pytest.raises(BenchError):
+            loopbench.slice_enables(slices)
+
+
+def test_pump_line_ties_the_disabled_slices_low():
+    ports = loopbench.subckt_ports(loopbench.ROOT / "spice" / "cp.spice", "cp")
+    words = loopbench.pump(slices=2).split()
+    assert [words[1 + ports.index(f"en{bit}")] for bit in range(8)] == ["en", "en"] + ["vss"] * 6
+
+
+def test_ff_takes_the_fine_steps():
+    assert loopbench.max_steps("ff") == (1e-12, 2.5e-12)
+    assert loopbench.max_steps("tt") == (loopbench.WHOLE_STEP, loopbench.SETTLING_STEP)
+
+
 # Start of the settling run
 
 def test_start_phase_puts_a_divided_edge_on_the_first_reference_edge():

@@ -49,14 +49,18 @@ SETTLE_MARGIN = 1.4
 # and at ff the ring decks stop at 2.5 ps, so ff takes its own.
 WHOLE_STEP    = 2.5e-12
 SETTLING_STEP = 5e-12
-CORNER_STEPS  = {"ff": (1e-12, 2.5e-12)}
+QUIET_STEP    = 50e-12
+CORNER_STEPS  = {"ff": (1e-12, 2.5e-12, 25e-12)}
+
+# Settling run, window around each reference edge
+EDGE_WINDOW   = (0.15e-9, 0.35e-9)
 
 # Start in lock
 START_OFFSET          = 25e-12
 START_PHASE_LIMIT     = 30e-12
 START_FREQUENCY_LIMIT = 5e-4
-TUNE_FREQUENCY_LIMIT  = 2e-4
-TUNE_RUNS             = 3
+TUNE_FREQUENCY_LIMIT  = 4e-4
+TUNE_RUNS             = 4
 BIAS_TOLERANCE        = 10e-3
 BIAS_NODES            = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
 
@@ -167,8 +171,8 @@ def context(corner_name, purpose="loop"):
 
 
 def max_steps(corner):
-    """Maximum steps of the transistor decks and of the settling run at a corner."""
-    return CORNER_STEPS.get(corner, (WHOLE_STEP, SETTLING_STEP))
+    """Maximum steps of the transistor decks, and of the settling run at its edges and between them."""
+    return CORNER_STEPS.get(corner, (WHOLE_STEP, SETTLING_STEP, QUIET_STEP))
 
 
 def number(text, name):
@@ -256,15 +260,35 @@ def read_listing(path, needed=()):
     return points
 
 
+def reference_rises(start, stop, shift_at=None, shift=0.0):
+    """Rising reference edges from start, delayed by shift from shift_at on."""
+    rises, edge_time = [], start
+    while edge_time < stop:
+        rises.append(edge_time + (shift if shift_at is not None and edge_time >= shift_at else 0.0))
+        edge_time += 1 / FREF
+    return rises
+
+
 def reference_pwl(vdd, start, stop, shift_at=None, shift=0.0, edge=25e-12):
     """Reference clock from start, with its edges delayed by shift from shift_at on."""
-    points, period, edge_time = [(0.0, 0.0)], 1 / FREF, start
-    while edge_time < stop:
-        offset = shift if shift_at is not None and edge_time >= shift_at else 0.0
-        rise = edge_time + offset - edge / 2
-        fall = rise + period / 2
+    points = [(0.0, 0.0)]
+    for rise in reference_rises(start, stop, shift_at, shift):
+        rise -= edge / 2
+        fall = rise + 0.5 / FREF
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
-        edge_time += period
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def edge_windows(vdd, start, stop, shift_at=None, shift=0.0):
+    """Mid-rail from time zero to the first edge and around every reference edge, 0 V elsewhere."""
+    before, after = EDGE_WINDOW
+    points = [(0.0, vdd / 2)]
+    for rise in reference_rises(start, stop, shift_at, shift):
+        for edge in (rise, rise + 0.5 / FREF):
+            opening = max(edge - before, points[-1][0] + 2e-12)
+            if points[-1][1] == 0:
+                points += [(opening, 0.0), (opening + 1e-12, vdd / 2)]
+            points += [(edge + after, vdd / 2), (edge + after + 1e-12, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
@@ -541,16 +565,11 @@ def choose_band(ctx, first_band, runs=6):
 @dataclass
 class LockPoint:
     vd: float
-    frequency: float          # static run
-    held_frequency: float     # held run, before its correction
+    held_frequency: float     # last held run, before its correction
     divided: np.ndarray       # divided edges of the held deck, corrected
     operating: dict           # held deck's operating point
     reference_delay: float    # reference pin to detector input
     runs: int
-
-
-def control_sources(vcm, vd):
-    return f"vctlp vp 0 {vcm + vd / 2:.6f}\nvctln vn 0 {vcm - vd / 2:.6f}"
 
 
 RESTART = 3e-9
@@ -572,38 +591,7 @@ def start_sources(release):
     return "\n".join(lines)
 
 
-def static_run(ctx, band, vd, index, stop=6e-9):
-    """Ring frequency at a static control, with the real bias and tap loads, from standby."""
-    wave = ctx.folder / f"static_{index}.txt"
-    body = f"""
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
-.option rshunt=1e10
-{band_sources(band)}
-{control_sources(ctx.vcm, vd)}
-vbias bias_en 0 {{vdd}}
-xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
-xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
-xdiv2 ph0 run half half_b vdd vss div2
-xg0 ph0 bias_en g0 vdd vss outgate
-xg1 ph2 bias_en g1 vdd vss outgate
-xg2 ph4 bias_en g2 vdd vss outgate
-xg3 ph6 bias_en g3 vdd vss outgate
-.tran {max_steps(ctx.corner)[0]:.3e} {stop:.4e}
-{wave_commands(wave, ['v(ph0)'])}
-"""
-    _, cpu = ctx.run(f"static_{index}", ctx.deck("clewlock ring at a static control", body))
-    times, columns = read_wave(wave, ["v(ph0)"])
-    ring = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
-    ring = ring[ring > 3.5e-9]
-    if ring.size < 8:
-        raise BenchError(f"static run {index}: {ring.size} ring cycles after 3.5 ns")
-    return (ring.size - 1) / (ring[-1] - ring[0])
-
-
-def held_run(ctx, band, vd, stop=RESTART + 2.3e-9, reference_start=2e-9):
+def held_run(ctx, band, vd, operating=None, stop=RESTART + 2.3e-9, reference_start=2e-9):
     """The top's ring, divider, detector inputs and bias at a static control, detector cleared.
 
     The operating point is found with the filter held at the control by
@@ -611,6 +599,10 @@ def held_run(ctx, band, vd, stop=RESTART + 2.3e-9, reference_start=2e-9):
     it. The whole deck starts from the same listing, so both rings start
     alike. A transient operating point with .ic on the filter failed with the
     redesigned ring (every node nan after gmin and source stepping).
+
+    A listing from an earlier held run at a nearby control can be passed in
+    as operating. Only its filter nodes are moved, because the ring and the
+    V-to-I sit in standby at the operating point.
     """
     wave = ctx.folder / "held.txt"
     vectors = ["v(ph0)", "v(div)", "v(ref)"]
@@ -648,19 +640,21 @@ cload3 clk270 0 20f
 """
 
     # Operating point, filter held
-    listing = ctx.folder / "held_op.txt"
-    held = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}"
-    _, cpu_op = ctx.run("held_op", ctx.deck("clewlock held deck, operating point",
-                                            f"{circuit}{held}\n.control\nop\nprint all > {listing}\n.endc\n"))
-    operating = read_listing(listing, ("vdd", "run", "cpp", "cpn", "vp", "vn", "xring.s0p"))
-    if not math.isclose(operating["vp"] - operating["vn"], vd, abs_tol=1e-5):
-        raise BenchError(f"held operating point: the control is {operating['vp'] - operating['vn']:g} V, "
-                         f"not {vd:g} V")
+    if operating is None:
+        listing = ctx.folder / "held_op.txt"
+        held = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}"
+        ctx.run("held_op", ctx.deck("clewlock held deck, operating point",
+                                    f"{circuit}{held}\n.control\nop\nprint all > {listing}\n.endc\n"))
+        operating = read_listing(listing, ("vdd", "run", "cpp", "cpn", "vp", "vn", "xring.s0p"))
+        if not math.isclose(operating["vp"] - operating["vn"], vd, abs_tol=1e-5):
+            raise BenchError(f"held operating point: the control is {operating['vp'] - operating['vn']:g} V, "
+                             f"not {vd:g} V")
+    operating = operating | dict(filter_ic(ctx.vcm, vd))
 
     # Transient from the preset point
     start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
-    _, cpu = ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held",
-                                      f"""{circuit}{start}
+    ctx.run("held", ctx.deck("clewlock ring, divider and detector inputs, held",
+                             f"""{circuit}{start}
 .tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[0]:.3e} uic
 {wave_commands(wave, vectors)}
 """, klu=True))
@@ -681,24 +675,22 @@ cload3 clk270 0 20f
 def lock_point(ctx, tuning):
     """Static control that puts the top's ring on the target.
 
-    Static runs of the ring alone come within TUNE_FREQUENCY_LIMIT by a
-    bounded number of steps. The held run, with the counter and detector
-    inputs as in the top, then gives the divided edges and a last small
-    correction. Its edges are moved by that correction, which is a few ps
-    over the 5 ns that the ring has run.
+    Held runs, with the counter and detector inputs as in the top, come
+    within TUNE_FREQUENCY_LIMIT by a bounded number of steps. The last one
+    gives the divided edges, moved by its remaining error, which is a few ps
+    over the 5 ns that the ring has run, and the control takes the same
+    last correction.
     """
-    vd = tuning.lock_vd
+    vd, operating = tuning.lock_vd, None
     for index in range(TUNE_RUNS):
-        frequency = static_run(ctx, tuning.band, vd, index)
-        error = frequency / TARGET - 1
+        held, divided, delay, operating = held_run(ctx, tuning.band, vd, operating)
+        error = held / TARGET - 1
         if abs(error) <= TUNE_FREQUENCY_LIMIT:
-            held, divided, delay, operating = held_run(ctx, tuning.band, vd)
             ring_start = 0.22e-9
             divided = ring_start + (divided - ring_start) * held / TARGET
-            vd -= (held - TARGET) / tuning.kvco
-            return LockPoint(vd, frequency, held, divided, operating, delay, index + 1)
-        vd -= (frequency - TARGET) / tuning.kvco
-    raise BenchError(f"the ring stays {error * 100:.3f}% off {TARGET / 1e9:g} GHz after {TUNE_RUNS} static runs")
+            return LockPoint(vd - (held - TARGET) / tuning.kvco, held, divided, operating, delay, index + 1)
+        vd -= (held - TARGET) / tuning.kvco
+    raise BenchError(f"the ring stays {error * 100:.3f}% off {TARGET / 1e9:g} GHz after {TUNE_RUNS} held runs")
 
 
 # =============================================================================
@@ -744,7 +736,14 @@ def settling_body(ctx, tuning, stop, operating=None):
 * card failed the operating point.
 .model vcomodel vco f0={coefficients[0]:.6e} kvco={coefficients[1]:.6e} k2={coefficients[2]:.6e} ndiv={DIVIDE} phase={phase:.9f} vdd={{vdd}}"""
         wave = ctx.folder / "settling.txt"
-        analysis = f""".tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[1]:.3e} uic
+        window_step, quiet_step = max_steps(ctx.corner)[1:]
+        analysis = f"""* The guard injects no current. It bounds the step to {window_step * 1e12:g} ps around every
+* reference edge, and between edges the step may grow to {quiet_step * 1e12:g} ps. Longer steps
+* through an edge stopped with timestep too small in the kit's cells.
+vwindow window 0 pwl({edge_windows(ctx.vdd, first_edge, stop, step_at, PHASE_STEP)})
+nwindow window 0 window_guard
+.model window_guard edgeguard(vdd={{vdd}} step={window_step:.3e})
+.tran 2.5p {stop:.4e} 0 {quiet_step:.3e} uic
 {wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)', *(f'v({node})' for node in BIAS_NODES)])}"""
         start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
     return f"""
@@ -1001,7 +1000,7 @@ def start_in_lock(evidence):
 # Main
 # =============================================================================
 
-FIRST_BAND = {"tt": 2, "ss": 0, "ff": 2}
+FIRST_BAND = {"tt": 3, "ss": 1, "ff": 8}
 
 
 def first_band(corner):
@@ -1034,9 +1033,8 @@ def bench(ctx):
     point = lock_point(ctx, tuning)
     tuning = replace(tuning, lock_vd=point.vd)
     ctx.report("lock_vd_mv", point.vd * 1e3)
-    ctx.report("static_ghz", point.frequency / 1e9, 7)
     ctx.report("held_ghz", point.held_frequency / 1e9, 7)
-    ctx.report("static_runs", point.runs)
+    ctx.report("held_runs", point.runs)
 
     # Detector and pump gain
     gain, _ = pump_gain(ctx, point.vd)

@@ -149,8 +149,22 @@ def test_pump_line_ties_the_disabled_slices_low():
 
 
 def test_ff_takes_the_fine_steps():
-    assert loopbench.max_steps("ff") == (1e-12, 2.5e-12)
-    assert loopbench.max_steps("tt") == (loopbench.WHOLE_STEP, loopbench.SETTLING_STEP)
+    assert loopbench.max_steps("ff")[:2] == (1e-12, 2.5e-12)
+    assert loopbench.max_steps("tt") == (loopbench.WHOLE_STEP, loopbench.SETTLING_STEP, loopbench.QUIET_STEP)
+
+
+def window_level(text, time):
+    values = np.array(text.split(), float).reshape(-1, 2)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    return np.interp(time, values[:, 0], values[:, 1])
+
+
+def test_edge_windows_cover_every_edge_and_the_start():
+    text = loopbench.edge_windows(0.7, 5e-9, 30e-9, shift_at=20e-9, shift=100e-12)
+    for time in (0.0, 3e-9, 5e-9, 5.3e-9, 6.9e-9, 7.0e-9, 9.0e-9, 21.0e-9, 21.4e-9, 23.05e-9):
+        assert window_level(text, time) == pytest.approx(0.35), time
+    for time in (6.0e-9, 8.0e-9, 10.0e-9, 20.8e-9, 21.6e-9):
+        assert window_level(text, time) == pytest.approx(0.0), time
 
 
 # Start of the settling run

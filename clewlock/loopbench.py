@@ -292,6 +292,17 @@ def edge_windows(vdd, start, stop, shift_at=None, shift=0.0):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
+def window_guard(ctx, step, start, stop, shift_at=None, shift=0.0):
+    """Deck lines that bound the time step around the reference edges only."""
+    quiet = max_steps(ctx.corner)[2]
+    return f"""* The guard injects no current. It bounds the step to {step * 1e12:g} ps around every
+* reference edge, and between edges the step may grow to {quiet * 1e12:g} ps. Longer steps
+* through an edge stopped with timestep too small in the kit's cells.
+vwindow window 0 pwl({edge_windows(ctx.vdd, start, stop, shift_at, shift)})
+nwindow window 0 window_guard
+.model window_guard edgeguard(vdd={{vdd}} step={step:.3e})"""
+
+
 def window_mean(times, values, start, stop):
     keep = (times >= start) & (times <= stop)
     if not keep.any():
@@ -414,7 +425,8 @@ xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
 * The outputs are held at the control point to read the pumped charge.
 vheldp cpp 0 {ctx.vcm + vd / 2}
 vheldn cpn 0 {ctx.vcm - vd / 2}
-.tran {max_steps(ctx.corner)[0]:.3e} {stop:.4e}
+{window_guard(ctx, max_steps(ctx.corner)[0], start, stop)}
+.tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[2]:.3e}
 {wave_commands(wave, vectors)}
 """
     _, cpu = ctx.run("pump_gain", ctx.deck("clewlock detector and pump gain", body))
@@ -737,12 +749,7 @@ def settling_body(ctx, tuning, stop, operating=None):
 .model vcomodel vco f0={coefficients[0]:.6e} kvco={coefficients[1]:.6e} k2={coefficients[2]:.6e} ndiv={DIVIDE} phase={phase:.9f} vdd={{vdd}}"""
         wave = ctx.folder / "settling.txt"
         window_step, quiet_step = max_steps(ctx.corner)[1:]
-        analysis = f"""* The guard injects no current. It bounds the step to {window_step * 1e12:g} ps around every
-* reference edge, and between edges the step may grow to {quiet_step * 1e12:g} ps. Longer steps
-* through an edge stopped with timestep too small in the kit's cells.
-vwindow window 0 pwl({edge_windows(ctx.vdd, first_edge, stop, step_at, PHASE_STEP)})
-nwindow window 0 window_guard
-.model window_guard edgeguard(vdd={{vdd}} step={window_step:.3e})
+        analysis = f"""{window_guard(ctx, window_step, first_edge, stop, step_at, PHASE_STEP)}
 .tran 2.5p {stop:.4e} 0 {quiet_step:.3e} uic
 {wave_commands(wave, ['v(ref)', 'v(div)', 'v(vp)', 'v(vn)', *(f'v({node})' for node in BIAS_NODES)])}"""
         start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())

@@ -9,11 +9,11 @@ T {bias sink input and tail reference} 60 -300 0 0 0.25 0.25 {}
 T {2+2 fin diode: two offsets average} 60 -120 0 0 0.15 0.15 {}
 T {4 fins: 1x copy to nbias} 460 -200 0 0 0.15 0.15 {}
 T {degenerated pair, each device repeated} 800 -300 0 0 0.25 0.25 {}
-T {4k per side: gain set by 8k between sources} 920 150 0 0 0.15 0.15 {}
+T {7.5k per side: 15k between sources lowers the fine range to about 1.4 at ss} 920 150 0 0 0.15 0.15 {}
 T {16-fin tails: 2x Ibias per side} 1080 100 0 0 0.15 0.15 {}
 T {starve currents} 1600 -300 0 0 0.25 0.25 {}
 T {floor: 2x7 fins, 3.5x Ibias keeps the ring running at -0.2 V} 1600 -260 0 0 0.15 0.15 {}
-T {signal: 2x7 fins, 1.75x the dp current} 1880 -240 0 0 0.15 0.15 {}
+T {signal: 2x9 fins, 2.25x the dp current} 1880 -240 0 0 0.15 0.15 {}
 T {masters of the ring's starve devices} 1760 100 0 0 0.15 0.15 {}
 T {standby: ibias, nbias and both starve nodes to their off rails} -160 -300 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 700 -50 0 0 {name=p1 lab=vp}
@@ -94,7 +94,7 @@ N 900 10 900 30 {lab=sp}
 N 980 10 1060 10 {lab=sp}
 N 1060 10 1060 30 {lab=sp}
 C {devices/lab_pin.sym} 840 10 0 0 {name=l24 lab=sp}
-C {sym/res.sym} 900 60 0 0 {name=RDP value="\{4k*res_scale\}"}
+C {sym/res.sym} 900 60 0 0 {name=RDP value="\{7.5k*res_scale\}"}
 C {sym/nfet.sym} 1040 60 0 0 {name=Nn4 model=nmos_lvt l=40n nfin=16}
 C {devices/lab_pin.sym} 1060 90 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1060 60 0 0 {name=l26 lab=vss}
@@ -133,7 +133,7 @@ N 1260 10 1260 30 {lab=sn}
 N 1340 10 1420 10 {lab=sn}
 N 1420 10 1420 30 {lab=sn}
 C {devices/lab_pin.sym} 1200 10 0 0 {name=l37 lab=sn}
-C {sym/res.sym} 1260 60 0 0 {name=RDN value="\{4k*res_scale\}"}
+C {sym/res.sym} 1260 60 0 0 {name=RDN value="\{7.5k*res_scale\}"}
 C {sym/nfet.sym} 1400 60 0 0 {name=Nn5 model=nmos_lvt l=40n nfin=16}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1420 60 0 0 {name=l39 lab=vss}
@@ -146,11 +146,11 @@ C {sym/pfet.sym} 1760 -200 0 0 {name=Np5b model=pmos_lvt l=40n nfin=7}
 C {devices/lab_pin.sym} 1780 -230 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l46 lab=ibias}
-C {sym/pfet.sym} 1900 -200 0 0 {name=Np6a model=pmos_lvt l=40n nfin=7}
+C {sym/pfet.sym} 1900 -200 0 0 {name=Np6a model=pmos_lvt l=40n nfin=9}
 C {devices/lab_pin.sym} 1920 -230 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1880 -200 0 0 {name=l49 lab=dp}
-C {sym/pfet.sym} 2040 -200 0 0 {name=Np6b model=pmos_lvt l=40n nfin=7}
+C {sym/pfet.sym} 2040 -200 0 0 {name=Np6b model=pmos_lvt l=40n nfin=9}
 C {devices/lab_pin.sym} 2060 -230 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 2060 -200 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l52 lab=dp}

@@ -386,3 +386,56 @@ def quadrature_error(edges, cycles=None):
             raise MeasureError(f"quadrature asked for {cycles} cycles and the record holds {rows.shape[0]}")
         rows = rows[-cycles:]
     return worst(rows.ravel())
+
+
+def tap_frequency(edges, start, stop):
+    """Ring frequency from the rising edges of its taps between start and stop.
+
+    Each tap that has two edges or more inside the window gives its mean
+    period over whole cycles, and the periods of those taps are averaged.
+    """
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    if len(edges) == 0:
+        raise MeasureError("no taps")
+    periods = []
+    for index, times in enumerate(edges):
+        times = np.asarray(times, float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise MeasureError(f"tap {index}: edge times must be finite and rising")
+        inside = times[(times >= start) & (times <= stop)]
+        if inside.size >= 2:
+            periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    if not periods:
+        raise MeasureError(f"no tap has two rising edges between {start:.6g} and {stop:.6g} s")
+    return 1 / float(np.mean(periods))
+
+
+def gain_at(points, frequencies, target, window=None):
+    """Control at which a tuning curve reaches target, and the curve's slope there.
+
+    Two points give a straight line, three or more a least-squares parabola.
+    The curve must rise with the control, and the control found must lie
+    inside window when one is given.
+    """
+    points, frequencies = np.asarray(points, float), np.asarray(frequencies, float)
+    if points.ndim != 1 or points.shape != frequencies.shape or points.size < 2:
+        raise MeasureError("a gain needs two control points or more, each with one frequency")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(frequencies))) or np.any(frequencies <= 0):
+        raise MeasureError("a control point or a frequency is not a positive number")
+    if np.unique(points).size != points.size:
+        raise MeasureError("the control points must differ")
+    degree = 1 if points.size == 2 else 2
+    c0, c1, *rest = np.polynomial.polynomial.polyfit(points, frequencies, degree)
+    c2 = rest[0] if rest else 0.0
+    if abs(c2) * np.ptp(points) < 1e-9 * abs(c1):
+        roots = [(target - c0) / c1] if c1 else []
+    else:
+        roots = [root.real for root in np.roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-12]
+    rising = [root for root in roots if c1 + 2 * c2 * root > 0]
+    if window is not None:
+        rising = [root for root in rising if window[0] <= root <= window[1]]
+    if not rising:
+        raise MeasureError(f"the curve does not rise through {target:.6g} inside the control range")
+    vd = min(rising, key=lambda root: abs(root - np.mean(points)))
+    return float(vd), float(c1 + 2 * c2 * vd)

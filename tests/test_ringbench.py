@@ -167,3 +167,95 @@ def test_garbled_phases_fail(edges):
 def test_quadrature_needs_the_cycles_asked_for():
     with pytest.raises(measure.MeasureError):
         measure.quadrature_error(phases(4e9, 3), cycles=3)
+
+
+# Frequency from the taps
+
+def taps(frequency, start, count, late=None):
+    """Rising edges of eight taps an eighth of a period apart."""
+    period = 1 / frequency
+    late = late or [0.0] * 8
+    return [start + index * period / 8 + late[index] + period * np.arange(count) for index in range(8)]
+
+
+def test_tap_frequency_known_answer():
+    edges = taps(4e9, 1e-9, 6)
+    assert measure.tap_frequency(edges, 1e-9, 2.3e-9) == pytest.approx(4e9, rel=1e-9)
+    assert measure.tap_frequency(taps(2e9, 1e-9, 6), 1e-9, 3.6e-9) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_tap_frequency_short_window_uses_taps_with_two_edges():
+    # A window of 1.2 periods holds two edges of the first taps only.
+    edges = taps(4e9, 1e-9, 6)
+    assert measure.tap_frequency(edges, 1.0e-9, 1.3e-9) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_tap_frequency_sees_a_slow_ring_in_the_window():
+    # The ring halves its frequency at 2 ns: the window after it must read 2 GHz, not 4.
+    fast = taps(4e9, 1e-9, 4)
+    slow = taps(2e9, 2e-9, 5)
+    edges = [np.concatenate([early[early < 2e-9], later]) for early, later in zip(fast, slow)]
+    assert measure.tap_frequency(edges, 2.0e-9, 4.5e-9) == pytest.approx(2e9, rel=1e-9)
+    assert measure.tap_frequency(edges, 1.0e-9, 1.95e-9) == pytest.approx(4e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    (taps(4e9, 1e-9, 6), 1.0e-9, 1.2e-9),
+    (taps(4e9, 1e-9, 6), 2e-9, 1e-9),
+    ([], 1e-9, 2e-9),
+    ([np.array([1e-9, math.nan, 1.5e-9])] * 8, 1e-9, 2e-9),
+    ([np.array([1.5e-9, 1.0e-9])] * 8, 0.5e-9, 2e-9),
+])
+def test_tap_frequency_garbled_or_short_fails(edges, start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.tap_frequency(edges, start, stop)
+
+
+# Gain at the target
+
+def test_gain_of_a_line():
+    # 3.5 GHz/V through 4.0 GHz at +20 mV.
+    vd, slope = measure.gain_at([0.0, 0.1], [3.93e9, 4.28e9], 4e9)
+    assert vd == pytest.approx(0.02, abs=1e-9)
+    assert slope == pytest.approx(3.5e9, rel=1e-9)
+
+
+def test_gain_of_a_parabola():
+    # f = 4 GHz + 4 GHz/V * vd + 10 GHz/V^2 * vd^2 has 4 GHz/V at zero and 5 GHz/V at +50 mV.
+    points = [-0.05, 0.05, 0.0]
+    curve = [4e9 + 4e9 * vd + 10e9 * vd ** 2 for vd in points]
+    vd, slope = measure.gain_at(points, curve, 4e9)
+    assert vd == pytest.approx(0.0, abs=1e-9)
+    assert slope == pytest.approx(4e9, rel=1e-6)
+    vd, slope = measure.gain_at(points, curve, 4e9 + 4e9 * 0.05 + 10e9 * 0.05 ** 2)
+    assert vd == pytest.approx(0.05, abs=1e-9)
+    assert slope == pytest.approx(5e9, rel=1e-6)
+
+
+def test_gain_doubles_with_the_curve():
+    points = [-0.05, 0.0, 0.05]
+    single = measure.gain_at(points, [4e9 + 3.5e9 * vd for vd in points], 4e9)[1]
+    double = measure.gain_at(points, [4e9 + 7e9 * vd for vd in points], 4e9)[1]
+    assert double == pytest.approx(2 * single, rel=1e-9)
+
+
+def test_falling_curve_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at([-0.05, 0.0, 0.05], [4.2e9, 4.0e9, 3.8e9], 4e9)
+
+
+def test_target_outside_the_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at([0.1, 0.2], [3.6e9, 3.8e9], 4e9, window=(-0.2, 0.2))
+
+
+@pytest.mark.parametrize("points, frequencies", [
+    ([0.0], [4e9]),
+    ([0.0, 0.0], [3.9e9, 4.1e9]),
+    ([0.0, 0.1], [3.9e9]),
+    ([0.0, 0.1], [3.9e9, math.nan]),
+    ([0.0, 0.1], [-3.9e9, 4.1e9]),
+])
+def test_garbled_gain_input_fails(points, frequencies):
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at(points, frequencies, 4e9)

@@ -8,7 +8,7 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,46 +19,65 @@ from clewlock.loopbench import BenchError, Context, band_code, context, wave_com
 ROOT = sim.ROOT
 
 # Plan
-POINTS = (-0.2, -0.1, 0.0, 0.1, 0.2)
-SPAN = (2.0e9, 4.0e9)
-TARGET = 4.0e9
-MISMATCH = 15e-3
-SEEDS = tuple(range(1, 21))
-PHY_LOAD = "20f"
+BANDS      = 16
+WINDOW     = (-0.2, 0.2)
+SPAN       = (2.0e9, 4.0e9)
+TARGET     = 4.0e9
+GAIN_STEP  = 0.05
+MISMATCH   = 15e-3
+SEEDS      = tuple(range(1, 21))
+PHY_LOAD   = "20f"
 
-# Run lengths
-# The ring runs steadily about 1.4 ns after run rises at ss. A control step
-# needs about 0.35 ns, one period, before the frequency stays within 0.3%.
-# Every tap drives a div2, whose state makes alternate periods differ by
-# about 0.3%, so each level holds two whole periods or more.
-STEP = 2.5e-12
-# At ff the ring decks stopped with timestep too small at 1.5 and 2.5 ps
-# steps, at node run, vp or the bias enable, so ff runs at 1 ps.
-FAST_STEP = 1e-12
-RUN_AT = 0.05e-9
-START_SETTLE = 1.5e-9
-LEVEL_SETTLE = 0.35e-9
-LEVEL_PERIODS = 2.3
-DIVIDER_PERIODS = 4.6
-QUADRATURE_SETTLE = 2.0e-9
-QUADRATURE_CYCLES = 2
-RESTART_STOP = 30e-9
-RESTART_AT = 0.5e-9
+# Maximum steps
+# At ff the ring decks stopped with timestep too small at 1.5 and 2.5 ps, so
+# ff runs at 1 ps. At tt a 5 ps step stopped at the bias enable.
+STEP       = 2.5e-12
+FAST_STEP  = 1e-12
+
+# Run timing
+# run rises at RUN_AT. The V-to-I restarts from standby with it, and the ring
+# gives its first edge about 0.8 ns later and runs within 0.3% after two more
+# periods. A control step settles in about two periods, a band step in one.
+RUN_AT          = 0.05e-9
+START_SETTLE    = 1.2e-9
+START_PERIODS   = 2.0
+CONTROL_SETTLE  = 0.25e-9
+CONTROL_PERIODS = 1.5
+BAND_PERIODS    = 1.0
+LEVEL_PERIODS   = 1.4
+GAIN_PERIODS    = 2.3
+ATTEMPTS        = 3
+
+# Quadrature runs
+# Each seed starts from standby and is measured over the last cycles of clk0.
+QUADRATURE_PERIODS = 2.5
+QUADRATURE_CYCLES  = 2
+
+# Bias restart
+RESTART_STOP      = 16e-9
+RESTART_AT        = 0.5e-9
 RESTART_TOLERANCE = 0.02
-ATTEMPTS = 3
 
-# Relative bank capacitance of bits 0 to 3. Used only to size the run of each
-# band from the two end bands, and every run checks that it held enough cycles.
-BANK_WEIGHTS = (0.29, 0.34, 0.79, 1.79)
+# Period guesses
+# Band 0 at +0.2 V, the ratio of band 15 to band 0 and the fine range, as
+# measured at each process corner. They only time the levels, and a level
+# that runs short is run again longer.
+GUESSES = {
+    "tt": (0.165e-9, 3.4, 1.65),
+    "ss": (0.195e-9, 3.3, 1.40),
+    "ff": (0.135e-9, 3.5, 1.95),
+}
+
+# Relative bank capacitance of bits 0 to 3
+BANK_WEIGHTS = (5.2, 6.1, 14.1, 32.0)
 
 
 class ShortRun(BenchError):
-    """A level that held too few cycles, with the periods that the run did show."""
+    """Levels that held too few edges, with the longest tap period that each did show."""
 
-    def __init__(self, message, periods, levels):
+    def __init__(self, message, seen):
         super().__init__(message)
-        self.periods = periods
-        self.levels = levels
+        self.seen = seen
 
 
 # =============================================================================
@@ -109,13 +128,12 @@ def own_seed(header):
     return re.sub(r"(?im)^(\s*\.options?\b.*?)\bseed\s*=\s*\S+", r"\1", text)
 
 
-def oscillator(band, control, outbufs=False, counter=False):
+def oscillator(bits, control, outbufs=False):
     """Bias, V-to-I, ring and the loads that the top hangs on the taps.
 
     run steps in 20 ps, as from the logic. The ring starts from its standby
     state, from which it finds an operating point.
     """
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -140,14 +158,28 @@ def oscillator(band, control, outbufs=False, counter=False):
     if outbufs:
         for index in range(4):
             lines += [f"xbuf{index} gated{index} clk{index} vdd vss outbuf", f"cphy{index} clk{index} vss {PHY_LOAD}"]
-    if counter:
-        nets = {"clk": "half", "m0": "vdd", "m1": "vdd", "m2": "vdd", "restart": "vss", "div": "div",
-                "vdd": "vdd", "vss": "vss"}
-        lines.append(instance("xcount", "counter", "spice/counter.spice", nets))
     return "\n".join(lines)
 
 
-def differential(name, levels):
+def static_bits(band):
+    return "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
+
+
+def stepped_bits(bands, starts, edge=20e-12):
+    """Band code sources that step to each band at its level's start."""
+    lines = []
+    for bit in range(4):
+        values = [band_code(band)[bit] for band in bands]
+        pairs = [(0.0, values[0])]
+        for start, before, after in zip(starts[1:], values, values[1:]):
+            if before != after:
+                pairs += [(start, before), (start + edge, after)]
+        text = " ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in pairs)
+        lines.append(f"vb{bit} b{bit} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def differential(levels):
     """vp and vn about the bias's own VCM, each side half the differential control."""
     return "\n".join([f"vcontrol vd 0 pwl({levels})",
                       "evp vp 0 vol='v(vcm) + v(vd)/2'",
@@ -162,13 +194,11 @@ def differential(name, levels):
 class Standby:
     voltages: dict
 
-    def nodesets(self, outbufs=False, counter=False):
+    def nodesets(self, outbufs=False):
         """Nodeset lines for a deck, without the nets of loads that it lacks."""
         lines = []
         for name, value in self.voltages.items():
-            if not outbufs and (name.startswith(("xbuf", "clk", "cphy")) or name.startswith("gated")):
-                continue
-            if not counter and (name.startswith("xcount") or name == "div"):
+            if not outbufs and name.startswith(("xbuf", "clk", "cphy")):
                 continue
             lines.append(f".nodeset v({name})={value:.6g}")
         return "\n".join(lines)
@@ -177,25 +207,22 @@ class Standby:
 def standby_point(ctx):
     """Node voltages of the oscillator in standby, given to every run as nodesets.
 
-    Without them the operating point takes about 18 s of gmin and source
-    stepping at tt, and fails at ff. The point is found once with the typical
-    models, where it converges, and scaled to the corner's supply. The
-    corner's own models are tried only if that fails.
+    Without them each run's operating point takes about 18 s of gmin and
+    source stepping at tt, and fails at ff. The point is found once at the
+    corner. Where that fails, it is found with the typical models and scaled
+    to the corner's supply.
     """
     listing = ctx.folder / "standby_point.txt"
-    body = "\n".join([oscillator(0, differential("control", "0 0"), outbufs=True, counter=True),
+    body = "\n".join([oscillator(static_bits(0), differential("0 0"), outbufs=True),
                       ".control", "op", f"print all > {listing}", ".endc"])
     pdk = os.environ.get("PDK_ROOT", "")
     typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
                          ".param res_scale=1", ".param cap_scale=1"]) + "\n"
-    cpu = 0.0
-    for header, scale in ((typical, ctx.vdd / 0.7), (ctx.header, 1.0)):
+    for header, scale in ((ctx.header, 1.0), (typical, ctx.vdd / 0.7)):
         own = Context(ctx.corner, ctx.vdd, ctx.params, ctx.folder, header, ctx.netlist)
         listing.unlink(missing_ok=True)
         try:
-            _, used = ctx.run("standby_point", deck(own, "clewlock ring standby point", body,
-                                                     parents=("spice/ring.spice", "spice/counter.spice")))
-            cpu += used
+            ctx.run("standby_point", deck(own, "clewlock ring standby point", body))
         except sim.SimulationError as error:
             print(f"ring bench: standby point: {error}", file=sys.stderr)
             continue
@@ -206,69 +233,39 @@ def standby_point(ctx):
                 voltages[found.group(1).lower()] = float(found.group(2)) * scale
         if len(voltages) < 200:
             raise BenchError(f"the standby point {listing} holds {len(voltages)} node voltages")
-        return Standby(voltages), cpu
+        return Standby(voltages)
     raise BenchError("no operating point of the oscillator in standby, at the corner or at typical")
 
 
-_STANDBY = {}
-
-
-def cached_standby(ctx):
-    """The standby point of this corner's folder, found on first use."""
-    key = str(ctx.folder)
-    if key not in _STANDBY:
-        _STANDBY[key] = standby_point(ctx)[0]
-    return _STANDBY[key]
-
-
 # =============================================================================
-# Tuning
+# Levels
 # =============================================================================
 
 @dataclass
-class Tuning:
+class Level:
     band: int
-    points: tuple
+    vd: float
+    periods: float = LEVEL_PERIODS
+
+
+@dataclass
+class Sweep:
+    levels: list
     frequencies: np.ndarray
+    windows: list
     cpu: float
     divider_ratio: float = float("nan")
-
-    @property
-    def range(self):
-        return measure.band_range(self.frequencies)
-
-    def coefficients(self):
-        return np.polynomial.polynomial.polyfit(self.points, self.frequencies, 2)
-
-
-def schedule(points, periods, divider=False):
-    """Start and end of each static level, from a guess of the period at each."""
-    windows, time = [], RUN_AT
-    for index, period in enumerate(periods):
-        settle = START_SETTLE if index == 0 else LEVEL_SETTLE
-        length = (DIVIDER_PERIODS if divider and index == len(periods) - 1 else LEVEL_PERIODS) * period
-        windows.append((time, time + settle, time + settle + length))
-        time += settle + length
-    return windows
-
-
-def staircase(points, windows, edge=100e-12):
-    pairs = [(0.0, points[0])]
-    for index, (start, _, _) in enumerate(windows[1:], 1):
-        pairs += [(start, points[index - 1]), (start + edge, points[index])]
-    pairs.append((windows[-1][2], points[-1]))
-    return " ".join(f"{time:.6e} {value:g}" for time, value in pairs)
+    quadrature: np.ndarray = field(default_factory=lambda: np.zeros((0, 4)))
 
 
 def step(ctx):
-    process = os_process(ctx)
-    return FAST_STEP if process == "ff" else STEP
+    return FAST_STEP if process(ctx) == "ff" else STEP
 
 
-def os_process(ctx):
+def process(ctx):
     if os.environ.get("SIGNOFF_PROCESS"):
         return os.environ["SIGNOFF_PROCESS"].lower()
-    found = re.search(r"7nm_(\w\w)\.pm", ctx.header)
+    found = re.search(r"7nm_(\w\w)\.pm", own_seed(ctx.header), re.I)
     if found:
         return found.group(1).lower()
     table = sim.corners()
@@ -277,61 +274,104 @@ def os_process(ctx):
     return table[ctx.corner]["process"]
 
 
-def tuning(ctx, band, points=POINTS, periods=None, divider=False, standby=None):
-    """Ring frequency of one band at each control point, each held static in turn.
+def bank_share(band):
+    return sum(weight for bit, weight in zip(band_code(band), BANK_WEIGHTS) if bit) / sum(BANK_WEIGHTS)
 
-    periods is a guess of the period at each point, from which the levels are
-    timed. A level that holds less than a whole period of every tap raises
-    ShortRun. With divider, the real div2 and counter are checked at the last
-    point and their ratio is kept.
-    """
-    periods = list(periods) if periods is not None else [1 / 1.2e9] * len(points)
-    windows = schedule(points, periods, divider)
+
+def guess(ctx, band, vd):
+    """Expected period of a band at a control point, from the corner's guesses."""
+    fastest, ratio, fine = GUESSES.get(process(ctx), GUESSES["tt"])
+    return fastest * (1 + bank_share(band) * (ratio - 1)) * fine ** ((WINDOW[1] - vd) / (WINDOW[1] - WINDOW[0]))
+
+
+def schedule(levels, periods):
+    """Start, end of settling and end of each level."""
+    windows, time = [], 0.0
+    for index, (level, period) in enumerate(zip(levels, periods)):
+        if index == 0:
+            settle = RUN_AT + START_SETTLE + START_PERIODS * period
+        else:
+            before = levels[index - 1]
+            settle = 0.0
+            if level.vd != before.vd:
+                settle = max(settle, CONTROL_SETTLE + CONTROL_PERIODS * period)
+            if level.band != before.band:
+                settle = max(settle, BAND_PERIODS * period)
+        windows.append((time, time + settle, time + settle + level.periods * period))
+        time += settle + level.periods * period
+    return windows
+
+
+def control_pwl(levels, windows, edge=50e-12):
+    pairs = [(0.0, levels[0].vd)]
+    for index in range(1, len(levels)):
+        if levels[index].vd != levels[index - 1].vd:
+            start = windows[index][0]
+            pairs += [(start, levels[index - 1].vd), (start + edge, levels[index].vd)]
+    pairs.append((windows[-1][2], levels[-1].vd))
+    return " ".join(f"{time:.6e} {value:g}" for time, value in pairs)
+
+
+def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1):
+    """One run through the levels in turn. Each level's frequency comes from the taps' periods."""
+    windows = schedule(levels, periods)
     taps = [f"v(ph{index})" for index in range(8)]
-    vectors = taps + ["v(vcm)", "v(half)"]
-    wave = ctx.folder / f"tuning_{band}.txt"
-    body = "\n".join([oscillator(band, differential("control", staircase(points, windows)), counter=divider),
+    clocks = [f"v(clk{index})" for index in range(4)] if outbufs else []
+    vectors = taps + clocks + ["v(vcm)", "v(half)"]
+    wave = ctx.folder / f"{name}.txt"
+    bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
+    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows)), outbufs),
                       f".tran {step(ctx):.3e} {windows[-1][2]:.6e}",
                       wave_commands(wave, vectors)])
-    standby = standby or cached_standby(ctx)
-    nodesets = standby.nodesets(counter=divider)
-    log, cpu = ctx.run(f"tuning_{band}", deck(ctx, f"clewlock ring tuning, band {band}", body,
-                                              parents=("spice/ring.spice", "spice/counter.spice"), nodesets=nodesets))
+    title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
+    _, cpu = ctx.run(name, deck(ctx, title, body, mismatch=mismatch, seed=seed,
+                                nodesets=standby.nodesets(outbufs)))
     times, columns = measure.read_wrdata(wave, vectors)
-    check_bias(ctx, times, columns["v(vcm)"], windows[0][1], f"band {band}")
+    check_bias(ctx, times, columns["v(vcm)"], windows[0][1], name)
     edges = [measure.crossings(times, columns[tap], ctx.vdd / 2) for tap in taps]
-    frequencies, short = [], []
-    for index, (_, start, stop) in enumerate(windows):
-        periods_seen = []
-        for tap, rising in enumerate(edges):
-            inside = rising[(rising >= start) & (rising <= stop)]
-            if inside.size < 3:
-                short.append((index, f"{points[index]:+.2f} V: tap {tap} gave {inside.size} edges "
-                                     f"in {(stop - start) * 1e9:.3f} ns"))
-                break
-            whole = (inside.size - 1) // 2 * 2
-            periods_seen.append((inside[whole] - inside[0]) / whole)
-        frequencies.append(1 / float(np.mean(periods_seen)) if len(periods_seen) == len(edges) else 0.0)
+    frequencies, seen, short = [], {}, []
+    for index, (start, settled, stop) in enumerate(windows):
+        try:
+            frequencies.append(measure.tap_frequency(edges, settled, stop))
+        except measure.MeasureError as error:
+            frequencies.append(0.0)
+            short.append(f"level {index} (band {levels[index].band}, {levels[index].vd:+.3f} V): {error}")
+            gaps = np.concatenate([np.diff(rising[(rising >= start) & (rising <= stop)]) for rising in edges])
+            seen[index] = float(gaps.max()) if gaps.size else 2 * (stop - start)
     if short:
-        # A level's own edges give its period, else its length is a lower bound.
-        seen = []
-        for index, (_, start, stop) in enumerate(windows):
-            gaps = [np.diff(rising[(rising >= windows[index][0]) & (rising <= stop)]) for rising in edges]
-            gaps = np.concatenate([gap for gap in gaps if gap.size] or [np.zeros(0)])
-            seen.append(float(gaps.max()) if gaps.size else 2 * (stop - start))
-        raise ShortRun(f"band {band}, {short[0][1]}", seen, {index for index, _ in short})
-    result = Tuning(band, tuple(points), np.array(frequencies), cpu)
-    if divider:
-        _, start, stop = windows[-1]
-        half = measure.crossings(times, columns["v(half)"], ctx.vdd / 2)
-        half = half[(half >= start) & (half <= stop)]
-        ring = edges[0][(edges[0] >= start) & (edges[0] <= stop)]
-        if half.size < 2:
-            result.divider_ratio = 0.0
-        else:
-            counted = np.sum((ring > half[0]) & (ring <= half[-1]))
-            result.divider_ratio = float(counted / (half.size - 1))
+        raise ShortRun(f"{name}: {short[0]}", seen)
+    result = Sweep(levels, np.array(frequencies), windows, cpu)
+    if outbufs:
+        _, settled, stop = windows[-1]
+        found = [measure.crossings(times, columns[clock], ctx.vdd / 2) for clock in clocks]
+        rows = measure.quadrature_errors([rising[(rising >= settled) & (rising <= stop)] for rising in found])
+        if rows.shape[0] < QUADRATURE_CYCLES:
+            raise BenchError(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed")
+        result.quadrature = rows[-QUADRATURE_CYCLES:]
+    top = int(np.argmin([guess_period for guess_period in periods]))
+    _, settled, stop = windows[top]
+    half = measure.crossings(times, columns["v(half)"], ctx.vdd / 2)
+    half = half[(half >= settled) & (half <= stop)]
+    ring = edges[0][(edges[0] >= settled) & (edges[0] <= stop)]
+    if half.size >= 2:
+        result.divider_ratio = float(np.sum((ring > half[0]) & (ring <= half[-1])) / (half.size - 1))
     return result
+
+
+def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1):
+    """A sweep, run again with longer levels wherever a level ran short."""
+    periods = [guess(ctx, level.band, level.vd) for level in levels]
+    cpu = 0.0
+    for _ in range(ATTEMPTS):
+        try:
+            result = sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed)
+            result.cpu += cpu
+            return result
+        except ShortRun as error:
+            print(f"ring bench: {error}, run again with longer levels", file=sys.stderr)
+            periods = [max(period * 1.4, error.seen[index] * 1.15) if index in error.seen else period
+                       for index, period in enumerate(periods)]
+    raise BenchError(f"{name}: a level still ran short after {ATTEMPTS} runs")
 
 
 def check_bias(ctx, times, vcm, at, what):
@@ -341,90 +381,61 @@ def check_bias(ctx, times, vcm, at, what):
         raise BenchError(f"{what}: VCM is {value:.4f} V at {at * 1e9:.2f} ns, not near vdd/2")
 
 
-def tuning_tries(ctx, band, periods, divider=False, standby=None):
-    """Tuning of one band, with longer levels whenever a level ran short."""
-    cpu = 0.0
-    for _ in range(ATTEMPTS):
-        try:
-            result = tuning(ctx, band, POINTS, periods, divider, standby)
-            result.cpu += cpu
-            return result
-        except ShortRun as error:
-            print(f"ring bench: {error}, run again with longer levels", file=sys.stderr)
-            periods = [max(period * 1.3, seen * 1.15) if index in error.levels else period
-                       for index, (period, seen) in enumerate(zip(periods, error.periods))]
-    raise BenchError(f"band {band}: every level still ran short after {ATTEMPTS} runs")
+# =============================================================================
+# Coverage and gain
+# =============================================================================
+
+def both_edges(bands):
+    """Every band at the top of the window, then back down at the bottom, so the control steps once."""
+    return [Level(band, WINDOW[1]) for band in bands] + [Level(band, WINDOW[0]) for band in reversed(bands)]
 
 
-def bank_share(band):
-    return sum(weight for bit, weight in zip(band_code(band), BANK_WEIGHTS) if bit) / sum(BANK_WEIGHTS)
-
-
-def every_band(ctx, standby, jobs=1):
-    """All sixteen bands. The end bands come first, and their periods time the rest."""
-    slow = tuning_tries(ctx, 15, [1 / 1.2e9] * len(POINTS), standby=standby)
-    fast = tuning_tries(ctx, 0, list(1 / slow.frequencies), divider=True, standby=standby)
-    low, high = 1 / fast.frequencies, 1 / slow.frequencies
-
-    def one(band):
-        guess = low + (high - low) * bank_share(band)
-        return tuning_tries(ctx, band, list(np.minimum(guess * 1.25, high)), standby=standby)
-
+def coverage(ctx, standby, jobs=1):
+    """Lowest and highest frequency of every band, from two runs of eight bands each."""
+    halves = [range(0, BANDS // 2), range(BANDS // 2, BANDS)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        middle = list(pool.map(one, range(1, 15)))
-    return {result.band: result for result in [fast, *middle, slow]}
+        runs = list(pool.map(lambda half: sweep_tries(ctx, f"bands_{half[0]}_{half[-1]}", both_edges(list(half)), standby),
+                             halves))
+    ranges = {}
+    for run in runs:
+        for level, frequency in zip(run.levels, run.frequencies):
+            low, high = ranges.get(level.band, (np.inf, 0.0))
+            ranges[level.band] = (min(low, frequency), max(high, frequency))
+    return ranges, runs
 
 
-def kvco_at(tunings, target=TARGET):
-    """Band whose curve reaches target nearest mid-window, its control and gain there."""
+def gain_band(ranges, target=TARGET):
+    """Band whose straight line between the window edges reaches target nearest mid-window."""
     best = None
-    for result in tunings.values():
-        lowest, highest = result.range
-        if not lowest <= target <= highest:
+    for band, (low, high) in ranges.items():
+        if not low <= target <= high:
             continue
-        c0, c1, c2 = result.coefficients()
-        roots = np.roots([c2, c1, c0 - target]) if abs(c2) > 1e-6 * abs(c1) else np.array([(target - c0) / c1])
-        real = [root.real for root in roots if abs(root.imag) < 1e-9 and min(POINTS) <= root.real <= max(POINTS)]
-        if not real:
-            continue
-        vd = min(real, key=abs)
+        vd = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
         if best is None or abs(vd) < abs(best[1]):
-            best = (result.band, vd, c1 + 2 * c2 * vd)
+            best = (band, vd)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e9:g} GHz inside the window")
     return best
 
 
-def nearest_point(tunings, target=TARGET):
-    """Band and control point of the nearest measured frequency, for a corner that misses target."""
-    band, index = min(((result.band, index) for result in tunings.values() for index in range(len(POINTS))),
-                      key=lambda pair: abs(tunings[pair[0]].frequencies[pair[1]] - target))
-    return band, POINTS[index]
+def gain(ctx, band, vd, standby):
+    """Frequency at three control points about vd, the last held longest, in one run."""
+    low = min(max(vd - GAIN_STEP, WINDOW[0]), WINDOW[1] - 2 * GAIN_STEP)
+    points = (low, low + 2 * GAIN_STEP, low + GAIN_STEP)
+    levels = [Level(band, point, GAIN_PERIODS) for point in points]
+    return sweep_tries(ctx, f"gain_{band}", levels, standby)
 
 
 # =============================================================================
 # Quadrature
 # =============================================================================
 
-def quadrature(ctx, band, vd, seed, mismatch=MISMATCH, frequency=TARGET, standby=None):
+def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH):
     """Spacing errors of clk0 to clk270 through outgate, outbuf and the PHY load, one mismatch seed."""
-    stop = RUN_AT + QUADRATURE_SETTLE + (QUADRATURE_CYCLES + 0.6) / frequency
-    vectors = [f"v(clk{index})" for index in range(4)]
-    wave = ctx.folder / f"quadrature_{seed}.txt"
-    body = "\n".join([oscillator(band, differential("control", f"0 {vd:g}"), outbufs=True),
-                      f".tran {step(ctx):.3e} {stop:.6e}",
-                      wave_commands(wave, vectors)])
-    title = f"clewlock ring quadrature, band {band}, seed {seed}, mismatch {mismatch * 1e3:g} mV"
-    standby = standby or cached_standby(ctx)
-    nodesets = standby.nodesets(outbufs=True)
-    log, cpu = ctx.run(f"quadrature_{seed}", deck(ctx, title, body, mismatch=mismatch, seed=seed, nodesets=nodesets))
-    times, columns = measure.read_wrdata(wave, vectors)
-    edges = [measure.crossings(times, columns[name], ctx.vdd / 2) for name in vectors]
-    edges = [rising[rising > RUN_AT + QUADRATURE_SETTLE - 1 / frequency] for rising in edges]
-    rows = measure.quadrature_errors(edges)
-    if rows.shape[0] < QUADRATURE_CYCLES:
-        raise BenchError(f"seed {seed}: {rows.shape[0]} whole cycles of clk0 after the start, "
-                         f"{QUADRATURE_CYCLES} needed")
-    rows = rows[-QUADRATURE_CYCLES:]
-    return rows, cpu
+    levels = [Level(band, vd, QUADRATURE_PERIODS)]
+    run = sweep_tries(ctx, f"quadrature_{seed}" if mismatch else "quadrature_nominal", levels, standby,
+                      outbufs=True, mismatch=mismatch, seed=seed)
+    return run.quadrature, run.frequencies[0], run.cpu
 
 
 # =============================================================================
@@ -505,10 +516,10 @@ def bias_restart(ctx):
         target = enabled[name]
         outside = np.nonzero(np.abs(columns[name] - target) > RESTART_TOLERANCE * abs(target))[0]
         if outside.size and outside[-1] == times.size - 1:
-            return float("inf"), highest_node(columns, vectors, ctx.vdd), cpu + cpu_on, enabled
+            return float("inf"), highest_node(columns, vectors, ctx.vdd), enabled
         if outside.size:
             late = max(late, times[outside[-1] + 1] - RESTART_AT)
-    return late, highest_node(columns, vectors, ctx.vdd), cpu + cpu_on, enabled
+    return late, highest_node(columns, vectors, ctx.vdd), enabled
 
 
 def highest_node(columns, vectors, vdd):
@@ -520,67 +531,63 @@ def highest_node(columns, vectors, vdd):
 # Bench
 # =============================================================================
 
-def bench(ctx, jobs=1, seeds=SEEDS, quick=False):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
+    start = cpu_seconds()
 
     # Bias restart
-    restart, above, _, enabled = bias_restart(ctx)
+    restart, above, enabled = bias_restart(ctx)
     ctx.report("bias_restart_ns", restart * 1e9, 4)
     ctx.report("bias_above_supply_mv", above * 1e3, 3)
     ctx.report("ibias_v2i_ua", enabled["i(vmv2i)"] * 1e6, 4)
-    ctx.report("ibias_cp_ua", enabled["i(vmcp)"] * 1e6, 4)
 
-    # Tuning of every band
-    standby = cached_standby(ctx)
-    tunings = every_band(ctx, standby, jobs)
-    for band in sorted(tunings):
-        lowest, highest = tunings[band].range
-        ctx.report(f"band{band}_low_ghz", lowest / 1e9, 5)
-        ctx.report(f"band{band}_high_ghz", highest / 1e9, 5)
-    ranges = {band: result.range for band, result in tunings.items()}
+    # Coverage from every band's window edges
+    standby = standby_point(ctx)
+    ranges, runs = coverage(ctx, standby, jobs)
+    for band in sorted(ranges):
+        ctx.report(f"band{band}_low_ghz", ranges[band][0] / 1e9, 5)
+        ctx.report(f"band{band}_high_ghz", ranges[band][1] / 1e9, 5)
     ctx.report("bands_covering", measure.bands_covering(ranges, *SPAN), 3)
-    fine = min(high / low for low, high in ranges.values())
-    ctx.report("fine_range_min", fine, 4)
-    ctx.report("div2_ratio_top", tunings[0].divider_ratio, 4)
-    ctx.report("div2_top_ghz", tunings[0].frequencies[-1] / 1e9, 5)
+    ctx.report("fine_range_min", min(high / low for low, high in ranges.values()), 4)
+    ctx.report("div2_ratio_top", runs[0].divider_ratio, 4)
+    if ranges_only:
+        ctx.report("cpu_s", cpu_seconds() - start, 4)
+        return
 
     # Gain at 4.0 GHz
-    found = kvco_at(tunings)
-    if found is None:
-        band, vd = nearest_point(tunings)
-        frequency = float(tunings[band].frequencies[POINTS.index(vd)])
-        print(f"ring bench: no band reaches {TARGET / 1e9:g} GHz at {ctx.corner}; quadrature runs at "
-              f"{frequency / 1e9:.3f} GHz, band {band}, {vd:+.2f} V", file=sys.stderr)
-    else:
-        band, vd, kvco = found
-        frequency = TARGET
-        ctx.report("kvco_ghz_per_v", kvco / 1e9, 4)
-    ctx.report("band_4ghz", band, 3)
+    band, _ = gain_band(ranges)
+    run = gain(ctx, band, gain_band(ranges)[1], standby)
+    vd, kvco = measure.gain_at([level.vd for level in run.levels], run.frequencies, TARGET, WINDOW)
+    ctx.report("band", band, 3)
     ctx.report("lock_vd_mv", vd * 1e3, 4)
-    ctx.report("quadrature_frequency_ghz", frequency / 1e9, 4)
+    ctx.report("kvco_ghz_per_v", kvco / 1e9, 4)
 
     # Quadrature, nominal and over the seeds
-    nominal, _ = quadrature(ctx, band, vd, 1, mismatch=0.0, frequency=frequency, standby=standby)
+    nominal, frequency, _ = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
+    ctx.report("quadrature_ghz", frequency / 1e9, 5)
     ctx.report("quadrature_systematic_deg", abs(measure.worst(nominal.ravel())), 4)
     if not quick:
         print(f"ring bench: mismatch {MISMATCH * 1e3:g} mV sigma on every device, seeds "
               f"{' '.join(map(str, seeds))}", flush=True)
         ctx.report("mismatch_sigma_mv", MISMATCH * 1e3, 3)
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            runs = list(pool.map(lambda seed: quadrature(ctx, band, vd, seed, frequency=frequency,
-                                                         standby=standby)[0], seeds))
-        worst_by_seed = [measure.worst(rows.ravel()) for rows in runs]
+            rows = list(pool.map(lambda seed: quadrature(ctx, band, vd, seed, standby)[0], seeds))
+        worst_by_seed = [measure.worst(seed_rows.ravel()) for seed_rows in rows]
         for seed, value in zip(seeds, worst_by_seed):
             print(f"quadrature_seed{seed}_deg = {value:.4f}")
-        spacing = np.concatenate([rows.ravel() for rows in runs])
+        spacing = np.concatenate([seed_rows.ravel() for seed_rows in rows])
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
         ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 
-    stop = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ctx.report("cpu_s", (stop.ru_utime + stop.ru_stime) - (start.ru_utime + start.ru_stime), 4)
+    ctx.report("cpu_s", cpu_seconds() - start, 4)
 
 
-def crossing(name, process, vdd, temp, scale):
+def crossing(name, process_name, vdd, temp, scale):
     """A context for a run by hand at a crossing that the corners leave out."""
     folder = ROOT / "build" / "run" / "ring" / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -591,7 +598,7 @@ def crossing(name, process, vdd, temp, scale):
     netlist = folder / "cells.spice"
     netlist.write_text(text + "\n" + sim.kit_cells(sorted(set(re.findall(r"\b(\w+_ASAP7_75t_L)\b", text)))))
     pdk = os.environ["PDK_ROOT"]
-    header = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_{process.upper()}.pm", f".temp {temp:g}",
+    header = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_{process_name.upper()}.pm", f".temp {temp:g}",
                         f".param vdd={vdd:g}", f".param res_scale={scale:g}", f".param cap_scale={scale:g}"]) + "\n"
     return Context(name, vdd, {"res_scale": scale, "cap_scale": scale}, folder, header, str(netlist))
 
@@ -599,31 +606,19 @@ def crossing(name, process, vdd, temp, scale):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring bench at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--quick", action="store_true", help="leave out the mismatch seeds")
-    parser.add_argument("--bands", default="", help="tune only these bands, comma separated, and stop")
+    parser.add_argument("--ranges", action="store_true", help="bias restart and band ranges only")
     parser.add_argument("--crossing", nargs=5, metavar=("NAME", "PROCESS", "VDD", "TEMP", "SCALE"),
                         help="a crossing by hand, with res_scale and cap_scale both at SCALE")
     args = parser.parse_args(argv)
     try:
         if args.crossing:
-            name, process, vdd, temp, scale = args.crossing
-            ctx = crossing(name, process, float(vdd), float(temp), float(scale))
+            name, process_name, vdd, temp, scale = args.crossing
+            ctx = crossing(name, process_name, float(vdd), float(temp), float(scale))
         else:
             ctx = context(args.corner, "ring")
-        if args.bands:
-            bands = [int(band) for band in args.bands.split(",")]
-            restart, above, _, _ = bias_restart(ctx)
-            ctx.report("bias_restart_ns", restart * 1e9, 4)
-            ctx.report("bias_above_supply_mv", above * 1e3, 3)
-            standby = cached_standby(ctx)
-            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-                results = list(pool.map(lambda band: tuning_tries(ctx, band, [1 / 1.5e9] * len(POINTS),
-                                                                  standby=standby), bands))
-            for result in results:
-                print(f"band{result.band}_ghz = {' '.join(f'{value / 1e9:.4f}' for value in result.frequencies)}")
-            return 0
-        bench(ctx, args.jobs, quick=args.quick)
+        bench(ctx, args.jobs, quick=args.quick, ranges_only=args.ranges)
     except (BenchError, sim.SimulationError, measure.MeasureError) as error:
         print(f"ring bench: {error}", file=sys.stderr)
         return 1

@@ -56,11 +56,18 @@ model: all
 	$(PYTHON) -m clewlock.modelbench --corner $(CORNER)
 
 # make ring CORNER=ss runs the ring bench by hand at one corner, two runs at a
-# time. RING_ARGS=--quick leaves out the mismatch seeds.
+# time. RING_ARGS=--quick leaves out the mismatch seeds, --ranges keeps the
+# band edges and the bias restart only.
 RING_ARGS ?=
 
 ring: all
 	$(PYTHON) -m clewlock.ringbench --corner $(CORNER) --jobs 2 $(RING_ARGS)
+
+# Band edges and bias restart at the two crossings that the corners leave out
+.PHONY: ring_crossings
+ring_crossings: all
+	$(PYTHON) -m clewlock.ringbench --crossing slow_cold ss 0.665 -40 1.2 --ranges --jobs 2
+	$(PYTHON) -m clewlock.ringbench --crossing fast_hot_low ff 0.665 125 0.8 --ranges --jobs 2
 
 # Tuning curves of every band at one corner, four runs at a time
 tuning: all

@@ -439,3 +439,36 @@ def gain_at(points, frequencies, target, window=None):
         raise MeasureError(f"the curve does not rise through {target:.6g} inside the control range")
     vd = min(rising, key=lambda root: abs(root - np.mean(points)))
     return float(vd), float(c1 + 2 * c2 * vd)
+
+
+def half_period_frequency(edges, start, stop):
+    """Ring frequency from half periods between complementary taps inside a window.
+
+    edges holds the rising edges of the eight taps in phase order, so tap k+4
+    is the complement of tap k and rises half a period after it. Every tap
+    edge in the window that is followed by its complement's edge inside the
+    window gives a half period. The half periods must agree within 10%.
+    """
+    if len(edges) != 8:
+        raise MeasureError(f"half periods need eight taps, not {len(edges)}")
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    taps = []
+    for index, times in enumerate(edges):
+        times = np.asarray(times, float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise MeasureError(f"tap {index}: edge times must be finite and rising")
+        taps.append(times[(times >= start) & (times <= stop)])
+    halves = []
+    for index, times in enumerate(taps):
+        complement = taps[(index + 4) % 8]
+        for time in times:
+            later = complement[complement > time]
+            if later.size:
+                halves.append(later[0] - time)
+    if not halves:
+        raise MeasureError(f"no tap and its complement both rise between {start:.6g} and {stop:.6g} s")
+    halves = np.array(halves)
+    if np.ptp(halves) > 0.1 * np.median(halves):
+        raise MeasureError(f"half periods from {halves.min():.4g} to {halves.max():.4g} s disagree")
+    return 1 / (2 * float(np.mean(halves)))

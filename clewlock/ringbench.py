@@ -35,22 +35,26 @@ STEP       = 2.5e-12
 FAST_STEP  = 1e-12
 
 # Run timing
-# run rises at RUN_AT. The V-to-I restarts from standby with it, and the ring
-# gives its first edge about 0.8 ns later and runs within 0.3% after two more
-# periods. A control step settles in about two periods, a band step in one.
-RUN_AT          = 0.05e-9
-START_SETTLE    = 1.2e-9
-START_PERIODS   = 2.0
-CONTROL_SETTLE  = 0.25e-9
-CONTROL_PERIODS = 1.5
-BAND_PERIODS    = 1.0
-LEVEL_PERIODS   = 1.4
-GAIN_PERIODS    = 2.3
-ATTEMPTS        = 3
+# The ring starts from held stage nodes with the V-to-I already on, gives its
+# first edge within 0.2 ns and runs at its final period from the first one. A
+# full control step settles in about 0.4 ns and a period, a band step within
+# half a period. Each tap drives a div2, whose state makes alternate periods
+# differ by about 0.3%, so the gain levels hold two whole periods. The band
+# edges are read from half periods between complementary taps.
+START_SETTLE     = 0.2e-9
+START_PERIODS    = 1.0
+CONTROL_SETTLE   = 0.4e-9
+CONTROL_PERIODS  = 1.0
+BAND_PERIODS     = 0.4
+EDGE_PERIODS     = 0.8
+GAIN_PERIODS     = 2.3
+DIVIDER_PERIODS  = 4.6
+GAIN_RUNS        = 3
+ATTEMPTS         = 3
 
 # Quadrature runs
-# Each seed starts from standby and is measured over the last cycles of clk0.
-QUADRATURE_PERIODS = 2.5
+# Each seed is measured over the last two whole cycles of clk0.
+QUADRATURE_PERIODS = 2.3
 QUADRATURE_CYCLES  = 2
 
 # Bias restart
@@ -67,6 +71,9 @@ GUESSES = {
     "ss": (0.195e-9, 3.3, 1.40),
     "ff": (0.135e-9, 3.5, 1.95),
 }
+
+# Stage nodes in standby, as the ring's holds leave them
+HELD = {"s0p": 1, "s0n": 0, "s1p": 0, "s1n": 1, "s2p": 1, "s2n": 0, "s3p": 0, "s3n": 1}
 
 # Relative bank capacitance of bits 0 to 3
 BANK_WEIGHTS = (5.2, 6.1, 14.1, 32.0)
@@ -128,18 +135,25 @@ def own_seed(header):
     return re.sub(r"(?im)^(\s*\.options?\b.*?)\bseed\s*=\s*\S+", r"\1", text)
 
 
-def oscillator(bits, control, outbufs=False):
+def oscillator(bits, control, outbufs=False, vdd=None):
     """Bias, V-to-I, ring and the loads that the top hangs on the taps.
 
-    run steps in 20 ps, as from the logic. The ring starts from its standby
-    state, from which it finds an operating point.
+    With vdd given, run is high and the stage nodes are held by .ic at the
+    standby state while the operating point is found, so the bias and V-to-I
+    start at their running values and the ring starts at once. Without it,
+    run stays low and the deck is the standby state.
     """
+    if vdd is None:
+        start = ["vrun run 0 0"]
+    else:
+        start = ["vrun run 0 {vdd}",
+                 " ".join([".ic"] + [f"v(xring.{node})={vdd * level:g}" for node, level in HELD.items()])]
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "ven bias_en 0 {vdd}",
         "vgate gate_en 0 {vdd}",
-        f"vrun run 0 pwl(0 0 {RUN_AT:.4e} 0 {RUN_AT + 20e-12:.4e} {{vdd}})",
+        *start,
         bits,
         control,
         "xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias",
@@ -195,10 +209,16 @@ class Standby:
     voltages: dict
 
     def nodesets(self, outbufs=False):
-        """Nodeset lines for a deck, without the nets of loads that it lacks."""
+        """Nodeset lines for a deck, without the nets of loads that it lacks.
+
+        The V-to-I's nets are left out, because they sit at their off rails
+        in standby and the runs start with the V-to-I on.
+        """
         lines = []
         for name, value in self.voltages.items():
             if not outbufs and name.startswith(("xbuf", "clk", "cphy")):
+                continue
+            if name.startswith(("xv2i.", "n.xv2i.", "starve_", "ibias_v2i")):
                 continue
             lines.append(f".nodeset v({name})={value:.6g}")
         return "\n".join(lines)
@@ -245,7 +265,8 @@ def standby_point(ctx):
 class Level:
     band: int
     vd: float
-    periods: float = LEVEL_PERIODS
+    periods: float = GAIN_PERIODS
+    halves: bool = False
 
 
 @dataclass
@@ -289,7 +310,7 @@ def schedule(levels, periods):
     windows, time = [], 0.0
     for index, (level, period) in enumerate(zip(levels, periods)):
         if index == 0:
-            settle = RUN_AT + START_SETTLE + START_PERIODS * period
+            settle = START_SETTLE + START_PERIODS * period
         else:
             before = levels[index - 1]
             settle = 0.0
@@ -320,7 +341,7 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     vectors = taps + clocks + ["v(vcm)", "v(half)"]
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
-    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows)), outbufs),
+    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows)), outbufs, ctx.vdd),
                       f".tran {step(ctx):.3e} {windows[-1][2]:.6e}",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
@@ -332,7 +353,8 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     frequencies, seen, short = [], {}, []
     for index, (start, settled, stop) in enumerate(windows):
         try:
-            frequencies.append(measure.tap_frequency(edges, settled, stop))
+            measured = measure.half_period_frequency if levels[index].halves else measure.tap_frequency
+            frequencies.append(measured(edges, settled, stop))
         except measure.MeasureError as error:
             frequencies.append(0.0)
             short.append(f"level {index} (band {levels[index].band}, {levels[index].vd:+.3f} V): {error}")
@@ -386,8 +408,15 @@ def check_bias(ctx, times, vcm, at, what):
 # =============================================================================
 
 def both_edges(bands):
-    """Every band at the top of the window, then back down at the bottom, so the control steps once."""
-    return [Level(band, WINDOW[1]) for band in bands] + [Level(band, WINDOW[0]) for band in reversed(bands)]
+    """Every band at the top of the window, then back down at the bottom, so the control steps once.
+
+    The first level of band 0 is long enough for the div2 check at the top.
+    """
+    levels = [Level(band, vd, EDGE_PERIODS, halves=True)
+              for vd, order in ((WINDOW[1], bands), (WINDOW[0], bands[::-1])) for band in order]
+    if bands[0] == 0:
+        levels[0] = Level(0, WINDOW[1], DIVIDER_PERIODS)
+    return levels
 
 
 def coverage(ctx, standby, jobs=1):
@@ -404,26 +433,50 @@ def coverage(ctx, standby, jobs=1):
     return ranges, runs
 
 
-def gain_band(ranges, target=TARGET):
-    """Band whose straight line between the window edges reaches target nearest mid-window."""
-    best = None
+def line_estimates(ranges, target=TARGET):
+    """Bands that reach target, each with the control of a straight line between its window edges."""
+    found = {}
     for band, (low, high) in ranges.items():
-        if not low <= target <= high:
-            continue
-        vd = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
-        if best is None or abs(vd) < abs(best[1]):
-            best = (band, vd)
-    if best is None:
+        if low <= target <= high:
+            found[band] = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
+    if not found:
         raise BenchError(f"no band reaches {target / 1e9:g} GHz inside the window")
-    return best
+    return found
 
 
 def gain(ctx, band, vd, standby):
-    """Frequency at three control points about vd, the last held longest, in one run."""
+    """Frequency at three control points about vd, in one run."""
     low = min(max(vd - GAIN_STEP, WINDOW[0]), WINDOW[1] - 2 * GAIN_STEP)
-    points = (low, low + 2 * GAIN_STEP, low + GAIN_STEP)
-    levels = [Level(band, point, GAIN_PERIODS) for point in points]
-    return sweep_tries(ctx, f"gain_{band}", levels, standby)
+    levels = [Level(band, point) for point in (low, low + GAIN_STEP, low + 2 * GAIN_STEP)]
+    return sweep_tries(ctx, f"gain_{band}_{round(vd * 1e3):+d}mv", levels, standby)
+
+
+def lock_gain(ctx, ranges, standby, target=TARGET):
+    """Band that reaches target nearest mid-window, with the control and gain there.
+
+    The tuning curves bend, so a straight line between the window edges only
+    starts the search. A run whose answer lies outside its points is run
+    again about the answer, and a band that needs over 0.1 V is tried
+    against its neighbour on the side of the target.
+    """
+    estimates = line_estimates(ranges, target)
+    band = min(estimates, key=lambda key: abs(estimates[key]))
+    vd, tried = estimates[band], {}
+    for _ in range(GAIN_RUNS):
+        run = gain(ctx, band, vd, standby)
+        points = [level.vd for level in run.levels]
+        found, slope = measure.gain_at(points, run.frequencies, target, WINDOW)
+        tried[band] = (found, slope)
+        if not min(points) - GAIN_STEP / 2 <= found <= max(points) + GAIN_STEP / 2:
+            vd = found
+            continue
+        neighbour = band + 1 if found < 0 else band - 1
+        if abs(found) <= 0.1 or neighbour in tried or neighbour not in estimates:
+            break
+        vd = estimates[neighbour] + found - estimates[band]
+        band = neighbour
+    band = min(tried, key=lambda key: abs(tried[key][0]))
+    return band, *tried[band]
 
 
 # =============================================================================
@@ -560,9 +613,7 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
         return
 
     # Gain at 4.0 GHz
-    band, _ = gain_band(ranges)
-    run = gain(ctx, band, gain_band(ranges)[1], standby)
-    vd, kvco = measure.gain_at([level.vd for level in run.levels], run.frequencies, TARGET, WINDOW)
+    band, vd, kvco = lock_gain(ctx, ranges, standby)
     ctx.report("band", band, 3)
     ctx.report("lock_vd_mv", vd * 1e3, 4)
     ctx.report("kvco_ghz_per_v", kvco / 1e9, 4)

@@ -259,3 +259,37 @@ def test_target_outside_the_window_fails():
 def test_garbled_gain_input_fails(points, frequencies):
     with pytest.raises(measure.MeasureError):
         measure.gain_at(points, frequencies, 4e9)
+
+
+# Frequency from half periods
+
+def test_half_periods_known_answer():
+    # Under a period of window holds complementary pairs of taps at 4 GHz and at 2 GHz.
+    assert measure.half_period_frequency(taps(4e9, 1e-9, 6), 1.0e-9, 1.2e-9) == pytest.approx(4e9, rel=1e-9)
+    assert measure.half_period_frequency(taps(2e9, 1e-9, 6), 1.0e-9, 1.4e-9) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_half_periods_follow_the_window():
+    fast = taps(4e9, 1e-9, 4)
+    slow = taps(2e9, 2e-9, 5)
+    edges = [np.concatenate([early[early < 2e-9], later]) for early, later in zip(fast, slow)]
+    assert measure.half_period_frequency(edges, 2.0e-9, 2.4e-9) == pytest.approx(2e9, rel=1e-9)
+    assert measure.half_period_frequency(edges, 1.0e-9, 1.2e-9) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_half_periods_catch_an_uneven_duty():
+    # Complements 10% apart in their half periods fail rather than average.
+    late = [0.0] * 4 + [0.03e-9] * 4
+    with pytest.raises(measure.MeasureError):
+        measure.half_period_frequency(taps(4e9, 1e-9, 6, late), 1.0e-9, 1.6e-9)
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    (taps(4e9, 1e-9, 6), 1.0e-9, 1.1e-9),
+    (taps(4e9, 1e-9, 6)[:7], 1.0e-9, 2e-9),
+    (taps(4e9, 1e-9, 6), 2e-9, 1e-9),
+    ([np.array([1e-9, math.nan])] * 8, 0.5e-9, 2e-9),
+])
+def test_half_periods_garbled_or_short_fail(edges, start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.half_period_frequency(edges, start, stop)

@@ -29,8 +29,9 @@ SEEDS      = tuple(range(1, 21))
 PHY_LOAD   = "20f"
 
 # Maximum steps
-# At ff the ring decks stopped with timestep too small at 1.5 and 2.5 ps, so
-# ff runs at 1 ps. At tt a 5 ps step stopped at the bias enable.
+# With run stepped from standby, the ff decks stopped with timestep too small
+# at 1.5 and 2.5 ps, and a 5 ps step stopped at tt at the bias enable. A run
+# that stops so is run again once at FAST_STEP.
 STEP       = 2.5e-12
 FAST_STEP  = 1e-12
 
@@ -50,11 +51,12 @@ EDGE_PERIODS     = 0.8
 GAIN_PERIODS     = 2.3
 DIVIDER_PERIODS  = 4.6
 GAIN_RUNS        = 3
+CURVE_POWER      = 0.6
 ATTEMPTS         = 3
 
 # Quadrature runs
 # Each seed is measured over the last two whole cycles of clk0.
-QUADRATURE_PERIODS = 2.3
+QUADRATURE_PERIODS = 3.1
 QUADRATURE_CYCLES  = 2
 
 # Bias restart
@@ -67,9 +69,9 @@ RESTART_TOLERANCE = 0.02
 # measured at each process corner. They only time the levels, and a level
 # that runs short is run again longer.
 GUESSES = {
-    "tt": (0.165e-9, 3.4, 1.65),
-    "ss": (0.195e-9, 3.3, 1.40),
-    "ff": (0.135e-9, 3.5, 1.95),
+    "tt": (0.141e-9, 3.3, 1.63),
+    "ss": (0.185e-9, 4.0, 1.34),
+    "ff": (0.099e-9, 3.0, 2.1),
 }
 
 # Stage nodes in standby, as the ring's holds leave them
@@ -228,9 +230,10 @@ def standby_point(ctx):
     """Node voltages of the oscillator in standby, given to every run as nodesets.
 
     Without them each run's operating point takes about 18 s of gmin and
-    source stepping at tt, and fails at ff. The point is found once at the
-    corner. Where that fails, it is found with the typical models and scaled
-    to the corner's supply.
+    source stepping at tt. The point is found once with the typical models,
+    where it converges in about 20 s, and scaled to the corner's supply. At
+    ff the corner's own models took over 80 s without an answer, so they are
+    tried only if the typical point fails.
     """
     listing = ctx.folder / "standby_point.txt"
     body = "\n".join([oscillator(static_bits(0), differential("0 0"), outbufs=True),
@@ -238,7 +241,7 @@ def standby_point(ctx):
     pdk = os.environ.get("PDK_ROOT", "")
     typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
                          ".param res_scale=1", ".param cap_scale=1"]) + "\n"
-    for header, scale in ((ctx.header, 1.0), (typical, ctx.vdd / 0.7)):
+    for header, scale in ((typical, ctx.vdd / 0.7), (ctx.header, 1.0)):
         own = Context(ctx.corner, ctx.vdd, ctx.params, ctx.folder, header, ctx.netlist)
         listing.unlink(missing_ok=True)
         try:
@@ -277,10 +280,6 @@ class Sweep:
     cpu: float
     divider_ratio: float = float("nan")
     quadrature: np.ndarray = field(default_factory=lambda: np.zeros((0, 4)))
-
-
-def step(ctx):
-    return FAST_STEP if process(ctx) == "ff" else STEP
 
 
 def process(ctx):
@@ -333,7 +332,7 @@ def control_pwl(levels, windows, edge=50e-12):
     return " ".join(f"{time:.6e} {value:g}" for time, value in pairs)
 
 
-def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1):
+def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP):
     """One run through the levels in turn. Each level's frequency comes from the taps' periods."""
     windows = schedule(levels, periods)
     taps = [f"v(ph{index})" for index in range(8)]
@@ -342,7 +341,7 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
     body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows)), outbufs, ctx.vdd),
-                      f".tran {step(ctx):.3e} {windows[-1][2]:.6e}",
+                      f".tran {step:.3e} {windows[-1][2]:.6e}",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
     _, cpu = ctx.run(name, deck(ctx, title, body, mismatch=mismatch, seed=seed,
@@ -368,7 +367,8 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
         found = [measure.crossings(times, columns[clock], ctx.vdd / 2) for clock in clocks]
         rows = measure.quadrature_errors([rising[(rising >= settled) & (rising <= stop)] for rising in found])
         if rows.shape[0] < QUADRATURE_CYCLES:
-            raise BenchError(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed")
+            raise ShortRun(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed",
+                           {len(levels) - 1: 1 / frequencies[-1]})
         result.quadrature = rows[-QUADRATURE_CYCLES:]
     top = int(np.argmin([guess_period for guess_period in periods]))
     _, settled, stop = windows[top]
@@ -380,15 +380,18 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     return result
 
 
-def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1):
+def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1, periods=None):
     """A sweep, run again with longer levels wherever a level ran short."""
-    periods = [guess(ctx, level.band, level.vd) for level in levels]
-    cpu = 0.0
+    periods = periods or [guess(ctx, level.band, level.vd) for level in levels]
+    step = STEP
     for _ in range(ATTEMPTS):
         try:
-            result = sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed)
-            result.cpu += cpu
-            return result
+            return sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed, step)
+        except sim.SimulationError as error:
+            if "too small" not in str(error) or step == FAST_STEP:
+                raise
+            print(f"ring bench: {name}: {error}; run again at a {FAST_STEP * 1e12:g} ps step", file=sys.stderr)
+            step = FAST_STEP
         except ShortRun as error:
             print(f"ring bench: {error}, run again with longer levels", file=sys.stderr)
             periods = [max(period * 1.4, error.seen[index] * 1.15) if index in error.seen else period
@@ -433,12 +436,18 @@ def coverage(ctx, standby, jobs=1):
     return ranges, runs
 
 
-def line_estimates(ranges, target=TARGET):
-    """Bands that reach target, each with the control of a straight line between its window edges."""
+def first_estimates(ranges, target=TARGET):
+    """Bands that reach target, each with a first guess of the control that gives it.
+
+    The V-to-I's current bends over at the top of the window, and at tt and
+    ss the frequency over the window followed its share of the window to the
+    power CURVE_POWER.
+    """
     found = {}
     for band, (low, high) in ranges.items():
         if low <= target <= high:
-            found[band] = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
+            share = ((target - low) / (high - low)) ** (1 / CURVE_POWER)
+            found[band] = WINDOW[0] + share * (WINDOW[1] - WINDOW[0])
     if not found:
         raise BenchError(f"no band reaches {target / 1e9:g} GHz inside the window")
     return found
@@ -454,12 +463,11 @@ def gain(ctx, band, vd, standby):
 def lock_gain(ctx, ranges, standby, target=TARGET):
     """Band that reaches target nearest mid-window, with the control and gain there.
 
-    The tuning curves bend, so a straight line between the window edges only
-    starts the search. A run whose answer lies outside its points is run
-    again about the answer, and a band that needs over 0.1 V is tried
-    against its neighbour on the side of the target.
+    A run whose answer lies outside its points is run again about the
+    answer, and a band that needs over 0.1 V is tried against its neighbour
+    on the side of the target.
     """
-    estimates = line_estimates(ranges, target)
+    estimates = first_estimates(ranges, target)
     band = min(estimates, key=lambda key: abs(estimates[key]))
     vd, tried = estimates[band], {}
     for _ in range(GAIN_RUNS):
@@ -487,7 +495,7 @@ def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH):
     """Spacing errors of clk0 to clk270 through outgate, outbuf and the PHY load, one mismatch seed."""
     levels = [Level(band, vd, QUADRATURE_PERIODS)]
     run = sweep_tries(ctx, f"quadrature_{seed}" if mismatch else "quadrature_nominal", levels, standby,
-                      outbufs=True, mismatch=mismatch, seed=seed)
+                      outbufs=True, mismatch=mismatch, seed=seed, periods=[1 / TARGET])
     return run.quadrature, run.frequencies[0], run.cpu
 
 

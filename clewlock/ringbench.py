@@ -59,7 +59,8 @@ ATTEMPTS         = 3
 QUADRATURE_PERIODS = 3.1
 QUADRATURE_CYCLES  = 2
 
-# Bias restart
+# Bias restart and check
+BIAS_TOLERANCE    = 5e-3
 RESTART_STOP      = 16e-9
 RESTART_AT        = 0.5e-9
 RESTART_TOLERANCE = 0.02
@@ -195,11 +196,18 @@ def stepped_bits(bands, starts, edge=20e-12):
     return "\n".join(lines)
 
 
-def differential(levels):
-    """vp and vn about the bias's own VCM, each side half the differential control."""
-    return "\n".join([f"vcontrol vd 0 pwl({levels})",
-                      "evp vp 0 vol='v(vcm) + v(vd)/2'",
-                      "evn vn 0 vol='v(vcm) - v(vd)/2'"])
+def differential(pairs, vcm):
+    """vp and vn about VCM, each side half the differential control.
+
+    VCM is the bias block's own, from its enabled operating point. At ff,
+    sides that followed v(vcm) through controlled sources stopped the run
+    with timestep too small at vp.
+    """
+    sides = []
+    for name, sign in (("vp", 1), ("vn", -1)):
+        text = " ".join(f"{time:.6e} {vcm + sign * vd / 2:.6f}" for time, vd in pairs)
+        sides.append(f"vcontrol{name[-1]} {name} 0 pwl({text})")
+    return "\n".join(sides)
 
 
 # =============================================================================
@@ -236,7 +244,7 @@ def standby_point(ctx):
     tried only if the typical point fails.
     """
     listing = ctx.folder / "standby_point.txt"
-    body = "\n".join([oscillator(static_bits(0), differential("0 0"), outbufs=True),
+    body = "\n".join([oscillator(static_bits(0), differential([(0.0, 0.0)], ctx.vcm), outbufs=True),
                       ".control", "op", f"print all > {listing}", ".endc"])
     pdk = os.environ.get("PDK_ROOT", "")
     typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
@@ -329,7 +337,7 @@ def control_pwl(levels, windows, edge=50e-12):
             start = windows[index][0]
             pairs += [(start, levels[index - 1].vd), (start + edge, levels[index].vd)]
     pairs.append((windows[-1][2], levels[-1].vd))
-    return " ".join(f"{time:.6e} {value:g}" for time, value in pairs)
+    return pairs
 
 
 def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP):
@@ -340,7 +348,7 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     vectors = taps + clocks + ["v(vcm)", "v(half)"]
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
-    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows)), outbufs, ctx.vdd),
+    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows), ctx.vcm), outbufs, ctx.vdd),
                       f".tran {step:.3e} {windows[-1][2]:.6e}",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
@@ -400,10 +408,11 @@ def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1,
 
 
 def check_bias(ctx, times, vcm, at, what):
-    """VCM at its operating value, vdd/2, before the first measured level."""
+    """VCM within 5 mV of the bias block's enabled operating point before the first measured level."""
     value = float(np.interp(at, times, vcm))
-    if abs(value - ctx.vdd / 2) > 0.02 * ctx.vdd:
-        raise BenchError(f"{what}: VCM is {value:.4f} V at {at * 1e9:.2f} ns, not near vdd/2")
+    if abs(value - ctx.vcm) > BIAS_TOLERANCE:
+        raise BenchError(f"{what}: VCM is {value:.4f} V at {at * 1e9:.2f} ns against {ctx.vcm:.4f} V at its "
+                         "operating point")
 
 
 # =============================================================================
@@ -606,6 +615,8 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
     ctx.report("bias_restart_ns", restart * 1e9, 4)
     ctx.report("bias_above_supply_mv", above * 1e3, 3)
     ctx.report("ibias_v2i_ua", enabled["i(vmv2i)"] * 1e6, 4)
+    ctx.vcm = enabled["v(vcm)"]
+    ctx.report("vcm_v", ctx.vcm, 4)
 
     # Coverage from every band's window edges
     standby = standby_point(ctx)

@@ -1007,7 +1007,7 @@ def start_in_lock(evidence):
 # Main
 # =============================================================================
 
-FIRST_BAND = {"tt": 3, "ss": 1, "ff": 8}
+FIRST_BAND = {"tt": 4, "ss": 1, "ff": 8}
 
 
 def first_band(corner):

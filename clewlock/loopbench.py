@@ -56,7 +56,9 @@ CORNER_STEPS  = {"ff": (1e-12, 2.5e-12, 25e-12)}
 EDGE_WINDOW   = (0.15e-9, 0.35e-9)
 
 # Start in lock
-START_OFFSET          = 25e-12
+# The whole deck's first error came 7.0 ps above the aim at ss (32.0 ps for
+# 25 ps), so the aim leaves room under the 30 ps limit.
+START_OFFSET          = 20e-12
 START_PHASE_LIMIT     = 30e-12
 START_FREQUENCY_LIMIT = 5e-4
 TUNE_FREQUENCY_LIMIT  = 4e-4

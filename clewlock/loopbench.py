@@ -588,6 +588,11 @@ class LockPoint:
 
 RESTART = 3e-9
 
+# The held deck's operating point failed at every stepping method with the
+# merged V-to-I (trouble at ref_clk) and converged once the reference chain,
+# low at time zero, was given its levels.
+REFERENCE_NODESET = ".nodeset v(ref_clk)=0 v(ref_n)={vdd} v(ref)=0"
+
 
 def start_sources(release):
     """Control ports as the logic holds them after standby exit, up to release.
@@ -656,7 +661,7 @@ cload3 clk270 0 20f
     # Operating point, filter held
     if operating is None:
         listing = ctx.folder / "held_op.txt"
-        held = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}"
+        held = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}\n{REFERENCE_NODESET}"
         ctx.run("held_op", ctx.deck("clewlock held deck, operating point",
                                     f"{circuit}{held}\n.control\nop\nprint all > {listing}\n.endc\n"))
         operating = read_listing(listing, ("vdd", "run", "cpp", "cpn", "vp", "vn", "xring.s0p"))
@@ -743,7 +748,7 @@ def settling_body(ctx, tuning, stop, operating=None):
         analysis = f".control\nop\nprint all > {listing}\n.endc"
         # An op command ignores .ic, and the idle pump leaves the filter's
         # difference free, so the outputs are held at the lock point.
-        start = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}"
+        start = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}\n{REFERENCE_NODESET}"
     else:
         oscillator = f"""nvco vp vn ring div_raw vss vcomodel
 * The start phase is written as a number, because a .param in this model

@@ -42,7 +42,7 @@ HOLD_CYCLES   = 10
 STATIC_LIMIT  = 25e-12
 JUDGED_ERROR  = 3e-12
 LIMIT_MINUTES = 30
-SETTLE_MARGIN = 1.4
+SETTLE_MARGIN = 1.2
 
 # Maximum steps
 # Twice these failed with timestep too small in the kit's reference inverters,

@@ -29,8 +29,8 @@ SEEDS      = tuple(range(1, 21))
 PHY_LOAD   = "20f"
 
 # Maximum steps
-# With run stepped from standby, the ff decks stopped with timestep too small
-# at 1.5 and 2.5 ps, and a 5 ps step stopped at tt at the bias enable. A run
+# The ff decks stop with timestep too small at the bias enable at 2.5 ps, and
+# the tt decks at 5 ps, so ff runs at FAST_STEP. A run at another corner
 # that stops so is run again once at FAST_STEP.
 STEP       = 2.5e-12
 FAST_STEP  = 1e-12
@@ -391,7 +391,7 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
 def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1, periods=None):
     """A sweep, run again with longer levels wherever a level ran short."""
     periods = periods or [guess(ctx, level.band, level.vd) for level in levels]
-    step = STEP
+    step = FAST_STEP if process(ctx) == "ff" else STEP
     for _ in range(ATTEMPTS):
         try:
             return sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed, step)

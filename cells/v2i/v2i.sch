@@ -9,7 +9,7 @@ T {bias sink input and tail reference} 60 -300 0 0 0.25 0.25 {}
 T {2+2 fin diode: two offsets average} 60 -120 0 0 0.15 0.15 {}
 T {4 fins: 1x copy to nbias} 460 -200 0 0 0.15 0.15 {}
 T {degenerated pair, each device repeated} 800 -300 0 0 0.25 0.25 {}
-T {7.5k per side: 15k between sources lowers the fine range to about 1.4 at ss} 920 150 0 0 0.15 0.15 {}
+T {7.5k per side: 15k between sources, fine range 1.33 at ss and 1.93 at ff} 920 150 0 0 0.15 0.15 {}
 T {16-fin tails: 2x Ibias per side} 1080 100 0 0 0.15 0.15 {}
 T {starve currents} 1600 -300 0 0 0.25 0.25 {}
 T {floor: 2x7 fins, 3.5x Ibias keeps the ring running at -0.2 V} 1600 -260 0 0 0.15 0.15 {}

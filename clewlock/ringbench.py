@@ -36,14 +36,15 @@ STEP       = 2.5e-12
 FAST_STEP  = 1e-12
 
 # Run timing
-# The ring starts from held stage nodes with the V-to-I already on, gives its
-# first edge within 0.2 ns and runs at its final period from the first one. A
-# full control step settles in about 0.4 ns and a period, a band step within
-# half a period. Each tap drives a div2, whose state makes alternate periods
-# differ by about 0.3%, so the gain levels hold two whole periods. The band
-# edges are read from half periods between complementary taps.
+# Every run starts from uic at the held standby point with the V-to-I on. The
+# ring gives its first edge within 0.2 ns, and a mismatch seed's period
+# settles within 0.3% in three periods as its bias moves to its own point.
+# A full control step settles in about 0.4 ns and a period, a band step
+# within half a period. Each tap drives a div2, whose state makes alternate
+# periods differ by about 0.3%, so the gain levels hold two whole periods.
+# The band edges are read from half periods between complementary taps.
 START_SETTLE     = 0.2e-9
-START_PERIODS    = 1.0
+START_PERIODS    = 3.0
 CONTROL_SETTLE   = 0.4e-9
 CONTROL_PERIODS  = 1.0
 BAND_PERIODS     = 0.4
@@ -138,19 +139,19 @@ def own_seed(header):
     return re.sub(r"(?im)^(\s*\.options?\b.*?)\bseed\s*=\s*\S+", r"\1", text)
 
 
-def oscillator(bits, control, outbufs=False, vdd=None):
+def oscillator(bits, control, outbufs=False, vdd=0.7, clamp=False):
     """Bias, V-to-I, ring and the loads that the top hangs on the taps.
 
-    With vdd given, run is high and the stage nodes are held by .ic at the
-    standby state while the operating point is found, so the bias and V-to-I
-    start at their running values and the ring starts at once. Without it,
-    run stays low and the deck is the standby state.
+    run is high. The stage nodes are held at their standby state by .ic
+    while the operating point is found, so the bias and V-to-I start at their
+    running values and the ring starts at once. With clamp, sources hold
+    them instead, for an operating point alone.
     """
-    if vdd is None:
-        start = ["vrun run 0 0"]
+    if clamp:
+        start = [f"vclamp{node} xring.{node} 0 {vdd * level:g}" for node, level in HELD.items()]
     else:
-        start = ["vrun run 0 {vdd}",
-                 " ".join([".ic"] + [f"v(xring.{node})={vdd * level:g}" for node, level in HELD.items()])]
+        start = [" ".join([".ic"] + [f"v(xring.{node})={vdd * level:g}" for node, level in HELD.items()])]
+    start.insert(0, "vrun run 0 {vdd}")
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -219,53 +220,49 @@ class Standby:
     voltages: dict
 
     def nodesets(self, outbufs=False):
-        """Nodeset lines for a deck, without the nets of loads that it lacks.
-
-        The V-to-I's nets are left out, because they sit at their off rails
-        in standby and the runs start with the V-to-I on.
-        """
+        """Nodeset lines for a deck, without the nets of loads that it lacks."""
         lines = []
         for name, value in self.voltages.items():
             if not outbufs and name.startswith(("xbuf", "clk", "cphy")):
                 continue
-            if name.startswith(("xv2i.", "n.xv2i.", "starve_", "ibias_v2i")):
-                continue
             lines.append(f".nodeset v({name})={value:.6g}")
         return "\n".join(lines)
 
+    def presets(self, outbufs=False):
+        """.ic lines for every node, supplies and enables included, for a run from uic."""
+        return "\n".join(line.replace(".nodeset", ".ic") for line in self.nodesets(outbufs).splitlines())
+
 
 def standby_point(ctx):
-    """Node voltages of the oscillator in standby, given to every run as nodesets.
+    """Node voltages of the oscillator held at its standby state with the V-to-I on.
 
-    Without them each run's operating point takes about 18 s of gmin and
-    source stepping at tt. The point is found once with the typical models,
-    where it converges in about 20 s, and scaled to the corner's supply. At
-    ff the corner's own models took over 80 s without an answer, so they are
-    tried only if the typical point fails.
+    Sources hold the stage nodes, so the point has one answer. It is found
+    first with the typical models, where it converges in about 5 s, and
+    scaled to the corner's supply, then at the corner from that guess. Every
+    run starts from it with uic, because mismatch seeds found their own
+    operating points only through gmin and source stepping, at about 30 s
+    each at tt.
     """
     listing = ctx.folder / "standby_point.txt"
-    body = "\n".join([oscillator(static_bits(0), differential([(0.0, 0.0)], ctx.vcm), outbufs=True),
-                      ".control", "op", f"print all > {listing}", ".endc"])
     pdk = os.environ.get("PDK_ROOT", "")
     typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
                          ".param res_scale=1", ".param cap_scale=1"]) + "\n"
-    for header, scale in ((typical, ctx.vdd / 0.7), (ctx.header, 1.0)):
+    guess = Standby({})
+    for header, vdd, scale in ((typical, 0.7, ctx.vdd / 0.7), (ctx.header, ctx.vdd, 1.0)):
+        body = "\n".join([oscillator(static_bits(0), differential([(0.0, 0.0)], ctx.vcm / scale), True, vdd, True),
+                          ".control", "op", f"print all > {listing}", ".endc"])
         own = Context(ctx.corner, ctx.vdd, ctx.params, ctx.folder, header, ctx.netlist)
         listing.unlink(missing_ok=True)
-        try:
-            ctx.run("standby_point", deck(own, "clewlock ring standby point", body))
-        except sim.SimulationError as error:
-            print(f"ring bench: standby point: {error}", file=sys.stderr)
-            continue
+        ctx.run("standby_point", deck(own, "clewlock ring standby point", body, nodesets=guess.nodesets(True)))
         voltages = {}
         for line in listing.read_text().splitlines():
             found = re.match(r"\s*([\w.\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if found and found.group(1) not in ("vdd", "vss"):
+            if found:
                 voltages[found.group(1).lower()] = float(found.group(2)) * scale
         if len(voltages) < 200:
             raise BenchError(f"the standby point {listing} holds {len(voltages)} node voltages")
-        return Standby(voltages)
-    raise BenchError("no operating point of the oscillator in standby, at the corner or at typical")
+        guess = Standby(voltages)
+    return guess
 
 
 # =============================================================================
@@ -349,11 +346,11 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
     body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows), ctx.vcm), outbufs, ctx.vdd),
-                      f".tran {step:.3e} {windows[-1][2]:.6e}",
+                      f".tran {step:.3e} {windows[-1][2]:.6e} uic",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
     _, cpu = ctx.run(name, deck(ctx, title, body, mismatch=mismatch, seed=seed,
-                                nodesets=standby.nodesets(outbufs)))
+                                nodesets=standby.presets(outbufs)))
     times, columns = measure.read_wrdata(wave, vectors)
     check_bias(ctx, times, columns["v(vcm)"], windows[0][1], name)
     edges = [measure.crossings(times, columns[tap], ctx.vdd / 2) for tap in taps]

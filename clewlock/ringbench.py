@@ -140,18 +140,15 @@ def own_seed(header):
 
 
 def oscillator(bits, control, outbufs=False, vdd=0.7, clamp=False):
-    """Bias, V-to-I, ring and the loads that the top hangs on the taps.
+    """Bias, V-to-I, ring and the loads that the top hangs on the taps, with run high.
 
-    run is high. The stage nodes are held at their standby state by .ic
-    while the operating point is found, so the bias and V-to-I start at their
-    running values and the ring starts at once. With clamp, sources hold
-    them instead, for an operating point alone.
+    With clamp, sources hold the stage nodes at their standby state, for the
+    operating point that every run starts from. Without them the ring runs
+    from its first step.
     """
+    start = ["vrun run 0 {vdd}"]
     if clamp:
-        start = [f"vclamp{node} xring.{node} 0 {vdd * level:g}" for node, level in HELD.items()]
-    else:
-        start = [" ".join([".ic"] + [f"v(xring.{node})={vdd * level:g}" for node, level in HELD.items()])]
-    start.insert(0, "vrun run 0 {vdd}")
+        start += [f"vclamp{node} xring.{node} 0 {vdd * level:g}" for node, level in HELD.items()]
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -338,7 +335,7 @@ def control_pwl(levels, windows, edge=50e-12):
 
 
 def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP):
-    """One run through the levels in turn. Each level's frequency comes from the taps' periods."""
+    """One run through the levels in turn, from uic at the standby point."""
     windows = schedule(levels, periods)
     taps = [f"v(ph{index})" for index in range(8)]
     clocks = [f"v(clk{index})" for index in range(4)] if outbufs else []
@@ -375,7 +372,7 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
             raise ShortRun(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed",
                            {len(levels) - 1: 1 / frequencies[-1]})
         result.quadrature = rows[-QUADRATURE_CYCLES:]
-    top = int(np.argmin([guess_period for guess_period in periods]))
+    top = int(np.argmin(periods))
     _, settled, stop = windows[top]
     half = measure.crossings(times, columns["v(half)"], ctx.vdd / 2)
     half = half[(half >= settled) & (half <= stop)]
@@ -480,15 +477,17 @@ def lock_gain(ctx, ranges, standby, target=TARGET):
         run = gain(ctx, band, vd, standby)
         points = [level.vd for level in run.levels]
         found, slope = measure.gain_at(points, run.frequencies, target, WINDOW)
-        tried[band] = (found, slope)
         if not min(points) - GAIN_STEP / 2 <= found <= max(points) + GAIN_STEP / 2:
             vd = found
             continue
+        tried[band] = (found, slope)
         neighbour = band + 1 if found < 0 else band - 1
         if abs(found) <= 0.1 or neighbour in tried or neighbour not in estimates:
             break
         vd = estimates[neighbour] + found - estimates[band]
         band = neighbour
+    if not tried:
+        raise BenchError(f"no gain run of {GAIN_RUNS} found {target / 1e9:g} GHz inside its own control points")
     band = min(tried, key=lambda key: abs(tried[key][0]))
     return band, *tried[band]
 

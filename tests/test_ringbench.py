@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from clewlock import measure
+from clewlock import measure, ringbench
 
 GHZ = 1e9
 
@@ -293,3 +293,36 @@ def test_half_periods_catch_an_uneven_duty():
 def test_half_periods_garbled_or_short_fail(edges, start, stop):
     with pytest.raises(measure.MeasureError):
         measure.half_period_frequency(edges, start, stop)
+
+
+# Bench plan
+
+def test_band_edges_step_the_control_once():
+    levels = ringbench.both_edges(list(range(8)))
+    assert [level.band for level in levels] == [*range(8), *reversed(range(8))]
+    assert [level.vd for level in levels] == [0.2] * 8 + [-0.2] * 8
+    assert levels[0].periods == ringbench.DIVIDER_PERIODS and not levels[0].halves
+    assert all(level.halves for level in levels[1:])
+    upper = ringbench.both_edges(list(range(8, 16)))
+    assert upper[0].halves and upper[0].band == 8
+
+
+def test_schedule_settles_each_change():
+    levels = [ringbench.Level(0, 0.2, 1.0), ringbench.Level(1, 0.2, 1.0), ringbench.Level(1, -0.2, 1.0)]
+    windows = ringbench.schedule(levels, [1e-10, 2e-10, 3e-10])
+    starts = [window[0] for window in windows]
+    assert starts == sorted(starts) and windows[0][0] == 0.0
+    assert windows[0][1] == pytest.approx(ringbench.START_SETTLE + ringbench.START_PERIODS * 1e-10)
+    assert windows[1][1] - windows[1][0] == pytest.approx(ringbench.BAND_PERIODS * 2e-10)
+    assert windows[2][1] - windows[2][0] == pytest.approx(ringbench.CONTROL_SETTLE + ringbench.CONTROL_PERIODS * 3e-10)
+    assert all(stop - settled == pytest.approx(period) for (_, settled, stop), period
+               in zip(windows, [1e-10, 2e-10, 3e-10]))
+
+
+def test_first_estimates_follow_the_curve():
+    # A band from 3 to 5 GHz meets 4 GHz at a share 0.5 ** (1 / 0.6) of the window.
+    estimates = ringbench.first_estimates({3: (3e9, 5e9), 4: (2.5e9, 3.9e9)}, 4e9)
+    assert list(estimates) == [3]
+    assert estimates[3] == pytest.approx(-0.2 + 0.4 * 0.5 ** (1 / ringbench.CURVE_POWER))
+    with pytest.raises(ringbench.BenchError):
+        ringbench.first_estimates({4: (2.5e9, 3.9e9)}, 4e9)

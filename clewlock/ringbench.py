@@ -56,9 +56,13 @@ CURVE_POWER      = 0.6
 ATTEMPTS         = 3
 
 # Quadrature runs
-# Each seed is measured over the last two whole cycles of clk0.
+# Each seed is measured over the last two whole cycles of clk0, within 2% of
+# 4.0 GHz. At a fixed control, seeds ran from 2.6 to 5.2 GHz at tt, so each
+# seed gets its own band and control in up to TUNE_RUNS runs.
 QUADRATURE_PERIODS = 3.1
 QUADRATURE_CYCLES  = 2
+TUNE_RUNS          = 4
+TUNE_TOLERANCE     = 0.02
 
 # Bias restart and check
 BIAS_TOLERANCE    = 5e-3
@@ -496,12 +500,48 @@ def lock_gain(ctx, ranges, standby, target=TARGET):
 # Quadrature
 # =============================================================================
 
-def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH):
+def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH, name=None):
     """Spacing errors of clk0 to clk270 through outgate, outbuf and the PHY load, one mismatch seed."""
     levels = [Level(band, vd, QUADRATURE_PERIODS)]
-    run = sweep_tries(ctx, f"quadrature_{seed}" if mismatch else "quadrature_nominal", levels, standby,
-                      outbufs=True, mismatch=mismatch, seed=seed, periods=[1 / TARGET])
-    return run.quadrature, run.frequencies[0], run.cpu
+    name = name or (f"quadrature_{seed}" if mismatch else "quadrature_nominal")
+    run = sweep_tries(ctx, name, levels, standby, outbufs=True, mismatch=mismatch, seed=seed, periods=[1 / TARGET])
+    return run.quadrature, run.frequencies[0]
+
+
+@dataclass
+class Seed:
+    seed: int
+    band: int
+    vd: float
+    frequency: float
+    rows: np.ndarray
+    runs: int
+
+
+def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
+    """Quadrature of one seed with its own band and control for 4.0 GHz, as the loop would lock it.
+
+    The seed's master mirrors move every stage's current together, so its
+    curves are taken as the nominal ones scaled by the frequency found at
+    the nominal lock point, and the band and control are chosen again from
+    them. Later runs correct the control by the nominal gain so scaled.
+    """
+    rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_1")
+    for run in range(2, TUNE_RUNS + 1):
+        if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
+            return Seed(seed, band, vd, frequency, rows, run - 1)
+        if run == 2:
+            scale = frequency / TARGET
+            estimates = first_estimates({key: (low * scale, high * scale) for key, (low, high) in ranges.items()})
+            band = min(estimates, key=lambda key: abs(estimates[key]))
+            vd = estimates[band]
+        else:
+            vd = float(np.clip(vd + (TARGET - frequency) / (kvco * frequency / TARGET), *WINDOW))
+        rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_{run}")
+    if abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
+        raise BenchError(f"seed {seed}: {frequency / 1e9:.4f} GHz after {TUNE_RUNS} runs, band {band} at "
+                         f"{vd * 1e3:+.1f} mV")
+    return Seed(seed, band, vd, frequency, rows, TUNE_RUNS)
 
 
 # =============================================================================
@@ -634,7 +674,7 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
     ctx.report("kvco_ghz_per_v", kvco / 1e9, 4)
 
     # Quadrature, nominal and over the seeds
-    nominal, frequency, _ = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
+    nominal, frequency = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
     ctx.report("quadrature_ghz", frequency / 1e9, 5)
     ctx.report("quadrature_systematic_deg", abs(measure.worst(nominal.ravel())), 4)
     if not quick:
@@ -642,11 +682,13 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
               f"{' '.join(map(str, seeds))}", flush=True)
         ctx.report("mismatch_sigma_mv", MISMATCH * 1e3, 3)
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            rows = list(pool.map(lambda seed: quadrature(ctx, band, vd, seed, standby)[0], seeds))
-        worst_by_seed = [measure.worst(seed_rows.ravel()) for seed_rows in rows]
-        for seed, value in zip(seeds, worst_by_seed):
-            print(f"quadrature_seed{seed}_deg = {value:.4f}")
-        spacing = np.concatenate([seed_rows.ravel() for seed_rows in rows])
+            found = list(pool.map(lambda seed: tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby), seeds))
+        worst_by_seed = [measure.worst(result.rows.ravel()) for result in found]
+        for result, value in zip(found, worst_by_seed):
+            ctx.report(f"quadrature_seed{result.seed}_deg", value, 4)
+            print(f"ring bench: seed {result.seed} band {result.band} at {result.vd * 1e3:+.1f} mV, "
+                  f"{result.frequency / 1e9:.4f} GHz, {result.runs} runs", flush=True)
+        spacing = np.concatenate([result.rows.ravel() for result in found])
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
         ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 

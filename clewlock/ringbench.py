@@ -371,7 +371,8 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     if outbufs:
         _, settled, stop = windows[-1]
         found = [measure.crossings(times, columns[clock], ctx.vdd / 2) for clock in clocks]
-        rows = measure.quadrature_errors([rising[(rising >= settled) & (rising <= stop)] for rising in found])
+        found = [rising[(rising >= settled) & (rising <= stop)] for rising in found]
+        rows = measure.quadrature_errors(found) if found[0].size >= 2 else np.zeros((0, 4))
         if rows.shape[0] < QUADRATURE_CYCLES:
             raise ShortRun(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed",
                            {len(levels) - 1: 1 / frequencies[-1]})

@@ -57,11 +57,12 @@ ATTEMPTS         = 3
 
 # Quadrature runs
 # Each seed is measured over the last two whole cycles of clk0, within 2% of
-# 4.0 GHz. At a fixed control, seeds ran from 2.6 to 5.2 GHz at tt, so each
-# seed gets its own band and control in up to TUNE_RUNS runs.
+# 4.0 GHz. At the nominal lock point seeds ran from 2.3 to 5.2 GHz at tt, and
+# their curves moved along the control as well as in frequency, so each seed
+# gets its own band and control in up to TUNE_RUNS runs.
 QUADRATURE_PERIODS = 3.1
 QUADRATURE_CYCLES  = 2
-TUNE_RUNS          = 4
+TUNE_RUNS          = 7
 TUNE_TOLERANCE     = 0.02
 
 # Bias restart and check
@@ -522,23 +523,32 @@ class Seed:
 def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
     """Quadrature of one seed with its own band and control for 4.0 GHz, as the loop would lock it.
 
-    The seed's master mirrors move every stage's current together, so its
-    curves are taken as the nominal ones scaled by the frequency found at
-    the nominal lock point, and the band and control are chosen again from
-    them. Later runs correct the control by the nominal gain so scaled.
+    The control moves by the nominal gain at first and by the secant of the
+    band's last two runs after that. A band that cannot reach 4.0 GHz inside
+    the window is left for the band that the nominal ranges, scaled by the
+    frequency found at the window edge, place nearest mid-window.
     """
     rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_1")
+    history = [(band, vd, frequency)]
     for run in range(2, TUNE_RUNS + 1):
         if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
             return Seed(seed, band, vd, frequency, rows, run - 1)
-        if run == 2:
-            scale = frequency / TARGET
-            estimates = first_estimates({key: (low * scale, high * scale) for key, (low, high) in ranges.items()})
+        slope = kvco
+        same = [(point, found) for key, point, found in history if key == band]
+        if len(same) >= 2 and same[-1][0] != same[-2][0]:
+            secant = (same[-1][1] - same[-2][1]) / (same[-1][0] - same[-2][0])
+            slope = secant if secant > 0 else kvco
+        wanted = vd + (TARGET - frequency) / slope
+        if vd in WINDOW and (wanted - vd) * vd > 0:
+            scale = frequency / ranges[band][WINDOW.index(vd)]
+            estimates = first_estimates({key: (low * scale, high * scale) for key, (low, high) in ranges.items()
+                                         if key != band})
             band = min(estimates, key=lambda key: abs(estimates[key]))
             vd = estimates[band]
         else:
-            vd = float(np.clip(vd + (TARGET - frequency) / (kvco * frequency / TARGET), *WINDOW))
+            vd = float(np.clip(wanted, *WINDOW))
         rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_{run}")
+        history.append((band, vd, frequency))
     if abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
         raise BenchError(f"seed {seed}: {frequency / 1e9:.4f} GHz after {TUNE_RUNS} runs, band {band} at "
                          f"{vd * 1e3:+.1f} mV")

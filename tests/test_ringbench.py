@@ -326,3 +326,31 @@ def test_first_estimates_follow_the_curve():
     assert estimates[3] == pytest.approx(-0.2 + 0.4 * 0.5 ** (1 / ringbench.CURVE_POWER))
     with pytest.raises(ringbench.BenchError):
         ringbench.first_estimates({4: (2.5e9, 3.9e9)}, 4e9)
+
+
+# Seed tuning
+
+def fake_ring(offset, scale):
+    """A seed whose curves are the nominal ones moved along the control and scaled in frequency."""
+    def quadrature(ctx, band, vd, seed, standby, mismatch=ringbench.MISMATCH, name=None):
+        frequency = scale * 4e9 * 1.12 ** (4 - band) * (1 + 1.2 * (vd - offset))
+        return np.zeros((2, 4)), frequency
+    return quadrature
+
+
+def fake_ranges():
+    return {band: (4e9 * 1.12 ** (4 - band) * 0.76, 4e9 * 1.12 ** (4 - band) * 1.24) for band in range(16)}
+
+
+@pytest.mark.parametrize("offset, scale", [(0.0, 1.0), (0.1, 0.8), (-0.15, 1.25), (0.25, 0.75), (-0.1, 1.6)])
+def test_seed_is_tuned_to_the_target(monkeypatch, offset, scale):
+    monkeypatch.setattr(ringbench, "quadrature", fake_ring(offset, scale))
+    result = ringbench.tuned_quadrature(None, 9, fake_ranges(), 4, 0.0, 4.8e9, None)
+    assert result.frequency == pytest.approx(4e9, rel=ringbench.TUNE_TOLERANCE)
+    assert ringbench.WINDOW[0] <= result.vd <= ringbench.WINDOW[1]
+
+
+def test_seed_out_of_reach_fails(monkeypatch):
+    monkeypatch.setattr(ringbench, "quadrature", fake_ring(0.0, 0.2))
+    with pytest.raises(ringbench.BenchError):
+        ringbench.tuned_quadrature(None, 9, fake_ranges(), 4, 0.0, 4.8e9, None)

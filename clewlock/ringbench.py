@@ -29,21 +29,22 @@ SEEDS      = tuple(range(1, 21))
 PHY_LOAD   = "20f"
 
 # Maximum steps
-# With run stepped from standby, the ff decks stopped with timestep too small
-# at 1.5 and 2.5 ps, and a 5 ps step stopped at tt at the bias enable. A run
+# The ff decks stop with timestep too small at the bias enable at 2.5 ps, and
+# the tt decks at 5 ps, so ff runs at FAST_STEP. A run at another corner
 # that stops so is run again once at FAST_STEP.
 STEP       = 2.5e-12
 FAST_STEP  = 1e-12
 
 # Run timing
-# The ring starts from held stage nodes with the V-to-I already on, gives its
-# first edge within 0.2 ns and runs at its final period from the first one. A
-# full control step settles in about 0.4 ns and a period, a band step within
-# half a period. Each tap drives a div2, whose state makes alternate periods
-# differ by about 0.3%, so the gain levels hold two whole periods. The band
-# edges are read from half periods between complementary taps.
+# Every run starts from uic at the held standby point with the V-to-I on. The
+# ring gives its first edge within 0.2 ns, and a mismatch seed's period
+# settles within 0.3% in three periods as its bias moves to its own point.
+# A full control step settles in about 0.4 ns and a period, a band step
+# within half a period. Each tap drives a div2, whose state makes alternate
+# periods differ by about 0.3%, so the gain levels hold two whole periods.
+# The band edges are read from half periods between complementary taps.
 START_SETTLE     = 0.2e-9
-START_PERIODS    = 1.0
+START_PERIODS    = 3.0
 CONTROL_SETTLE   = 0.4e-9
 CONTROL_PERIODS  = 1.0
 BAND_PERIODS     = 0.4
@@ -55,9 +56,14 @@ CURVE_POWER      = 0.6
 ATTEMPTS         = 3
 
 # Quadrature runs
-# Each seed is measured over the last two whole cycles of clk0.
+# Each seed is measured over the last two whole cycles of clk0, within 2% of
+# 4.0 GHz. At the nominal lock point seeds ran from 2.3 to 5.2 GHz at tt, and
+# their curves moved along the control as well as in frequency, so each seed
+# gets its own band and control in up to TUNE_RUNS runs.
 QUADRATURE_PERIODS = 3.1
 QUADRATURE_CYCLES  = 2
+TUNE_RUNS          = 7
+TUNE_TOLERANCE     = 0.02
 
 # Bias restart and check
 BIAS_TOLERANCE    = 5e-3
@@ -138,19 +144,16 @@ def own_seed(header):
     return re.sub(r"(?im)^(\s*\.options?\b.*?)\bseed\s*=\s*\S+", r"\1", text)
 
 
-def oscillator(bits, control, outbufs=False, vdd=None):
-    """Bias, V-to-I, ring and the loads that the top hangs on the taps.
+def oscillator(bits, control, outbufs=False, vdd=0.7, clamp=False):
+    """Bias, V-to-I, ring and the loads that the top hangs on the taps, with run high.
 
-    With vdd given, run is high and the stage nodes are held by .ic at the
-    standby state while the operating point is found, so the bias and V-to-I
-    start at their running values and the ring starts at once. Without it,
-    run stays low and the deck is the standby state.
+    With clamp, sources hold the stage nodes at their standby state, for the
+    operating point that every run starts from. Without them the ring runs
+    from its first step.
     """
-    if vdd is None:
-        start = ["vrun run 0 0"]
-    else:
-        start = ["vrun run 0 {vdd}",
-                 " ".join([".ic"] + [f"v(xring.{node})={vdd * level:g}" for node, level in HELD.items()])]
+    start = ["vrun run 0 {vdd}"]
+    if clamp:
+        start += [f"vclamp{node} xring.{node} 0 {vdd * level:g}" for node, level in HELD.items()]
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -219,53 +222,49 @@ class Standby:
     voltages: dict
 
     def nodesets(self, outbufs=False):
-        """Nodeset lines for a deck, without the nets of loads that it lacks.
-
-        The V-to-I's nets are left out, because they sit at their off rails
-        in standby and the runs start with the V-to-I on.
-        """
+        """Nodeset lines for a deck, without the nets of loads that it lacks."""
         lines = []
         for name, value in self.voltages.items():
             if not outbufs and name.startswith(("xbuf", "clk", "cphy")):
                 continue
-            if name.startswith(("xv2i.", "n.xv2i.", "starve_", "ibias_v2i")):
-                continue
             lines.append(f".nodeset v({name})={value:.6g}")
         return "\n".join(lines)
 
+    def presets(self, outbufs=False):
+        """.ic lines for every node, supplies and enables included, for a run from uic."""
+        return "\n".join(line.replace(".nodeset", ".ic") for line in self.nodesets(outbufs).splitlines())
+
 
 def standby_point(ctx):
-    """Node voltages of the oscillator in standby, given to every run as nodesets.
+    """Node voltages of the oscillator held at its standby state with the V-to-I on.
 
-    Without them each run's operating point takes about 18 s of gmin and
-    source stepping at tt. The point is found once with the typical models,
-    where it converges in about 20 s, and scaled to the corner's supply. At
-    ff the corner's own models took over 80 s without an answer, so they are
-    tried only if the typical point fails.
+    Sources hold the stage nodes, so the point has one answer. It is found
+    first with the typical models, where it converges in about 5 s, and
+    scaled to the corner's supply, then at the corner from that guess. Every
+    run starts from it with uic, because mismatch seeds found their own
+    operating points only through gmin and source stepping, at about 30 s
+    each at tt.
     """
     listing = ctx.folder / "standby_point.txt"
-    body = "\n".join([oscillator(static_bits(0), differential([(0.0, 0.0)], ctx.vcm), outbufs=True),
-                      ".control", "op", f"print all > {listing}", ".endc"])
     pdk = os.environ.get("PDK_ROOT", "")
     typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
                          ".param res_scale=1", ".param cap_scale=1"]) + "\n"
-    for header, scale in ((typical, ctx.vdd / 0.7), (ctx.header, 1.0)):
+    guess = Standby({})
+    for header, vdd, scale in ((typical, 0.7, ctx.vdd / 0.7), (ctx.header, ctx.vdd, 1.0)):
+        body = "\n".join([oscillator(static_bits(0), differential([(0.0, 0.0)], ctx.vcm / scale), True, vdd, True),
+                          ".control", "op", f"print all > {listing}", ".endc"])
         own = Context(ctx.corner, ctx.vdd, ctx.params, ctx.folder, header, ctx.netlist)
         listing.unlink(missing_ok=True)
-        try:
-            ctx.run("standby_point", deck(own, "clewlock ring standby point", body))
-        except sim.SimulationError as error:
-            print(f"ring bench: standby point: {error}", file=sys.stderr)
-            continue
+        ctx.run("standby_point", deck(own, "clewlock ring standby point", body, nodesets=guess.nodesets(True)))
         voltages = {}
         for line in listing.read_text().splitlines():
             found = re.match(r"\s*([\w.\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if found and found.group(1) not in ("vdd", "vss"):
+            if found:
                 voltages[found.group(1).lower()] = float(found.group(2)) * scale
         if len(voltages) < 200:
             raise BenchError(f"the standby point {listing} holds {len(voltages)} node voltages")
-        return Standby(voltages)
-    raise BenchError("no operating point of the oscillator in standby, at the corner or at typical")
+        guess = Standby(voltages)
+    return guess
 
 
 # =============================================================================
@@ -341,7 +340,7 @@ def control_pwl(levels, windows, edge=50e-12):
 
 
 def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP):
-    """One run through the levels in turn. Each level's frequency comes from the taps' periods."""
+    """One run through the levels in turn, from uic at the standby point."""
     windows = schedule(levels, periods)
     taps = [f"v(ph{index})" for index in range(8)]
     clocks = [f"v(clk{index})" for index in range(4)] if outbufs else []
@@ -349,11 +348,11 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
     body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows), ctx.vcm), outbufs, ctx.vdd),
-                      f".tran {step:.3e} {windows[-1][2]:.6e}",
+                      f".tran {step:.3e} {windows[-1][2]:.6e} uic",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
     _, cpu = ctx.run(name, deck(ctx, title, body, mismatch=mismatch, seed=seed,
-                                nodesets=standby.nodesets(outbufs)))
+                                nodesets=standby.presets(outbufs)))
     times, columns = measure.read_wrdata(wave, vectors)
     check_bias(ctx, times, columns["v(vcm)"], windows[0][1], name)
     edges = [measure.crossings(times, columns[tap], ctx.vdd / 2) for tap in taps]
@@ -373,12 +372,13 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     if outbufs:
         _, settled, stop = windows[-1]
         found = [measure.crossings(times, columns[clock], ctx.vdd / 2) for clock in clocks]
-        rows = measure.quadrature_errors([rising[(rising >= settled) & (rising <= stop)] for rising in found])
+        found = [rising[(rising >= settled) & (rising <= stop)] for rising in found]
+        rows = measure.quadrature_errors(found) if found[0].size >= 2 else np.zeros((0, 4))
         if rows.shape[0] < QUADRATURE_CYCLES:
             raise ShortRun(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed",
                            {len(levels) - 1: 1 / frequencies[-1]})
         result.quadrature = rows[-QUADRATURE_CYCLES:]
-    top = int(np.argmin([guess_period for guess_period in periods]))
+    top = int(np.argmin(periods))
     _, settled, stop = windows[top]
     half = measure.crossings(times, columns["v(half)"], ctx.vdd / 2)
     half = half[(half >= settled) & (half <= stop)]
@@ -391,7 +391,7 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
 def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1, periods=None):
     """A sweep, run again with longer levels wherever a level ran short."""
     periods = periods or [guess(ctx, level.band, level.vd) for level in levels]
-    step = STEP
+    step = FAST_STEP if process(ctx) == "ff" else STEP
     for _ in range(ATTEMPTS):
         try:
             return sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed, step)
@@ -483,15 +483,17 @@ def lock_gain(ctx, ranges, standby, target=TARGET):
         run = gain(ctx, band, vd, standby)
         points = [level.vd for level in run.levels]
         found, slope = measure.gain_at(points, run.frequencies, target, WINDOW)
-        tried[band] = (found, slope)
         if not min(points) - GAIN_STEP / 2 <= found <= max(points) + GAIN_STEP / 2:
             vd = found
             continue
+        tried[band] = (found, slope)
         neighbour = band + 1 if found < 0 else band - 1
         if abs(found) <= 0.1 or neighbour in tried or neighbour not in estimates:
             break
         vd = estimates[neighbour] + found - estimates[band]
         band = neighbour
+    if not tried:
+        raise BenchError(f"no gain run of {GAIN_RUNS} found {target / 1e9:g} GHz inside its own control points")
     band = min(tried, key=lambda key: abs(tried[key][0]))
     return band, *tried[band]
 
@@ -500,12 +502,57 @@ def lock_gain(ctx, ranges, standby, target=TARGET):
 # Quadrature
 # =============================================================================
 
-def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH):
+def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH, name=None):
     """Spacing errors of clk0 to clk270 through outgate, outbuf and the PHY load, one mismatch seed."""
     levels = [Level(band, vd, QUADRATURE_PERIODS)]
-    run = sweep_tries(ctx, f"quadrature_{seed}" if mismatch else "quadrature_nominal", levels, standby,
-                      outbufs=True, mismatch=mismatch, seed=seed, periods=[1 / TARGET])
-    return run.quadrature, run.frequencies[0], run.cpu
+    name = name or (f"quadrature_{seed}" if mismatch else "quadrature_nominal")
+    run = sweep_tries(ctx, name, levels, standby, outbufs=True, mismatch=mismatch, seed=seed, periods=[1 / TARGET])
+    return run.quadrature, run.frequencies[0]
+
+
+@dataclass
+class Seed:
+    seed: int
+    band: int
+    vd: float
+    frequency: float
+    rows: np.ndarray
+    runs: int
+
+
+def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
+    """Quadrature of one seed with its own band and control for 4.0 GHz, as the loop would lock it.
+
+    The control moves by the nominal gain at first and by the secant of the
+    band's last two runs after that. A band that cannot reach 4.0 GHz inside
+    the window is left for the band that the nominal ranges, scaled by the
+    frequency found at the window edge, place nearest mid-window.
+    """
+    rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_1")
+    history = [(band, vd, frequency)]
+    for run in range(2, TUNE_RUNS + 1):
+        if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
+            return Seed(seed, band, vd, frequency, rows, run - 1)
+        slope = kvco
+        same = [(point, found) for key, point, found in history if key == band]
+        if len(same) >= 2 and same[-1][0] != same[-2][0]:
+            secant = (same[-1][1] - same[-2][1]) / (same[-1][0] - same[-2][0])
+            slope = secant if secant > 0 else kvco
+        wanted = vd + (TARGET - frequency) / slope
+        if vd in WINDOW and (wanted - vd) * vd > 0:
+            scale = frequency / ranges[band][WINDOW.index(vd)]
+            estimates = first_estimates({key: (low * scale, high * scale) for key, (low, high) in ranges.items()
+                                         if key != band})
+            band = min(estimates, key=lambda key: abs(estimates[key]))
+            vd = estimates[band]
+        else:
+            vd = float(np.clip(wanted, *WINDOW))
+        rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_{run}")
+        history.append((band, vd, frequency))
+    if abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
+        raise BenchError(f"seed {seed}: {frequency / 1e9:.4f} GHz after {TUNE_RUNS} runs, band {band} at "
+                         f"{vd * 1e3:+.1f} mV")
+    return Seed(seed, band, vd, frequency, rows, TUNE_RUNS)
 
 
 # =============================================================================
@@ -638,7 +685,7 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
     ctx.report("kvco_ghz_per_v", kvco / 1e9, 4)
 
     # Quadrature, nominal and over the seeds
-    nominal, frequency, _ = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
+    nominal, frequency = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
     ctx.report("quadrature_ghz", frequency / 1e9, 5)
     ctx.report("quadrature_systematic_deg", abs(measure.worst(nominal.ravel())), 4)
     if not quick:
@@ -646,11 +693,13 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
               f"{' '.join(map(str, seeds))}", flush=True)
         ctx.report("mismatch_sigma_mv", MISMATCH * 1e3, 3)
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            rows = list(pool.map(lambda seed: quadrature(ctx, band, vd, seed, standby)[0], seeds))
-        worst_by_seed = [measure.worst(seed_rows.ravel()) for seed_rows in rows]
-        for seed, value in zip(seeds, worst_by_seed):
-            print(f"quadrature_seed{seed}_deg = {value:.4f}")
-        spacing = np.concatenate([seed_rows.ravel() for seed_rows in rows])
+            found = list(pool.map(lambda seed: tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby), seeds))
+        worst_by_seed = [measure.worst(result.rows.ravel()) for result in found]
+        for result, value in zip(found, worst_by_seed):
+            ctx.report(f"quadrature_seed{result.seed}_deg", value, 4)
+            print(f"ring bench: seed {result.seed} band {result.band} at {result.vd * 1e3:+.1f} mV, "
+                  f"{result.frequency / 1e9:.4f} GHz, {result.runs} runs", flush=True)
+        spacing = np.concatenate([result.rows.ravel() for result in found])
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
         ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 

@@ -38,8 +38,8 @@ QUALIFY = 16
 WINDOW_EDGE = 0.2
 MAX_STEP = 200e-12
 
-# Design values used where no transistor cell exists yet
-DESIGN_WINDOW = 40e-12
+# Phase offset of the detector run's second and third cycles
+DETECTOR_OFFSET = 300e-12
 
 # Hold leakage seeds, 15 mV sigma on every transistor
 SEEDS = range(1, 11)
@@ -86,7 +86,7 @@ class Bench:
 
     def report(self, name, value, digits=6):
         self.figures[name] = value
-        print(f"model.{name} = {value:.{digits}g}", flush=True)
+        print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 def subckt_ports(name):
@@ -342,38 +342,67 @@ print held_p held_n
     return worst
 
 
-def reset_time(bench):
-    """Reset on-time of the transistor detector, from its widths at zero phase."""
-    body = """
+def detector(bench):
+    """Reset on-time of the transistor detector and lockdet's window, from one run.
+
+    The first reference cycle is aligned and gives the on-time. In the second
+    the divided edge comes DETECTOR_OFFSET late and in the third as much early.
+    lockdet flags UP once its delayed copy rises before DN has switched off
+    the gate, so the phase error that it passes is the delay of the UP line
+    less the delay of DN into that gate, and the same for DN. The narrower
+    side is taken.
+    """
+    late, early = 2e-9 + DETECTOR_OFFSET, 3e-9 - DETECTOR_OFFSET
+    divided = " ".join(f"{edge - 12.5e-12:.4e} 0 {edge + 12.5e-12:.4e} {{vdd}} "
+                       f"{edge + 0.2e-9 - 12.5e-12:.4e} {{vdd}} {edge + 0.2e-9 + 12.5e-12:.4e} 0"
+                       for edge in (1e-9, late, early))
+    body = f"""
 .option rshunt=1e10
-vhi hi 0 {vdd}
-vdd vdd 0 {vdd}
-vref refraw 0 pulse(0 {vdd} 1n 25p 25p 2n 4n)
-vdiv divraw 0 pulse(0 {vdd} 1n 25p 25p 2n 4n)
+vhi hi 0 {{vdd}}
+vdd vdd 0 {{vdd}}
+vref refraw 0 pulse(0 {{vdd}} 1n 25p 25p 0.5n 1n)
+vdiv divraw 0 pwl(0 0 {divided})
 xref1 0 hi refraw refb INVx1_ASAP7_75t_L
 xref2 0 hi refb ref INVx2_ASAP7_75t_L
 xdiv1 0 hi divraw divb INVx1_ASAP7_75t_L
 xdiv2 0 hi divb div INVx2_ASAP7_75t_L
-vclr clear 0 pwl(0 {vdd} 500p {vdd} 525p 0)
+vclr clear 0 pwl(0 {{vdd}} 500p {{vdd}} 525p 0)
 xdut ref div clear up upb dn dnb vdd 0 pfd
+xlock up dn ref clear slip vdd 0 lockdet
+* The pump's drivers as loads
 xlup 0 hi up upload INVx2_ASAP7_75t_L
 xlupb 0 hi upb upbload INVx2_ASAP7_75t_L
 xldn 0 hi dn dnload INVx2_ASAP7_75t_L
 xldnb 0 hi dnb dnbload INVx2_ASAP7_75t_L
-.tran 1p 1.8n 0 1p
-.meas tran up_width trig v(up) val={vdd/2} rise=1 targ v(up) val={vdd/2} fall=1
-.meas tran dn_width trig v(dn) val={vdd/2} rise=1 targ v(dn) val={vdd/2} fall=1
+.tran 1p 3.5n 0 1p
+.meas tran up_width trig v(up) val={{vdd/2}} rise=1 targ v(up) val={{vdd/2}} fall=1
+.meas tran dn_width trig v(dn) val={{vdd/2}} rise=1 targ v(dn) val={{vdd/2}} fall=1
+.meas tran up_line trig v(up) val={{vdd/2}} rise=1 td=1.8n targ v(xlock.upd) val={{vdd/2}} rise=1 td=1.8n
+.meas tran dn_gate trig v(dn) val={{vdd/2}} rise=1 td=2.2n targ v(xlock.wd1) val={{vdd/2}} fall=1 td=2.2n
+.meas tran dn_line trig v(dn) val={{vdd/2}} rise=1 td=2.6n targ v(xlock.dnd) val={{vdd/2}} rise=1 td=2.6n
+.meas tran up_gate trig v(up) val={{vdd/2}} rise=1 td=2.9n targ v(xlock.wu1) val={{vdd/2}} fall=1 td=2.9n
 """
-    log = bench.run("pfd_reset", bench.deck("clewlock detector reset on-time", body))
-    up, dn = op_values(log, ["up_width", "dn_width"])
-    return (up + dn) / 2
+    log = bench.run("detector", bench.deck("clewlock detector on-time and lockdet window", body))
+    return detector_figures(sim.values(log))
 
 
-def lockdet_window(bench):
-    """lockdet's window W, or None while the netlist has no lockdet cell."""
-    if not re.search(r"(?im)^\.subckt\s+lockdet\s", Path(bench.ctx.netlist).read_text()):
-        return None
-    raise BenchError("a lockdet cell is present but this bench cannot measure its window yet")
+DETECTOR_MEASURES = ("up_width", "dn_width", "up_line", "dn_gate", "dn_line", "up_gate")
+
+
+def detector_figures(found):
+    """On-time and window from the detector run's measures."""
+    missing = [name for name in DETECTOR_MEASURES if name not in found]
+    if missing:
+        raise BenchError(f"the detector run gave no {', '.join(missing)}")
+    up, dn, up_line, dn_gate, dn_line, up_gate = (found[name] for name in DETECTOR_MEASURES)
+    ton = (up + dn) / 2
+    if not 0 < ton < DETECTOR_OFFSET:
+        raise BenchError(f"the detector's on-time of {ton * 1e12:.1f} ps is not a reset pulse")
+    window = min(up_line - dn_gate, dn_line - up_gate)
+    if not 0 < window < DETECTOR_OFFSET:
+        raise BenchError(f"lockdet's window of {window * 1e12:.1f} ps is outside 0 to "
+                         f"{DETECTOR_OFFSET * 1e12:.0f} ps")
+    return ton, window
 
 
 # =============================================================================
@@ -496,9 +525,14 @@ wrdata {wave} {" ".join(f"v({name})" for name in RECORD)}
 def relock_run(bench, top, library):
     stop = STANDBY_ENTRY + STANDBY + AFTER_EXIT
     body, wave = relock_deck(bench, top, library, stop)
+    # Gear, not trap. Where a bridge's ramp starts a few fs from a corner of
+    # the reference, the step falls to femtoseconds, trap turns the rounding
+    # of the 100 pF filter nodes into undamped current noise, and the step
+    # then stays at its floor (2e-21 s) for good. The model holds no LC or
+    # transistor node that gear would damp, only RC and the phase integrator.
     header = bench.ctx.header
     deck = "\n".join(["clewlock model, relock after standby", header, ".param cwire=0.15f",
-                      ".param mismatch=0", ".option method=trap", body, ".end", ""])
+                      ".param mismatch=0", ".option method=gear", body, ".end", ""])
     bench.run("relock", deck)
     return read_record(wave)
 
@@ -592,11 +626,8 @@ def bench_run(bench):
     bench.report("icp_up_ua", icp_up * 1e6)
     bench.report("icp_dn_ua", icp_dn * 1e6)
     bench.report("icp_mismatch_pct", 100 * (icp_up - icp_dn) / ((icp_up + icp_dn) / 2))
-    ton = reset_time(bench)
+    ton, window = detector(bench)
     bench.report("reset_time_ps", ton * 1e12)
-    window = lockdet_window(bench)
-    bench.report("window_measured", int(window is not None))
-    window = DESIGN_WINDOW if window is None else window
     bench.report("window_ps", window * 1e12)
     leak = hold_leakage(bench, ring.lock_vd)
     bench.report("hold_leak_na", leak * 1e9)

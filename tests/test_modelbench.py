@@ -137,6 +137,34 @@ def test_restart_time_needs_a_settled_frequency():
         modelbench.restart_time(middle, frequency, 0.2e-9, 4e-9, 5e-9)
 
 
+# Detector
+
+DETECTOR = {"up_width": 70e-12, "dn_width": 86e-12, "up_line": 27.5e-12, "dn_gate": 8.5e-12,
+            "dn_line": 30e-12, "up_gate": 8.5e-12}
+
+
+def test_detector_figures_of_known_delays():
+    ton, window = modelbench.detector_figures(DETECTOR)
+    assert ton == pytest.approx(78e-12)
+    assert window == pytest.approx(19e-12)
+
+
+def test_detector_takes_the_narrower_side_in_both_orders():
+    swapped = {**DETECTOR, "up_line": 30e-12, "dn_line": 27.5e-12}
+    assert modelbench.detector_figures(swapped)[1] == pytest.approx(19e-12)
+    wide = {**DETECTOR, "up_line": 50e-12, "dn_line": 45e-12}
+    assert modelbench.detector_figures(wide)[1] == pytest.approx(36.5e-12)
+
+
+def test_detector_with_a_missing_or_garbled_measure_fails():
+    with pytest.raises(modelbench.BenchError, match="no up_gate"):
+        modelbench.detector_figures({name: value for name, value in DETECTOR.items() if name != "up_gate"})
+    with pytest.raises(modelbench.BenchError, match="window"):
+        modelbench.detector_figures({**DETECTOR, "up_line": 5e-12})
+    with pytest.raises(modelbench.BenchError, match="on-time"):
+        modelbench.detector_figures({**DETECTOR, "up_width": -70e-12, "dn_width": -86e-12})
+
+
 # Fit and wiring
 
 def test_lock_point_of_a_curve():

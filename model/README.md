@@ -37,7 +37,29 @@ The subcircuit's parameters are listed below with their defaults. The band curve
 
 clk0 to clk270 run at the ring rate by default. The model bench's standby run sets outdiv = N, so the outputs there carry the divided phase, because the gate outputs then do not limit the time step. Only the time of the locked flag is taken from that run. The divider and detector always run from the full-rate ring.
 
-## 4. Speed
+## 4. Fit at the corner
+
+The model bench (clewlock/modelbench.py) measures the blocks at its corner and fits the model to them. Each measurement is the shortest run that gives its parameter, as the table shows.
+
+| Parameter | Run | Length |
+|---|---|---|
+| Band curve f0, kvco, k2 of the chosen band | ring, V-to-I, bias and the top's tap loads, control ramped over ±0.15 V | 8.5 ns, one band (more only when the first misses 4.0 GHz) |
+| restart_tau | sum of the ring's restart from run and the V-to-I current's 63% time after the bias enable | the ring run above, and 300 ns of bias and V-to-I |
+| icp_up, icp_dn | operating points of the pump with its outputs held at the lock point | 3 operating points |
+| ton, window | pfd and lockdet from kit inverters, three reference cycles at 1 GHz (aligned, 300 ps late, 300 ps early) | 3.5 ns |
+| ileak | held pump at the lock point, worst of seeds 1 to 10 at 15 mV sigma | 10 operating points |
+
+The other 15 bands keep the default curves, scaled by the measured band's offset, so that the band search still ends on the measured band.
+
+lockdet flags UP once its delayed copy rises while DN has not yet switched off the gate. The window is therefore taken as the delay of the UP line less the delay of DN into that gate, and the same for DN, and the narrower side is used. The gate's own switching adds a few ps, so the window is a lower bound, and the relock figure that rests on it is conservative.
+
+## 5. Relock run
+
+The relock run starts from reset with the logic in d_cosim (build/cosim), searches, locks, enters standby at 7 µs, leaves it at 17 µs, and runs on for 1.5 µs. The relock time is taken from standby exit to the rise of locked. The bench fails the figure when locked rises while any divided edge of the 16 qualifying cycles lies outside the window, and prints 1500 ns (relocked = 0) when locked does not rise at all.
+
+The run uses gear integration. With trap, it stalled at a reference edge (1.314 µs with the default curves, and between 4.90 and 5.05 µs with an earlier fit). At the stall the divided output's ramp began 16 fs before a corner of the reference ramp, the time step fell from 1.6 fs to its floor of 2e-21 s and stayed there, and the current of the vss source alternated from one step to the next in multiples of 2^-19 A. That is the trap companion current of the 100 pF filter capacitors at a 2e-21 s step, driven by the last bit of their voltage. With gear the same decks ran through. The model holds no LC or transistor node that gear would damp, only RC networks and the phase integrator, so gear costs it no accuracy.
+
+## 6. Speed
 
 The model top was run locked at 4.0 GHz at tt for 1 µs with the gates open, a pulse reference and a 200 ps maximum step. The results are given below as model time per CPU second of one thread.
 
@@ -47,7 +69,3 @@ The model top was run locked at 4.0 GHz at tt for 1 µs with the gates open, a p
 | 16 | 40 k | 3.7 s | 271 ns/s |
 
 While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. With the logic in d_cosim and the fitted tt parameters, the run from reset through preset and band search to lock (locked at 4.0 µs) and on to 4.9 µs took 30 s of CPU.
-
-## 5. Open issue
-
-In the model bench's relock run at tt, the run slows to a crawl between 4.90 and 5.05 µs, with the loop locked at vd = 14.2 mV and before standby is entered. Up to 4.90 µs it takes a steady 36 time points a nanosecond, and a run stopped at 5.05 µs did not get there in 70 s of CPU. Two earlier causes of the same kind were found and removed: a slope taken with ddt on the reference (ring of the trap integrator on flat inputs) and a 10 ps decay of the starving node in standby. The cause of this one has not been found, so the bench gives no relock figure yet.

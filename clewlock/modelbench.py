@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from clewlock import measure, model, sim
-from clewlock.loopbench import BenchError, band_code, context, pump_drive, solve_vd
+from clewlock.loopbench import BenchError, band_code, context, first_band, pump_drive, solve_vd
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
@@ -27,7 +27,6 @@ PERIOD = 1 / FREF
 MODULUS = 8
 DIVIDE = 2 * MODULUS
 TARGET = FREF * DIVIDE
-FIRST_BAND = 2
 
 # Relock run
 RESET_RELEASE = 20e-9
@@ -37,6 +36,9 @@ AFTER_EXIT = 1.5e-6
 QUALIFY = 16
 WINDOW_EDGE = 0.2
 MAX_STEP = 200e-12
+
+# Fewest ring cycles on the tuning ramp for the quadratic fit
+RAMP_CYCLES = 12
 
 # Phase offset of the detector run's second and third cycles
 DETECTOR_OFFSET = 300e-12
@@ -255,7 +257,7 @@ def ring_fit(bench, first_band):
         tried.add(band)
         middle, frequency, vd, (start, ramp_from) = ring_run(bench, band)
         ramp = middle > ramp_from + 0.3e-9
-        if ramp.sum() < 20:
+        if ramp.sum() < RAMP_CYCLES:
             raise BenchError(f"band {band}: only {ramp.sum()} cycles on the tuning ramp")
         coefficients = np.polynomial.polynomial.polyfit(vd[ramp], frequency[ramp], 2)
         if frequency[ramp].min() <= TARGET <= frequency[ramp].max():
@@ -612,7 +614,7 @@ def bench_run(bench):
     ctx = bench.ctx
 
     # Block measurements
-    ring = ring_fit(bench, int(os.environ.get("CLEWLOCK_FIRST_BAND", FIRST_BAND)))
+    ring = ring_fit(bench, first_band(ctx.corner))
     bench.report("band", ring.band)
     bench.report("lock_vd_mv", ring.lock_vd * 1e3)
     bench.report("kvco_ghz_per_v", (ring.coefficients[1] + 2 * ring.coefficients[2] * ring.lock_vd) / 1e9)

@@ -2,7 +2,7 @@
 
 ## 1. Model top
 
-clewlock_model (clewlock_model.spice) is a behavioural twin of the analog top, spice/clewlock.spice, with the same port list in the same order. A deck includes the lpf netlist (build/netlist/lpf.spice) and clewlock_model.spice, and loads ring_model.osdi and stepguard.osdi, which `make osdi` builds and clewlock/sim.py's .spiceinit loads. The filter is the real lpf netlist. Every other block is behavioural, as listed below.
+clewlock_model (clewlock_model.spice) is a behavioural twin of the analog top, spice/clewlock.spice, with the same port list in the same order. A deck includes the lpf netlist (build/netlist/lpf.spice) and clewlock_model.spice, and loads ring_model.osdi, stepguard.osdi and edgeguard.osdi, which `make osdi` builds and clewlock/sim.py's .spiceinit loads. The filter is the real lpf netlist. Every other block is behavioural, as listed below.
 
 | Block | Model |
 |---|---|
@@ -68,4 +68,4 @@ The model top was run locked at 4.0 GHz at tt for 1 µs with the gates open, a p
 | 1 | 190 k | 16.1 s | 62 ns/s |
 | 16 | 40 k | 3.7 s | 271 ns/s |
 
-While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. With the logic in d_cosim and the fitted tt parameters, the run from reset through preset and band search to lock (locked at 4.0 µs) and on to 4.9 µs took 30 s of CPU.
+While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. The whole relock run with the logic in d_cosim and the fitted tt parameters (18.5 µs) took 71 s of CPU, about 250 ns of model time per CPU second.

@@ -155,7 +155,7 @@ def deck(loop, corner="tt"):
                   f"Xdiv  ring div divider_model ndiv={loop.n} count={count}"]
     else:
         lines.append("Nvco  vp vn ring div 0 vco_loop")
-    lines += [f".model vco_loop vco(f0={loop.f0:.9g} kvco={loop.kvco:.9g} k2={loop.k2:.9g} "
+    lines += [f".model vco_loop vco (f0={loop.f0:.9g} kvco={loop.kvco:.9g} k2={loop.k2:.9g} "
               f"ndiv={loop.n} phase={phase:.12g}",
               f"+ vdd={vdd} ring_on={int(full)} edge_step={loop.edge_step:.6g})",
               "",

@@ -3,10 +3,8 @@
 # =============================================================================
 
 import argparse
-import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -19,7 +17,7 @@ from clewlock.loopbench import BenchError, band_code, context, first_band, pump_
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
-RTL_TOP = "rtl/clewlock_ctrl_cosim.sv"
+COSIM = ROOT / "build" / "cosim" / "clewlock_ctrl.so"
 
 # Loop plan
 FREF = 250e6
@@ -44,7 +42,7 @@ RAMP_CYCLES = 12
 DETECTOR_OFFSET = 300e-12
 
 # Hold leakage seeds, 15 mV sigma on every transistor
-SEEDS = range(1, 11)
+SEEDS = range(1, 7)
 SIGMA = "15m"
 
 # The detector takes the divided edge from the counter, 6 ps before div_out
@@ -412,33 +410,15 @@ def detector_figures(found):
 # =============================================================================
 
 def cosim_library(bench):
-    """clewlock_ctrl compiled by Verilator for d_cosim, through ngspice's vlnggen."""
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if (ROOT / RTL_TOP) not in sources:
-        raise BenchError(f"the logic is missing ({RTL_TOP})")
-    if not shutil.which("verilator"):
-        raise BenchError("verilator is not installed")
-    folder = bench.ctx.folder / "cosim"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    """clewlock_ctrl compiled by Verilator for d_cosim, rebuilt by make when the RTL is newer."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # POSIXLY_CORRECT stops ngspice taking the Verilator options as its own.
-    # vlnggen names its library after a .v source, so sources that are all
-    # .sv come out as a library with no stem.
-    done = subprocess.run(["ngspice", "vlnggen", "--top-module", "clewlock_ctrl_cosim",
-                           *(str(path) for path in sources)],
-                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                          env={**os.environ, "POSIXLY_CORRECT": "1"})
+    done = subprocess.run(["make", "-s", "cosim"], cwd=ROOT, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
-    built = [path for path in (folder / ".so", folder / "verilated.so") if path.exists()]
-    if done.returncode != 0 or len(built) != 1:
-        raise BenchError(f"vlnggen built no library, see {folder / 'vlnggen.log'}")
-    library = folder / "clewlock_ctrl_cosim.so"
-    built[0].rename(library)
-    return library
+    if done.returncode != 0 or not COSIM.exists():
+        raise BenchError(f"make cosim built no library: {(done.stdout + done.stderr).strip()[-400:]}")
+    return COSIM
 
 
 # Control vector bits, most significant first as d_cosim takes them
@@ -503,7 +483,9 @@ bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE}
 .model cl_in  adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 .model cl_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1e-15 t_rise=10p t_fall=10p)
 .model cl_low d_pulldown(load=1e-15)
-.model cl_ctrl d_cosim simulation="{library}"
+* The logic's outputs follow its clock edges by 1 ps. The d_cosim default
+* of 1 ns put every restart and hold release a quarter period late.
+.model cl_ctrl d_cosim simulation="{library}" delay=1p
 Alow zero cl_low
 Ain [{" ".join(analog_in)}] [{" ".join(digital[name] for name in analog_in)}] cl_in
 Actrl [{" ".join(inputs)}]

@@ -62,7 +62,7 @@ Azero    zero  cl_zero
 * a corner at mid-rail is taken exactly on that corner, since the threshold
 * sits just under mid-rail.
 Nrefedge ref_clk vss cl_edge
-.model cl_edge edgeguard(vdd={vdd} step=2p)
+.model cl_edge edgeguard (vdd={vdd} step=2p)
 .model cl_ref_adc adc_bridge(in_low={0.4995*vdd} in_high={0.4995*vdd} rise_delay=1p fall_delay=1p)
 Aref_in  [ref_clk] [ref_d] cl_ref_adc
 
@@ -76,8 +76,10 @@ Ain      [m0 m1 m2 run bias_en pfd_clear restart gate_en0 gate_en1 gate_en2 gate
 Arunning [run_d bias_d] running_d cl_and
 Arunout  [running_d] [running] cl_dac
 
+* ngspice drops the first parameter of an OSDI model card whose parenthesis
+* touches the model name, so every such card keeps a space before it.
 Nring    vp vn band0 band1 band2 band3 running ring q0 q1 q2 q3 vss cl_ring
-.model cl_ring ring_model(vdd={vdd} restart={restart_tau} outdiv={outdiv}
+.model cl_ring ring_model (vdd={vdd} restart={restart_tau} outdiv={outdiv}
 + f0_0={f0_0}   kvco_0={kvco_0}   k2_0={k2_0}   f0_1={f0_1}   kvco_1={kvco_1}   k2_1={k2_1}
 + f0_2={f0_2}   kvco_2={kvco_2}   k2_2={k2_2}   f0_3={f0_3}   kvco_3={kvco_3}   k2_3={k2_3}
 + f0_4={f0_4}   kvco_4={kvco_4}   k2_4={k2_4}   f0_5={f0_5}   kvco_5={kvco_5}   k2_5={k2_5}
@@ -159,7 +161,7 @@ Aslip    held_verdict ref_d clear_d zero slip_d slip_b cl_dff
 * -----------------------------------------------------------------------------
 Apfdout  [up_d dn_d] [up dn] cl_gate
 Nguard   up dn vss cl_guard
-.model cl_guard stepguard(vdd={vdd} step=0.5p)
+.model cl_guard stepguard (vdd={vdd} step=0.5p)
 
 * Slices on, pump active (bias on, not held), and preset
 Bslices  slices vss V = '(v(en0,vss)>{0.5*vdd}) + (v(en1,vss)>{0.5*vdd}) + (v(en2,vss)>{0.5*vdd}) + (v(en3,vss)>{0.5*vdd})

@@ -17,5 +17,5 @@ Aout   [div_d] [div]    div_dac
 
 * Step bound on the output ramp
 Nguard div div 0 div_guard
-.model div_guard stepguard(vdd={vdd} step=0.2p)
+.model div_guard stepguard (vdd={vdd} step=0.2p)
 .ends divider_model

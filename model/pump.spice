@@ -11,5 +11,5 @@ Gdn  outp outn dn vss {icp*(1-mismatch/2)/vdd}
 
 * Step bound on the gate ramps
 Nguard up dn vss pump_guard
-.model pump_guard stepguard(vdd={vdd} step=0.5p)
+.model pump_guard stepguard (vdd={vdd} step=0.5p)
 .ends pump_model

@@ -130,3 +130,15 @@ def test_model_top_divides_by_twice_the_modulus(tools, tmp_path, modulus):
     ring, divided = free_running(tmp_path, modulus)
     assert ring == pytest.approx(3.851e9, rel=1e-3)
     assert ring / divided == pytest.approx(2 * modulus, rel=1e-4)
+
+
+# OSDI model cards
+
+def test_osdi_cards_keep_their_first_parameter():
+    # ngspice drops the first parameter when the parenthesis touches the name.
+    names = [path.stem for path in model.MODEL.glob("*.va")]
+    decks = [path.read_text() for path in model.MODEL.glob("*.spice")] + [model.deck(model.Loop())]
+    for text in decks:
+        for name in names:
+            assert f" {name}(" not in text
+

@@ -47,7 +47,7 @@ The model bench (clewlock/modelbench.py) measures the blocks at its corner and f
 | restart_tau | sum of the ring's restart from run and the V-to-I current's 63% time after the bias enable | the ring run above, and 300 ns of bias and V-to-I |
 | icp_up, icp_dn | operating points of the pump with its outputs held at the lock point | 3 operating points |
 | ton, window | pfd and lockdet from kit inverters, three reference cycles at 1 GHz (aligned, 300 ps late, 300 ps early) | 3.5 ns |
-| ileak | held pump at the lock point, worst of seeds 1 to 10 at 15 mV sigma | 10 operating points |
+| ileak | held pump at the lock point, worst of seeds 1 to 6 at 15 mV sigma | 6 operating points |
 
 The other 15 bands keep the default curves, scaled by the measured band's offset, so that the band search still ends on the measured band.
 
@@ -55,7 +55,7 @@ lockdet flags UP once its delayed copy rises while DN has not yet switched off t
 
 ## 5. Relock run
 
-The relock run starts from reset with the logic in d_cosim (build/cosim), searches, locks, enters standby at 7 µs, leaves it at 17 µs, and runs on for 1.5 µs. The relock time is taken from standby exit to the rise of locked. The bench fails the figure when locked rises while any divided edge of the 16 qualifying cycles lies outside the window, and prints 1500 ns (relocked = 0) when locked does not rise at all.
+The relock run starts from reset with the logic in d_cosim (build/cosim, whose outputs follow their clock edges by 1 ps), searches, locks, enters standby at 7 µs, leaves it at 17 µs, and runs on for 1.5 µs. The relock time is taken from standby exit to the rise of locked. The bench fails the figure when locked rises while any divided edge of the 16 qualifying cycles lies outside the window, and prints 1500 ns (relocked = 0) when locked does not rise at all.
 
 The run uses gear integration. With trap, it stalled at a reference edge (1.314 µs with the default curves, and between 4.90 and 5.05 µs with an earlier fit). At the stall the divided output's ramp began 16 fs before a corner of the reference ramp, the time step fell from 1.6 fs to its floor of 2e-21 s and stayed there, and the current of the vss source alternated from one step to the next in multiples of 2^-19 A. That is the trap companion current of the 100 pF filter capacitors at a 2e-21 s step, driven by the last bit of their voltage. With gear the same decks ran through. The model holds no LC or transistor node that gear would damp, only RC networks and the phase integrator, so gear costs it no accuracy.
 

@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from clewlock import measure, model, sim
-from clewlock.loopbench import BenchError, band_code, context, first_band, pump_drive, solve_vd
+from clewlock import measure, model, ringbench, sim
+from clewlock.loopbench import BenchError, context, pump_drive, solve_vd, wave_commands
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
@@ -35,8 +35,18 @@ QUALIFY = 16
 WINDOW_EDGE = 0.2
 MAX_STEP = 200e-12
 
-# Fewest ring cycles on the tuning ramp for the quadratic fit
+# Tuning run
+# The control is held at zero until RAMP_FROM, for the ring's restart, and
+# then ramps over +-RAMP_SPAN in RAMP_TIME. At least RAMP_CYCLES ring cycles
+# must fall on the ramp for the quadratic fit.
+RAMP_FROM   = 3e-9
+RAMP_SPAN   = 0.12
+RAMP_TIME   = 4.4e-9
 RAMP_CYCLES = 12
+
+# First band tried at each process corner, from the ring bench's bands for
+# 4.0 GHz
+FIRST_BAND = {"tt": 4, "ss": 1, "ff": 8}
 
 # Phase offset of the detector run's second and third cycles
 DETECTOR_OFFSET = 300e-12
@@ -137,53 +147,32 @@ class Ring:
     restart_tau: float
 
 
-def ring_run(bench, band, hold_vd=0.0, low=-0.15, high=0.15):
-    """Ring and V-to-I with the real bias and tap loads, started from run.
+def ring_run(bench, band, standby, low=-RAMP_SPAN, high=RAMP_SPAN):
+    """Ring and V-to-I with the real bias and tap loads, from the held standby point.
 
-    The bias is on from the operating point. run rises at 0.2 ns with the
-    control held, which gives the ring's own restart, and the control then
-    ramps across the window.
+    The run starts from uic at the ring bench's standby point with run high,
+    which gives the ring's own restart, holds the control at zero until
+    RAMP_FROM and then ramps it across the window.
     """
     ctx = bench.ctx
-    start, ramp_from, stop, step = 0.2e-9, 3e-9, 8.5e-9, 2.5e-12
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
+    stop = RAMP_FROM + 0.1e-9 + RAMP_TIME
+    step = ringbench.FAST_STEP if ringbench.process(ctx) == "ff" else ringbench.STEP
+    pairs = [(0.0, 0.0), (RAMP_FROM, 0.0), (RAMP_FROM + 0.1e-9, low), (stop, high)]
     wave = ctx.folder / f"ring_{band}.txt"
-    body = f"""
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-ven en 0 {{vdd}}
-vrun run 0 pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{vdd}})
-.option rshunt=1e10
-{bits}
-vcontrol vd 0 pwl(0 {hold_vd} {ramp_from:.4e} {hold_vd} {ramp_from + 0.1e-9:.4e} {low} {stop:.4e} {high})
-.param vcm_level={{vdd/2}}
-evp vp 0 vol='vcm_level + v(vd)/2'
-evn vn 0 vol='vcm_level - v(vd)/2'
-xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
-xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
-* Tap loads as in the top
-xdiv2 ph0 run half half_b vdd vss div2
-xg0 ph0 run g0 vdd vss outgate
-xg1 ph2 run g1 vdd vss outgate
-xg2 ph4 run g2 vdd vss outgate
-xg3 ph6 run g3 vdd vss outgate
-.tran {step:.3e} {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {wave} v(ph0) v(vd)
-.endc
-"""
-    bench.run(f"ring_{band}", bench.deck(f"clewlock ring restart and tuning, band {band}", body))
-    times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vd)"])
+    body = "\n".join([ringbench.oscillator(ringbench.static_bits(band), ringbench.differential(pairs, ctx.vcm),
+                                           False, ctx.vdd),
+                      f".tran {step:.3e} {stop:.4e} uic",
+                      wave_commands(wave, ["v(ph0)", "v(vp)", "v(vn)"])])
+    bench.run(f"ring_{band}", ringbench.deck(ctx, f"clewlock ring restart and tuning, band {band}", body,
+                                             nodesets=standby.presets()))
+    times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vp)", "v(vn)"])
     edges = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
     if edges.size < 25:
         raise BenchError(f"band {band}: the ring gave {edges.size} cycles at {ctx.corner}")
     middle = (edges[1:] + edges[:-1]) / 2
     frequency = 1 / np.diff(edges)
-    return middle, frequency, np.interp(middle, times, columns["v(vd)"]), (start, ramp_from)
+    control = np.interp(middle, times, columns["v(vp)"] - columns["v(vn)"])
+    return middle, frequency, control, (0.0, RAMP_FROM)
 
 
 def bias_restart(bench, stop=300e-9):
@@ -250,10 +239,19 @@ def restart_time(middle, frequency, start, settled_from, settled_to):
 
 def ring_fit(bench, first_band):
     """The band that reaches 4.0 GHz nearest mid-window, its curve and its restart."""
+    ctx = bench.ctx
+    ctx.vcm = ctx.vdd / 2
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    standby = ringbench.standby_point(ctx)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if "vcm" not in standby.voltages:
+        raise BenchError("the standby point holds no vcm")
+    ctx.vcm = standby.voltages["vcm"]
     tried, band, best = set(), first_band, None
     for _ in range(4):
         tried.add(band)
-        middle, frequency, vd, (start, ramp_from) = ring_run(bench, band)
+        middle, frequency, vd, (start, ramp_from) = ring_run(bench, band, standby)
         ramp = middle > ramp_from + 0.3e-9
         if ramp.sum() < RAMP_CYCLES:
             raise BenchError(f"band {band}: only {ramp.sum()} cycles on the tuning ramp")
@@ -596,7 +594,7 @@ def bench_run(bench):
     ctx = bench.ctx
 
     # Block measurements
-    ring = ring_fit(bench, first_band(ctx.corner))
+    ring = ring_fit(bench, FIRST_BAND.get(ringbench.process(ctx), 4))
     bench.report("band", ring.band)
     bench.report("lock_vd_mv", ring.lock_vd * 1e3)
     bench.report("kvco_ghz_per_v", (ring.coefficients[1] + 2 * ring.coefficients[2] * ring.lock_vd) / 1e9)

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -70,7 +71,7 @@ class Bench:
         self.cpu = 0.0
         self.figures = {}
 
-    def deck(self, title, body, mismatch="0", seed=None):
+    def deck(self, title, body, mismatch="0", seed=None, header=None):
         """Header, cells, parents and the kit cells that the cells lack, then the body."""
         ctx = self.ctx
         parents_text = "\n".join((ROOT / path).read_text() for path in PARENTS)
@@ -80,7 +81,8 @@ class Bench:
                    if not re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text)]
         kit_file = ctx.folder / "kit.spice"
         kit_file.write_text(sim.kit_cells(lacking) if lacking else "* no kit cells needed\n")
-        lines = [title, ctx.header, ".param cwire=0.15f", f".param mismatch={mismatch}", ".option method=trap"]
+        lines = [title, header or ctx.header, ".param cwire=0.15f", f".param mismatch={mismatch}",
+                 ".option method=trap"]
         if seed is not None:
             lines.append(f".option seed={seed}")
         lines += [f'.include "{ctx.netlist}"', f'.include "{kit_file}"']
@@ -354,7 +356,18 @@ def detector(bench):
     divided = " ".join(f"{edge - 12.5e-12:.4e} 0 {edge + 12.5e-12:.4e} {{vdd}} "
                        f"{edge + 0.2e-9 - 12.5e-12:.4e} {{vdd}} {edge + 0.2e-9 + 12.5e-12:.4e} 0"
                        for edge in (1e-9, late, early))
-    body = f"""
+    analysis = ".tran 1p 3.5n 0 1p"
+    if ringbench.process(bench.ctx) == "ff":
+        # The kit's inverters fail the operating point at ff, so the run
+        # starts from uic with every node at its typical point.
+        analysis = typical_presets(bench, "detector", detector_body(divided, "")) + "\n.tran 1p 3.5n 0 1p uic"
+    body = detector_body(divided, analysis)
+    log = bench.run("detector", bench.deck("clewlock detector on-time and lockdet window", body))
+    return detector_figures(sim.values(log))
+
+
+def detector_body(divided, analysis):
+    return f"""
 .option rshunt=1e10
 vhi hi 0 {{vdd}}
 vdd vdd 0 {{vdd}}
@@ -372,7 +385,7 @@ xlup 0 hi up upload INVx2_ASAP7_75t_L
 xlupb 0 hi upb upbload INVx2_ASAP7_75t_L
 xldn 0 hi dn dnload INVx2_ASAP7_75t_L
 xldnb 0 hi dnb dnbload INVx2_ASAP7_75t_L
-.tran 1p 3.5n 0 1p
+{analysis}
 .meas tran up_width trig v(up) val={{vdd/2}} rise=1 targ v(up) val={{vdd/2}} fall=1
 .meas tran dn_width trig v(dn) val={{vdd/2}} rise=1 targ v(dn) val={{vdd/2}} fall=1
 .meas tran up_line trig v(up) val={{vdd/2}} rise=1 td=1.8n targ v(xlock.upd) val={{vdd/2}} rise=1 td=1.8n
@@ -380,8 +393,27 @@ xldnb 0 hi dnb dnbload INVx2_ASAP7_75t_L
 .meas tran dn_line trig v(dn) val={{vdd/2}} rise=1 td=2.6n targ v(xlock.dnd) val={{vdd/2}} rise=1 td=2.6n
 .meas tran up_gate trig v(up) val={{vdd/2}} rise=1 td=2.9n targ v(xlock.wu1) val={{vdd/2}} fall=1 td=2.9n
 """
-    log = bench.run("detector", bench.deck("clewlock detector on-time and lockdet window", body))
-    return detector_figures(sim.values(log))
+
+
+def typical_presets(bench, name, body):
+    """.ic lines for every node of body, from its typical operating point scaled to the corner's supply."""
+    ctx = bench.ctx
+    listing = ctx.folder / f"{name}_typical.txt"
+    listing.unlink(missing_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "")
+    typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
+                         ".param res_scale=1", ".param cap_scale=1"])
+    control = "\n".join([".control", "op", f"print all > {listing}", ".endc"])
+    bench.run(f"{name}_typical", bench.deck(f"clewlock {name}, typical operating point", body + control,
+                                            header=typical))
+    presets = []
+    for line in listing.read_text().splitlines():
+        found = re.match(r"\s*([\w.\[\]#]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and not found.group(1).endswith("#branch"):
+            presets.append(f".ic v({found.group(1)})={float(found.group(2)) * ctx.vdd / 0.7:.6g}")
+    if len(presets) < 20:
+        raise BenchError(f"the typical operating point {listing} holds {len(presets)} node voltages")
+    return "\n".join(presets)
 
 
 DETECTOR_MEASURES = ("up_width", "dn_width", "up_line", "dn_gate", "dn_line", "up_gate")

@@ -40,7 +40,7 @@ MAX_STEP = 200e-12
 # The control is held at zero until RAMP_FROM, for the ring's restart, and
 # then ramps over +-RAMP_SPAN in RAMP_TIME. At least RAMP_CYCLES ring cycles
 # must fall on the ramp for the quadratic fit.
-RAMP_FROM   = 3e-9
+RAMP_FROM   = 2e-9
 RAMP_SPAN   = 0.12
 RAMP_TIME   = 4.4e-9
 RAMP_CYCLES = 12

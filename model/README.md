@@ -43,7 +43,7 @@ The model bench (clewlock/modelbench.py) measures the blocks at its corner and f
 
 | Parameter | Run | Length |
 |---|---|---|
-| Band curve f0, kvco, k2 of the chosen band | ring, V-to-I, bias and the top's tap loads from the ring bench's held standby point (uic), control held at zero for 3 ns and then ramped over ±0.12 V | 7.5 ns at a 2.5 ps step (run again at 1 ps where that stops), one band unless the first puts 4.0 GHz more than 80 mV from mid-window |
+| Band curve f0, kvco, k2 of the chosen band | ring, V-to-I, bias and the top's tap loads from the ring bench's held standby point (uic), control held at zero for 2 ns and then ramped over ±0.12 V | 6.5 ns at a 2.5 ps step (run again at 1 ps where that stops), one band unless the first puts 4.0 GHz more than 80 mV from mid-window |
 | restart_tau | sum of the ring's restart from its held state and the V-to-I current's 63% time after the bias enable | the ring run above, and 300 ns of bias and V-to-I at a 1 ps step |
 | icp_up, icp_dn | operating points of the pump with its outputs held at the lock point | 3 operating points |
 | ton, window | pfd and lockdet from kit inverters, three reference cycles at 1 GHz (aligned, 300 ps late, 300 ps early) | 3.5 ns |

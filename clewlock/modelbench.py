@@ -178,7 +178,7 @@ def ring_run(bench, band, standby, low=-RAMP_SPAN, high=RAMP_SPAN):
                   file=sys.stderr)
     times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vp)", "v(vn)"])
     edges = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
-    if edges.size < 25:
+    if edges.size < RAMP_CYCLES + 8:
         raise BenchError(f"band {band}: the ring gave {edges.size} cycles at {ctx.corner}")
     middle = (edges[1:] + edges[:-1]) / 2
     frequency = 1 / np.diff(edges)

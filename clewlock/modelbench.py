@@ -548,11 +548,11 @@ wrdata {wave} {" ".join(f"v({name})" for name in RECORD)}
 def relock_run(bench, top, library):
     stop = STANDBY_ENTRY + STANDBY + AFTER_EXIT
     body, wave = relock_deck(bench, top, library, stop)
-    # Gear, not trap. Where a bridge's ramp starts a few fs from a corner of
-    # the reference, the step falls to femtoseconds, trap turns the rounding
-    # of the 100 pF filter nodes into undamped current noise, and the step
-    # then stays at its floor (2e-21 s) for good. The model holds no LC or
-    # transistor node that gear would damp, only RC and the phase integrator.
+    # Gear, not trap. Where a bridge's ramp started a few fs from a corner of
+    # the reference, trap runs fell to the 2e-21 s step floor and stayed
+    # there, with the 100 pF filter nodes' companion currents alternating in
+    # their last bit. The model holds only RC nodes and the phase integrator,
+    # which gear does not damp.
     header = bench.ctx.header
     deck = "\n".join(["clewlock model, relock after standby", header, ".param cwire=0.15f",
                       ".param mismatch=0", ".option method=gear", body, ".end", ""])

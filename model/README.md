@@ -57,7 +57,7 @@ lockdet flags UP once its delayed copy rises while DN has not yet switched off t
 
 The relock run starts from reset with the logic in d_cosim (build/cosim, whose outputs follow their clock edges by 1 ps), searches, locks, enters standby at 7 µs, leaves it at 17 µs, and runs on for 1.5 µs. The relock time is taken from standby exit to the rise of locked. The bench fails the figure when locked rises while any divided edge of the 16 qualifying cycles lies outside the window, and prints 1500 ns (relocked = 0) when locked does not rise at all.
 
-The run uses gear integration. With trap, it stalled at a reference edge (1.314 µs with the default curves, and between 4.90 and 5.05 µs with an earlier fit). At the stall the divided output's ramp began 16 fs before a corner of the reference ramp, the time step fell from 1.6 fs to its floor of 2e-21 s and stayed there, and the current of the vss source alternated from one step to the next in multiples of 2^-19 A. That is the trap companion current of the 100 pF filter capacitors at a 2e-21 s step, driven by the last bit of their voltage. With gear the same decks ran through. The model holds no LC or transistor node that gear would damp, only RC networks and the phase integrator, so gear costs it no accuracy.
+The run uses gear integration. With trap it stalled at a reference edge: at 1.314 µs with the default curves, at 17.944 µs with the tt fit of the ring before its freeze, and between 4.90 and 5.05 µs with an earlier fit. At the 1.314 µs stall the divided output's ramp began 16 fs before a corner of the reference ramp, the time step fell to its floor of 2e-21 s and stayed there, and the current of the vss source alternated from step to step in multiples of 2^-19 A. That is the trap companion current of the 100 pF filter capacitors at such a step, driven by the last bit of their voltage. With gear the same decks ran through. The model holds no LC or transistor node that gear would damp, only RC networks and the phase integrator, so gear costs it no accuracy.
 
 ## 6. Speed
 

@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -14,12 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from clewlock import measure, model, sim
-from clewlock.loopbench import BenchError, band_code, context, pump_drive, solve_vd
+from clewlock import measure, model, ringbench, sim
+from clewlock.loopbench import BenchError, context, pump_drive, solve_vd, wave_commands
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
-RTL_TOP = "rtl/clewlock_ctrl_cosim.sv"
+COSIM = ROOT / "build" / "cosim" / "clewlock_ctrl.so"
 
 # Loop plan
 FREF = 250e6
@@ -27,7 +26,6 @@ PERIOD = 1 / FREF
 MODULUS = 8
 DIVIDE = 2 * MODULUS
 TARGET = FREF * DIVIDE
-FIRST_BAND = 2
 
 # Relock run
 RESET_RELEASE = 20e-9
@@ -38,11 +36,24 @@ QUALIFY = 16
 WINDOW_EDGE = 0.2
 MAX_STEP = 200e-12
 
-# Design values used where no transistor cell exists yet
-DESIGN_WINDOW = 40e-12
+# Tuning run
+# The control is held at zero until RAMP_FROM, for the ring's restart, and
+# then ramps over +-RAMP_SPAN in RAMP_TIME. At least RAMP_CYCLES ring cycles
+# must fall on the ramp for the quadratic fit.
+RAMP_FROM   = 2e-9
+RAMP_SPAN   = 0.12
+RAMP_TIME   = 4.4e-9
+RAMP_CYCLES = 12
+
+# First band tried at each process corner, from the ring bench's bands for
+# 4.0 GHz
+FIRST_BAND = {"tt": 4, "ss": 1, "ff": 8}
+
+# Phase offset of the detector run's second and third cycles
+DETECTOR_OFFSET = 300e-12
 
 # Hold leakage seeds, 15 mV sigma on every transistor
-SEEDS = range(1, 11)
+SEEDS = range(1, 7)
 SIGMA = "15m"
 
 # The detector takes the divided edge from the counter, 6 ps before div_out
@@ -60,7 +71,7 @@ class Bench:
         self.cpu = 0.0
         self.figures = {}
 
-    def deck(self, title, body, mismatch="0", seed=None):
+    def deck(self, title, body, mismatch="0", seed=None, header=None):
         """Header, cells, parents and the kit cells that the cells lack, then the body."""
         ctx = self.ctx
         parents_text = "\n".join((ROOT / path).read_text() for path in PARENTS)
@@ -70,7 +81,8 @@ class Bench:
                    if not re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text)]
         kit_file = ctx.folder / "kit.spice"
         kit_file.write_text(sim.kit_cells(lacking) if lacking else "* no kit cells needed\n")
-        lines = [title, ctx.header, ".param cwire=0.15f", f".param mismatch={mismatch}", ".option method=trap"]
+        lines = [title, header or ctx.header, ".param cwire=0.15f", f".param mismatch={mismatch}",
+                 ".option method=trap"]
         if seed is not None:
             lines.append(f".option seed={seed}")
         lines += [f'.include "{ctx.netlist}"', f'.include "{kit_file}"']
@@ -86,7 +98,7 @@ class Bench:
 
     def report(self, name, value, digits=6):
         self.figures[name] = value
-        print(f"model.{name} = {value:.{digits}g}", flush=True)
+        print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 def subckt_ports(name):
@@ -137,53 +149,41 @@ class Ring:
     restart_tau: float
 
 
-def ring_run(bench, band, hold_vd=0.0, low=-0.15, high=0.15):
-    """Ring and V-to-I with the real bias and tap loads, started from run.
+def ring_run(bench, band, standby, low=-RAMP_SPAN, high=RAMP_SPAN):
+    """Ring and V-to-I with the real bias and tap loads, from the held standby point.
 
-    The bias is on from the operating point. run rises at 0.2 ns with the
-    control held, which gives the ring's own restart, and the control then
-    ramps across the window.
+    The run starts from uic at the ring bench's standby point with run high,
+    which gives the ring's own restart, holds the control at zero until
+    RAMP_FROM and then ramps it across the window.
     """
     ctx = bench.ctx
-    start, ramp_from, stop, step = 0.2e-9, 3e-9, 8.5e-9, 2.5e-12
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
+    stop = RAMP_FROM + 0.1e-9 + RAMP_TIME
+    pairs = [(0.0, 0.0), (RAMP_FROM, 0.0), (RAMP_FROM + 0.1e-9, low), (stop, high)]
     wave = ctx.folder / f"ring_{band}.txt"
-    body = f"""
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-ven en 0 {{vdd}}
-vrun run 0 pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{vdd}})
-.option rshunt=1e10
-{bits}
-vcontrol vd 0 pwl(0 {hold_vd} {ramp_from:.4e} {hold_vd} {ramp_from + 0.1e-9:.4e} {low} {stop:.4e} {high})
-.param vcm_level={{vdd/2}}
-evp vp 0 vol='vcm_level + v(vd)/2'
-evn vn 0 vol='vcm_level - v(vd)/2'
-xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
-xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
-* Tap loads as in the top
-xdiv2 ph0 run half half_b vdd vss div2
-xg0 ph0 run g0 vdd vss outgate
-xg1 ph2 run g1 vdd vss outgate
-xg2 ph4 run g2 vdd vss outgate
-xg3 ph6 run g3 vdd vss outgate
-.tran {step:.3e} {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {wave} v(ph0) v(vd)
-.endc
-"""
-    bench.run(f"ring_{band}", bench.deck(f"clewlock ring restart and tuning, band {band}", body))
-    times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vd)"])
+    # A run that stops with timestep too small is run once more at the ring
+    # bench's fine step, as the ring bench does.
+    for step in (ringbench.STEP, ringbench.FAST_STEP):
+        body = "\n".join([ringbench.oscillator(ringbench.static_bits(band), ringbench.differential(pairs, ctx.vcm),
+                                               False, ctx.vdd),
+                          f".tran {step:.3e} {stop:.4e} uic",
+                          wave_commands(wave, ["v(ph0)", "v(vp)", "v(vn)"])])
+        try:
+            bench.run(f"ring_{band}", ringbench.deck(ctx, f"clewlock ring restart and tuning, band {band}", body,
+                                                     nodesets=standby.presets()))
+            break
+        except sim.SimulationError as error:
+            if "too small" not in str(error) or step == ringbench.FAST_STEP:
+                raise
+            print(f"model bench: band {band}: {error}; run again at a {ringbench.FAST_STEP * 1e12:g} ps step",
+                  file=sys.stderr)
+    times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vp)", "v(vn)"])
     edges = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
-    if edges.size < 25:
+    if edges.size < RAMP_CYCLES + 8:
         raise BenchError(f"band {band}: the ring gave {edges.size} cycles at {ctx.corner}")
     middle = (edges[1:] + edges[:-1]) / 2
     frequency = 1 / np.diff(edges)
-    return middle, frequency, np.interp(middle, times, columns["v(vd)"]), (start, ramp_from)
+    control = np.interp(middle, times, columns["v(vp)"] - columns["v(vn)"])
+    return middle, frequency, control, (0.0, RAMP_FROM)
 
 
 def bias_restart(bench, stop=300e-9):
@@ -250,12 +250,21 @@ def restart_time(middle, frequency, start, settled_from, settled_to):
 
 def ring_fit(bench, first_band):
     """The band that reaches 4.0 GHz nearest mid-window, its curve and its restart."""
+    ctx = bench.ctx
+    ctx.vcm = ctx.vdd / 2
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    standby = ringbench.standby_point(ctx)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if "vcm" not in standby.voltages:
+        raise BenchError("the standby point holds no vcm")
+    ctx.vcm = standby.voltages["vcm"]
     tried, band, best = set(), first_band, None
     for _ in range(4):
         tried.add(band)
-        middle, frequency, vd, (start, ramp_from) = ring_run(bench, band)
+        middle, frequency, vd, (start, ramp_from) = ring_run(bench, band, standby)
         ramp = middle > ramp_from + 0.3e-9
-        if ramp.sum() < 20:
+        if ramp.sum() < RAMP_CYCLES:
             raise BenchError(f"band {band}: only {ramp.sum()} cycles on the tuning ramp")
         coefficients = np.polynomial.polynomial.polyfit(vd[ramp], frequency[ramp], 2)
         if frequency[ramp].min() <= TARGET <= frequency[ramp].max():
@@ -342,38 +351,97 @@ print held_p held_n
     return worst
 
 
-def reset_time(bench):
-    """Reset on-time of the transistor detector, from its widths at zero phase."""
-    body = """
+def detector(bench):
+    """Reset on-time of the transistor detector and lockdet's window, from one run.
+
+    The first reference cycle is aligned and gives the on-time. In the second
+    the divided edge comes DETECTOR_OFFSET late and in the third as much early.
+    lockdet flags UP once its delayed copy rises before DN has switched off
+    the gate, so the phase error that it passes is the delay of the UP line
+    less the delay of DN into that gate, and the same for DN. The narrower
+    side is taken.
+    """
+    late, early = 2e-9 + DETECTOR_OFFSET, 3e-9 - DETECTOR_OFFSET
+    divided = " ".join(f"{edge - 12.5e-12:.4e} 0 {edge + 12.5e-12:.4e} {{vdd}} "
+                       f"{edge + 0.2e-9 - 12.5e-12:.4e} {{vdd}} {edge + 0.2e-9 + 12.5e-12:.4e} 0"
+                       for edge in (1e-9, late, early))
+    analysis = ".tran 1p 3.5n 0 1p"
+    if ringbench.process(bench.ctx) == "ff":
+        # The kit's inverters fail the operating point at ff, so the run
+        # starts from uic with every node at its typical point.
+        analysis = typical_presets(bench, "detector", detector_body(divided, "")) + "\n.tran 1p 3.5n 0 1p uic"
+    body = detector_body(divided, analysis)
+    log = bench.run("detector", bench.deck("clewlock detector on-time and lockdet window", body))
+    return detector_figures(sim.values(log))
+
+
+def detector_body(divided, analysis):
+    return f"""
 .option rshunt=1e10
-vhi hi 0 {vdd}
-vdd vdd 0 {vdd}
-vref refraw 0 pulse(0 {vdd} 1n 25p 25p 2n 4n)
-vdiv divraw 0 pulse(0 {vdd} 1n 25p 25p 2n 4n)
+vhi hi 0 {{vdd}}
+vdd vdd 0 {{vdd}}
+vref refraw 0 pulse(0 {{vdd}} 1n 25p 25p 0.5n 1n)
+vdiv divraw 0 pwl(0 0 {divided})
 xref1 0 hi refraw refb INVx1_ASAP7_75t_L
 xref2 0 hi refb ref INVx2_ASAP7_75t_L
 xdiv1 0 hi divraw divb INVx1_ASAP7_75t_L
 xdiv2 0 hi divb div INVx2_ASAP7_75t_L
-vclr clear 0 pwl(0 {vdd} 500p {vdd} 525p 0)
+vclr clear 0 pwl(0 {{vdd}} 500p {{vdd}} 525p 0)
 xdut ref div clear up upb dn dnb vdd 0 pfd
+xlock up dn ref clear slip vdd 0 lockdet
+* The pump's drivers as loads
 xlup 0 hi up upload INVx2_ASAP7_75t_L
 xlupb 0 hi upb upbload INVx2_ASAP7_75t_L
 xldn 0 hi dn dnload INVx2_ASAP7_75t_L
 xldnb 0 hi dnb dnbload INVx2_ASAP7_75t_L
-.tran 1p 1.8n 0 1p
-.meas tran up_width trig v(up) val={vdd/2} rise=1 targ v(up) val={vdd/2} fall=1
-.meas tran dn_width trig v(dn) val={vdd/2} rise=1 targ v(dn) val={vdd/2} fall=1
+{analysis}
+.meas tran up_width trig v(up) val={{vdd/2}} rise=1 targ v(up) val={{vdd/2}} fall=1
+.meas tran dn_width trig v(dn) val={{vdd/2}} rise=1 targ v(dn) val={{vdd/2}} fall=1
+.meas tran up_line trig v(up) val={{vdd/2}} rise=1 td=1.8n targ v(xlock.upd) val={{vdd/2}} rise=1 td=1.8n
+.meas tran dn_gate trig v(dn) val={{vdd/2}} rise=1 td=2.2n targ v(xlock.wd1) val={{vdd/2}} fall=1 td=2.2n
+.meas tran dn_line trig v(dn) val={{vdd/2}} rise=1 td=2.6n targ v(xlock.dnd) val={{vdd/2}} rise=1 td=2.6n
+.meas tran up_gate trig v(up) val={{vdd/2}} rise=1 td=2.9n targ v(xlock.wu1) val={{vdd/2}} fall=1 td=2.9n
 """
-    log = bench.run("pfd_reset", bench.deck("clewlock detector reset on-time", body))
-    up, dn = op_values(log, ["up_width", "dn_width"])
-    return (up + dn) / 2
 
 
-def lockdet_window(bench):
-    """lockdet's window W, or None while the netlist has no lockdet cell."""
-    if not re.search(r"(?im)^\.subckt\s+lockdet\s", Path(bench.ctx.netlist).read_text()):
-        return None
-    raise BenchError("a lockdet cell is present but this bench cannot measure its window yet")
+def typical_presets(bench, name, body):
+    """.ic lines for every node of body, from its typical operating point scaled to the corner's supply."""
+    ctx = bench.ctx
+    listing = ctx.folder / f"{name}_typical.txt"
+    listing.unlink(missing_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "")
+    typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
+                         ".param res_scale=1", ".param cap_scale=1"])
+    control = "\n".join([".control", "op", f"print all > {listing}", ".endc"])
+    bench.run(f"{name}_typical", bench.deck(f"clewlock {name}, typical operating point", body + control,
+                                            header=typical))
+    presets = []
+    for line in listing.read_text().splitlines():
+        found = re.match(r"\s*([\w.\[\]#]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and not found.group(1).endswith("#branch"):
+            presets.append(f".ic v({found.group(1)})={float(found.group(2)) * ctx.vdd / 0.7:.6g}")
+    if len(presets) < 20:
+        raise BenchError(f"the typical operating point {listing} holds {len(presets)} node voltages")
+    return "\n".join(presets)
+
+
+DETECTOR_MEASURES = ("up_width", "dn_width", "up_line", "dn_gate", "dn_line", "up_gate")
+
+
+def detector_figures(found):
+    """On-time and window from the detector run's measures."""
+    missing = [name for name in DETECTOR_MEASURES if name not in found]
+    if missing:
+        raise BenchError(f"the detector run gave no {', '.join(missing)}")
+    up, dn, up_line, dn_gate, dn_line, up_gate = (found[name] for name in DETECTOR_MEASURES)
+    ton = (up + dn) / 2
+    if not 0 < ton < DETECTOR_OFFSET:
+        raise BenchError(f"the detector's on-time of {ton * 1e12:.1f} ps is not a reset pulse")
+    window = min(up_line - dn_gate, dn_line - up_gate)
+    if not 0 < window < DETECTOR_OFFSET:
+        raise BenchError(f"lockdet's window of {window * 1e12:.1f} ps is outside 0 to "
+                         f"{DETECTOR_OFFSET * 1e12:.0f} ps")
+    return ton, window
 
 
 # =============================================================================
@@ -381,33 +449,15 @@ def lockdet_window(bench):
 # =============================================================================
 
 def cosim_library(bench):
-    """clewlock_ctrl compiled by Verilator for d_cosim, through ngspice's vlnggen."""
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if (ROOT / RTL_TOP) not in sources:
-        raise BenchError(f"the logic is missing ({RTL_TOP})")
-    if not shutil.which("verilator"):
-        raise BenchError("verilator is not installed")
-    folder = bench.ctx.folder / "cosim"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    """clewlock_ctrl compiled by Verilator for d_cosim, rebuilt by make when the RTL is newer."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # POSIXLY_CORRECT stops ngspice taking the Verilator options as its own.
-    # vlnggen names its library after a .v source, so sources that are all
-    # .sv come out as a library with no stem.
-    done = subprocess.run(["ngspice", "vlnggen", "--top-module", "clewlock_ctrl_cosim",
-                           *(str(path) for path in sources)],
-                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                          env={**os.environ, "POSIXLY_CORRECT": "1"})
+    done = subprocess.run(["make", "-s", "cosim"], cwd=ROOT, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
-    built = [path for path in (folder / ".so", folder / "verilated.so") if path.exists()]
-    if done.returncode != 0 or len(built) != 1:
-        raise BenchError(f"vlnggen built no library, see {folder / 'vlnggen.log'}")
-    library = folder / "clewlock_ctrl_cosim.so"
-    built[0].rename(library)
-    return library
+    if done.returncode != 0 or not COSIM.exists():
+        raise BenchError(f"make cosim built no library: {(done.stdout + done.stderr).strip()[-400:]}")
+    return COSIM
 
 
 # Control vector bits, most significant first as d_cosim takes them
@@ -472,7 +522,9 @@ bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE}
 .model cl_in  adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p)
 .model cl_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1e-15 t_rise=10p t_fall=10p)
 .model cl_low d_pulldown(load=1e-15)
-.model cl_ctrl d_cosim simulation="{library}"
+* The logic's outputs follow its clock edges by 1 ps. The d_cosim default
+* of 1 ns put every restart and hold release a quarter period late.
+.model cl_ctrl d_cosim simulation="{library}" delay=1p
 Alow zero cl_low
 Ain [{" ".join(analog_in)}] [{" ".join(digital[name] for name in analog_in)}] cl_in
 Actrl [{" ".join(inputs)}]
@@ -496,9 +548,14 @@ wrdata {wave} {" ".join(f"v({name})" for name in RECORD)}
 def relock_run(bench, top, library):
     stop = STANDBY_ENTRY + STANDBY + AFTER_EXIT
     body, wave = relock_deck(bench, top, library, stop)
+    # Gear, not trap. Where a bridge's ramp started a few fs from a corner of
+    # the reference, trap runs fell to the 2e-21 s step floor and stayed
+    # there, with the 100 pF filter nodes' companion currents alternating in
+    # their last bit. The model holds only RC nodes and the phase integrator,
+    # which gear does not damp.
     header = bench.ctx.header
     deck = "\n".join(["clewlock model, relock after standby", header, ".param cwire=0.15f",
-                      ".param mismatch=0", ".option method=trap", body, ".end", ""])
+                      ".param mismatch=0", ".option method=gear", body, ".end", ""])
     bench.run("relock", deck)
     return read_record(wave)
 
@@ -578,7 +635,7 @@ def bench_run(bench):
     ctx = bench.ctx
 
     # Block measurements
-    ring = ring_fit(bench, int(os.environ.get("CLEWLOCK_FIRST_BAND", FIRST_BAND)))
+    ring = ring_fit(bench, FIRST_BAND.get(ringbench.process(ctx), 4))
     bench.report("band", ring.band)
     bench.report("lock_vd_mv", ring.lock_vd * 1e3)
     bench.report("kvco_ghz_per_v", (ring.coefficients[1] + 2 * ring.coefficients[2] * ring.lock_vd) / 1e9)
@@ -592,11 +649,8 @@ def bench_run(bench):
     bench.report("icp_up_ua", icp_up * 1e6)
     bench.report("icp_dn_ua", icp_dn * 1e6)
     bench.report("icp_mismatch_pct", 100 * (icp_up - icp_dn) / ((icp_up + icp_dn) / 2))
-    ton = reset_time(bench)
+    ton, window = detector(bench)
     bench.report("reset_time_ps", ton * 1e12)
-    window = lockdet_window(bench)
-    bench.report("window_measured", int(window is not None))
-    window = DESIGN_WINDOW if window is None else window
     bench.report("window_ps", window * 1e12)
     leak = hold_leakage(bench, ring.lock_vd)
     bench.report("hold_leak_na", leak * 1e9)

@@ -3,9 +3,7 @@
 # =============================================================================
 
 import argparse
-import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,92 +11,161 @@ from dataclasses import dataclass
 import numpy as np
 
 from clewlock import measure, sim
-from clewlock.loopbench import ROOT, BenchError, context, fit_band, solve_vd, tuning_run
+from clewlock.loopbench import (ROOT, BenchError, bias_point, context, cpu_seconds, first_band, fit_band,
+                                solve_vd, tuning_run)
 
-FREF = 250e6
-PERIOD = 1 / FREF
-TARGET = 16 * FREF
+FREF       = 250e6
+PERIOD     = 1 / FREF
+TARGET     = 16 * FREF
 FIRST_EDGE = 1e-9
-WINDOW = 0.2
-MISMATCH = "15m"
-SEEDS = tuple(range(1, 21))
-JOBS = 2
+WINDOW     = 0.2
+MISMATCH   = "15m"
+SEEDS      = tuple(range(1, 21))
+JOBS       = 2
+CPU_BUDGET = 600
 
-# The kit's inverters stop the run with timestep too small at 10 ps here.
-STEP = "5p"
+# Time steps
+# A step of 10 ps or more that meets a switching edge stops the kit's cells
+# with timestep too small. The step is bounded to EDGE_STEP from each edge of
+# a bench source, for RISE_SPAN after a rising clock edge and for EDGE_SPAN
+# after any other, and grows to IDLE_STEP between edges.
+IDLE_STEP  = 400e-12
+EDGE_STEP  = 5e-12
+RISE_SPAN  = 200e-12
+EDGE_SPAN  = 100e-12
+CLOCK_EDGE = 20e-12
 
-# Cycle plan
-# Each run steps the divided clock through these offsets, one reference
-# cycle each (positive: the divided clock lags). None drops the divided edge.
-PLAN = (
-    ("cleared", 0.0),
-    ("zero", 0.0),
-    ("lag", 25e-12),
-    ("lead", -25e-12),
-    ("late", 60e-12),
-    ("early", -60e-12),
-    ("missing", None),
-    ("recovery", 0.0),
-)
+# Tuning run for the oscillator gain
+TUNING_STOP = 6.5e-9
+TUNING_TRIES = 3
+
+# Smallest lock point from which the edge run's guess is extrapolated
+EXTRAPOLATE_FROM = 0.03
+
+# Cycle offsets
+LAG  = 25e-12
+LATE = 60e-12
+
+
+# =============================================================================
+# Cycle plans
+# =============================================================================
+
+@dataclass(frozen=True)
+class Plan:
+    name: str
+    cycles: tuple
+    held: bool
+    judged: bool
+
+
+# Each run steps the divided clock through these offsets, one reference cycle
+# each (positive: the divided clock lags). None drops the divided edge. The
+# nominal run starts held and cleared, as after standby, so its first charge
+# cycle is the first after a hold release.
+NOMINAL = Plan("nominal", (("cleared", 0.0), ("zero", 0.0), ("lag", LAG), ("lead", -LAG), ("late", LATE),
+                           ("early", -LATE), ("missing", None), ("recovery", 0.0)), held=True, judged=True)
+SEEDED  = Plan("seeded", NOMINAL.cycles[1:], held=False, judged=True)
+EDGE    = Plan("edge", (("zero", 0.0), ("lag", LAG), ("lead", -LAG)), held=False, judged=False)
+
 CHARGE_CYCLES = ("lead", "zero", "lag")
-UNFLAGGED = ("zero", "lag", "lead")
-FLAGGED = ("cleared", "late", "early", "missing")
+UNFLAGGED     = ("zero", "lag", "lead")
+FLAGGED       = ("cleared", "late", "early", "missing")
+
+
+def cycle_start(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def cycle_index(plan, name):
+    for index, (cycle, _) in enumerate(plan.cycles):
+        if cycle == name:
+            return index
+    raise BenchError(f"plan {plan.name} has no cycle {name}")
+
+
+def verdict_time(index):
+    """Where slip holds the verdict on cycle index, a quarter into the cycle after it."""
+    return cycle_start(index + 1) + PERIOD / 4
+
+
+def charge_window(index):
+    start = cycle_start(index) - 1e-9
+    return start, start + PERIOD
+
+
+def plan_stop(plan):
+    ends = [charge_window(cycle_index(plan, name))[1] for name in CHARGE_CYCLES]
+    if plan.judged:
+        ends += [verdict_time(index) for index, (name, _) in enumerate(plan.cycles) if name in UNFLAGGED + FLAGGED]
+    return max(ends) + 0.2e-9
 
 
 @dataclass
 class PumpRun:
     label: str
     vd: float
+    seed: object
     offset_ps: float
     lag_fc_per_ps: float
     lead_fc_per_ps: float
     ripple: complex
-    false_flags: int
-    missed_flags: int
-    leak: float
+    verdicts: dict
     cpu: float
 
+    @property
+    def icp(self):
+        """Mean of the lag and lead charge per second of phase error (A)."""
+        return (self.lag_fc_per_ps + self.lead_fc_per_ps) / 2 * 1e-3
+
+    def flags(self, names):
+        return sum(self.verdicts[name] for name in names if name in self.verdicts)
+
+    def judged(self, names):
+        return sum(1 for name in names if name in self.verdicts)
+
 
 # =============================================================================
-# Decks
+# Stimulus
 # =============================================================================
 
-def cycle_start(index):
-    return FIRST_EDGE + index * PERIOD
+def clock_edges(offsets, edge=CLOCK_EDGE):
+    """Start of each rising and falling ramp, one reference cycle each, 50% duty."""
+    rises = [cycle_start(index) + offset - edge / 2 for index, offset in enumerate(offsets) if offset is not None]
+    return rises, [rise + PERIOD / 2 for rise in rises]
 
 
-STOP = cycle_start(len(PLAN) - 1) + 1.2e-9
-
-
-def clock_pwl(vdd, offsets, edge=20e-12):
+def clock_pwl(vdd, offsets, edge=CLOCK_EDGE):
     """Rising edges at each reference cycle plus its offset, 50% duty."""
     points = [(0.0, 0.0)]
-    for index, offset in enumerate(offsets):
-        if offset is None:
-            continue
-        rise = cycle_start(index) + offset - edge / 2
-        points += [(rise, 0.0), (rise + edge, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)]
+    for rise, fall in zip(*clock_edges(offsets, edge)):
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return " ".join(f"{t:.7e} {v:g}" for t, v in points)
 
 
-def pump_instance(hold="hold", preset="preset"):
-    return (f"xcp up upb dn dnb en en en en en en en en {hold} {preset} cpp cpn "
-            "ibias_cp ibias_amp vcm vdd vss cp")
+def falling_pwl(switch, edge=CLOCK_EDGE):
+    """High until switch, then low."""
+    return f"pwl(0 {{vdd}} {switch:.7e} {{vdd}} {switch + edge:.7e} 0)"
 
 
-LOCKDET = "xlock up dn ref lock_clear slip vdd vss lockdet"
+def controls(plan):
+    """Clear, lock-detector clear, hold and preset sources, and the times at which they switch.
 
-
-def running_controls():
-    clear_end = cycle_start(0) + PERIOD / 2
-    return f"""* The detector is cleared through the first cycle and the lock detector only
-* until just before it, so that it must flag the missing pulses. The pump is
-* held through the first cycle too, so the charge is measured from the first
-* cycle after a hold release.
-vclear clear 0 pwl(0 {{vdd}} {clear_end:.4e} {{vdd}} {clear_end + 20e-12:.4e} 0)
-vlock lock_clear 0 pwl(0 {{vdd}} {FIRST_EDGE - 0.5e-9:.4e} {{vdd}} {FIRST_EDGE - 0.48e-9:.4e} 0)
-vhold hold 0 pwl(0 0 0.3n 0 0.32n {{vdd}} {clear_end:.4e} {{vdd}} {clear_end + 20e-12:.4e} 0)
-vpreset preset 0 0"""
+    The detector is cleared up to its first judged edge and the lock
+    detector only until just before it, so the cleared cycle of a held run
+    must be flagged. A held run also holds the pump through that cycle.
+    """
+    lock_release = FIRST_EDGE - 0.5e-9
+    lines = [f"vlock lock_clear 0 {falling_pwl(lock_release)}", "vpreset preset 0 0"]
+    switching = [lock_release]
+    if plan.held:
+        release = cycle_start(0) + PERIOD / 2
+        lines += [f"vclear clear 0 {falling_pwl(release)}",
+                  f"vhold hold 0 pwl(0 0 0.3n 0 0.32n {{vdd}} {release:.7e} {{vdd}} {release + CLOCK_EDGE:.7e} 0)"]
+        switching += [0.3e-9, release]
+    else:
+        lines += [f"vclear clear 0 {falling_pwl(lock_release)}", "vhold hold 0 0"]
+    return "\n".join(lines), switching
 
 
 HELD_CONTROLS = """* Held and cleared, as in standby
@@ -108,17 +175,61 @@ vhold hold 0 {vdd}
 vpreset preset 0 0"""
 
 
-def circuit(ctx, controls=None):
+def guard_pwl(vdd, windows, edge=CLOCK_EDGE):
+    """A bench node at half supply over each (start, span) window, 0 elsewhere.
+
+    Each window opens on the ramp of the source edge that starts it and
+    falls slowly to its close, so it adds only one breakpoint of its own.
+    """
+    merged = []
+    for start, span in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], start + span)
+        else:
+            merged.append([start, start + span])
+    points = [(0.0, 0.0)]
+    for start, stop in merged:
+        points += [(start, 0.0), (start + edge, vdd / 2), (stop, 0.0)]
+    return " ".join(f"{t:.7e} {v:g}" for t, v in points)
+
+
+def step_guard(ctx, plan):
+    """The step bound over every edge of the run's sources."""
+    reference_rises, reference_falls = clock_edges([0.0] * len(plan.cycles))
+    divided_rises, divided_falls = clock_edges([offset for _, offset in plan.cycles])
+    _, switching = controls(plan)
+    windows = [(time, RISE_SPAN) for time in reference_rises + divided_rises]
+    windows += [(time, EDGE_SPAN) for time in reference_falls + divided_falls + switching]
+    return "\n".join([f"vguard guard 0 pwl({guard_pwl(ctx.vdd, windows)})",
+                      "Nguard guard guard vss bench_guard",
+                      f".model bench_guard stepguard(vdd={{vdd}} step={EDGE_STEP:.3e})"])
+
+
+# =============================================================================
+# Decks
+# =============================================================================
+
+LOCKDET = "xlock up dn ref lock_clear slip vdd vss lockdet"
+
+SOURCE_NODES = {"vdd", "vss", "en", "ref_src", "div_src", "clear", "lock_clear", "hold", "preset", "guard"}
+
+
+def pump_instance(hold="hold", preset="preset"):
+    return (f"xcp up upb dn dnb en en en en en en en en {hold} {preset} cpp cpn "
+            "ibias_cp ibias_amp vcm vdd vss cp")
+
+
+def circuit(ctx, plan, controls_text=None):
     """Detector, lock detector, pump with its bias, filter and V-to-I, as in the top."""
-    offsets = [offset for _, offset in PLAN]
-    controls = controls or running_controls()
+    offsets = [offset for _, offset in plan.cycles]
+    controls_text = controls_text or controls(plan)[0]
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 .option rshunt=1e10
 * Clocks through kit inverters, the divided one at the counter's drive
-vref ref_src 0 pwl({clock_pwl(ctx.vdd, [0.0] * len(PLAN))})
+vref ref_src 0 pwl({clock_pwl(ctx.vdd, [0.0] * len(offsets))})
 vdiv div_src 0 pwl({clock_pwl(ctx.vdd, offsets)})
 rref ref_src ref_in 100
 rdiv div_src div_in 100
@@ -126,7 +237,7 @@ xra vss vdd ref_in ref_n INVx2_ASAP7_75t_L
 xrb vss vdd ref_n ref INVx2_ASAP7_75t_L
 xda vss vdd div_in div_n INVx1_ASAP7_75t_L
 xdb vss vdd div_n div INVx1_ASAP7_75t_L
-{controls}
+{controls_text}
 xpfd ref div clear up upb dn dnb vdd vss pfd
 {LOCKDET}
 xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
@@ -165,96 +276,143 @@ def deck(ctx, title, body, seed=None):
 VECTORS = ["i(vmp)", "i(vmn)", "v(vp)", "v(vn)", "v(slip)", "v(vcm)", "v(ibias_cp)", "v(xcp.gate_p)", "v(xcp.gate_n)"]
 
 
-def lock_deck(ctx, vcm, vd, wave, seed, step):
-    body = circuit(ctx) + filter_ic(vcm, vd) + f"""
-* Each run starts from its own operating point, with the filter held at the
-* lock point while it is found.
-.tran 1p {STOP:.4e} 0 {step}
+def wave_control(wave, vectors):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "run",
+                      f"wrdata {wave} {' '.join(vectors)}", ".endc"])
+
+
+def initial_solution(log):
+    """Node voltages of the log's initial transient solution, branch currents left out."""
+    _, found, rest = log.partition("Initial Transient Solution")
+    if not found:
+        raise BenchError("the log holds no initial transient solution")
+    lines = rest.splitlines()
+    ruled = [index for index, line in enumerate(lines) if line.split()[:1] == ["----"]]
+    if not ruled:
+        raise BenchError("the initial solution has no table of nodes")
+    nodes = {}
+    for line in lines[ruled[0] + 1:]:
+        words = line.split()
+        if not words:
+            if nodes:
+                break
+            continue
+        if len(words) != 2:
+            break
+        try:
+            nodes[words[0].lower()] = float(words[1])
+        except ValueError:
+            raise BenchError(f"an unreadable line in the initial solution: {line.strip()}") from None
+    if "vcm" not in nodes or "xcp.gate_n" not in nodes:
+        raise BenchError("the initial solution lacks the pump's bias nodes")
+    return {name: value for name, value in nodes.items() if "#" not in name}
+
+
+def nodeset(solution):
+    """Every node of the bench's own and the IP's cells as a starting guess.
+
+    The nominal operating point needs source stepping (about 30 s), and a
+    guess from it lets every later run converge in a few iterations. The
+    kit cells' inner parasitic nodes and the sourced nodes are left out.
+    """
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(solution.items())
+             if "%" not in name and name not in SOURCE_NODES]
+    return "\n".join(lines)
+
+
+def extrapolated(first, second, vd):
+    """Node voltages at control vd, linear through two solutions given as (vd, nodes)."""
+    (low, low_nodes), (high, high_nodes) = first, second
+    if high == low:
+        raise BenchError("two solutions at one control point give no slope")
+    share = (vd - low) / (high - low)
+    return {name: value + share * (high_nodes[name] - value) for name, value in low_nodes.items()
+            if name in high_nodes}
+
+
+def operating_point(ctx, vcm, vd):
+    """The nominal initial solution of the running bench at a control point."""
+    body = circuit(ctx, SEEDED) + filter_ic(vcm, vd) + """
+.tran 1p 2p
 .control
-set wr_singlescale
-set wr_vecnames
 run
-wrdata {wave} {" ".join(VECTORS)}
 .endc
 """
-    return deck(ctx, "clewlock pump, detector cycles at the lock point", body, seed)
+    log, cpu = ctx.run("operating_point", deck(ctx, "clewlock pump, operating point", body))
+    return initial_solution(log), cpu
+
+
+def lock_deck(ctx, plan, vcm, vd, wave, seed, guess):
+    body = "\n".join([circuit(ctx, plan), filter_ic(vcm, vd), step_guard(ctx, plan), guess,
+                      f".tran 1p {plan_stop(plan):.4e} 0 {IDLE_STEP:.3e}", wave_control(wave, VECTORS)])
+    return deck(ctx, f"clewlock pump, {plan.name} detector cycles", body, seed)
 
 
 # =============================================================================
 # Measurements
 # =============================================================================
 
-def lock_cycles(ctx, label, vcm, vd, seed=None):
-    """One run of the cycle plan and one held operating point: charges, slopes, ripple, verdicts, leakage."""
+def lock_run(ctx, plan, label, vcm, vd, seed=None, guess=""):
+    """One run of a cycle plan: charges, slopes, ripple and the lock detector's verdicts."""
     wave = ctx.folder / f"lock_{label}.txt"
-    _, cpu = ctx.run(f"lock_{label}", lock_deck(ctx, vcm, vd, wave, seed, STEP))
-    run = analyse(ctx, label, vd, wave, cpu)
-    run.leak, _, more = hold_leak(ctx, label, vcm, vd, seed)
-    run.cpu += more
-    return run
+    _, cpu = ctx.run(f"lock_{label}", lock_deck(ctx, plan, vcm, vd, wave, seed, guess))
+    return analyse(ctx, plan, label, vd, seed, wave, cpu)
 
 
-def hold_leak(ctx, label, vcm, vd, seed=None):
-    """Differential current into the held filter at the hold's operating point (A), and VCM."""
+def hold_leak(ctx, label, vcm, vd, seed=None, guess=""):
+    """Differential current into the held filter at the hold's operating point (A)."""
     wave = ctx.folder / f"hold_{label}.txt"
-    body = circuit(ctx, controls=HELD_CONTROLS) + filter_ic(vcm, vd) + f"""
+    body = circuit(ctx, NOMINAL, controls_text=HELD_CONTROLS) + filter_ic(vcm, vd) + f"""
+{guess}
 * The run starts held from its operating point, so the currents into the
 * filter at its first points are the hold leakage itself.
 .tran 1p 20p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {wave} i(vmp) i(vmn) v(vcm)
-.endc
+{wave_control(wave, ["i(vmp)", "i(vmn)"])}
 """
     _, cpu = ctx.run(f"hold_{label}", deck(ctx, "clewlock pump, hold leakage", body, seed))
-    time, columns = measure.read_wrdata(wave, ["i(vmp)", "i(vmn)", "v(vcm)"])
+    time, columns = measure.read_wrdata(wave, ["i(vmp)", "i(vmn)"])
     # The first point carries the step from the operating point's clamp.
     if time.size < 4:
         raise BenchError(f"the hold run {label} wrote {time.size} points")
-    leak = float(np.mean(columns["i(vmp)"][1:4] - columns["i(vmn)"][1:4]))
-    return leak, float(columns["v(vcm)"][0]), cpu
+    return float(np.mean(columns["i(vmp)"][1:4] - columns["i(vmn)"][1:4])), cpu
 
 
-def analyse(ctx, label, vd, wave, cpu=0.0):
-    """Figures of one run of the cycle plan from its waveform file."""
+def analyse(ctx, plan, label, vd, seed, wave, cpu=0.0):
+    """Figures of one run of a cycle plan from its waveform file."""
     time, columns = measure.read_wrdata(wave, VECTORS)
-    cycles = {name: index for index, (name, _) in enumerate(PLAN)}
-    check_bias(label, time, columns, cycle_start(cycles["zero"]), cycle_start(cycles["late"]) - 1e-9)
+    indices = {name: cycle_index(plan, name) for name in CHARGE_CYCLES}
+    first = cycle_start(indices["zero"])
+    last = max(charge_window(index)[1] for index in indices.values())
+    check_bias(label, time, columns, first, last)
     differential = (columns["i(vmp)"] - columns["i(vmn)"]) / 2
-    charges, offsets = [], []
-    for name in CHARGE_CYCLES:
-        index = cycles[name]
-        start = cycle_start(index) - 1e-9
-        charges.append(measure.window_charge(time, differential, start, start + PERIOD))
-        offsets.append(PLAN[index][1])
+    charges = [measure.window_charge(time, differential, *charge_window(indices[name])) for name in CHARGE_CYCLES]
+    offsets = [plan.cycles[indices[name]][1] for name in CHARGE_CYCLES]
     zero, slopes = measure.zero_charge_offset(offsets, charges)
     control = columns["v(vp)"] - columns["v(vn)"]
-    ripples = {name: measure.fundamental(time, control, cycle_start(cycles[name]) - 1e-9, PERIOD)
+    ripples = {name: measure.fundamental(time, control, charge_window(indices[name])[0], PERIOD)
                for name in CHARGE_CYCLES}
-    verdicts = lock_verdicts(ctx, time, columns["v(slip)"])
-    return PumpRun(label, vd, zero * 1e12, slopes[1] * 1e3, slopes[0] * 1e3, interpolate_ripple(ripples, zero),
-                   sum(verdicts[name] for name in UNFLAGGED), sum(1 - verdicts[name] for name in FLAGGED), 0.0, cpu)
+    verdicts = lock_verdicts(ctx, plan, time, columns["v(slip)"]) if plan.judged else {}
+    return PumpRun(label, vd, seed, zero * 1e12, slopes[1] * 1e3, slopes[0] * 1e3,
+                   interpolate_ripple(ripples, zero), verdicts, cpu)
 
 
 def interpolate_ripple(ripples, zero):
     """Ripple phasor at the zero-charge offset, between the cycles either side of it."""
-    side = "lag" if zero >= 0 else "lead"
-    share = min(zero / dict(PLAN)[side], 1.0)
+    side, offset = ("lag", LAG) if zero >= 0 else ("lead", -LAG)
+    share = min(zero / offset, 1.0)
     return ripples["zero"] + share * (ripples[side] - ripples["zero"])
 
 
-def lock_verdicts(ctx, time, slip):
-    """The lock detector's verdict on each judged cycle of the plan, read a quarter into the next."""
+def lock_verdicts(ctx, plan, time, slip):
+    """The lock detector's verdict on each judged cycle of the plan, 1 for flagged."""
     level = ctx.vdd / 2
     if sample(time, slip, FIRST_EDGE - 0.6e-9) < level:
         raise BenchError("slip was low while the lock detector was cleared")
     verdicts = {}
-    for index, (name, _) in enumerate(PLAN):
+    for index, (name, _) in enumerate(plan.cycles):
         if name not in UNFLAGGED + FLAGGED:
             continue
-        value = sample(time, slip, cycle_start(index + 1) + PERIOD / 4)
+        value = sample(time, slip, verdict_time(index))
         if abs(value - level) > 0.3 * ctx.vdd:
             verdicts[name] = int(value > level)
         else:
@@ -275,8 +433,8 @@ def sample(time, value, at):
 def check_bias(label, time, columns, start, stop):
     """The bias and servo nodes must hold their operating values through the charge cycles.
 
-    The servo gates dip by about 4 mV as the hold is released and recover
-    within a nanosecond, inside the first charge cycle's window.
+    The servo gates dip by about 4 mV as a hold is released and recover
+    within a nanosecond, before the first charge cycle's window.
     """
     for name, limit in (("v(vcm)", 2e-3), ("v(ibias_cp)", 3e-3), ("v(xcp.gate_p)", 3e-3), ("v(xcp.gate_n)", 3e-3)):
         first, last = sample(time, columns[name], start), sample(time, columns[name], stop)
@@ -284,21 +442,17 @@ def check_bias(label, time, columns, start, stop):
             raise BenchError(f"run {label}: {name} moved from {first:.4f} to {last:.4f} V across the measured cycles")
 
 
-def charge_per_ps(ctx, vd=0.0):
-    """Charge per ps of phase error at the corner, lag and lead (fC/ps), from one nominal run."""
-    _, vcm, _ = hold_leak(ctx, "vcm", ctx.vdd / 2, vd)
-    run = lock_cycles(ctx, "charge", vcm, vd)
-    return run.lag_fc_per_ps, run.lead_fc_per_ps
-
-
-def hold_leak_na(ctx, vd=0.0, seeds=SEEDS, jobs=JOBS):
-    """Worst differential leakage into the held filter over the nominal run and the seeds (nA)."""
-    _, vcm, _ = hold_leak(ctx, "vcm", ctx.vdd / 2, vd)
-    cases = [("leak_nominal", None)] + [(f"leak_seed{seed}", seed) for seed in seeds]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        leaks = list(pool.map(lambda case: hold_leak(ctx, case[0], vcm, vd, case[1])[0], cases))
-    return worst_magnitude(leaks) * 1e9
-
+def lockdet_counts(runs):
+    """Cases judged and wrong verdicts of the lock detector, by kind of cycle."""
+    kinds = {"25ps": ("lag", "lead"), "60ps": ("late", "early"), "missing": ("missing",), "cleared": ("cleared",),
+             "zero": ("zero",)}
+    counts = {}
+    for kind, names in kinds.items():
+        judged = sum(run.judged(names) for run in runs)
+        flagged = sum(run.flags(names) for run in runs)
+        wrong = flagged if set(names) <= set(UNFLAGGED) else judged - flagged
+        counts[kind] = (judged, wrong)
+    return counts
 
 # =============================================================================
 # Preset
@@ -359,31 +513,44 @@ def preset_bench(ctx):
 
 
 # =============================================================================
+# Hold leakage
+# =============================================================================
+
+def hold_bench(ctx, seeds=SEEDS, jobs=JOBS):
+    """Worst differential leakage into the held filter over the nominal run and the seeds, at the window edge."""
+    vcm = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")["vcm"]
+    cases = [("nominal", None)] + [(f"seed{seed}", seed) for seed in seeds]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        leaks = list(pool.map(lambda case: hold_leak(ctx, case[0], vcm, WINDOW, case[1])[0], cases))
+    ctx.report("hold_leak_nominal_na", leaks[0] * 1e9)
+    ctx.report("hold_leak_na", worst_magnitude(leaks) * 1e9)
+
+
+# =============================================================================
 # Oscillator gain at 4.0 GHz
 # =============================================================================
 
-def oscillator_gain(ctx, first_band, tries=3):
-    """Band, lock point, KVCO at 4.0 GHz and whether the ring reaches it, from short tuning runs.
+def oscillator_gain(ctx, band, tries=TUNING_TRIES):
+    """Band, lock point and KVCO at 4.0 GHz, and whether the ring reaches it, from short tuning runs.
 
     The runs step toward the target. Where no band tried reaches 4.0 GHz
     inside the window, the nearest band is used at the window edge, and the
     last value returned is 0 so that the bench says so.
     """
-    band, cpu, nearest = first_band, 0.0, None
+    nearest = None
     for _ in range(tries):
         try:
-            vd, frequency, seconds = tuning_run(ctx, band, stop=8e-9)
+            vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP)
         except sim.SimulationError as error:
             # At ff the kit's cells need a 1 ps step where 2.5 ps stops the run.
             if "Timestep too small" not in str(error):
                 raise
-            vd, frequency, seconds = tuning_run(ctx, band, stop=8e-9, step=1e-12)
-        cpu += seconds
+            vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP, step=1e-12)
         coefficients = fit_band(vd, frequency)
         if frequency.min() <= TARGET <= frequency.max():
             lock = solve_vd(coefficients, TARGET)
             if abs(lock) <= WINDOW:
-                return band, lock, coefficients[1] + 2 * coefficients[2] * lock, cpu, 1
+                return band, lock, coefficients[1] + 2 * coefficients[2] * lock, 1
         miss = min(abs(frequency.max() - TARGET), abs(frequency.min() - TARGET))
         if nearest is None or miss < nearest[0]:
             edge = WINDOW if frequency.max() < TARGET else -WINDOW
@@ -393,58 +560,96 @@ def oscillator_gain(ctx, first_band, tries=3):
             break
         band += step
     _, band, edge, kvco = nearest
-    return band, edge, kvco, cpu, 0
+    return band, edge, kvco, 0
 
 
 # =============================================================================
 # Main
 # =============================================================================
 
+def check_guard():
+    if not (ROOT / "build" / "osdi" / "stepguard.osdi").exists():
+        raise BenchError("build/osdi/stepguard.osdi is missing, so the runs have no step bound; run make osdi")
+
+
+def report_run(run):
+    flags = " ".join(f"{name} {value}" for name, value in run.verdicts.items())
+    print(f"# {run.label:9s} vd {run.vd * 1e3:7.1f} mV  phase error {run.offset_ps:7.2f} ps  "
+          f"lag {run.lag_fc_per_ps:.4f}  lead {run.lead_fc_per_ps:.4f} fC/ps  "
+          f"ripple {abs(run.ripple) * 1e6:7.2f} uV  flags {flags or '-'}  cpu {run.cpu:5.1f} s", flush=True)
+
+
 def bench(ctx, seeds=SEEDS, jobs=JOBS):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    band, vd, kvco, _, reached = oscillator_gain(ctx, int(os.environ.get("CLEWLOCK_FIRST_BAND", "2")))
+    start = cpu_seconds()
+    check_guard()
+    vcm = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")["vcm"]
+    ctx.vcm = vcm
+    ctx.report("vcm_v", vcm)
+
+    # Ring gain and the nominal operating point, side by side
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        gain = pool.submit(oscillator_gain, ctx, first_band(ctx.corner))
+        point = pool.submit(operating_point, ctx, vcm, 0.0)
+        band, vd, kvco, reached = gain.result()
+        zero_solution = point.result()[0]
+    guess = nodeset(zero_solution)
     ctx.report("ring_reaches_target", reached)
     ctx.report("band", band)
     ctx.report("lock_vd_mv", vd * 1e3)
     ctx.report("kvco_ghz_per_v", kvco / 1e9)
 
-    _, vcm, _ = hold_leak(ctx, "vcm", ctx.vdd / 2, vd)
-    ctx.report("vcm_v", vcm)
-
-    # Nominal at the lock point and the window edge, then the seeds at the lock point
-    cases = [("nominal", vcm, vd, None), ("edge", vcm, WINDOW, None)]
-    cases += [(f"seed{seed}", vcm, vd, seed) for seed in seeds]
+    # Nominal run at the lock point, then the window edge and the seeds
+    # The edge run's guess is drawn through the two nominal solutions,
+    # because from the guess at 0 V its operating point needs source
+    # stepping, which took over three minutes at tt.
+    nominal = lock_run(ctx, NOMINAL, "nominal", vcm, vd, None, guess)
+    at_lock = initial_solution((ctx.folder / "lock_nominal.log").read_text())
+    edge_guess = guess
+    if abs(vd) >= EXTRAPOLATE_FROM:
+        edge_guess = nodeset(extrapolated((0.0, zero_solution), (vd, at_lock), WINDOW))
+    cases = [(EDGE, "edge", WINDOW, None, edge_guess)]
+    cases += [(SEEDED, f"seed{seed}", vd, seed, guess) for seed in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda case: lock_cycles(ctx, *case), cases))
+        runs = [nominal] + list(pool.map(lambda case: lock_run(ctx, case[0], case[1], vcm, *case[2:]), cases))
     for run in runs:
-        print(f"# {run.label:9s} vd {run.vd * 1e3:7.1f} mV  offset {run.offset_ps:7.2f} ps  "
-              f"lag {run.lag_fc_per_ps:.4f}  lead {run.lead_fc_per_ps:.4f} fC/ps  "
-              f"ripple {abs(run.ripple) * 1e6:7.2f} uV  leak {run.leak * 1e9:7.3f} nA  "
-              f"flags {run.false_flags}/{run.missed_flags}", flush=True)
-    nominal = runs[0]
-    at_lock = [run for run in runs if run.vd == vd]
-    seeded_runs = [run for run in runs if run.label.startswith("seed")]
+        report_run(run)
+    nominal, edge = runs[0], runs[1]
+    seeded = runs[2:]
+
+    # Phase error
     ctx.report("mismatch_sigma_mv", float(MISMATCH.rstrip("m")))
     ctx.report("seeds", len(seeds))
+    if seeds:
+        ctx.report("first_seed", seeds[0])
+        ctx.report("last_seed", seeds[-1])
     ctx.report("charge_lag_fc_per_ps", nominal.lag_fc_per_ps)
     ctx.report("charge_lead_fc_per_ps", nominal.lead_fc_per_ps)
     ctx.report("nominal_phase_error_ps", nominal.offset_ps)
-    ctx.report("edge_phase_error_ps", runs[1].offset_ps)
+    ctx.report("edge_phase_error_ps", edge.offset_ps)
     ctx.report("static_phase_error_ps", worst_magnitude(run.offset_ps for run in runs))
-    if len({round(run.offset_ps, 6) for run in seeded_runs}) < len(seeded_runs):
+    if len({round(run.offset_ps, 6) for run in seeded}) < len(seeded):
         raise BenchError("two seeds gave the same phase error, so the seed did not reach the mismatch")
-    if len(seeded_runs) >= 2:
-        ctx.report("seed_phase_error_sigma_ps", float(np.std([run.offset_ps for run in seeded_runs], ddof=1)))
-        icp = [(run.lag_fc_per_ps + run.lead_fc_per_ps) / 2 for run in seeded_runs]
-        ctx.report("icp_sigma_pct", measure.spread_pct(icp))
-    ripple = max(abs(run.ripple) for run in at_lock)
+    if len(seeded) >= 2:
+        ctx.report("seed_phase_error_mean_ps", float(np.mean([run.offset_ps for run in seeded])))
+        ctx.report("seed_phase_error_sigma_ps", float(np.std([run.offset_ps for run in seeded], ddof=1)))
+        ctx.report("icp_mean_ua", float(np.mean([run.icp for run in seeded])) * 1e6)
+        ctx.report("icp_spread_pct", measure.spread_pct(run.icp for run in seeded))
+
+    # Spur at the lock point
+    ripple = max(abs(run.ripple) for run in runs if run.vd == vd)
     ctx.report("ripple_uv", ripple * 1e6)
     ctx.report("spur_dbc", measure.spur_dbc(kvco, ripple, FREF))
-    ctx.report("lockdet_false_flags", sum(run.false_flags for run in runs))
-    ctx.report("lockdet_missed_flags", sum(run.missed_flags for run in runs))
-    ctx.report("hold_leak_na", worst_magnitude(run.leak for run in at_lock) * 1e9)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ctx.report("cpu_s", (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime))
+
+    # Lock detector
+    counts = lockdet_counts([nominal] + seeded)
+    for kind, (judged, wrong) in counts.items():
+        ctx.report(f"lockdet_{kind}_cycles", judged)
+        ctx.report(f"lockdet_{kind}_wrong", wrong)
+    ctx.report("lockdet_false_flags", counts["zero"][1] + counts["25ps"][1])
+    ctx.report("lockdet_missed_flags", counts["60ps"][1] + counts["missing"][1] + counts["cleared"][1])
+
+    ctx.report("cpu_s", cpu_seconds() - start)
+    ctx.report("cpu_budget_s", CPU_BUDGET)
 
 
 def main(argv=None):
@@ -453,11 +658,14 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--preset", action="store_true", help="run the preset start-up cases, then stop")
+    parser.add_argument("--hold", action="store_true", help="run the hold leakage over the seeds, then stop")
     args = parser.parse_args(argv)
     try:
         ctx = context(args.corner, "pump")
         if args.preset:
             preset_bench(ctx)
+        elif args.hold:
+            hold_bench(ctx, SEEDS[:args.seeds], args.jobs)
         else:
             bench(ctx, SEEDS[:args.seeds], args.jobs)
     except (BenchError, sim.SimulationError, measure.MeasureError) as error:

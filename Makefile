@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi test pytest signoff ring loop tuning bench clean pump pump_preset loop_corners
+.PHONY: all netlist osdi test pytest signoff ring loop tuning bench clean pump pump_preset pump_hold loop_corners
 .SECONDEXPANSION:
 
 all: netlist osdi cosim
@@ -67,14 +67,19 @@ tuning: all
 	$(PYTHON) -m clewlock.loopbench --corner $(CORNER) --tuning doc/img --jobs 4
 
 # Pump bench
-# Static phase error, spur, charge per ps, hold leakage and the lock
-# detector's verdicts over the fixed seeds, at one corner, by hand.
+# Static phase error, spur, charge per ps, Icp spread and the lock
+# detector's verdicts over the fixed seeds, at one corner. signoff runs the
+# same bench as pump.
 pump: all
 	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER)
 
 # Preset from discharged filter capacitors and from a held 0.2 V differential
 pump_preset: all
 	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER) --preset
+
+# Hold leakage at the window edge over the nominal run and the seeds
+pump_hold: all
+	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER) --hold
 
 # Block benches
 # make bench BENCH=ring_tune CORNER=ss runs one block bench at one corner.

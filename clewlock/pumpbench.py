@@ -6,13 +6,13 @@ import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
 from clewlock import measure, sim
-from clewlock.loopbench import (ROOT, BenchError, bias_point, context, cpu_seconds, first_band, fit_band,
-                                solve_vd, tuning_run)
+from clewlock.loopbench import (ROOT, BenchError, Context, bias_point, context, cpu_seconds, first_band,
+                                fit_band, next_band, solve_vd, tuning_run)
 
 FREF       = 250e6
 PERIOD     = 1 / FREF
@@ -22,25 +22,32 @@ WINDOW     = 0.2
 MISMATCH   = "15m"
 SEEDS      = tuple(range(1, 21))
 JOBS       = 2
-CPU_BUDGET = 600
 
 # Time steps
 # A step of 10 ps or more that meets a switching edge stops the kit's cells
 # with timestep too small. The step is bounded to EDGE_STEP from each edge of
-# a bench source, for RISE_SPAN after a rising clock edge and for EDGE_SPAN
-# after any other, and grows to IDLE_STEP between edges.
-IDLE_STEP  = 400e-12
+# a bench source, for RISE_SPAN after a rising clock edge, for HOLD_SPAN
+# while the replica servos recover from a hold and for EDGE_SPAN after any
+# other edge, and grows to IDLE_STEP between edges.
+IDLE_STEP  = 100e-12
 EDGE_STEP  = 5e-12
 RISE_SPAN  = 200e-12
 EDGE_SPAN  = 100e-12
+HOLD_SPAN  = 1e-9
 CLOCK_EDGE = 20e-12
+
+# Node shunt
+# At ff (-40 C) the operating points of the lock detector and of the ring's
+# bias fail with a 10 Gohm shunt and converge with 1 Gohm. Its 0.2 nA across
+# a 0.2 V control is under 0.01 ps of phase error.
+RSHUNT = "1e9"
 
 # Tuning run for the oscillator gain
 TUNING_STOP = 6.5e-9
 TUNING_TRIES = 3
 
-# Smallest lock point from which the edge run's guess is extrapolated
-EXTRAPOLATE_FROM = 0.03
+# Control step between the two nominal solutions that every guess is drawn through
+GUESS_STEP = 0.05
 
 # Cycle offsets
 LAG  = 25e-12
@@ -149,7 +156,7 @@ def falling_pwl(switch, edge=CLOCK_EDGE):
 
 
 def controls(plan):
-    """Clear, lock-detector clear, hold and preset sources, and the times at which they switch.
+    """Clear, lock-detector clear, hold and preset sources, and a (time, span) step bound for each switch.
 
     The detector is cleared up to its first judged edge and the lock
     detector only until just before it, so the cleared cycle of a held run
@@ -157,12 +164,12 @@ def controls(plan):
     """
     lock_release = FIRST_EDGE - 0.5e-9
     lines = [f"vlock lock_clear 0 {falling_pwl(lock_release)}", "vpreset preset 0 0"]
-    switching = [lock_release]
+    switching = [(lock_release, EDGE_SPAN)]
     if plan.held:
         release = cycle_start(0) + PERIOD / 2
         lines += [f"vclear clear 0 {falling_pwl(release)}",
                   f"vhold hold 0 pwl(0 0 0.3n 0 0.32n {{vdd}} {release:.7e} {{vdd}} {release + CLOCK_EDGE:.7e} 0)"]
-        switching += [0.3e-9, release]
+        switching += [(0.3e-9, EDGE_SPAN), (release, HOLD_SPAN)]
     else:
         lines += [f"vclear clear 0 {falling_pwl(lock_release)}", "vhold hold 0 0"]
     return "\n".join(lines), switching
@@ -199,7 +206,7 @@ def step_guard(ctx, plan):
     divided_rises, divided_falls = clock_edges([offset for _, offset in plan.cycles])
     _, switching = controls(plan)
     windows = [(time, RISE_SPAN) for time in reference_rises + divided_rises]
-    windows += [(time, EDGE_SPAN) for time in reference_falls + divided_falls + switching]
+    windows += [(time, EDGE_SPAN) for time in reference_falls + divided_falls] + switching
     return "\n".join([f"vguard guard 0 pwl({guard_pwl(ctx.vdd, windows)})",
                       "Nguard guard guard vss bench_guard",
                       f".model bench_guard stepguard(vdd={{vdd}} step={EDGE_STEP:.3e})"])
@@ -208,6 +215,21 @@ def step_guard(ctx, plan):
 # =============================================================================
 # Decks
 # =============================================================================
+
+class ShuntedContext(Context):
+    """The loop bench's context, whose decks end with the bench's node shunt.
+
+    The ring's tuning deck sets its own 10 Gohm shunt, and the last option
+    read is the one that holds, so the shunt goes after the body.
+    """
+
+    def deck(self, title, body, kit=(), klu=False):
+        return super().deck(title, f"{body}\n.option rshunt={RSHUNT}", kit, klu)
+
+
+def shunted(ctx):
+    return ShuntedContext(**{field.name: getattr(ctx, field.name) for field in fields(ctx)})
+
 
 LOCKDET = "xlock up dn ref lock_clear slip vdd vss lockdet"
 
@@ -227,7 +249,7 @@ def circuit(ctx, plan, controls_text=None):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
-.option rshunt=1e10
+.option rshunt={RSHUNT}
 * Clocks through kit inverters, the divided one at the counter's drive
 vref ref_src 0 pwl({clock_pwl(ctx.vdd, [0.0] * len(offsets))})
 vdiv div_src 0 pwl({clock_pwl(ctx.vdd, offsets)})
@@ -330,15 +352,16 @@ def extrapolated(first, second, vd):
             if name in high_nodes}
 
 
-def operating_point(ctx, vcm, vd):
+def operating_point(ctx, vcm, vd, guess=""):
     """The nominal initial solution of the running bench at a control point."""
-    body = circuit(ctx, SEEDED) + filter_ic(vcm, vd) + """
+    body = circuit(ctx, SEEDED) + filter_ic(vcm, vd) + guess + """
 .tran 1p 2p
 .control
 run
 .endc
 """
-    log, cpu = ctx.run("operating_point", deck(ctx, "clewlock pump, operating point", body))
+    name = f"operating_point_{round(vd * 1e3)}mv"
+    log, cpu = ctx.run(name, deck(ctx, "clewlock pump, operating point", body))
     return initial_solution(log), cpu
 
 
@@ -471,7 +494,7 @@ ven en 0 {{vdd}}
 vhold hold 0 {{vdd}}
 vpreset preset 0 {{vdd}}
 vidle idle 0 0
-.option rshunt=1e10
+.option rshunt={RSHUNT}
 xiup vss vdd idle up_n INVx2_ASAP7_75t_L
 xiup2 vss vdd up_n up INVx2_ASAP7_75t_L
 xiupb vss vdd up upb INVx2_ASAP7_75t_L
@@ -533,20 +556,22 @@ def hold_bench(ctx, seeds=SEEDS, jobs=JOBS):
 def oscillator_gain(ctx, band, tries=TUNING_TRIES):
     """Band, lock point and KVCO at 4.0 GHz, and whether the ring reaches it, from short tuning runs.
 
-    The runs step toward the target. Where no band tried reaches 4.0 GHz
-    inside the window, the nearest band is used at the window edge, and the
-    last value returned is 0 so that the bench says so.
+    The runs move toward the target as the loop bench's band search does.
+    Where no band tried reaches 4.0 GHz inside the window, the nearest band
+    is used at the window edge, and the last value returned is 0 so that the
+    bench says so.
     """
-    nearest = None
+    tried, nearest = {}, None
     for _ in range(tries):
         try:
             vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP)
         except sim.SimulationError as error:
-            # At ff the kit's cells need a 1 ps step where 2.5 ps stops the run.
+            # At ff the kit's cells can need a 1 ps step where 2.5 ps stops the run.
             if "Timestep too small" not in str(error):
                 raise
             vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP, step=1e-12)
         coefficients = fit_band(vd, frequency)
+        tried[band] = coefficients
         if frequency.min() <= TARGET <= frequency.max():
             lock = solve_vd(coefficients, TARGET)
             if abs(lock) <= WINDOW:
@@ -555,10 +580,9 @@ def oscillator_gain(ctx, band, tries=TUNING_TRIES):
         if nearest is None or miss < nearest[0]:
             edge = WINDOW if frequency.max() < TARGET else -WINDOW
             nearest = (miss, band, edge, coefficients[1] + 2 * coefficients[2] * edge)
-        step = 1 if np.median(frequency) > TARGET else -1
-        if not 0 <= band + step <= 15:
+        band = next_band(tried, band)
+        if band in tried or not 0 <= band <= 15:
             break
-        band += step
     _, band, edge, kvco = nearest
     return band, edge, kvco, 0
 
@@ -592,25 +616,24 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
         point = pool.submit(operating_point, ctx, vcm, 0.0)
         band, vd, kvco, reached = gain.result()
         zero_solution = point.result()[0]
-    guess = nodeset(zero_solution)
     ctx.report("ring_reaches_target", reached)
     ctx.report("band", band)
     ctx.report("lock_vd_mv", vd * 1e3)
     ctx.report("kvco_ghz_per_v", kvco / 1e9)
 
+    # Starting guesses
+    # From the guess at 0 V an operating point 0.2 V away needs source
+    # stepping, which took over three minutes at tt. A second solution a
+    # small step away gives every run a guess drawn through the two.
+    near = operating_point(ctx, vcm, GUESS_STEP, nodeset(zero_solution))[0]
+    solutions = ((0.0, zero_solution), (GUESS_STEP, near))
+    guess = nodeset(extrapolated(*solutions, vd))
+
     # Nominal run at the lock point, then the window edge and the seeds
-    # The edge run's guess is drawn through the two nominal solutions,
-    # because from the guess at 0 V its operating point needs source
-    # stepping, which took over three minutes at tt.
-    nominal = lock_run(ctx, NOMINAL, "nominal", vcm, vd, None, guess)
-    at_lock = initial_solution((ctx.folder / "lock_nominal.log").read_text())
-    edge_guess = guess
-    if abs(vd) >= EXTRAPOLATE_FROM:
-        edge_guess = nodeset(extrapolated((0.0, zero_solution), (vd, at_lock), WINDOW))
-    cases = [(EDGE, "edge", WINDOW, None, edge_guess)]
+    cases = [(NOMINAL, "nominal", vd, None, guess), (EDGE, "edge", WINDOW, None, nodeset(extrapolated(*solutions, WINDOW)))]
     cases += [(SEEDED, f"seed{seed}", vd, seed, guess) for seed in seeds]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [nominal] + list(pool.map(lambda case: lock_run(ctx, case[0], case[1], vcm, *case[2:]), cases))
+        runs = list(pool.map(lambda case: lock_run(ctx, case[0], case[1], vcm, *case[2:]), cases))
     for run in runs:
         report_run(run)
     nominal, edge = runs[0], runs[1]
@@ -649,7 +672,6 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
     ctx.report("lockdet_missed_flags", counts["60ps"][1] + counts["missing"][1] + counts["cleared"][1])
 
     ctx.report("cpu_s", cpu_seconds() - start)
-    ctx.report("cpu_budget_s", CPU_BUDGET)
 
 
 def main(argv=None):
@@ -661,7 +683,7 @@ def main(argv=None):
     parser.add_argument("--hold", action="store_true", help="run the hold leakage over the seeds, then stop")
     args = parser.parse_args(argv)
     try:
-        ctx = context(args.corner, "pump")
+        ctx = shunted(context(args.corner, "pump"))
         if args.preset:
             preset_bench(ctx)
         elif args.hold:

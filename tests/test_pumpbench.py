@@ -140,40 +140,151 @@ class Corner:
     vdd = 0.7
 
 
-def slip_wave(flags, stuck=None):
+def slip_wave(plan, flags, stuck=None):
     """slip as the lock detector gives it: each verdict from just after the next reference edge."""
-    time = np.linspace(0, pumpbench.cycle_start(len(pumpbench.PLAN) + 1), 20001)
+    time = np.linspace(0, pumpbench.cycle_start(len(plan.cycles) + 1), 20001)
     slip = np.full_like(time, 0.7)
-    for index in range(len(pumpbench.PLAN)):
+    for index in range(len(plan.cycles)):
         inside = (time > pumpbench.cycle_start(index + 1) + 40e-12) & (time <= pumpbench.cycle_start(index + 2) + 40e-12)
-        slip[inside] = 0.7 * flags.get(pumpbench.PLAN[index][0], 0)
+        slip[inside] = 0.7 * flags.get(plan.cycles[index][0], 0)
     if stuck is not None:
         slip[time > pumpbench.cycle_start(stuck + 1)] = 0.35
     return time, slip
 
 
-def test_verdicts_of_a_right_detector():
+@pytest.mark.parametrize("plan", [pumpbench.NOMINAL, pumpbench.SEEDED])
+def test_verdicts_of_a_right_detector(plan):
     flags = {name: 1 for name in pumpbench.FLAGGED}
-    verdicts = pumpbench.lock_verdicts(Corner, *slip_wave(flags))
-    assert all(verdicts[name] == 1 for name in pumpbench.FLAGGED)
+    verdicts = pumpbench.lock_verdicts(Corner, plan, *slip_wave(plan, flags))
+    assert all(verdicts[name] == 1 for name in pumpbench.FLAGGED if name in verdicts)
     assert all(verdicts[name] == 0 for name in pumpbench.UNFLAGGED)
+    assert ("cleared" in verdicts) == plan.held
 
 
 def test_verdicts_of_a_detector_that_never_flags():
-    verdicts = pumpbench.lock_verdicts(Corner, *slip_wave({}))
+    plan = pumpbench.NOMINAL
+    verdicts = pumpbench.lock_verdicts(Corner, plan, *slip_wave(plan, {}))
     assert sum(1 - verdicts[name] for name in pumpbench.FLAGGED) == len(pumpbench.FLAGGED)
 
 
 def test_slip_between_levels_fails():
+    plan = pumpbench.SEEDED
     with pytest.raises(pumpbench.BenchError):
-        pumpbench.lock_verdicts(Corner, *slip_wave({}, stuck=2))
+        pumpbench.lock_verdicts(Corner, plan, *slip_wave(plan, {}, stuck=2))
 
 
 def test_slip_low_while_cleared_fails():
-    time, slip = slip_wave({})
+    plan = pumpbench.NOMINAL
+    time, slip = slip_wave(plan, {})
     slip[:] = 0.0
     with pytest.raises(pumpbench.BenchError):
-        pumpbench.lock_verdicts(Corner, time, slip)
+        pumpbench.lock_verdicts(Corner, plan, time, slip)
+
+
+def run_with(verdicts, offset=0.0):
+    return pumpbench.PumpRun("run", 0.0, None, offset, 0.1, 0.1, 0j, verdicts, 0.0)
+
+
+def test_lockdet_counts_wrong_verdicts_of_each_kind():
+    right = run_with({"zero": 0, "lag": 0, "lead": 0, "late": 1, "early": 1, "missing": 1})
+    wrong = run_with({"zero": 0, "lag": 1, "lead": 0, "late": 1, "early": 0, "missing": 0, "cleared": 0})
+    counts = pumpbench.lockdet_counts([right, wrong])
+    assert counts["25ps"] == (4, 1)
+    assert counts["60ps"] == (4, 1)
+    assert counts["missing"] == (2, 1)
+    assert counts["cleared"] == (1, 1)
+    assert counts["zero"] == (2, 0)
+
+
+def test_icp_is_the_mean_of_both_sides():
+    run = pumpbench.PumpRun("run", 0.0, None, 0.0, 0.12, 0.10, 0j, {}, 0.0)
+    assert run.icp == pytest.approx(110e-6)
+
+
+# Plans and step bound
+
+def test_plans_end_after_their_last_verdict_and_charge():
+    assert pumpbench.plan_stop(pumpbench.NOMINAL) == pytest.approx(pumpbench.cycle_start(7) + 1.2e-9)
+    assert pumpbench.plan_stop(pumpbench.SEEDED) == pytest.approx(pumpbench.cycle_start(6) + 1.2e-9)
+    assert pumpbench.plan_stop(pumpbench.EDGE) == pytest.approx(pumpbench.cycle_start(2) + 3.2e-9)
+
+
+def pwl_points(text):
+    values = [float(word) for word in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_guard_is_mid_rail_inside_each_window_and_low_outside():
+    time, value = pwl_points(pumpbench.guard_pwl(0.7, [(1e-9, 200e-12), (5e-9, 100e-12)]))
+    assert np.all(np.diff(time) > 0)
+    for at in (1.05e-9, 1.19e-9, 5.05e-9):
+        assert 0 < np.interp(at, time, value) <= 0.35
+    for at in (0.9e-9, 1.25e-9, 4e-9, 5.2e-9):
+        assert np.interp(at, time, value) == 0
+
+
+def test_overlapping_guard_windows_merge():
+    time, value = pwl_points(pumpbench.guard_pwl(0.7, [(1.1e-9, 200e-12), (1e-9, 200e-12)]))
+    assert np.all(np.diff(time) > 0)
+    assert np.interp(1.25e-9, time, value) > 0
+    assert np.interp(1.31e-9, time, value) == 0
+
+
+def test_guard_covers_every_clock_edge():
+    text = pumpbench.step_guard(Corner, pumpbench.SEEDED)
+    time, value = pwl_points(text.split("pwl(")[1].split(")")[0])
+    rises, falls = pumpbench.clock_edges([offset for _, offset in pumpbench.SEEDED.cycles])
+    for edge in rises + falls:
+        assert np.interp(edge + 50e-12, time, value) > 0
+
+
+# Initial solution and starting guess
+
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+vcm                                   0.34706
+xcp.gate_n                           0.312
+xra.x_pm_invx2_asap7_75t_l%a.5     3.47e-10
+vdd#branch                         -0.00095
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_is_read():
+    nodes = pumpbench.initial_solution(LOG)
+    assert nodes["vcm"] == pytest.approx(0.34706)
+    assert nodes["xcp.gate_n"] == pytest.approx(0.312)
+    assert "vdd#branch" not in nodes
+
+
+def test_initial_solution_missing_or_garbled_fails():
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.initial_solution("no solution here")
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.initial_solution(LOG.replace("0.34706", "0.347O6"))
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.initial_solution(LOG.replace("xcp.gate_n", "xcp.other"))
+
+
+def test_nodeset_leaves_out_sources_and_kit_inner_nodes():
+    lines = pumpbench.nodeset(pumpbench.initial_solution(LOG)).splitlines()
+    assert ".nodeset v(vcm)=0.34706" in lines
+    assert not any("vdd" in line or "%" in line for line in lines)
+
+
+def test_extrapolation_is_linear_in_the_control():
+    first = (0.0, {"a": 0.35, "b": 0.30})
+    second = (-0.1, {"a": 0.30, "b": 0.30})
+    nodes = pumpbench.extrapolated(first, second, 0.2)
+    assert nodes["a"] == pytest.approx(0.45)
+    assert nodes["b"] == pytest.approx(0.30)
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.extrapolated(first, first, 0.2)
 
 
 def test_worst_phase_error_in_both_orders():

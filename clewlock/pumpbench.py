@@ -25,14 +25,16 @@ JOBS       = 2
 
 # Time steps
 # A step of 10 ps or more that meets a switching edge stops the kit's cells
-# with timestep too small. The step is bounded to EDGE_STEP from each edge of
+# with timestep too small, and at ff so does 5 ps. The step is bounded to the
+# corner's EDGE_STEP from each edge of
 # a bench source, for RISE_SPAN after a rising clock edge, for HOLD_SPAN
 # while the replica servos recover from a hold and for EDGE_SPAN after any
-# other edge, and grows to IDLE_STEP between edges.
+# other edge, and grows to IDLE_STEP between edges. The slow corner switches
+# later after each edge, so its spans are longer.
 IDLE_STEP  = 100e-12
-EDGE_STEP  = 5e-12
-RISE_SPAN  = 200e-12
-EDGE_SPAN  = 100e-12
+EDGE_STEP  = {"tt": 5e-12, "ss": 5e-12, "ff": 2.5e-12}
+RISE_SPAN  = {"tt": 250e-12, "ss": 350e-12, "ff": 250e-12}
+EDGE_SPAN  = {"tt": 100e-12, "ss": 200e-12, "ff": 100e-12}
 HOLD_SPAN  = 1e-9
 CLOCK_EDGE = 20e-12
 
@@ -158,18 +160,20 @@ def falling_pwl(switch, edge=CLOCK_EDGE):
 def controls(plan):
     """Clear, lock-detector clear, hold and preset sources, and a (time, span) step bound for each switch.
 
+    A span of None takes the corner's EDGE_SPAN.
+
     The detector is cleared up to its first judged edge and the lock
     detector only until just before it, so the cleared cycle of a held run
     must be flagged. A held run also holds the pump through that cycle.
     """
     lock_release = FIRST_EDGE - 0.5e-9
     lines = [f"vlock lock_clear 0 {falling_pwl(lock_release)}", "vpreset preset 0 0"]
-    switching = [(lock_release, EDGE_SPAN)]
+    switching = [(lock_release, None)]
     if plan.held:
         release = cycle_start(0) + PERIOD / 2
         lines += [f"vclear clear 0 {falling_pwl(release)}",
                   f"vhold hold 0 pwl(0 0 0.3n 0 0.32n {{vdd}} {release:.7e} {{vdd}} {release + CLOCK_EDGE:.7e} 0)"]
-        switching += [(0.3e-9, EDGE_SPAN), (release, HOLD_SPAN)]
+        switching += [(0.3e-9, None), (release, HOLD_SPAN)]
     else:
         lines += [f"vclear clear 0 {falling_pwl(lock_release)}", "vhold hold 0 0"]
     return "\n".join(lines), switching
@@ -205,11 +209,18 @@ def step_guard(ctx, plan):
     reference_rises, reference_falls = clock_edges([0.0] * len(plan.cycles))
     divided_rises, divided_falls = clock_edges([offset for _, offset in plan.cycles])
     _, switching = controls(plan)
-    windows = [(time, RISE_SPAN) for time in reference_rises + divided_rises]
-    windows += [(time, EDGE_SPAN) for time in reference_falls + divided_falls] + switching
+    windows = [(time, RISE_SPAN[ctx.corner]) for time in reference_rises + divided_rises]
+    windows += [(time, EDGE_SPAN[ctx.corner]) for time in reference_falls + divided_falls]
+    windows += [(time, span or EDGE_SPAN[ctx.corner]) for time, span in switching]
     return "\n".join([f"vguard guard 0 pwl({guard_pwl(ctx.vdd, windows)})",
                       "Nguard guard guard vss bench_guard",
-                      f".model bench_guard stepguard(vdd={{vdd}} step={EDGE_STEP:.3e})"])
+                      f".model bench_guard stepguard(vdd={{vdd}} step={edge_step(ctx.corner):.3e})"])
+
+
+def edge_step(corner):
+    if not all(corner in table for table in (EDGE_STEP, RISE_SPAN, EDGE_SPAN)):
+        raise BenchError(f"no edge step for corner {corner}")
+    return EDGE_STEP[corner]
 
 
 # =============================================================================

@@ -138,6 +138,7 @@ def test_clock_drops_a_missing_edge():
 
 class Corner:
     vdd = 0.7
+    corner = "tt"
 
 
 def slip_wave(plan, flags, stuck=None):
@@ -228,6 +229,12 @@ def test_overlapping_guard_windows_merge():
     assert np.all(np.diff(time) > 0)
     assert np.interp(1.25e-9, time, value) > 0
     assert np.interp(1.31e-9, time, value) == 0
+
+
+def test_edge_step_of_an_unknown_corner_fails():
+    assert pumpbench.edge_step("ff") < pumpbench.edge_step("tt")
+    with pytest.raises(pumpbench.BenchError):
+        pumpbench.edge_step("nokit")
 
 
 def test_guard_covers_every_clock_edge():

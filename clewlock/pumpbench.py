@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -45,8 +46,11 @@ CLOCK_EDGE = 20e-12
 RSHUNT = "1e9"
 
 # Tuning run for the oscillator gain
-TUNING_STOP = 6.5e-9
-TUNING_TRIES = 3
+# The first band is the one that reached 4.0 GHz in the last runs at each
+# corner, so that one tuning run serves where the ring has not moved.
+TUNING_STOP  = 6.5e-9
+TUNING_TRIES = 4
+FIRST_BAND   = {"tt": 2, "ss": 1, "ff": 7}
 
 # Control step between the two nominal solutions that every guess is drawn through
 GUESS_STEP = 0.05
@@ -602,6 +606,12 @@ def oscillator_gain(ctx, band, tries=TUNING_TRIES):
 # Main
 # =============================================================================
 
+def starting_band(corner):
+    if os.environ.get("CLEWLOCK_FIRST_BAND"):
+        return int(os.environ["CLEWLOCK_FIRST_BAND"])
+    return FIRST_BAND.get(corner, first_band(corner))
+
+
 def check_guard():
     if not (ROOT / "build" / "osdi" / "stepguard.osdi").exists():
         raise BenchError("build/osdi/stepguard.osdi is missing, so the runs have no step bound; run make osdi")
@@ -623,7 +633,7 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
 
     # Ring gain and the nominal operating point, side by side
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        gain = pool.submit(oscillator_gain, ctx, first_band(ctx.corner))
+        gain = pool.submit(oscillator_gain, ctx, starting_band(ctx.corner))
         point = pool.submit(operating_point, ctx, vcm, 0.0)
         band, vd, kvco, reached = gain.result()
         zero_solution = point.result()[0]

@@ -26,12 +26,11 @@ JOBS       = 2
 
 # Time steps
 # A step of 10 ps or more that meets a switching edge stops the kit's cells
-# with timestep too small, and at ff so does 5 ps. The step is bounded to the
-# corner's EDGE_STEP from each edge of
-# a bench source, for RISE_SPAN after a rising clock edge, for HOLD_SPAN
-# while the replica servos recover from a hold and for EDGE_SPAN after any
-# other edge, and grows to IDLE_STEP between edges. The slow corner switches
-# later after each edge, so its spans are longer.
+# with timestep too small, and at ff so does 5 ps. A bench step guard bounds
+# the step to EDGE_STEP for RISE_SPAN after each rising clock edge, for
+# HOLD_SPAN while the replica servos recover from a hold and for EDGE_SPAN
+# after any other source edge. Between edges the step grows to IDLE_STEP.
+# The slow corner switches later after each edge, so its spans are longer.
 IDLE_STEP  = 100e-12
 EDGE_STEP  = {"tt": 5e-12, "ss": 5e-12, "ff": 2.5e-12}
 RISE_SPAN  = {"tt": 250e-12, "ss": 350e-12, "ff": 250e-12}
@@ -50,7 +49,7 @@ RSHUNT = "1e9"
 # corner, so that one tuning run serves where the ring has not moved.
 TUNING_STOP  = 6.5e-9
 TUNING_TRIES = 4
-FIRST_BAND   = {"tt": 2, "ss": 1, "ff": 7}
+FIRST_BAND   = {"tt": 3, "ss": 1, "ff": 7}
 
 # Control step between the two nominal solutions that every guess is drawn through
 GUESS_STEP = 0.05
@@ -416,7 +415,15 @@ def hold_leak(ctx, label, vcm, vd, seed=None, guess=""):
 
 
 def analyse(ctx, plan, label, vd, seed, wave, cpu=0.0):
-    """Figures of one run of a cycle plan from its waveform file."""
+    """Figures of one run of a cycle plan from its waveform file.
+
+    The net differential charge into the filter over a whole reference
+    period, from 1 ns before the edge, is taken in the zero, lag and lead
+    cycles. Charge against offset is piecewise linear through the three, and
+    its zero is the run's static phase error. Its slopes are the charge per
+    second of phase error on each side, which is the pump current that the
+    loop sees.
+    """
     time, columns = measure.read_wrdata(wave, VECTORS)
     indices = {name: cycle_index(plan, name) for name in CHARGE_CYCLES}
     first = cycle_start(indices["zero"])

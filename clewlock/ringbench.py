@@ -29,31 +29,43 @@ SEEDS      = tuple(range(1, 21))
 PHY_LOAD   = "20f"
 
 # Maximum steps
-# At ff the ring decks stopped with timestep too small at 1.5 and 2.5 ps, so
-# ff runs at 1 ps. At tt a 5 ps step stopped at the bias enable.
+# The ff decks stop with timestep too small at the bias enable at 2.5 ps, and
+# the tt decks at 5 ps, so ff runs at FAST_STEP. A run at another corner
+# that stops so is run again once at FAST_STEP.
 STEP       = 2.5e-12
 FAST_STEP  = 1e-12
 
 # Run timing
-# run rises at RUN_AT. The V-to-I restarts from standby with it, and the ring
-# gives its first edge about 0.8 ns later and runs within 0.3% after two more
-# periods. A control step settles in about two periods, a band step in one.
-RUN_AT          = 0.05e-9
-START_SETTLE    = 1.2e-9
-START_PERIODS   = 2.0
-CONTROL_SETTLE  = 0.25e-9
-CONTROL_PERIODS = 1.5
-BAND_PERIODS    = 1.0
-LEVEL_PERIODS   = 1.4
-GAIN_PERIODS    = 2.3
-ATTEMPTS        = 3
+# Every run starts from uic at the held standby point with the V-to-I on. The
+# ring gives its first edge within 0.2 ns, and a mismatch seed's period
+# settles within 0.3% in three periods as its bias moves to its own point.
+# A full control step settles in about 0.4 ns and a period, a band step
+# within half a period. Each tap drives a div2, whose state makes alternate
+# periods differ by about 0.3%, so the gain levels hold two whole periods.
+# The band edges are read from half periods between complementary taps.
+START_SETTLE     = 0.2e-9
+START_PERIODS    = 3.0
+CONTROL_SETTLE   = 0.4e-9
+CONTROL_PERIODS  = 1.0
+BAND_PERIODS     = 0.4
+EDGE_PERIODS     = 0.8
+GAIN_PERIODS     = 2.3
+DIVIDER_PERIODS  = 4.6
+GAIN_RUNS        = 3
+CURVE_POWER      = 0.6
+ATTEMPTS         = 3
 
 # Quadrature runs
-# Each seed starts from standby and is measured over the last cycles of clk0.
-QUADRATURE_PERIODS = 2.5
+# Each seed is measured over the last two whole cycles of clk0, within 2% of
+# 4.0 GHz. At a fixed control, seeds ran from 2.6 to 5.2 GHz at tt, so each
+# seed gets its own band and control in up to TUNE_RUNS runs.
+QUADRATURE_PERIODS = 3.1
 QUADRATURE_CYCLES  = 2
+TUNE_RUNS          = 4
+TUNE_TOLERANCE     = 0.02
 
-# Bias restart
+# Bias restart and check
+BIAS_TOLERANCE    = 5e-3
 RESTART_STOP      = 16e-9
 RESTART_AT        = 0.5e-9
 RESTART_TOLERANCE = 0.02
@@ -63,10 +75,13 @@ RESTART_TOLERANCE = 0.02
 # measured at each process corner. They only time the levels, and a level
 # that runs short is run again longer.
 GUESSES = {
-    "tt": (0.165e-9, 3.4, 1.65),
-    "ss": (0.195e-9, 3.3, 1.40),
-    "ff": (0.135e-9, 3.5, 1.95),
+    "tt": (0.141e-9, 3.3, 1.63),
+    "ss": (0.185e-9, 4.0, 1.34),
+    "ff": (0.099e-9, 3.0, 2.1),
 }
+
+# Stage nodes in standby, as the ring's holds leave them
+HELD = {"s0p": 1, "s0n": 0, "s1p": 0, "s1n": 1, "s2p": 1, "s2n": 0, "s3p": 0, "s3n": 1}
 
 # Relative bank capacitance of bits 0 to 3
 BANK_WEIGHTS = (5.2, 6.1, 14.1, 32.0)
@@ -128,18 +143,22 @@ def own_seed(header):
     return re.sub(r"(?im)^(\s*\.options?\b.*?)\bseed\s*=\s*\S+", r"\1", text)
 
 
-def oscillator(bits, control, outbufs=False):
-    """Bias, V-to-I, ring and the loads that the top hangs on the taps.
+def oscillator(bits, control, outbufs=False, vdd=0.7, clamp=False):
+    """Bias, V-to-I, ring and the loads that the top hangs on the taps, with run high.
 
-    run steps in 20 ps, as from the logic. The ring starts from its standby
-    state, from which it finds an operating point.
+    With clamp, sources hold the stage nodes at their standby state, for the
+    operating point that every run starts from. Without them the ring runs
+    from its first step.
     """
+    start = ["vrun run 0 {vdd}"]
+    if clamp:
+        start += [f"vclamp{node} xring.{node} 0 {vdd * level:g}" for node, level in HELD.items()]
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "ven bias_en 0 {vdd}",
         "vgate gate_en 0 {vdd}",
-        f"vrun run 0 pwl(0 0 {RUN_AT:.4e} 0 {RUN_AT + 20e-12:.4e} {{vdd}})",
+        *start,
         bits,
         control,
         "xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias",
@@ -179,11 +198,18 @@ def stepped_bits(bands, starts, edge=20e-12):
     return "\n".join(lines)
 
 
-def differential(levels):
-    """vp and vn about the bias's own VCM, each side half the differential control."""
-    return "\n".join([f"vcontrol vd 0 pwl({levels})",
-                      "evp vp 0 vol='v(vcm) + v(vd)/2'",
-                      "evn vn 0 vol='v(vcm) - v(vd)/2'"])
+def differential(pairs, vcm):
+    """vp and vn about VCM, each side half the differential control.
+
+    VCM is the bias block's own, from its enabled operating point. At ff,
+    sides that followed v(vcm) through controlled sources stopped the run
+    with timestep too small at vp.
+    """
+    sides = []
+    for name, sign in (("vp", 1), ("vn", -1)):
+        text = " ".join(f"{time:.6e} {vcm + sign * vd / 2:.6f}" for time, vd in pairs)
+        sides.append(f"vcontrol{name[-1]} {name} 0 pwl({text})")
+    return "\n".join(sides)
 
 
 # =============================================================================
@@ -203,38 +229,41 @@ class Standby:
             lines.append(f".nodeset v({name})={value:.6g}")
         return "\n".join(lines)
 
+    def presets(self, outbufs=False):
+        """.ic lines for every node, supplies and enables included, for a run from uic."""
+        return "\n".join(line.replace(".nodeset", ".ic") for line in self.nodesets(outbufs).splitlines())
+
 
 def standby_point(ctx):
-    """Node voltages of the oscillator in standby, given to every run as nodesets.
+    """Node voltages of the oscillator held at its standby state with the V-to-I on.
 
-    Without them each run's operating point takes about 18 s of gmin and
-    source stepping at tt, and fails at ff. The point is found once at the
-    corner. Where that fails, it is found with the typical models and scaled
-    to the corner's supply.
+    Sources hold the stage nodes, so the point has one answer. It is found
+    first with the typical models, where it converges in about 5 s, and
+    scaled to the corner's supply, then at the corner from that guess. Every
+    run starts from it with uic, because mismatch seeds found their own
+    operating points only through gmin and source stepping, at about 30 s
+    each at tt.
     """
     listing = ctx.folder / "standby_point.txt"
-    body = "\n".join([oscillator(static_bits(0), differential("0 0"), outbufs=True),
-                      ".control", "op", f"print all > {listing}", ".endc"])
     pdk = os.environ.get("PDK_ROOT", "")
     typical = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
                          ".param res_scale=1", ".param cap_scale=1"]) + "\n"
-    for header, scale in ((ctx.header, 1.0), (typical, ctx.vdd / 0.7)):
+    guess = Standby({})
+    for header, vdd, scale in ((typical, 0.7, ctx.vdd / 0.7), (ctx.header, ctx.vdd, 1.0)):
+        body = "\n".join([oscillator(static_bits(0), differential([(0.0, 0.0)], ctx.vcm / scale), True, vdd, True),
+                          ".control", "op", f"print all > {listing}", ".endc"])
         own = Context(ctx.corner, ctx.vdd, ctx.params, ctx.folder, header, ctx.netlist)
         listing.unlink(missing_ok=True)
-        try:
-            ctx.run("standby_point", deck(own, "clewlock ring standby point", body))
-        except sim.SimulationError as error:
-            print(f"ring bench: standby point: {error}", file=sys.stderr)
-            continue
+        ctx.run("standby_point", deck(own, "clewlock ring standby point", body, nodesets=guess.nodesets(True)))
         voltages = {}
         for line in listing.read_text().splitlines():
             found = re.match(r"\s*([\w.\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if found and found.group(1) not in ("vdd", "vss"):
+            if found:
                 voltages[found.group(1).lower()] = float(found.group(2)) * scale
         if len(voltages) < 200:
             raise BenchError(f"the standby point {listing} holds {len(voltages)} node voltages")
-        return Standby(voltages)
-    raise BenchError("no operating point of the oscillator in standby, at the corner or at typical")
+        guess = Standby(voltages)
+    return guess
 
 
 # =============================================================================
@@ -245,7 +274,8 @@ def standby_point(ctx):
 class Level:
     band: int
     vd: float
-    periods: float = LEVEL_PERIODS
+    periods: float = GAIN_PERIODS
+    halves: bool = False
 
 
 @dataclass
@@ -256,10 +286,6 @@ class Sweep:
     cpu: float
     divider_ratio: float = float("nan")
     quadrature: np.ndarray = field(default_factory=lambda: np.zeros((0, 4)))
-
-
-def step(ctx):
-    return FAST_STEP if process(ctx) == "ff" else STEP
 
 
 def process(ctx):
@@ -289,7 +315,7 @@ def schedule(levels, periods):
     windows, time = [], 0.0
     for index, (level, period) in enumerate(zip(levels, periods)):
         if index == 0:
-            settle = RUN_AT + START_SETTLE + START_PERIODS * period
+            settle = START_SETTLE + START_PERIODS * period
         else:
             before = levels[index - 1]
             settle = 0.0
@@ -309,30 +335,31 @@ def control_pwl(levels, windows, edge=50e-12):
             start = windows[index][0]
             pairs += [(start, levels[index - 1].vd), (start + edge, levels[index].vd)]
     pairs.append((windows[-1][2], levels[-1].vd))
-    return " ".join(f"{time:.6e} {value:g}" for time, value in pairs)
+    return pairs
 
 
-def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1):
-    """One run through the levels in turn. Each level's frequency comes from the taps' periods."""
+def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP):
+    """One run through the levels in turn, from uic at the standby point."""
     windows = schedule(levels, periods)
     taps = [f"v(ph{index})" for index in range(8)]
     clocks = [f"v(clk{index})" for index in range(4)] if outbufs else []
     vectors = taps + clocks + ["v(vcm)", "v(half)"]
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
-    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows)), outbufs),
-                      f".tran {step(ctx):.3e} {windows[-1][2]:.6e}",
+    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows), ctx.vcm), outbufs, ctx.vdd),
+                      f".tran {step:.3e} {windows[-1][2]:.6e} uic",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
     _, cpu = ctx.run(name, deck(ctx, title, body, mismatch=mismatch, seed=seed,
-                                nodesets=standby.nodesets(outbufs)))
+                                nodesets=standby.presets(outbufs)))
     times, columns = measure.read_wrdata(wave, vectors)
     check_bias(ctx, times, columns["v(vcm)"], windows[0][1], name)
     edges = [measure.crossings(times, columns[tap], ctx.vdd / 2) for tap in taps]
     frequencies, seen, short = [], {}, []
     for index, (start, settled, stop) in enumerate(windows):
         try:
-            frequencies.append(measure.tap_frequency(edges, settled, stop))
+            measured = measure.half_period_frequency if levels[index].halves else measure.tap_frequency
+            frequencies.append(measured(edges, settled, stop))
         except measure.MeasureError as error:
             frequencies.append(0.0)
             short.append(f"level {index} (band {levels[index].band}, {levels[index].vd:+.3f} V): {error}")
@@ -344,11 +371,13 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     if outbufs:
         _, settled, stop = windows[-1]
         found = [measure.crossings(times, columns[clock], ctx.vdd / 2) for clock in clocks]
-        rows = measure.quadrature_errors([rising[(rising >= settled) & (rising <= stop)] for rising in found])
+        found = [rising[(rising >= settled) & (rising <= stop)] for rising in found]
+        rows = measure.quadrature_errors(found) if found[0].size >= 2 else np.zeros((0, 4))
         if rows.shape[0] < QUADRATURE_CYCLES:
-            raise BenchError(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed")
+            raise ShortRun(f"{name}: {rows.shape[0]} whole cycles of clk0 measured, {QUADRATURE_CYCLES} needed",
+                           {len(levels) - 1: 1 / frequencies[-1]})
         result.quadrature = rows[-QUADRATURE_CYCLES:]
-    top = int(np.argmin([guess_period for guess_period in periods]))
+    top = int(np.argmin(periods))
     _, settled, stop = windows[top]
     half = measure.crossings(times, columns["v(half)"], ctx.vdd / 2)
     half = half[(half >= settled) & (half <= stop)]
@@ -358,15 +387,18 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     return result
 
 
-def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1):
+def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1, periods=None):
     """A sweep, run again with longer levels wherever a level ran short."""
-    periods = [guess(ctx, level.band, level.vd) for level in levels]
-    cpu = 0.0
+    periods = periods or [guess(ctx, level.band, level.vd) for level in levels]
+    step = FAST_STEP if process(ctx) == "ff" else STEP
     for _ in range(ATTEMPTS):
         try:
-            result = sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed)
-            result.cpu += cpu
-            return result
+            return sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed, step)
+        except sim.SimulationError as error:
+            if "too small" not in str(error) or step == FAST_STEP:
+                raise
+            print(f"ring bench: {name}: {error}; run again at a {FAST_STEP * 1e12:g} ps step", file=sys.stderr)
+            step = FAST_STEP
         except ShortRun as error:
             print(f"ring bench: {error}, run again with longer levels", file=sys.stderr)
             periods = [max(period * 1.4, error.seen[index] * 1.15) if index in error.seen else period
@@ -375,10 +407,11 @@ def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1)
 
 
 def check_bias(ctx, times, vcm, at, what):
-    """VCM at its operating value, vdd/2, before the first measured level."""
+    """VCM within 5 mV of the bias block's enabled operating point before the first measured level."""
     value = float(np.interp(at, times, vcm))
-    if abs(value - ctx.vdd / 2) > 0.02 * ctx.vdd:
-        raise BenchError(f"{what}: VCM is {value:.4f} V at {at * 1e9:.2f} ns, not near vdd/2")
+    if abs(value - ctx.vcm) > BIAS_TOLERANCE:
+        raise BenchError(f"{what}: VCM is {value:.4f} V at {at * 1e9:.2f} ns against {ctx.vcm:.4f} V at its "
+                         "operating point")
 
 
 # =============================================================================
@@ -386,8 +419,15 @@ def check_bias(ctx, times, vcm, at, what):
 # =============================================================================
 
 def both_edges(bands):
-    """Every band at the top of the window, then back down at the bottom, so the control steps once."""
-    return [Level(band, WINDOW[1]) for band in bands] + [Level(band, WINDOW[0]) for band in reversed(bands)]
+    """Every band at the top of the window, then back down at the bottom, so the control steps once.
+
+    The first level of band 0 is long enough for the div2 check at the top.
+    """
+    levels = [Level(band, vd, EDGE_PERIODS, halves=True)
+              for vd, order in ((WINDOW[1], bands), (WINDOW[0], bands[::-1])) for band in order]
+    if bands[0] == 0:
+        levels[0] = Level(0, WINDOW[1], DIVIDER_PERIODS)
+    return levels
 
 
 def coverage(ctx, standby, jobs=1):
@@ -404,38 +444,105 @@ def coverage(ctx, standby, jobs=1):
     return ranges, runs
 
 
-def gain_band(ranges, target=TARGET):
-    """Band whose straight line between the window edges reaches target nearest mid-window."""
-    best = None
+def first_estimates(ranges, target=TARGET):
+    """Bands that reach target, each with a first guess of the control that gives it.
+
+    The V-to-I's current bends over at the top of the window, and at tt and
+    ss the frequency over the window followed its share of the window to the
+    power CURVE_POWER.
+    """
+    found = {}
     for band, (low, high) in ranges.items():
-        if not low <= target <= high:
-            continue
-        vd = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
-        if best is None or abs(vd) < abs(best[1]):
-            best = (band, vd)
-    if best is None:
+        if low <= target <= high:
+            share = ((target - low) / (high - low)) ** (1 / CURVE_POWER)
+            found[band] = WINDOW[0] + share * (WINDOW[1] - WINDOW[0])
+    if not found:
         raise BenchError(f"no band reaches {target / 1e9:g} GHz inside the window")
-    return best
+    return found
 
 
 def gain(ctx, band, vd, standby):
-    """Frequency at three control points about vd, the last held longest, in one run."""
+    """Frequency at three control points about vd, in one run."""
     low = min(max(vd - GAIN_STEP, WINDOW[0]), WINDOW[1] - 2 * GAIN_STEP)
-    points = (low, low + 2 * GAIN_STEP, low + GAIN_STEP)
-    levels = [Level(band, point, GAIN_PERIODS) for point in points]
-    return sweep_tries(ctx, f"gain_{band}", levels, standby)
+    levels = [Level(band, point) for point in (low, low + GAIN_STEP, low + 2 * GAIN_STEP)]
+    return sweep_tries(ctx, f"gain_{band}_{round(vd * 1e3):+d}mv", levels, standby)
+
+
+def lock_gain(ctx, ranges, standby, target=TARGET):
+    """Band that reaches target nearest mid-window, with the control and gain there.
+
+    A run whose answer lies outside its points is run again about the
+    answer, and a band that needs over 0.1 V is tried against its neighbour
+    on the side of the target.
+    """
+    estimates = first_estimates(ranges, target)
+    band = min(estimates, key=lambda key: abs(estimates[key]))
+    vd, tried = estimates[band], {}
+    for _ in range(GAIN_RUNS):
+        run = gain(ctx, band, vd, standby)
+        points = [level.vd for level in run.levels]
+        found, slope = measure.gain_at(points, run.frequencies, target, WINDOW)
+        if not min(points) - GAIN_STEP / 2 <= found <= max(points) + GAIN_STEP / 2:
+            vd = found
+            continue
+        tried[band] = (found, slope)
+        neighbour = band + 1 if found < 0 else band - 1
+        if abs(found) <= 0.1 or neighbour in tried or neighbour not in estimates:
+            break
+        vd = estimates[neighbour] + found - estimates[band]
+        band = neighbour
+    if not tried:
+        raise BenchError(f"no gain run of {GAIN_RUNS} found {target / 1e9:g} GHz inside its own control points")
+    band = min(tried, key=lambda key: abs(tried[key][0]))
+    return band, *tried[band]
 
 
 # =============================================================================
 # Quadrature
 # =============================================================================
 
-def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH):
+def quadrature(ctx, band, vd, seed, standby, mismatch=MISMATCH, name=None):
     """Spacing errors of clk0 to clk270 through outgate, outbuf and the PHY load, one mismatch seed."""
     levels = [Level(band, vd, QUADRATURE_PERIODS)]
-    run = sweep_tries(ctx, f"quadrature_{seed}" if mismatch else "quadrature_nominal", levels, standby,
-                      outbufs=True, mismatch=mismatch, seed=seed)
-    return run.quadrature, run.frequencies[0], run.cpu
+    name = name or (f"quadrature_{seed}" if mismatch else "quadrature_nominal")
+    run = sweep_tries(ctx, name, levels, standby, outbufs=True, mismatch=mismatch, seed=seed, periods=[1 / TARGET])
+    return run.quadrature, run.frequencies[0]
+
+
+@dataclass
+class Seed:
+    seed: int
+    band: int
+    vd: float
+    frequency: float
+    rows: np.ndarray
+    runs: int
+
+
+def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
+    """Quadrature of one seed with its own band and control for 4.0 GHz, as the loop would lock it.
+
+    The seed's master mirrors move every stage's current together, so its
+    curves are taken as the nominal ones scaled by the frequency found at
+    the nominal lock point, and the band and control are chosen again from
+    them. Later runs correct the control by the nominal gain so scaled.
+    """
+    rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_1")
+    for run in range(2, TUNE_RUNS + 1):
+        if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
+            return Seed(seed, band, vd, frequency, rows, run - 1)
+        if run == 2:
+            scale = frequency / TARGET
+            estimates = first_estimates({key: (low * scale, high * scale) for key, (low, high) in ranges.items()})
+            band = min(estimates, key=lambda key: abs(estimates[key]))
+            vd = estimates[band]
+        else:
+            vd = float(np.clip(vd + (TARGET - frequency) / (kvco * frequency / TARGET), *WINDOW))
+        rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_{run}")
+    if abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
+        raise BenchError(f"seed {seed}: {frequency / 1e9:.4f} GHz after {TUNE_RUNS} runs, band {band} at "
+                         f"{vd * 1e3:+.1f} mV")
+    return Seed(seed, band, vd, frequency, rows, TUNE_RUNS)
 
 
 # =============================================================================
@@ -545,6 +652,8 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
     ctx.report("bias_restart_ns", restart * 1e9, 4)
     ctx.report("bias_above_supply_mv", above * 1e3, 3)
     ctx.report("ibias_v2i_ua", enabled["i(vmv2i)"] * 1e6, 4)
+    ctx.vcm = enabled["v(vcm)"]
+    ctx.report("vcm_v", ctx.vcm, 4)
 
     # Coverage from every band's window edges
     standby = standby_point(ctx)
@@ -560,15 +669,13 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
         return
 
     # Gain at 4.0 GHz
-    band, _ = gain_band(ranges)
-    run = gain(ctx, band, gain_band(ranges)[1], standby)
-    vd, kvco = measure.gain_at([level.vd for level in run.levels], run.frequencies, TARGET, WINDOW)
+    band, vd, kvco = lock_gain(ctx, ranges, standby)
     ctx.report("band", band, 3)
     ctx.report("lock_vd_mv", vd * 1e3, 4)
     ctx.report("kvco_ghz_per_v", kvco / 1e9, 4)
 
     # Quadrature, nominal and over the seeds
-    nominal, frequency, _ = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
+    nominal, frequency = quadrature(ctx, band, vd, 1, standby, mismatch=0.0)
     ctx.report("quadrature_ghz", frequency / 1e9, 5)
     ctx.report("quadrature_systematic_deg", abs(measure.worst(nominal.ravel())), 4)
     if not quick:
@@ -576,11 +683,13 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
               f"{' '.join(map(str, seeds))}", flush=True)
         ctx.report("mismatch_sigma_mv", MISMATCH * 1e3, 3)
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            rows = list(pool.map(lambda seed: quadrature(ctx, band, vd, seed, standby)[0], seeds))
-        worst_by_seed = [measure.worst(seed_rows.ravel()) for seed_rows in rows]
-        for seed, value in zip(seeds, worst_by_seed):
-            print(f"quadrature_seed{seed}_deg = {value:.4f}")
-        spacing = np.concatenate([seed_rows.ravel() for seed_rows in rows])
+            found = list(pool.map(lambda seed: tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby), seeds))
+        worst_by_seed = [measure.worst(result.rows.ravel()) for result in found]
+        for result, value in zip(found, worst_by_seed):
+            ctx.report(f"quadrature_seed{result.seed}_deg", value, 4)
+            print(f"ring bench: seed {result.seed} band {result.band} at {result.vd * 1e3:+.1f} mV, "
+                  f"{result.frequency / 1e9:.4f} GHz, {result.runs} runs", flush=True)
+        spacing = np.concatenate([result.rows.ravel() for result in found])
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
         ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 

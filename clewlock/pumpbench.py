@@ -163,11 +163,10 @@ def falling_pwl(switch, edge=CLOCK_EDGE):
 def controls(plan):
     """Clear, lock-detector clear, hold and preset sources, and a (time, span) step bound for each switch.
 
-    A span of None takes the corner's EDGE_SPAN.
-
     The detector is cleared up to its first judged edge and the lock
     detector only until just before it, so the cleared cycle of a held run
-    must be flagged. A held run also holds the pump through that cycle.
+    must be flagged. A held run also holds the pump through that cycle. A
+    span of None takes the corner's EDGE_SPAN.
     """
     lock_release = FIRST_EDGE - 0.5e-9
     lines = [f"vlock lock_clear 0 {falling_pwl(lock_release)}", "vpreset preset 0 0"]

@@ -41,8 +41,10 @@ CLOCK_EDGE = 20e-12
 # Node shunt
 # At ff (-40 C) the operating points of the lock detector and of the ring's
 # bias fail with a 10 Gohm shunt and converge with 1 Gohm. Its 0.2 nA across
-# a 0.2 V control is under 0.01 ps of phase error.
+# a 0.2 V control is under 0.01 ps of phase error. A run whose operating
+# point still fails (seed 18 at ff) is run again with 100 Mohm, under 0.1 ps.
 RSHUNT = "1e9"
+RSHUNT_RETRY = "1e8"
 
 # Tuning run for the oscillator gain
 # The first band is the one that reached 4.0 GHz in the last runs at each
@@ -391,7 +393,15 @@ def lock_deck(ctx, plan, vcm, vd, wave, seed, guess):
 def lock_run(ctx, plan, label, vcm, vd, seed=None, guess=""):
     """One run of a cycle plan: charges, slopes, ripple and the lock detector's verdicts."""
     wave = ctx.folder / f"lock_{label}.txt"
-    _, cpu = ctx.run(f"lock_{label}", lock_deck(ctx, plan, vcm, vd, wave, seed, guess))
+    text = lock_deck(ctx, plan, vcm, vd, wave, seed, guess)
+    try:
+        _, cpu = ctx.run(f"lock_{label}", text)
+    except sim.SimulationError as error:
+        if "Transient op failed" not in str(error) and "initial timepoint" not in str(error):
+            raise
+        print(f"# {label}: operating point failed, run again with rshunt={RSHUNT_RETRY}", flush=True)
+        retry = text.replace(".end\n", f".option rshunt={RSHUNT_RETRY}\n.end\n")
+        _, cpu = ctx.run(f"lock_{label}_retry", retry)
     return analyse(ctx, plan, label, vd, seed, wave, cpu)
 
 

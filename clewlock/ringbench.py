@@ -100,6 +100,10 @@ class ShortRun(BenchError):
 # Decks
 # =============================================================================
 
+class DeadRing(BenchError):
+    """A ring whose taps do not move in a level's window: a design failure, not a short run."""
+
+
 def parent_ports(name, path):
     """Port names of a hand-written parent, from its .subckt line."""
     text = (ROOT / path).read_text().replace("\n+", " ")
@@ -356,6 +360,10 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     times, columns = measure.read_wrdata(wave, vectors)
     check_bias(ctx, times, columns["v(vcm)"], windows[0][1], name)
     edges = [measure.crossings(times, columns[tap], ctx.vdd / 2) for tap in taps]
+    for index, (start, _, stop) in enumerate(windows):
+        if not any(np.any((rising >= start) & (rising <= stop)) for rising in edges):
+            raise DeadRing(f"{name}: the ring does not oscillate: no tap rises in level {index} (band "
+                           f"{levels[index].band}, {levels[index].vd:+.3f} V) between {start:.4g} and {stop:.4g} s")
     frequencies, seen, short = [], {}, []
     for index, (start, settled, stop) in enumerate(windows):
         try:
@@ -520,16 +528,28 @@ class Seed:
     runs: int
 
 
+def nominal_frequency(ranges, band, vd):
+    """Frequency of the nominal ring in band at control vd, on the curve of first_estimates."""
+    low, high = ranges[band]
+    share = (float(np.clip(vd, *WINDOW)) - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
+    return low + share ** CURVE_POWER * (high - low)
+
+
 def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
     """Quadrature of one seed with its own band and control for 4.0 GHz, as the loop would lock it.
 
     The control moves by the nominal gain at first and by the secant of the
-    band's last two runs after that. A band that cannot reach 4.0 GHz inside
-    the window is left for the band that the nominal ranges, scaled by the
-    frequency found at the window edge, place nearest mid-window.
+    band's last two runs after that. Where the move would leave the window,
+    the seed's frequency over the nominal one at the same band and control
+    scales the nominal ranges, and the band that they place nearest
+    mid-window is taken, leaving out the bands already run out of window.
+    At tt seed 2 ran 30% fast at the lock point but 60% fast at the window's
+    low edge, so a scale read at the edge picked a band far too slow; the
+    scale is read where the seed was run, and only where that places no band
+    is the seed run at the window's edge first.
     """
     rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_1")
-    history = [(band, vd, frequency)]
+    history, spent = [(band, vd, frequency)], set()
     for run in range(2, TUNE_RUNS + 1):
         if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
             return Seed(seed, band, vd, frequency, rows, run - 1)
@@ -539,14 +559,22 @@ def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
             secant = (same[-1][1] - same[-2][1]) / (same[-1][0] - same[-2][0])
             slope = secant if secant > 0 else kvco
         wanted = vd + (TARGET - frequency) / slope
-        if vd in WINDOW and (wanted - vd) * vd > 0:
-            scale = frequency / ranges[band][WINDOW.index(vd)]
-            estimates = first_estimates({key: (low * scale, high * scale) for key, (low, high) in ranges.items()
-                                         if key != band})
-            band = min(estimates, key=lambda key: abs(estimates[key]))
-            vd = estimates[band]
+        if WINDOW[0] <= wanted <= WINDOW[1]:
+            vd = wanted
         else:
-            vd = float(np.clip(wanted, *WINDOW))
+            scale = frequency / nominal_frequency(ranges, band, vd)
+            scaled = {key: (low * scale, high * scale) for key, (low, high) in ranges.items()
+                      if key not in spent | {band}}
+            try:
+                estimates = first_estimates(scaled)
+            except BenchError:
+                if vd in WINDOW:
+                    raise
+                vd = float(np.clip(wanted, *WINDOW))
+            else:
+                spent.add(band)
+                band = min(estimates, key=lambda key: abs(estimates[key]))
+                vd = estimates[band]
         rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_{run}")
         history.append((band, vd, frequency))
     if abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
@@ -692,8 +720,17 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
         print(f"ring bench: mismatch {MISMATCH * 1e3:g} mV sigma on every device, seeds "
               f"{' '.join(map(str, seeds))}", flush=True)
         ctx.report("mismatch_sigma_mv", MISMATCH * 1e3, 3)
+        def one(seed):
+            try:
+                return tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby)
+            except DeadRing as error:
+                print(f"ring bench: seed {seed}: {error}", flush=True)
+                return seed
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            found = list(pool.map(lambda seed: tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby), seeds))
+            found = list(pool.map(one, seeds))
+        dead = [result for result in found if isinstance(result, int)]
+        found = [result for result in found if not isinstance(result, int)]
+        ctx.report("dead_seeds", len(dead), 3)
         worst_by_seed = [measure.worst(result.rows.ravel()) for result in found]
         for result, value in zip(found, worst_by_seed):
             ctx.report(f"quadrature_seed{result.seed}_deg", value, 4)
@@ -701,7 +738,12 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
                   f"{result.frequency / 1e9:.4f} GHz, {result.runs} runs", flush=True)
         spacing = np.concatenate([result.rows.ravel() for result in found])
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
-        ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
+        if dead:
+            # No figure: the worst spacing of a ring that does not run is not defined.
+            print(f"ring bench: no quadrature_error_deg, because seeds {' '.join(map(str, dead))} do not oscillate; "
+                  f"worst over the {len(found)} running seeds {abs(measure.worst(worst_by_seed)):.4g} deg", flush=True)
+        else:
+            ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 
     ctx.report("cpu_s", cpu_seconds() - start, 4)
 

@@ -170,8 +170,12 @@ detector's reset path as gates, so W tracks τ, and three latches carry the
 verdict to slip just after the next rising reference edge. With clear high,
 slip is high. In a deck of its own with ideal UP and DN pulses at tt, offsets
 up to 35 ps were never flagged and offsets of 40 ps and more were, so W lies
-between 35 and 40 ps (schematic). The pump bench checks the same verdicts with
-the real detector (section 4.3).
+between 35 and 40 ps (schematic). The model bench measures the window beyond
+τ with the real detector at each corner: 18.9 ps at tt, 27.0 ps at ss and
+13.9 ps at ff (signoff sim of the model bench, schematic), below the planned
+40 ps. In the pump bench at ff lockdet flagged 24 of 42 cycles with 25 ps of
+error (signoff sim of the pump bench). This is an open finding
+(signoff/pending, lockdet_window_narrow).
 
 4.3 Charge pump and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,31 +191,34 @@ driven node. Preset ties both outputs to a copy of VCM through transmission
 gates. The bias block derives the pump current from VCM over a resistor, so
 Icp·R1 holds over the resistor corner.
 
-The pump bench (clewlock/pumpbench.py) drives the transistor detector,
-lockdet, pump, bias and filter from kit inverters, and runs eight reference
-cycles a case: cleared, a hold release, offsets of 0, ±25 and ±60 ps, a dropped
-divided edge and a recovery cycle. The table gives its figures at tt with
-15 mV sigma on every device of the project's own cells (schematic, by hand).
+The pump bench (``signoff`` bench pump, clewlock/pumpbench.py) drives the
+transistor detector, lockdet, pump, bias and filter from kit inverters at the
+lock point of the ring's band for 4.0 GHz, and runs the nominal pump, the
+window edge and 20 fixed mismatch seeds (1 to 20) with 15 mV sigma of
+delvtrand on every device. The table gives its figures from ``signoff sim
+signoff/clewlock.toml pump`` at each corner (schematic).
 
-=============================================  =====================
-Figure                                         tt
-=============================================  =====================
-Static phase error, nominal                    -1.29 ps
-Static phase error, nominal at +0.2 V          -0.26 ps
-Static phase error, seeds 1 and 2              +6.10, -5.69 ps
-Charge per ps of phase error, lag / lead       0.1032 / 0.1104 fC/ps
-Reference spur at 4.0 GHz                      -83.1 dBc
-Hold leakage                                   0.011 nA
-Icp spread over seeds 1 and 2                  24.4% σ
-lockdet false / missed flags                   0 / 0
-Preset from 0 V, common-mode error at 1 µs     2.18 mV
-Preset from 0.2 V held, differential at 1 µs   1.02 mV
-=============================================  =====================
+=============================================  ========  ========  ========
+Figure                                         tt        ss        ff
+=============================================  ========  ========  ========
+Static phase error, worst over seeds (ps)      15.31     16.18     15.51
+Static phase error, nominal (ps)               -1.51     -1.68     -1.01
+Static phase error, σ over seeds (ps)          7.27      7.85      6.86
+Charge per ps, lag (fC/ps)                     0.1047    0.0865    0.1346
+Charge per ps, lead (fC/ps)                    0.1083    0.0916    0.1398
+Icp mean (µA)                                  97.3      81.2      126.3
+Icp spread over seeds (% σ)                    40.9      33.9      46.3
+Reference spur at 4.0 GHz (dBc)                -68.0     -82.1     -58.2
+lockdet cycles wrong, 25 ps / 60 ps / missing  0/0/0     0/0/0     24/0/0
+CPU time (s)                                   651       884       1254
+=============================================  ========  ========  ========
 
-At ss the hold leakage is 0.29 nA at 125 °C and the charge per ps is 0.0827
-and 0.0919 fC/ps. At ff the bench's operating point fails. The bench costs
-about 95 CPU-minutes a corner, so it is not yet part of the sign-off
-(section 8).
+The static phase error and the reference spur meet their limits at every
+corner. The Icp spread misses its 5% budget (signoff/pending,
+pump_icp_spread), because the bias block's single-device mirrors set most of
+it. The CMFB fault (the sense moved onto the filter nodes) is a patch that the
+sign-off applies to a copy; it raised the error to 38.9 ps at tt in an earlier
+run by hand.
 
 4.4 Filter
 ~~~~~~~~~~
@@ -222,27 +229,44 @@ value scaled by its corner.
 4.5 V-to-I and ring
 ~~~~~~~~~~~~~~~~~~~
 
-The V-to-I is a degenerated pair in weak inversion with a 55 µA floor current,
-mirrored into the starving devices of the ring. Each ring stage holds two
-starved inverters at l = 40 nm, a cross-coupled latch and a bank of 5.2, 6.1,
-14.1 and 32 fF on each output over a 12 fF fixed capacitor, every delay device
-repeated four times. Every phase has its own INVx1 tap, and run low holds the
-ring in the state it stops in.
+The V-to-I is a degenerated pair with 7.5 kΩ a side and a signal copy of
+2.25 times its pair current, over a floor of 3.5 times its bias, mirrored
+into the starving devices of the ring. Each ring stage holds two starved
+inverters, a cross-coupled latch, a fixed 2 fF and a bank of 5.2, 6.1, 14.1
+and 32 fF on each output. Every phase has its own tap of two repeated
+inverters, and every tap carries the same load: the real div2 and output
+gates on the used taps and dummy copies on the others. Run low holds the ring
+in the state it stops in.
 
-The ring bench (clewlock/ringbench.py, ``make ring``) runs the ring with the
-V-to-I, the real bias block and the top's tap loads at five static control
-points a band. At tt without its mismatch seeds it gives three adjacent bands
-over every frequency from 2.0 to 4.0 GHz, a fine range of at least 1.42,
-3.29 GHz/V in band 2 near 4.0 GHz, division by two at the top band
-(5.09 GHz) and 4.93° of quadrature error before mismatch, because div2 loads
-ph0 alone (schematic, 36 CPU-minutes). The loop bench's tuning run gives
-3.50 GHz/V in band 2 (schematic). The plot
-doc/img/ring_tuning_tt.png shows every band (``make tuning``, schematic). At
-ss band 0 spans only 3.18 to 3.61 GHz, so 4.0 GHz is out of reach, and at ff
-the gain is about 9 GHz/V. A redesign with 2 fF of fixed capacitance reached
-4.35 GHz in band 1 at ss and covered the range with three adjacent bands
-there, but doubled KVCO at tt and left it near 14 GHz/V at ff. It is recorded
-in the design failures and is not part of this design.
+The ring bench (``signoff`` bench ring, clewlock/ringbench.py) runs the ring
+with the V-to-I, the real bias block and the top's tap loads, from uic at the
+held standby point. It steps every band to both window edges in two runs,
+finds the gain at 4.0 GHz, and tunes each of 20 mismatch seeds to 4.0 GHz
+with its own band and control before it takes the quadrature at clk0 to
+clk270 through outgate, outbuf and 20 fF. The table gives its figures
+(schematic): tt from ``signoff sim signoff/clewlock.toml ring --corner tt``,
+ss and ff from the bench without its seeds (``--quick``, by hand), and
+slow-cold (ss, 0.665 V, -40 °C) from the bench's band ranges only.
+
+===================================  ==========  ==========  ==========  ==========
+Figure                               tt          ss          ff          slow-cold
+===================================  ==========  ==========  ==========  ==========
+Fewest adjacent bands, 2 to 4 GHz    5           2           5           4
+Band 0 top (GHz)                     7.08        5.39        8.69        6.28
+Band 15 bottom (GHz)                 1.29        1.00        1.69        0.70
+Fine range, smallest                 1.61        1.32        1.92        2.05
+Band and control for 4.0 GHz         4, -23 mV   2, +7 mV    8, +26 mV   not run
+KVCO at 4.0 GHz (GHz/V)              4.74        2.51        4.89        not run
+Quadrature error before mismatch     0.58°       0.69°       0.54°       not run
+Bias restart to 63% (ns)             4.96        7.06        3.00        9.68
+===================================  ==========  ==========  ==========  ==========
+
+Bands 0 and 1 reach 4.0 GHz at ss and slow-cold, and bands 14 and 15 reach
+2.0 GHz at ff, inside the ±0.2 V window. In signoff sim at tt, 19 of the 20
+seeds tuned to 4.0 GHz within 2%, but seed 18 stayed latched after standby
+release in band 4 at -23 mV (its taps stopped at 0 and 0.7 V), so the bench
+gives no quadrature error over the seeds. This is an open finding
+(signoff/pending, ring_seed_18_dead).
 
 4.6 Dividers
 ~~~~~~~~~~~~
@@ -319,9 +343,35 @@ a node integrated with ddt, frozen while run is low. The divider copies the
 counter gate for gate in XSPICE, the detector and lockdet are XSPICE, and the
 pump is controlled sources with hold, leakage and preset into the real lpf
 netlist. At tt it runs about 270 ns of model time a CPU second with the
-outputs at the divided rate. The model bench (``make model``) measures the
-blocks at its corner and fits the model, but its relock run slows to a crawl
-near 5 µs, so relock after standby has no figure yet.
+outputs at the divided rate.
+
+The model bench (``signoff`` bench model, clewlock/modelbench.py) measures the
+blocks at its corner through the sign-off's netlists: the ring's tuning in the
+chosen band, Icp and its mismatch, τ and lockdet's window, the hold leakage
+and the bias restart. It fits the model and runs 10 µs of standby with
+clewlock_ctrl in d_cosim, timed from standby exit to the locked flag, which
+may rise only with the phase error inside lockdet's window. The relock run
+uses gear integration, because with trap its step fell to 2e-21 s near 5 µs.
+The table gives its figures from ``signoff sim signoff/clewlock.toml model``
+at each corner (schematic blocks, model relock run).
+
+=======================================  ======  ======  ======
+Figure                                   tt      ss      ff
+=======================================  ======  ======  ======
+Band for 4.0 GHz                         4       1       8
+KVCO fitted (GHz/V)                      4.58    2.90    4.91
+Icp (µA)                                 104.1   82.6    137.2
+Reset on-time τ (ps)                     78.4    106.9   59.8
+lockdet window beyond τ (ps)             18.9    27.0    13.9
+Bias restart to 63% (ns)                 4.32    5.57    2.79
+Relock after 10 µs of standby (ns)       122.0   162.0   134.0
+CPU time (s)                             230     226     282
+=======================================  ======  ======  ======
+
+Relock after standby meets its 400 ns limit at every corner. With C1 a decade
+low (the fault patch) the same run by hand gave 258 ns at tt, 270 ns at ss
+and 134 ns at ff, still inside the limit, so that fault is not caught and is
+listed in signoff/pending.
 
 7. Loop
 -------
@@ -355,31 +405,35 @@ transistors and the oscillator and divider behavioural, fitted at the corner,
 and steps the reference by 100 ps. It must settle within 1 ps for 10 cycles,
 at a final error inside the static phase error limit.
 
-The table gives the loop bench's figures at tt.
+The loop bench picks the number of slices from the measured KVCO, round(8 ×
+3.5 / KVCO) between 1 and 8, so that the loop gain stays near its design
+value. The table gives the loop bench's figures at tt from a run by hand
+(``python3 -m clewlock.loopbench --corner tt``, the same command as the
+sign-off's bench).
 
 =============================  =====================  ===============================
 Figure                         Value                  Run
 =============================  =====================  ===============================
-Band and control for 4.0 GHz   2, +4.12 mV            static and held runs, schematic
-KVCO at 4.0 GHz                3.50 GHz/V             tuning run, schematic
-Charge per ps, lag / lead      0.1039 / 0.1082 fC/ps  pump gain run, schematic
-Reset on-time τ                75.3 ps                pump gain run, schematic
-fc and phase margin            8.69 MHz, 62.5°        loop-gain formula (model)
-Start: frequency, phase error  -0.0362%, +25.0 ps     ten-cycle run, schematic
+Band for 4.0 GHz               4                      static runs, schematic
+KVCO at 4.0 GHz                4.78 GHz/V             tuning run, schematic
+Slices on                      6                      from KVCO
+fc and phase margin            8.99 MHz, 62.2°        loop-gain formula (model)
+Start: frequency, phase error  -0.019%, +25.6 ps      ten-cycle run, schematic
 Ring cycles per divided cycle  16 in all ten           ten-cycle run, schematic
 Cycles judged, wrong signs     8, 0                   ten-cycle run, schematic
-Power locked at 4.0 GHz        1.76 mW                ten-cycle run, schematic
-Settling of 100 ps to 1 ps     405 ns                 settling run, see 7.2
-Phase error after settling     0.30 ps                settling run, see 7.2
-Model settling to 1 ps         321 ns                 model
-Model agreement                45.9%                  model against the settling run
+Power locked at 4.0 GHz        1.72 mW                ten-cycle run, schematic
+Settling of 100 ps to 1 ps     293.1 ns               settling run, see 7.2
+Phase error after settling     -0.29 ps               settling run, see 7.2
+Model settling to 1 ps         317.1 ns               model
+Model agreement                4.67%                  model against the settling run
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
-The settling time of the first loop (361 ns) is withdrawn, because that run
-started with the bias starved. The plot doc/img/lock_transient.png shows the
-settling run's phase error and control (``make loop``, schematic detector,
-pump, filter and V-to-I with a behavioural oscillator and divider).
+An earlier version of the bench at ss gave 9.03% agreement and judged no lock,
+because its start was 32.0 ps off against 30 ps. At ff the tuning run stops
+with timestep too small at the bias enable even at a 1 ps step. The plot
+doc/img/lock_transient.png is from the earlier settling run of the first
+ring (405 ns, with its bias checked) and is not yet redrawn for this ring.
 
 loop.agreement_pct is the largest difference, cycle by cycle from the first
 stepped edge, between the model's and the transistors' phase error after the
@@ -389,32 +443,22 @@ step, as a share of the step.
 8. Simulation cost
 ------------------
 
-CPU times are of one thread, from the loop bench in ``signoff run`` at tt,
-and the last row is the wall time of the whole ``signoff run`` on 8 jobs in
-CI's clean clone. The loop bench at tt sets that time, because its runs follow
-one another, so two cores need about the same.
-
-====================================  ========
-Run                                   Time
-====================================  ========
-Block measurements and model          11.8 min
-Ten-cycle run on the whole deck       19.2 min
-Settling run                          33.9 min
-Loop bench at tt in all               64.9 min
-Projected settling on the whole deck  238 min
-signoff run, 8 jobs, wall time        71.0 min
-====================================  ========
-
-The pump bench (about 95 CPU-minutes a corner) and the ring bench (about
-80 CPU-minutes at ss) are run by hand and are not part of the sign-off until
-they fit CI's time on two cores.
+CPU times are of one thread. The loop bench at tt took 46.1 CPU-minutes by
+hand (block measurements 9.3, ten-cycle run on the whole deck 22.5, settling
+run 14.0). The ring bench at tt took about 15 minutes of wall time on two
+threads in signoff sim, the pump bench 651, 884 and 1254 CPU-seconds at tt,
+ss and ff, and the model bench 230, 226 and 282 CPU-seconds. Each fault
+reruns its bench at every corner. The wall time of the whole ``signoff run``
+on this machine's 8 cores is given in section 9 with the sign-off's result.
+All benches and faults add up to about 370 CPU-minutes, so a machine with two
+cores would need about three hours, over CI's 120 minutes; this is open in
+signoff/pending (ci_two_core_time).
 
 9. Open work
 ------------
 
-Every open row is in signoff/pending with its reason. The slow and fast
-corners of the loop, the ring's range, the pump's mismatch over 20 seeds, the
-relock run of the model, the gate bench with the co-simulated logic, the noise
-budget and the logic's flow are later work. Random jitter will be an estimate
-from simulated sensitivities and device noise, because ngspice has no
-periodic noise analysis.
+Every open row is in signoff/pending with its reason. The loop at ff (its
+tuning run stops), the loop's lock at ss with the current bench, the gate
+bench with the co-simulated logic, the noise budget and the logic's flow are
+later work. Random jitter will be an estimate from simulated sensitivities and
+device noise, because ngspice has no periodic noise analysis.

@@ -68,18 +68,19 @@ now in the design, and the run that covers it.
      - Blocks band coverage.
      - A fine range of 1.45 at every corner, or redundant bank weights near
        0.29, 0.34, 0.79 and 1.79 × C0 with a fine range of 1.35.
-     - The ring bench's coverage from the real steps (ring.bands_covering),
-       run by hand at tt (three bands). The slow and fast corners are open
-       with the ring's redesign (design failures, section 3).
+     - The ring bench's coverage from the real steps (ring.bands_covering)
+       in the sign-off at every corner: 5, 2 and 5 adjacent bands at tt, ss
+       and ff before the sign-off run (signoff sim at tt, by hand at ss and
+       ff).
    * - DR-6
      - A 90° spacing spans two half-stage delays, so σ is 1.22 times the stage
        σ, and the output path and the divider tap add more.
      - Blocks quadrature error.
      - Every delay device repeated, repeated output stages, and the same tap
        load on every phase.
-     - The output path's mismatch run (24 copies, 0.59° σ a spacing at tt).
-       The ring bench's quadrature over 20 seeds is open with the ring's
-       redesign.
+     - The output path's mismatch run (24 copies, 0.59° σ a spacing at tt),
+       and the ring bench's quadrature over 20 tuned seeds
+       (ring.quadrature_error_deg) in the sign-off at every corner.
    * - DR-7
      - A counter on the 250 MHz reference aliases the divided clock, so bands
        20% fast and 20% slow read the same count.
@@ -192,15 +193,19 @@ findings in the same form.
        is ready and the ring runs, then the counter restarts on a reference
        edge.
      - The logic bench's standby cases hold the counter in restart for 8
-       reference cycles. Open: the bias restarts in about 150 ns at tt (model
-       bench), and the relock run gives no figure yet.
+       reference cycles, and the model bench's relock run (122, 162 and
+       134 ns at tt, ss and ff, signoff sim) with the bias restart measured
+       at 4.32, 5.57 and 2.79 ns.
    * - DR-17
      - A fine range of 1.45 over ±0.2 V is about 1.32 over ±0.15 V, below the
        1.40 that binary steps need.
      - Would block coverage.
      - Coverage is required inside ±0.2 V, and drift after calibration starts
        a new search at a window edge.
-     - Open with the ring's redesign.
+     - The ring bench prints the smallest fine range over ±0.2 V
+       (ring.fine_range_min): 1.61, 1.32 and 1.92 at tt, ss and ff (signoff
+       sim at tt, by hand at ss and ff), with coverage counted inside the
+       window.
    * - DR-18
      - When the reference stops, locked is a flop on ref_clk and stays high,
        and a standby requested then has no clock.
@@ -246,8 +251,9 @@ covers it.
    * - LR-3
      - The bias slewed back for about 100 ns after its enable.
      - A start-up path and slew current.
-     - Open. A redesign restarted in 3 to 8 ns at the corners and 10.34 ns at
-       slow-cold, and is not in this design (design failures).
+     - The ring bench's restart run (ring.bias_restart_ns and
+       bias_above_supply_mv): 4.96, 7.06 and 3.00 ns at tt, ss and ff and
+       9.68 ns at slow-cold, at most 16.4 mV above the supply.
    * - LR-4
      - Hold pulled the replica servo's output to 0 V, so the sinks were
        starved for about 15 cycles after every release.
@@ -264,13 +270,17 @@ covers it.
        slow-cold and 2.0 GHz at fast-hot-low.
      - Less fixed capacitance and a V-to-I floor that does not follow the
        resistor corner.
-     - Open. The ring bench runs with the real bias and tap loads, and the
-       redesign it measured is not in this design (design failures).
+     - The ring bench with the real bias and tap loads, in the sign-off at
+       every corner (band edges of all 16 bands), and by hand at slow-cold
+       (ring bench --crossing): bands 0 and 1 reach 4.0 GHz at ss and
+       slow-cold, bands 14 and 15 reach 2.0 GHz at ff. Fast-hot-low is not
+       run.
    * - LR-7
      - div2 on ph0 alone gave 4.7° of quadrature error before mismatch.
      - The same load on all eight taps, with dummy dividers and gates inside
        the ring.
-     - Open with the ring's redesign.
+     - The ring bench's quadrature before mismatch (0.58° at tt in signoff
+       sim) and over 20 tuned seeds in the sign-off.
    * - LR-8
      - The lock judgement could pass unlocked.
      - The final error is bounded by the static phase error limit, ten counts
@@ -285,8 +295,7 @@ covers it.
    * - LR-10
      - Local nets of the parents carried no wire load.
      - A wire load on every local net of every parent.
-     - Reading the netlists of the top, the counter and the pump. The ring's
-       parent is open with its redesign.
+     - Reading the netlists of the top, the counter, the pump and the ring.
    * - LR-11
      - VCM was 0.35 V at every corner, and a missing res_scale became 1.0.
      - VCM from the corner's bias, and a missing parameter fails.
@@ -304,12 +313,15 @@ covers it.
      - The CMFB return's branch mismatch set about 10 ps σ of static phase
        error.
      - A return whose branches differ by under 50 nA σ.
-     - The pump bench (window-edge shift of +1.0 ps at tt), and the CMFB
-       fault caught by hand at tt (38.9 ps against 6.1 ps).
+     - The pump bench over 20 seeds in the sign-off (15.3, 16.2 and 15.5 ps
+       worst at tt, ss and ff in signoff sim), and the CMFB fault in the
+       sign-off.
    * - LR-15
      - The mirrors to the slices gave Icp 33% σ.
      - Low gm/Id and repeated instances in the mirrors.
-     - The pump bench's Icp spread over its seeds (pump.icp_sigma_pct).
+     - The pump bench's Icp spread over its 20 seeds (pump.icp_spread_pct):
+       40.9, 33.9 and 46.3% σ at tt, ss and ff (signoff sim), open in
+       signoff/pending.
    * - LR-16
      - The ten-cycle run was not in lock (0.51% fast, gate_p recovering,
        phase error walking from +81 to -111 ps).

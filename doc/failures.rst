@@ -206,7 +206,33 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
 - The model's held filter had no DC path and its operating point failed.
   1 GΩ from each side to VCM moves the control by about 1 µV in 10 µs.
 
-2.4 Leaf sheets
+2.4 Ring, pump and loop at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The ring bench with an ideal bias current hid the corner spread. It runs
+  the real bias block and the top's tap loads, from uic at the held standby
+  point found at the corner from a typical guess, because the ff operating
+  point stops with timestep too small.
+- The first V-to-I of the redesign gave about 7 GHz/V at tt and 14 GHz/V at
+  ff. 7.5 kΩ of degeneration a side and a 2.25x signal copy brought KVCO at
+  4.0 GHz to 4.74 GHz/V at tt, 2.51 to 3.16 GHz/V at ss and 4.89 GHz/V at ff.
+- Mismatch seeds ran from 2.3 to 5.2 GHz at the nominal lock point at tt, so
+  each seed is tuned to 4.0 GHz with its own band and control. Seed 2 at tt
+  ran 30% fast at the lock point but 60% fast at the window edge, and a band
+  picked from a scale read at the edge was far too slow; after 7 runs it
+  ended at 4.31 GHz and the bench failed. The scale is now read where the
+  seed was run, and seed 2 tunes in two runs.
+- The pump bench cost about 95 CPU-minutes a corner. Shorter seeded runs
+  brought it to 11 to 21 CPU-minutes, and its ff operating point converges
+  with a 1 GΩ node shunt, retried at 100 MΩ where it still fails.
+- The loop bench's held run failed its operating point with the new ring. The
+  filter is held by sources for the operating point, and the run goes on from
+  uic with the listing, with nodesets on the reference chain.
+- The whole deck's 21.8 ps lag behind the held run came from a listing taken
+  with the filter near 0.04 V. With the settling run started at the lock
+  control the lag and the reference shift that followed it are gone.
+
+2.5 Leaf sheets
 ~~~~~~~~~~~~~~~
 
 - The output-gate benches started from uic with every node at 0 V. They start
@@ -222,30 +248,42 @@ below with what was tried and the figure it gave.
   the ten-cycle run started 25.0 ps off, counted 16 in all ten cycles and
   corrected with the right sign in the 8 cycles judged. Two earlier tries of
   this bench at tt started 41.7 and 41.8 ps off, because the whole deck's
-  first divided edge comes 21.8 ps after the held run's. The reference now
-  follows that lag, whose cause is not found.
+  first divided edge comes 21.8 ps after the held run's. The reference then
+  followed that lag; the lag is gone with the settling run started at the lock
+  control (section 2.4).
 - lock_corners. Attempt 1 (first loop): ss reached no 4.0 GHz band and the
-  ff whole deck stopped. Attempt 2 (this loop bench, signoff run): at ss no
-  band reaches 4.0 GHz (band 0 gives 3.46 GHz at +0.15 V), and at ff the
-  tuning run stops with timestep too small at the bias enable.
+  ff whole deck stopped. Attempt 2 (signoff run): at ss no band reached
+  4.0 GHz, and at ff the tuning run stopped with timestep too small at the
+  bias enable. Attempt 3 (the redesigned ring, by hand): ss reaches 4.0 GHz in
+  bands 0 to 2, the loop bench at ss judged no lock only because its start
+  was 32.0 ps off against 30 ps (aimed at 25 ps; now aimed at 20 ps), and at
+  ff the tuning run still stops at xbias.enb even at a 1 ps step. Best: locked
+  at tt.
 - band_coverage and quadrature_error. Attempt 1 (ring bench, by hand): the
   fixed capacitor went from 12 to 5 fF and the V-to-I floor to 3.5 times its
   bias, and band 1 reached only 3.76 GHz at ss. Attempt 2: 2 fF of fixed
-  capacitance, and bands 0 and 1 reached 5.25 and 4.35 GHz at ss, three
-  adjacent bands covered the range there, and the worst quadrature error over
-  seeds 1 to 17 was 5.06° at ss. KVCO then doubled at tt (7.0 GHz/V, fc
-  16.7 MHz and 49.7° of margin in the loop bench) and reached about 14 GHz/V
-  at ff, and the V-to-I current still follows the resistor corner (8.16 µA at
-  ss, 13.65 µA at ff). The redesign is not in this design.
+  capacitance, and bands 0 and 1 reached 5.25 and 4.35 GHz at ss, but KVCO
+  doubled. Attempt 3 (this design): the same ring with 7.5 kΩ of
+  degeneration a side in the V-to-I and dummy tap loads gives 5, 2 and 5
+  adjacent bands at tt, ss and ff and 0.58° of quadrature error at tt before
+  mismatch; its 20 tuned seeds ran at tt in signoff sim, and ss and ff come
+  with the sign-off.
 - static_phase_error and reference_spur. Attempt 1 (pump bench, by hand):
-  6.10 ps worst over the nominal run, the window edge and seeds 1 and 2 at tt,
-  and -83.1 dBc. 20 seeds were not run, the ff operating point fails, and at
-  ss the ring reaches no 4.0 GHz band.
+  6.10 ps over two seeds at tt, -83.1 dBc. Attempt 2 (signoff sim over 20
+  seeds): 15.31, 16.18 and 15.51 ps and -68.0, -82.1 and -58.2 dBc at tt, ss
+  and ff, met.
 - relock_after_standby. Attempt 1 (model bench, by hand at tt): the relock run
-  slowed to a crawl near 5 µs, before standby, and gave no figure.
-- model_agreement. Attempt 1 (loop bench, by hand at tt): 45.3%, and 45.9% in
-  signoff run, from the settling run's start error.
+  slowed to a crawl near 5 µs. Attempt 2 (gear integration, signoff sim):
+  122, 162 and 134 ns at tt, ss and ff, met.
+- model_agreement. Attempt 1 (loop bench at tt): 45.3%, and 45.9% in signoff
+  run, from the settling run's start error. Attempt 2 (settling run started at
+  the lock control, by hand): 4.67% at tt and 9.03% at ss; no figure at ff.
+- The C1 fault (C1 a decade low) is not caught: the relock run gave 258, 270
+  and 134 ns at tt, ss and ff by hand, inside 400 ns, because the relock
+  starts with band and held charge kept and C1's change acts mostly on
+  settling after that.
 - The detector's reset on-time is inside the planned 55 to 110 ps at every
   corner, with 0.09 ps to spare at ff.
-- Icp spread: 24.4% σ over two seeds at tt against 5%. The bias block's
-  single-device mirrors set most of it.
+- Icp spread: 24.4% σ over two seeds at tt against 5%, and 40.9, 33.9 and
+  46.3% σ over 20 seeds at tt, ss and ff (pump bench, signoff sim). The bias
+  block's single-device mirrors set most of it.

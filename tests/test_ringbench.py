@@ -330,10 +330,10 @@ def test_first_estimates_follow_the_curve():
 
 # Seed tuning
 
-def fake_ring(offset, scale):
-    """A seed whose curves are the nominal ones moved along the control and scaled in frequency."""
+def fake_ring(offset, scale, gain=1.2):
+    """A seed whose curves are the nominal ones moved along the control, scaled in frequency and in gain."""
     def quadrature(ctx, band, vd, seed, standby, mismatch=ringbench.MISMATCH, name=None):
-        frequency = scale * 4e9 * 1.12 ** (4 - band) * (1 + 1.2 * (vd - offset))
+        frequency = scale * 4e9 * 1.12 ** (4 - band) * (1 + gain * (vd - offset))
         return np.zeros((2, 4)), frequency
     return quadrature
 
@@ -348,6 +348,14 @@ def test_seed_is_tuned_to_the_target(monkeypatch, offset, scale):
     result = ringbench.tuned_quadrature(None, 9, fake_ranges(), 4, 0.0, 4.8e9, None)
     assert result.frequency == pytest.approx(4e9, rel=ringbench.TUNE_TOLERANCE)
     assert ringbench.WINDOW[0] <= result.vd <= ringbench.WINDOW[1]
+
+
+def test_compressed_seed_is_tuned_to_the_target(monkeypatch):
+    # Seed 2 at tt: 30% fast at the lock point with about half the nominal gain.
+    monkeypatch.setattr(ringbench, "quadrature", fake_ring(0.0, 1.3, gain=0.6))
+    result = ringbench.tuned_quadrature(None, 2, fake_ranges(), 4, -0.023, 4.7e9, None)
+    assert result.frequency == pytest.approx(4e9, rel=ringbench.TUNE_TOLERANCE)
+    assert result.band > 4
 
 
 def test_seed_out_of_reach_fails(monkeypatch):

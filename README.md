@@ -16,27 +16,26 @@ The pump follows the fully-differential replica-matched structure of "Design and
 
 ## Results
 
-The table gives the figures of the loop bench and the logic bench in `signoff run` at the typical corner (tt, 0.70 V, 25 °C). Each names its run and says whether it comes from the schematic or the model. Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the rest, with the block benches.
+The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. The loop bench figures come from a run by hand of the sign-off's own command (`python3 -m clewlock.loopbench --corner tt`), the others from `signoff sim` of one bench at one corner. Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
 
-| Figure | Value | Run | Source |
+| Figure | Value at tt | Run | Source |
 |---|---|---|---|
-| Band and control for 4.0 GHz | 2, +4.12 mV | loop bench, static and held runs | schematic |
-| KVCO at 4.0 GHz | 3.50 GHz/V | loop bench, tuning run | schematic |
-| Charge per ps, lag / lead | 0.1039 / 0.1082 fC/ps | loop bench, pump gain run | schematic |
-| Reset on-time τ | 75.3 ps | loop bench, pump gain run | schematic |
-| fc and phase margin | 8.69 MHz, 62.5° | loop bench, loop-gain formula (model) | loop-gain formula (model) |
-| Start: frequency, phase error | -0.0362%, +25.0 ps | loop bench, ten-cycle run | schematic |
-| Ring cycles per divided cycle | 16 in all ten divided cycles | loop bench, ten-cycle run | schematic |
-| Cycles judged, wrong signs | 8, 0 | loop bench, ten-cycle run | schematic |
-| Power locked at 4.0 GHz | 1.76 mW | loop bench, ten-cycle run | schematic |
-| Settling of 100 ps to 1 ps | 405 ns | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
-| Phase error after settling | 0.30 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
-| Model settling to 1 ps | 321 ns | loop bench, behavioural loop | model |
-| Model agreement (loop.agreement_pct) | 45.9% | loop bench, model against the settling run | model and schematic; the row is open |
-| Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic (settling with behavioural oscillator and divider) |
+| Band for 4.0 GHz, KVCO | 4, 4.78 GHz/V | loop bench, tuning run | schematic |
+| Slices on, fc and phase margin | 6, 8.99 MHz, 62.2° | loop bench, loop-gain formula | model |
+| Start: frequency, phase error | -0.019%, +25.6 ps | loop bench, ten-cycle run | schematic |
+| Ring cycles per divided cycle, cycles judged, wrong signs | 16 in all ten, 8, 0 | loop bench, ten-cycle run | schematic |
+| Power locked at 4.0 GHz (power) | 1.72 mW | loop bench, ten-cycle run | schematic |
+| Settling of 100 ps to 1 ps, final error | 293.1 ns, -0.29 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
+| Model agreement (model_agreement) | 4.67% | loop bench, model against the settling run | model and schematic |
+| Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
+| Static phase error over 20 seeds (static_phase_error) | 15.3 ps | pump bench | schematic |
+| Reference spur (reference_spur) | -68.0 dBc | pump bench | schematic |
+| Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
+| Quadrature error before mismatch | 0.58° | ring bench | schematic |
+| Relock after 10 µs of standby (relock_after_standby) | 122 ns | model bench | schematic blocks, model relock run |
 | Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 
-Every other row of the specification is open and is listed in signoff/pending with its reason and its best figure.
+Every row still open is listed in signoff/pending with its reason and its best figure.
 
 ## Sign-off
 
@@ -53,7 +52,7 @@ make loop     # the typical closed loop: prints its lock figures, writes doc/img
 make test     # builds everything, runs pytest and signoff run on every configuration, prints signoff/pending
 ```
 
-`make loop` takes about an hour of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) and `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner).
+`make loop` takes about 46 minutes of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) and `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner).
 
 ## Layout of the project
 
@@ -65,7 +64,7 @@ make test     # builds everything, runs pytest and signoff run on every configur
 | model/ | Behavioural top and blocks: Verilog-A oscillators, XSPICE detector, lock detector and divider, controlled-source pump |
 | rtl/ | The logic clewlock_ctrl, SystemVerilog |
 | benches/ | Block testbenches, plain ngspice decks |
-| clewlock/ | Runner, measurements, loop gain, behavioural loop, the loop, pump, model and logic benches, plots |
+| clewlock/ | Runner, measurements, loop gain, behavioural loop, the loop, ring, pump, model and logic benches, plots |
 | tools/ | Wire-load and mismatch step of the netlist build |
 | signoff/ | Sign-off configuration, the specification's limits, the pending list |
 | tests/ | pytest tests, the logic's reset test (tests/logic) and the planted faults (tests/faults) |

@@ -368,7 +368,10 @@ Relock after 10 µs of standby (ns)       122.0   162.0   134.0
 CPU time (s)                             230     226     282
 =======================================  ======  ======  ======
 
-Relock after standby meets its 400 ns limit at every corner. With C1 a decade
+Relock after standby meets its 400 ns limit at every corner in these runs.
+In the clean-clone signoff run the ff run was voided, because the bench's
+retry of its ring run at a 1 ps step printed the first run's ngspice failure
+(signoff/pending). With C1 a decade
 low (the fault patch) the same run by hand gave 258 ns at tt, 270 ns at ss
 and 134 ns at ff, still inside the limit, so that fault is not caught and is
 listed in signoff/pending.

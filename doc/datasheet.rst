@@ -451,8 +451,10 @@ hand (block measurements 9.3, ten-cycle run on the whole deck 22.5, settling
 run 14.0). The ring bench at tt took about 15 minutes of wall time on two
 threads in signoff sim, the pump bench 651, 884 and 1254 CPU-seconds at tt,
 ss and ff, and the model bench 230, 226 and 282 CPU-seconds. Each fault
-reruns its bench at every corner. The wall time of the whole ``signoff run``
-on this machine's 8 cores is given in section 9 with the sign-off's result.
+reruns its bench at every corner. In the clean-clone CI run of this version
+on this machine's 8 cores, ``bash .ci/run`` took 82.7 minutes of wall time
+and 361 CPU-minutes; ``signoff run`` spent 3957 s on the rows and 982 s on
+the faults.
 All benches and faults add up to about 370 CPU-minutes, so a machine with two
 cores would need about three hours, over CI's 120 minutes; this is open in
 signoff/pending (ci_two_core_time).

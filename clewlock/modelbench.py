@@ -160,22 +160,17 @@ def ring_run(bench, band, standby, low=-RAMP_SPAN, high=RAMP_SPAN):
     stop = RAMP_FROM + 0.1e-9 + RAMP_TIME
     pairs = [(0.0, 0.0), (RAMP_FROM, 0.0), (RAMP_FROM + 0.1e-9, low), (stop, high)]
     wave = ctx.folder / f"ring_{band}.txt"
-    # A run that stops with timestep too small is run once more at the ring
-    # bench's fine step, as the ring bench does.
-    for step in (ringbench.STEP, ringbench.FAST_STEP):
-        body = "\n".join([ringbench.oscillator(ringbench.static_bits(band), ringbench.differential(pairs, ctx.vcm),
-                                               False, ctx.vdd),
-                          f".tran {step:.3e} {stop:.4e} uic",
-                          wave_commands(wave, ["v(ph0)", "v(vp)", "v(vn)"])])
-        try:
-            bench.run(f"ring_{band}", ringbench.deck(ctx, f"clewlock ring restart and tuning, band {band}", body,
-                                                     nodesets=standby.presets()))
-            break
-        except sim.SimulationError as error:
-            if "too small" not in str(error) or step == ringbench.FAST_STEP:
-                raise
-            print(f"model bench: band {band}: {error}; run again at a {ringbench.FAST_STEP * 1e12:g} ps step",
-                  file=sys.stderr)
+    # The ff decks stop with timestep too small at the bias enable at the
+    # ring bench's 2.5 ps step, so ff runs at its fine step from the start,
+    # as the ring bench's sweeps do. An ngspice error voids a signoff run, so
+    # a run that stops is not run again here.
+    step = ringbench.FAST_STEP if ringbench.process(ctx) == "ff" else ringbench.STEP
+    body = "\n".join([ringbench.oscillator(ringbench.static_bits(band), ringbench.differential(pairs, ctx.vcm),
+                                           False, ctx.vdd),
+                      f".tran {step:.3e} {stop:.4e} uic",
+                      wave_commands(wave, ["v(ph0)", "v(vp)", "v(vn)"])])
+    bench.run(f"ring_{band}", ringbench.deck(ctx, f"clewlock ring restart and tuning, band {band}", body,
+                                             nodesets=standby.presets()))
     times, columns = measure.read_wrdata(wave, ["v(ph0)", "v(vp)", "v(vn)"])
     edges = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
     if edges.size < RAMP_CYCLES + 8:

@@ -104,6 +104,10 @@ class DeadRing(BenchError):
     """A ring whose taps do not move in a level's window: a design failure, not a short run."""
 
 
+class Unreached(BenchError):
+    """A mismatch seed that no band and control tunes to 4.0 GHz: a design failure of that seed."""
+
+
 def parent_ports(name, path):
     """Port names of a hand-written parent, from its .subckt line."""
     text = (ROOT / path).read_text().replace("\n+", " ")
@@ -360,10 +364,13 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     times, columns = measure.read_wrdata(wave, vectors)
     check_bias(ctx, times, columns["v(vcm)"], windows[0][1], name)
     edges = [measure.crossings(times, columns[tap], ctx.vdd / 2) for tap in taps]
-    for index, (start, _, stop) in enumerate(windows):
-        if not any(np.any((rising >= start) & (rising <= stop)) for rising in edges):
+    # The taps move once at release as stage 0 flips, so a latched ring is
+    # judged from the end of each level's settling, where a running ring has
+    # every tap rising within a period.
+    for index, (_, settled, stop) in enumerate(windows):
+        if not any(np.any((rising >= settled) & (rising <= stop)) for rising in edges):
             raise DeadRing(f"{name}: the ring does not oscillate: no tap rises in level {index} (band "
-                           f"{levels[index].band}, {levels[index].vd:+.3f} V) between {start:.4g} and {stop:.4g} s")
+                           f"{levels[index].band}, {levels[index].vd:+.3f} V) between {settled:.4g} and {stop:.4g} s")
     frequencies, seen, short = [], {}, []
     for index, (start, settled, stop) in enumerate(windows):
         try:
@@ -567,9 +574,10 @@ def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
                       if key not in spent | {band}}
             try:
                 estimates = first_estimates(scaled)
-            except BenchError:
+            except BenchError as error:
                 if vd in WINDOW:
-                    raise
+                    raise Unreached(f"seed {seed}: {error}, at {frequency / 1e9:.4f} GHz in band {band} at "
+                                    f"{vd * 1e3:+.1f} mV") from error
                 vd = float(np.clip(wanted, *WINDOW))
             else:
                 spent.add(band)
@@ -578,8 +586,8 @@ def tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby):
         rows, frequency = quadrature(ctx, band, vd, seed, standby, name=f"quadrature_{seed}_{run}")
         history.append((band, vd, frequency))
     if abs(frequency / TARGET - 1) > TUNE_TOLERANCE:
-        raise BenchError(f"seed {seed}: {frequency / 1e9:.4f} GHz after {TUNE_RUNS} runs, band {band} at "
-                         f"{vd * 1e3:+.1f} mV")
+        raise Unreached(f"seed {seed}: {frequency / 1e9:.4f} GHz after {TUNE_RUNS} runs, band {band} at "
+                        f"{vd * 1e3:+.1f} mV")
     return Seed(seed, band, vd, frequency, rows, TUNE_RUNS)
 
 
@@ -720,17 +728,22 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
         print(f"ring bench: mismatch {MISMATCH * 1e3:g} mV sigma on every device, seeds "
               f"{' '.join(map(str, seeds))}", flush=True)
         ctx.report("mismatch_sigma_mv", MISMATCH * 1e3, 3)
+        # A seed that does not oscillate or that no band tunes to 4.0 GHz is
+        # a design failure of that seed: it is counted and named, the other
+        # seeds run on, and the bench gives no quadrature error over the seeds.
         def one(seed):
             try:
                 return tuned_quadrature(ctx, seed, ranges, band, vd, kvco, standby)
-            except DeadRing as error:
+            except (DeadRing, Unreached) as error:
                 print(f"ring bench: seed {seed}: {error}", flush=True)
-                return seed
+                return (seed, isinstance(error, DeadRing))
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
             found = list(pool.map(one, seeds))
-        dead = [result for result in found if isinstance(result, int)]
-        found = [result for result in found if not isinstance(result, int)]
+        dead = [result[0] for result in found if isinstance(result, tuple) and result[1]]
+        unreached = [result[0] for result in found if isinstance(result, tuple) and not result[1]]
+        found = [result for result in found if not isinstance(result, tuple)]
         ctx.report("dead_seeds", len(dead), 3)
+        ctx.report("unreached_seeds", len(unreached), 3)
         worst_by_seed = [measure.worst(result.rows.ravel()) for result in found]
         for result, value in zip(found, worst_by_seed):
             ctx.report(f"quadrature_seed{result.seed}_deg", value, 4)
@@ -738,10 +751,12 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
                   f"{result.frequency / 1e9:.4f} GHz, {result.runs} runs", flush=True)
         spacing = np.concatenate([result.rows.ravel() for result in found])
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
-        if dead:
-            # No figure: the worst spacing of a ring that does not run is not defined.
-            print(f"ring bench: no quadrature_error_deg, because seeds {' '.join(map(str, dead))} do not oscillate; "
-                  f"worst over the {len(found)} running seeds {abs(measure.worst(worst_by_seed)):.4g} deg", flush=True)
+        if dead or unreached:
+            # No figure: the worst spacing of a ring that does not run at 4.0 GHz is not defined.
+            print(f"ring bench: no quadrature_error_deg: seeds {' '.join(map(str, dead)) or 'none'} do not "
+                  f"oscillate and seeds {' '.join(map(str, unreached)) or 'none'} reach no band for "
+                  f"{TARGET / 1e9:g} GHz; worst over the {len(found)} other seeds "
+                  f"{abs(measure.worst(worst_by_seed)):.4g} deg", flush=True)
         else:
             ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 

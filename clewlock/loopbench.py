@@ -97,6 +97,7 @@ class Context:
     slices: int = SLICES
     figures: dict = field(default_factory=dict)
     plots: str = ""
+    standby: object = None
 
     def deck(self, title, body, kit=(), klu=False):
         """A whole deck: header, cells, parents, kit cells that the cells lack, then the body."""
@@ -469,41 +470,43 @@ def band_sources(band, prefix="vb", node="b"):
     return "\n".join(f"{prefix}{bit} {node}{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(band_code(band)))
 
 
+def ring_standby(ctx):
+    """The ring bench's held standby point at this corner, found once for the bench's tuning runs."""
+    from clewlock import ringbench
+    if getattr(ctx, "standby", None) is None:
+        ctx.standby = ringbench.standby_point(ctx)
+    return ctx.standby
+
+
 def tuning_run(ctx, band, low=-0.15, high=0.15, stop=12e-9, step=2.5e-12):
-    """Ring and V-to-I with the real bias and tap loads, control ramped across the window."""
+    """Ring and V-to-I with the real bias and tap loads, control ramped across the window.
+
+    The run starts from uic at the ring bench's held standby point, with
+    every node preset, as the ring bench's and model bench's runs do. At ff
+    the transient operating point with run low failed with timestep too
+    small at xbias.enb even at a 1 ps step, and ff runs at the ring bench's
+    fine step.
+    """
+    from clewlock import ringbench
+    standby = ring_standby(ctx)
+    if ringbench.process(ctx) == "ff":
+        step = min(step, ringbench.FAST_STEP)
     wave = ctx.folder / f"tuning_{band}.txt"
-    body = f"""
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-* The ring starts from its standby state, and the dynamic divider nodes need
-* a shunt to find an operating point.
-vrun run 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
-.option rshunt=1e10
-{band_sources(band)}
-vcontrol vd 0 pwl(0 {low} 3n {low} {stop * 0.95:.4e} {high})
-evp vp 0 vol='{ctx.vcm} + v(vd)/2'
-evn vn 0 vol='{ctx.vcm} - v(vd)/2'
-vbias bias_en 0 {{vdd}}
-xbias bias_en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias
-xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
-xring starve_p starve_n b0 b1 b2 b3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
-* Tap loads as in the top
-xdiv2 ph0 run half half_b vdd vss div2
-xg0 ph0 run g0 vdd vss outgate
-xg1 ph2 run g1 vdd vss outgate
-xg2 ph4 run g2 vdd vss outgate
-xg3 ph6 run g3 vdd vss outgate
-.tran {step:.3e} {stop:.4e}
-{wave_commands(wave, ['v(ph0)', 'v(vd)'])}
-"""
-    log, cpu = ctx.run(f"tuning_{band}", ctx.deck(f"clewlock ring tuning, band {band}", body))
-    times, columns = read_wave(wave, ["v(ph0)", "v(vd)"])
+    vectors = ["v(ph0)", "v(vp)", "v(vn)"]
+    pairs = [(0.0, low), (3e-9, low), (stop * 0.95, high), (stop, high)]
+    body = "\n".join([ringbench.oscillator(ringbench.static_bits(band), ringbench.differential(pairs, ctx.vcm),
+                                           False, ctx.vdd),
+                      f".tran {step:.3e} {stop:.4e} uic",
+                      wave_commands(wave, vectors)])
+    log, cpu = ctx.run(f"tuning_{band}", ringbench.deck(ctx, f"clewlock ring tuning, band {band}", body,
+                                                        nodesets=standby.presets()))
+    times, columns = read_wave(wave, vectors)
     edges = measure.crossings(times, columns["v(ph0)"], ctx.vdd / 2)
     edges = edges[edges > 3.5e-9]
     if edges.size < 12:
         raise BenchError(f"band {band}: the ring gave {edges.size} cycles after start-up at {ctx.corner}")
     middle = (edges[1:] + edges[:-1]) / 2
-    return np.interp(middle, times, columns["v(vd)"]), 1 / np.diff(edges), cpu
+    return np.interp(middle, times, columns["v(vp)"] - columns["v(vn)"]), 1 / np.diff(edges), cpu
 
 
 @dataclass
@@ -610,6 +613,41 @@ def start_sources(release):
     return "\n".join(lines)
 
 
+def typical_guess(ctx, circuit, vd):
+    """Nodesets for the held deck's operating point at ff, from the same point with the typical models.
+
+    At ff the held deck's operating point failed at every stepping method
+    (timestep too small at ref_clk), as the ring's did before the ring bench
+    took its guess from the typical models. The point is found with the
+    typical models at 0.70 V and scaled to the corner's supply. Other
+    corners find their point directly and take no guess.
+    """
+    from clewlock import ringbench
+    if ringbench.process(ctx) != "ff":
+        return ""
+    scale = ctx.vdd / 0.7
+    pdk = os.environ.get("PDK_ROOT", "")
+    header = "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
+                        ".param res_scale=1", ".param cap_scale=1"]) + "\n"
+    typical = replace(ctx, header=header, vdd=0.7)
+    listing = ctx.folder / "held_typical_op.txt"
+    # The typical point itself failed for some controls (0 and +29 mV) and
+    # passed for others. A 100 Mohm shunt on every node found it at both, and
+    # only the guess carries that shunt.
+    circuit = circuit.replace(".option rshunt=1e10", ".option rshunt=1e8")
+    if ".option rshunt=1e8" not in circuit:
+        raise BenchError("the held deck has no rshunt option for the typical guess to lower")
+    held = (f"vheldp cpp 0 {(ctx.vcm + vd / 2) / scale:.6f}\nvheldn cpn 0 {(ctx.vcm - vd / 2) / scale:.6f}\n"
+            f"{REFERENCE_NODESET}")
+    ctx.run("held_typical_op", typical.deck("clewlock held deck, operating point with the typical models",
+                                            f"{circuit}{held}\n.control\nop\nprint all > {listing}\n.endc\n"))
+    guess = read_listing(listing, ("vdd", "run", "xring.s0p"))
+    skip = {"vdd", "vss", "run", "en", "hold", "pfd_clear", "restart", "cpp", "cpn",
+            "ref_clk", "ref_n", "ref", "ref_src"}
+    return "\n" + "\n".join(f".nodeset v({node})={value * scale:.6g}" for node, value in guess.items()
+                             if node not in skip and not node.startswith(("m", "band")))
+
+
 def held_run(ctx, band, vd, operating=None, stop=RESTART + 2.3e-9, reference_start=2e-9):
     """The top's ring, divider, detector inputs and bias at a static control, detector cleared.
 
@@ -662,6 +700,7 @@ cload3 clk270 0 20f
     if operating is None:
         listing = ctx.folder / "held_op.txt"
         held = f"vheldp cpp 0 {ctx.vcm + vd / 2:.6f}\nvheldn cpn 0 {ctx.vcm - vd / 2:.6f}\n{REFERENCE_NODESET}"
+        held += typical_guess(ctx, circuit, vd)
         ctx.run("held_op", ctx.deck("clewlock held deck, operating point",
                                     f"{circuit}{held}\n.control\nop\nprint all > {listing}\n.endc\n"))
         operating = read_listing(listing, ("vdd", "run", "cpp", "cpn", "vp", "vn", "xring.s0p"))
@@ -1128,6 +1167,7 @@ def tuning_sweep(ctx, folder, jobs):
 
     from clewlock import plots
     ctx.vcm = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")["vcm"]
+    ring_standby(ctx)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(zip(range(16), pool.map(lambda band: tuning_run(ctx, band)[:2], range(16))))
     for band, (vd, freq) in results.items():

@@ -388,22 +388,29 @@ def quadrature_error(edges, cycles=None):
     return worst(rows.ravel())
 
 
+def taps_inside(edges, start, stop):
+    """Each tap's rising edges inside the window, after checking that every tap's edges are finite and rising."""
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    inside = []
+    for index, times in enumerate(edges):
+        times = np.asarray(times, float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise MeasureError(f"tap {index}: edge times must be finite and rising")
+        inside.append(times[(times >= start) & (times <= stop)])
+    return inside
+
+
 def tap_frequency(edges, start, stop):
     """Ring frequency from the rising edges of its taps between start and stop.
 
     Each tap that has two edges or more inside the window gives its mean
     period over whole cycles, and the periods of those taps are averaged.
     """
-    if not stop > start:
-        raise MeasureError("the window must end after it starts")
     if len(edges) == 0:
         raise MeasureError("no taps")
     periods = []
-    for index, times in enumerate(edges):
-        times = np.asarray(times, float)
-        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-            raise MeasureError(f"tap {index}: edge times must be finite and rising")
-        inside = times[(times >= start) & (times <= stop)]
+    for inside in taps_inside(edges, start, stop):
         if inside.size >= 2:
             periods.append((inside[-1] - inside[0]) / (inside.size - 1))
     if not periods:
@@ -451,14 +458,7 @@ def half_period_frequency(edges, start, stop):
     """
     if len(edges) != 8:
         raise MeasureError(f"half periods need eight taps, not {len(edges)}")
-    if not stop > start:
-        raise MeasureError("the window must end after it starts")
-    taps = []
-    for index, times in enumerate(edges):
-        times = np.asarray(times, float)
-        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-            raise MeasureError(f"tap {index}: edge times must be finite and rising")
-        taps.append(times[(times >= start) & (times <= stop)])
+    taps = taps_inside(edges, start, stop)
     halves = []
     for index, times in enumerate(taps):
         complement = taps[(index + 4) % 8]

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from clewlock import measure, model, ringbench, sim
-from clewlock.loopbench import BenchError, context, pump_drive, solve_vd, wave_commands
+from clewlock.loopbench import BenchError, context, pump_drive, pump_gain, solve_vd, wave_commands
 
 ROOT = sim.ROOT
 PARENTS = ["spice/cp.spice", "spice/ring.spice", "spice/counter.spice"]
@@ -644,6 +644,14 @@ def bench_run(bench):
     bench.report("icp_up_ua", icp_up * 1e6)
     bench.report("icp_dn_ua", icp_dn * 1e6)
     bench.report("icp_mismatch_pct", 100 * (icp_up - icp_dn) / ((icp_up + icp_dn) / 2))
+    # The model's pump carries the charge per ps of phase error that the
+    # detector and pump give at the lock point with all eight slices on, lag
+    # and lead, not the static currents above, which leave out the detector's
+    # edges and the switches' charge.
+    gain, gain_cpu = pump_gain(ctx, ring.lock_vd)
+    bench.cpu += gain_cpu
+    bench.report("charge_lag_fc_per_ps", gain.lag * 1e3, 4)
+    bench.report("charge_lead_fc_per_ps", gain.lead * 1e3, 4)
     ton, window = detector(bench)
     bench.report("reset_time_ps", ton * 1e12)
     bench.report("window_ps", window * 1e12)
@@ -660,8 +668,8 @@ def bench_run(bench):
     scale = ring.coefficients[0] / defaults[ring.band][0]
     curves = {band: (f0 * scale, kvco * scale, k2 * scale) for band, (f0, kvco, k2) in defaults.items()}
     curves[ring.band] = tuple(float(value) for value in ring.coefficients)
-    top = model.Top(curves=curves, restart_tau=restart_tau, outdiv=DIVIDE, icp_up=icp_up, icp_dn=icp_dn,
-                    ileak=leak, vcm=ctx.vdd / 2, ton=ton, window=window)
+    top = model.Top(curves=curves, restart_tau=restart_tau, outdiv=DIVIDE,
+                    icp_up=gain.lag, icp_dn=gain.lead, ileak=leak, vcm=ctx.vdd / 2, ton=ton, window=window)
 
     # Relock with the logic in d_cosim
     library = cosim_library(bench)

@@ -594,13 +594,8 @@ def oscillator_gain(ctx, band, tries=TUNING_TRIES):
     """
     tried, nearest = {}, None
     for _ in range(tries):
-        try:
-            vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP)
-        except sim.SimulationError as error:
-            # At ff the kit's cells can need a 1 ps step where 2.5 ps stops the run.
-            if "Timestep too small" not in str(error):
-                raise
-            vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP, step=1e-12)
+        # tuning_run takes the 1 ps step at ff, where 2.5 ps stops the kit's cells.
+        vd, frequency, _ = tuning_run(ctx, band, stop=TUNING_STOP)
         coefficients = fit_band(vd, frequency)
         tried[band] = coefficients
         if frequency.min() <= TARGET <= frequency.max():

@@ -753,10 +753,13 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
         ctx.report("quadrature_sigma_deg", float(np.std(spacing)), 4)
         if dead or unreached:
             # No figure: the worst spacing of a ring that does not run at 4.0 GHz is not defined.
-            print(f"ring bench: no quadrature_error_deg: seeds {' '.join(map(str, dead)) or 'none'} do not "
-                  f"oscillate and seeds {' '.join(map(str, unreached)) or 'none'} reach no band for "
-                  f"{TARGET / 1e9:g} GHz; worst over the {len(found)} other seeds "
-                  f"{abs(measure.worst(worst_by_seed)):.4g} deg", flush=True)
+            causes = []
+            if dead:
+                causes.append(f"seeds {' '.join(map(str, dead))} do not oscillate")
+            if unreached:
+                causes.append(f"seeds {' '.join(map(str, unreached))} reach no band for {TARGET / 1e9:g} GHz")
+            print(f"ring bench: no quadrature_error_deg: {' and '.join(causes)}; worst over the "
+                  f"{len(found)} other seeds {abs(measure.worst(worst_by_seed)):.4g} deg", flush=True)
         else:
             ctx.report("quadrature_error_deg", abs(measure.worst(worst_by_seed)), 4)
 

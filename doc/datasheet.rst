@@ -245,8 +245,10 @@ finds the gain at 4.0 GHz, and tunes each of 20 mismatch seeds to 4.0 GHz
 with its own band and control before it takes the quadrature at clk0 to
 clk270 through outgate, outbuf and 20 fF. The table gives its figures
 (schematic): tt from ``signoff sim signoff/clewlock.toml ring --corner tt``,
-ss and ff from the bench without its seeds (``--quick``, by hand), and
-slow-cold (ss, 0.665 V, -40 °C) from the bench's band ranges only.
+ss from the bench without its seeds (``--quick``, by hand), ff from the whole
+bench by hand as the sign-off runs it (``python3 -m clewlock.ringbench
+--corner ff --jobs 2``, 27 minutes and 50 CPU-minutes), and slow-cold (ss,
+0.665 V, -40 °C) from the bench's band ranges only.
 
 ===================================  ==========  ==========  ==========  ==========
 Figure                               tt          ss          ff          slow-cold
@@ -258,6 +260,9 @@ Fine range, smallest                 1.61        1.32        1.92        2.05
 Band and control for 4.0 GHz         4, -23 mV   2, +7 mV    8, +26 mV   not run
 KVCO at 4.0 GHz (GHz/V)              4.74        2.51        4.89        not run
 Quadrature error before mismatch     0.58°       0.69°       0.54°       not run
+Seeds latched after release          18          not run     18, 20      not run
+Spacing σ, running seeds             not run     not run     3.37°       not run
+Worst spacing, running seeds         not run     not run     13.7°       not run
 Bias restart to 63% (ns)             4.96        7.06        3.00        9.68
 ===================================  ==========  ==========  ==========  ==========
 
@@ -265,8 +270,16 @@ Bands 0 and 1 reach 4.0 GHz at ss and slow-cold, and bands 14 and 15 reach
 2.0 GHz at ff, inside the ±0.2 V window. In signoff sim at tt, 19 of the 20
 seeds tuned to 4.0 GHz within 2%, but seed 18 stayed latched after standby
 release in band 4 at -23 mV (its taps stopped at 0 and 0.7 V), so the bench
-gives no quadrature error over the seeds. This is an open finding
-(signoff/pending, ring_seed_18_dead).
+gives no quadrature error over the seeds. Its stage 1 stopped half-way, at
+0.08 and 0.56 V, with its starve gates at 0.33 V against 0.46 V without
+mismatch: the bias block's single-device mirrors gave its V-to-I too little
+current, and the rail-fed latch beat the starved drive (a rerun of that seed
+with the stage nodes recorded, by hand). The bench counts such a seed, and a
+seed that no band tunes to 4.0 GHz, and reports the band ranges and the other
+seeds. At ff seeds 18 and 20 stayed latched, and the 18 others gave 3.37° σ
+and 13.7° at worst (seed 13), far above the 6° limit. The design changes tried
+against it are in the design failures, section 3, and the row is open in
+signoff/pending.
 
 4.6 Dividers
 ~~~~~~~~~~~~
@@ -347,8 +360,11 @@ outputs at the divided rate.
 
 The model bench (``signoff`` bench model, clewlock/modelbench.py) measures the
 blocks at its corner through the sign-off's netlists: the ring's tuning in the
-chosen band, Icp and its mismatch, τ and lockdet's window, the hold leakage
-and the bias restart. It fits the model and runs 10 µs of standby with
+chosen band, the static Icp and its mismatch, the charge per ps of phase error
+(lag and lead) with all eight slices on, τ and lockdet's window, the hold
+leakage and the bias restart. The model's pump carries the charge per ps, lag
+for up and lead for down, in place of the static currents. The bench fits the
+model and runs 10 µs of standby with
 clewlock_ctrl in d_cosim, timed from standby exit to the locked flag, which
 may rise only with the phase error inside lockdet's window. The relock run
 uses gear integration, because with trap its step fell to 2e-21 s near 5 µs.
@@ -360,18 +376,22 @@ Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
 Band for 4.0 GHz                         4       1       8
 KVCO fitted (GHz/V)                      4.58    2.90    4.91
-Icp (µA)                                 104.1   82.6    137.2
+Static Icp (µA)                          104.1   82.6    137.2
+Charge per ps, lag (fC/ps)               0.1049  0.0849  0.1380
+Charge per ps, lead (fC/ps)              0.1092  0.0907  0.1417
 Reset on-time τ (ps)                     78.4    106.9   59.8
 lockdet window beyond τ (ps)             18.9    27.0    13.9
 Bias restart to 63% (ns)                 4.32    5.57    2.79
-Relock after 10 µs of standby (ns)       122.0   162.0   134.0
-CPU time (s)                             230     226     282
+Relock after 10 µs of standby (ns)       302.0   242.0   130.0
+CPU time (s)                             253     275     412
 =======================================  ======  ======  ======
 
 Relock after standby meets its 400 ns limit at every corner in these runs.
-In the clean-clone signoff run the ff run was voided, because the bench's
-retry of its ring run at a 1 ps step printed the first run's ngspice failure
-(signoff/pending). With C1 a decade
+With the static currents in the model's pump the same bench gave 122, 162 and
+134 ns. Lag lies within 3% of the static up current and lead 3 to 10% above
+the static down current, so lead exceeds lag by 3 to 7%, where the static
+currents differ by less than 0.3%. Why the
+relock at tt and ss grew by 80 to 180 ns has not been traced. With C1 a decade
 low (the fault patch) the same run by hand gave 258 ns at tt, 270 ns at ss
 and 134 ns at ff, still inside the limit, so that fault is not caught and is
 listed in signoff/pending.
@@ -418,23 +438,26 @@ sign-off's bench).
 Figure                         Value                  Run
 =============================  =====================  ===============================
 Band for 4.0 GHz               4                      static runs, schematic
-KVCO at 4.0 GHz                4.78 GHz/V             tuning run, schematic
+KVCO at 4.0 GHz                4.77 GHz/V             tuning run, schematic
 Slices on                      6                      from KVCO
-fc and phase margin            8.99 MHz, 62.2°        loop-gain formula (model)
-Start: frequency, phase error  -0.019%, +25.6 ps      ten-cycle run, schematic
+fc and phase margin            8.97 MHz, 62.2°        loop-gain formula (model)
+Start: frequency, phase error  -0.019%, +25.7 ps      ten-cycle run, schematic
 Ring cycles per divided cycle  16 in all ten           ten-cycle run, schematic
 Cycles judged, wrong signs     8, 0                   ten-cycle run, schematic
 Power locked at 4.0 GHz        1.72 mW                ten-cycle run, schematic
-Settling of 100 ps to 1 ps     293.1 ns               settling run, see 7.2
-Phase error after settling     -0.29 ps               settling run, see 7.2
+Settling of 100 ps to 1 ps     277.1 ns               settling run, see 7.2
+Phase error after settling     -0.11 ps               settling run, see 7.2
 Model settling to 1 ps         317.1 ns               model
-Model agreement                4.67%                  model against the settling run
+Model agreement                4.72%                  model against the settling run
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
 An earlier version of the bench at ss gave 9.03% agreement and judged no lock,
-because its start was 32.0 ps off against 30 ps. At ff the tuning run stops
-with timestep too small at the bias enable even at a 1 ps step. The plot
+because its start was 32.0 ps off against 30 ps. At ff the tuning run now goes
+through from the ring bench's standby point, and the held deck's operating
+point is found from a guess with the typical models, but the held run stops
+with timestep too small at the first source breakpoint after about 2.9 ns
+(design failures, section 2.4). The plot
 doc/img/lock_transient.png is from the earlier settling run of the first
 ring (405 ns, with its bias checked) and is not yet redrawn for this ring.
 
@@ -446,11 +469,12 @@ step, as a share of the step.
 8. Simulation cost
 ------------------
 
-CPU times are of one thread. The loop bench at tt took 46.1 CPU-minutes by
-hand (block measurements 9.3, ten-cycle run on the whole deck 22.5, settling
-run 14.0). The ring bench at tt took about 15 minutes of wall time on two
-threads in signoff sim, the pump bench 651, 884 and 1254 CPU-seconds at tt,
-ss and ff, and the model bench 230, 226 and 282 CPU-seconds. Each fault
+CPU times are of one thread. The loop bench at tt took 36.9 CPU-minutes by
+hand (block measurements 7.9, ten-cycle run on the whole deck 17.8, settling
+run 11.1). The ring bench at tt took about 15 minutes of wall time on two
+threads in signoff sim and at ff 27 minutes and 50 CPU-minutes by hand, the
+pump bench 651, 884 and 1254 CPU-seconds at tt, ss and ff, and the model
+bench 253, 275 and 412 CPU-seconds. Each fault
 reruns its bench at every corner. In the clean-clone CI run of this version
 on this machine's 8 cores, ``bash .ci/run`` took 82.7 minutes of wall time
 and 361 CPU-minutes; ``signoff run`` spent 3957 s on the rows and 982 s on

@@ -234,10 +234,10 @@ covers it.
      - Covered by
    * - LR-1
      - 13 of 14 leaf sheets were written by a program, with no wires.
-     - The sheets are the sources. Every leaf but bias, ring_stage, v2i and
-       lockdet is drawn by hand with wires and a reason beside each device,
-       and the generator, its test and its make target are gone. Those four
-       are still drawn with a label on every pin.
+     - The sheets are the sources. Every leaf is drawn by hand with wires and
+       a reason beside each device or group, and the generator, its test and
+       its make target are gone. lockdet was the last to be redrawn, and its
+       netlist came out the same as before to the byte.
      - Reading the sheets and comparing each redrawn netlist with the old one
        device by device.
    * - LR-2
@@ -307,8 +307,9 @@ covers it.
    * - LR-13
      - 2 ns of the whole deck at ff stopped with timestep too small.
      - A 1 ps maximum step.
-     - Open: at ff the loop bench's tuning run stops with timestep too small
-       at the bias enable (signoff run).
+     - Open: at ff the loop bench's tuning run and held operating point now
+       go through, and its held run stops with timestep too small at the
+       first source breakpoint after 2.9 ns (by hand).
    * - LR-14
      - The CMFB return's branch mismatch set about 10 ps σ of static phase
        error.
@@ -333,4 +334,5 @@ covers it.
      - The loop gain used the static Icp, 5 to 12% below the delivered
        charge.
      - The measured charge per ps of phase error at the corner, lag and lead.
-     - The loop bench's pump gain run and its fc and phase margin.
+     - The loop bench's pump gain run and its fc and phase margin, and the
+       model bench, whose model pump carries the same measured charge.

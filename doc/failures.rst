@@ -232,6 +232,44 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   with the filter near 0.04 V. With the settling run started at the lock
   control the lag and the reference shift that followed it are gone.
 
+- The model bench's ring run at ff stopped with timestep too small at the
+  2.5 ps step and was run again at 1 ps, but it printed the first run's
+  ngspice failure, and signoff voids a run that prints one, so
+  relock_after_standby had no figure at ff. ff runs at 1 ps from the start,
+  and a run that stops is not run again; ``signoff sim`` then gave 134.0 ns
+  at ff.
+- The ring bench's check for a ring that does not oscillate counted the taps'
+  edges from the start of a level, where the single edge of release falls,
+  so a latched seed was run again longer and at ff two latched seeds ran the
+  bench past its time limit. It counts from the end of settling. A seed that
+  latches or that no band tunes to 4.0 GHz is counted and named, and the
+  other seeds and the band ranges are still reported.
+- The loop bench's tuning run at ff failed its transient operating point with
+  run low (timestep too small at xbias.enb) even at a 1 ps step. It starts
+  from uic at the ring bench's held standby point, as the ring and model
+  benches do, at 1 ps at ff; a band-8 run at ff then went through (322 CPU-s,
+  by hand).
+- At ff the loop bench's held deck found no operating point (timestep too
+  small at ref_clk after every stepping method). Its point is now found with
+  the typical models, with a 100 Mohm shunt on every node because the
+  typical point itself failed at some controls, and scaled to the corner's
+  supply as nodesets. The ff point then converged, but the held run from it
+  stops with timestep too small at 3.0 ns, where the counter leaves restart.
+  Runs of that deck by hand showed that any source breakpoint at 3.0 to
+  3.2 ns stops it (a dummy source's too, and with gear, KLU off, itl4=100,
+  a larger gmin or abstol), while a release at 2.9 ns or none goes through.
+  The cause is not found, and lock_corners stays open at ff.
+- The model's pump carried the static up and down currents, while the loop
+  gain already used the measured charge per ps of phase error. The model
+  bench now measures the charge per ps with all eight slices on, lag and
+  lead, with the loop bench's detector-and-pump run, and the model's pump
+  carries it (about 25 CPU-s more at tt).
+- Seed 18 stayed latched at tt after standby release. Its stage 1 stopped
+  half-way (0.08 and 0.56 V), because its starve gates sat at 0.33 V against
+  0.46 V without mismatch: the bias block gave the V-to-I too little current,
+  and the rail-fed latch beat the starved drive. Two fixes were tried and
+  neither landed (section 3, band_coverage and quadrature_error).
+
 2.5 Leaf sheets
 ~~~~~~~~~~~~~~~
 
@@ -257,8 +295,11 @@ below with what was tried and the figure it gave.
   bias enable. Attempt 3 (the redesigned ring, by hand): ss reaches 4.0 GHz in
   bands 0 to 2, the loop bench at ss judged no lock only because its start
   was 32.0 ps off against 30 ps (aimed at 25 ps; now aimed at 20 ps), and at
-  ff the tuning run still stops at xbias.enb even at a 1 ps step. Best: locked
-  at tt.
+  ff the tuning run still stops at xbias.enb even at a 1 ps step. Attempt 4
+  (tuning run from the standby point, held point from a typical guess, by
+  hand at ff): the tuning run and the held operating point go through, and
+  the held run stops at its first source breakpoint after 2.9 ns (section
+  2.4). Best: locked at tt and ss.
 - band_coverage and quadrature_error. Attempt 1 (ring bench, by hand): the
   fixed capacitor went from 12 to 5 fF and the V-to-I floor to 3.5 times its
   bias, and band 1 reached only 3.76 GHz at ss. Attempt 2: 2 fF of fixed
@@ -267,21 +308,45 @@ below with what was tried and the figure it gave.
   degeneration a side in the V-to-I and dummy tap loads gives 5, 2 and 5
   adjacent bands at tt, ss and ff and 0.58° of quadrature error at tt before
   mismatch; its 20 tuned seeds ran at tt in signoff sim, and ss and ff come
-  with the sign-off.
+  with the sign-off. In the signoff run seed 18 latched at tt, seeds 18 and
+  20 at ff, and seed 2 at ss found no band for 4.0 GHz, so no quadrature
+  figure came. Attempt 4 (ring bench by hand at tt, ss and ff): the latch fed
+  from its own starve devices, a quarter of the drive's fins, so the drive
+  beats it at any current. No seed latched, but the ring ran faster at low
+  current, ff band 15 bottomed at 2.20 GHz and no band reached 2.0 GHz there;
+  a V-to-I floor of 2.5 in place of 3.5 times its bias brought ff back to 3
+  adjacent bands (tt 5, ss 2). The quadrature error over the seeds was 3.14°
+  σ and 9.79° worst at tt and 2.59° σ and 7.67° worst at ss, and seeds 18 and
+  20 reached no band for 4.0 GHz (seed 18 1.44 GHz at +0.2 V in band 4 at
+  tt). Attempt 5 (ring bench by hand at tt, the rail-fed latch): every
+  matching device of the bias block repeated four times. No seed latched and
+  seed 18 tuned, but seed 19 reached no band (its tuning gain fell to about
+  1 GHz/V, band 7 4.21 to 4.26 GHz over 53 mV), the error was 3.11° σ and
+  10.4° worst over 19 seeds, and the band ranges at ss gave only 1 adjacent
+  band. Both were taken back. The spread of about 3° σ comes from the stage
+  and tap devices whatever the latch, so the worst of 20 seeds lies near
+  three σ, above 6°; more repeats in the stages and taps are the next
+  attempt. Best: no figure; 9.79° over the running seeds at tt (attempt 4).
 - static_phase_error and reference_spur. Attempt 1 (pump bench, by hand):
   6.10 ps over two seeds at tt, -83.1 dBc. Attempt 2 (signoff sim over 20
   seeds): 15.31, 16.18 and 15.51 ps and -68.0, -82.1 and -58.2 dBc at tt, ss
   and ff, met.
 - relock_after_standby. Attempt 1 (model bench, by hand at tt): the relock run
   slowed to a crawl near 5 µs. Attempt 2 (gear integration, signoff sim):
-  122, 162 and 134 ns at tt, ss and ff, met.
+  122, 162 and 134 ns at tt, ss and ff, met; in the signoff run ff was voided
+  by the printed retry (section 2.4), and with ff at 1 ps from the start
+  ``signoff sim`` gave 134.0 ns there, met. Attempt 3 (the model's pump on
+  the measured charge per ps, signoff sim at each corner): 302, 242 and
+  130 ns, met, with the cause of the longer relock at tt and ss not traced.
 - model_agreement. Attempt 1 (loop bench at tt): 45.3%, and 45.9% in signoff
   run, from the settling run's start error. Attempt 2 (settling run started at
   the lock control, by hand): 4.67% at tt and 9.03% at ss; no figure at ff.
 - The C1 fault (C1 a decade low) is not caught: the relock run gave 258, 270
   and 134 ns at tt, ss and ff by hand, inside 400 ns, because the relock
   starts with band and held charge kept and C1's change acts mostly on
-  settling after that.
+  settling after that. With the model's pump on the charge per ps it gave
+  258, 258 and 154 ns (model bench by hand on the patched copy), against 302,
+  242 and 130 ns without the fault.
 - The detector's reset on-time is inside the planned 55 to 110 ps at every
   corner, with 0.09 ps to spare at ff.
 - Icp spread: 24.4% σ over two seeds at tt against 5%, and 40.9, 33.9 and

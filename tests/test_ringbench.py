@@ -190,11 +190,16 @@ def test_tap_frequency_short_window_uses_taps_with_two_edges():
     assert measure.tap_frequency(edges, 1.0e-9, 1.3e-9) == pytest.approx(4e9, rel=1e-9)
 
 
-def test_tap_frequency_sees_a_slow_ring_in_the_window():
-    # The ring halves its frequency at 2 ns: the window after it must read 2 GHz, not 4.
+def slowed_taps():
+    """Taps at 4 GHz up to 2 ns and at 2 GHz after it."""
     fast = taps(4e9, 1e-9, 4)
     slow = taps(2e9, 2e-9, 5)
-    edges = [np.concatenate([early[early < 2e-9], later]) for early, later in zip(fast, slow)]
+    return [np.concatenate([early[early < 2e-9], later]) for early, later in zip(fast, slow)]
+
+
+def test_tap_frequency_sees_a_slow_ring_in_the_window():
+    # The ring halves its frequency at 2 ns: the window after it must read 2 GHz, not 4.
+    edges = slowed_taps()
     assert measure.tap_frequency(edges, 2.0e-9, 4.5e-9) == pytest.approx(2e9, rel=1e-9)
     assert measure.tap_frequency(edges, 1.0e-9, 1.95e-9) == pytest.approx(4e9, rel=1e-9)
 
@@ -270,9 +275,7 @@ def test_half_periods_known_answer():
 
 
 def test_half_periods_follow_the_window():
-    fast = taps(4e9, 1e-9, 4)
-    slow = taps(2e9, 2e-9, 5)
-    edges = [np.concatenate([early[early < 2e-9], later]) for early, later in zip(fast, slow)]
+    edges = slowed_taps()
     assert measure.half_period_frequency(edges, 2.0e-9, 2.4e-9) == pytest.approx(2e9, rel=1e-9)
     assert measure.half_period_frequency(edges, 1.0e-9, 1.2e-9) == pytest.approx(4e9, rel=1e-9)
 

@@ -20,19 +20,19 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 
 | Figure | Value at tt | Run | Source |
 |---|---|---|---|
-| Band for 4.0 GHz, KVCO | 4, 4.78 GHz/V | loop bench, tuning run | schematic |
-| Slices on, fc and phase margin | 6, 8.99 MHz, 62.2° | loop bench, loop-gain formula | model |
-| Start: frequency, phase error | -0.019%, +25.6 ps | loop bench, ten-cycle run | schematic |
+| Band for 4.0 GHz, KVCO | 4, 4.77 GHz/V | loop bench, tuning run | schematic |
+| Slices on, fc and phase margin | 6, 8.97 MHz, 62.2° | loop bench, loop-gain formula | model |
+| Start: frequency, phase error | -0.019%, +25.7 ps | loop bench, ten-cycle run | schematic |
 | Ring cycles per divided cycle, cycles judged, wrong signs | 16 in all ten, 8, 0 | loop bench, ten-cycle run | schematic |
 | Power locked at 4.0 GHz (power) | 1.72 mW | loop bench, ten-cycle run | schematic |
-| Settling of 100 ps to 1 ps, final error | 293.1 ns, -0.29 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
-| Model agreement (model_agreement) | 4.67% | loop bench, model against the settling run | model and schematic |
+| Settling of 100 ps to 1 ps, final error | 277.1 ns, -0.11 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
+| Model agreement (model_agreement) | 4.72% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
 | Static phase error over 20 seeds (static_phase_error) | 15.3 ps | pump bench | schematic |
 | Reference spur (reference_spur) | -68.0 dBc | pump bench | schematic |
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
 | Quadrature error before mismatch | 0.58° | ring bench | schematic |
-| Relock after 10 µs of standby (relock_after_standby) | 122 ns | model bench | schematic blocks, model relock run |
+| Relock after 10 µs of standby (relock_after_standby) | 302 ns | model bench | schematic blocks, model relock run |
 | Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 
 Every row still open is listed in signoff/pending with its reason and its best figure.
@@ -52,7 +52,7 @@ make loop     # the typical closed loop: prints its lock figures, writes doc/img
 make test     # builds everything, runs pytest and signoff run on every configuration, prints signoff/pending
 ```
 
-`make loop` takes about 46 minutes of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) and `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner).
+`make loop` takes about 37 minutes of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) and `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner).
 
 ## Layout of the project
 

@@ -590,6 +590,8 @@ class LockPoint:
 
 
 RESTART = 3e-9
+# tanh scale of a smooth control edge, 10 to 90% in about 18 ps
+EDGE_SCALE = 8e-12
 
 # The held deck's operating point failed at every stepping method with the
 # merged V-to-I (trouble at ref_clk) and converged once the reference chain,
@@ -597,20 +599,37 @@ RESTART = 3e-9
 REFERENCE_NODESET = ".nodeset v(ref_clk)=0 v(ref_n)={vdd} v(ref)=0"
 
 
-def start_sources(release):
+def start_sources(release, smooth=False):
     """Control ports as the logic holds them after standby exit, up to release.
 
     The counter leaves restart once the V-to-I and the ring have settled
     from standby, which takes about 2 ns.
+
+    With smooth, the run, clear and restart edges are tanh edges of about
+    the same 20 ps in behavioural sources, which set no breakpoint. At ff the
+    held run stopped with timestep too small at any source breakpoint from
+    3.0 to 3.2 ns, the counter's release among them.
     """
-    lines = ["vrun run 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+    def edge(name, node, at, rising):
+        if not smooth:
+            levels = ("0", "{vdd}") if rising else ("{vdd}", "0")
+            return f"v{name} {node} 0 pwl(0 {levels[0]} {at:.4e} {levels[0]} {at + 20e-12:.4e} {levels[1]})"
+        sign = "+" if rising else "-"
+        return f"b{name} {node} 0 v={{vdd}}/2*(1{sign}tanh((time-{at + 10e-12:.4e})/{EDGE_SCALE:.1e}))"
+
+    lines = [edge("run", "run", 0.2e-9, True),
              "ven en 0 {vdd}",
              "vhold hold 0 0",
-             f"vclear pfd_clear 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
-             f"vrestart restart 0 pwl(0 {{vdd}} {RESTART:.4e} {{vdd}} {RESTART + 20e-12:.4e} 0)"]
+             edge("clear", "pfd_clear", release, False),
+             edge("restart", "restart", RESTART, False)]
     # M - 1 = 7 selects M = 8, so N = 16.
     lines += [f"vm{bit} m{bit} 0 {{vdd}}" for bit in range(3)]
     return "\n".join(lines)
+
+
+def smooth_edges(ctx):
+    from clewlock import ringbench
+    return ringbench.process(ctx) == "ff"
 
 
 def typical_guess(ctx, circuit, vd):
@@ -667,7 +686,7 @@ def held_run(ctx, band, vd, operating=None, stop=RESTART + 2.3e-9, reference_sta
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 .option rshunt=1e10
-{start_sources(stop)}
+{start_sources(stop, smooth_edges(ctx))}
 {band_sources(band, "vband", "band")}
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, reference_start, stop)})
 rref ref_src ref_clk 50
@@ -900,7 +919,7 @@ def top_deck(ctx, band, vd, stop, release, reference_edge, operating):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 .option rshunt=1e10
-{start_sources(release)}
+{start_sources(release, smooth_edges(ctx))}
 {band_sources(band, "vband", "band")}
 vref ref_src 0 pwl({reference_pwl(ctx.vdd, reference_edge, stop)})
 rref ref_src ref_clk 50

@@ -452,12 +452,28 @@ Model agreement                4.72%                  model against the settling
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
-An earlier version of the bench at ss gave 9.03% agreement and judged no lock,
-because its start was 32.0 ps off against 30 ps. At ff the tuning run now goes
-through from the ring bench's standby point, and the held deck's operating
-point is found from a guess with the typical models, but the held run stops
-with timestep too small at the first source breakpoint after about 2.9 ns
-(design failures, section 2.4). The plot
+The slow and fast corners were run by hand with the same command
+(``--corner ss`` and ``--corner ff``). At ff the tuning run starts from the
+ring bench's standby point, the held deck's operating point is found from a
+guess with the typical models, and the logic's run, clear and restart edges
+are smooth sources, because a source breakpoint near 3 ns stopped the held
+run (design failures, section 2.4). The table gives both corners.
+
+=============================  ======================  ======================
+Figure                         ss                      ff
+=============================  ======================  ======================
+Band, KVCO at 4.0 GHz          1, 3.17 GHz/V           8, 5.02 GHz/V
+Slices on, fc, phase margin    8, 7.70 MHz, 61.7°      6, 10.02 MHz, 61.8°
+Start: frequency, phase error  +0.034%, +26.6 ps       -0.023%, +25.1 ps
+Power locked at 4.0 GHz        1.33 mW                 2.47 mW
+Settling of 100 ps to 1 ps     317.1 ns                217.1 ns
+Phase error after settling     -0.59 ps                +0.39 ps
+Model agreement                9.06%                   1.98%
+Locked                         1                       1
+CPU time                       42.8 minutes            76.3 minutes
+=============================  ======================  ======================
+
+The plot
 doc/img/lock_transient.png is from the earlier settling run of the first
 ring (405 ns, with its bias checked) and is not yet redrawn for this ring.
 
@@ -471,7 +487,7 @@ step, as a share of the step.
 
 CPU times are of one thread. The loop bench at tt took 36.9 CPU-minutes by
 hand (block measurements 7.9, ten-cycle run on the whole deck 17.8, settling
-run 11.1). The ring bench at tt took about 15 minutes of wall time on two
+run 11.1), and 42.8 and 76.3 CPU-minutes at ss and ff. The ring bench at tt took about 15 minutes of wall time on two
 threads in signoff sim and at ff 27 minutes and 50 CPU-minutes by hand, the
 pump bench 651, 884 and 1254 CPU-seconds at tt, ss and ff, and the model
 bench 253, 275 and 412 CPU-seconds. Each fault
@@ -486,8 +502,6 @@ signoff/pending (ci_two_core_time).
 9. Open work
 ------------
 
-Every open row is in signoff/pending with its reason. The loop at ff (its
-tuning run stops), the loop's lock at ss with the current bench, the gate
-bench with the co-simulated logic, the noise budget and the logic's flow are
-later work. Random jitter will be an estimate from simulated sensitivities and
+Every open row is in signoff/pending with its reason. The gate bench with the
+co-simulated logic, the noise budget and the logic's flow are later work. Random jitter will be an estimate from simulated sensitivities and
 device noise, because ngspice has no periodic noise analysis.

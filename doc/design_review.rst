@@ -306,10 +306,10 @@ covers it.
      - Building the documents (tests/test_docs.py).
    * - LR-13
      - 2 ns of the whole deck at ff stopped with timestep too small.
-     - A 1 ps maximum step.
-     - Open: at ff the loop bench's tuning run and held operating point now
-       go through, and its held run stops with timestep too small at the
-       first source breakpoint after 2.9 ns (by hand).
+     - A 1 ps maximum step, the tuning run from the standby point, the held
+       point from a typical-model guess and smooth control edges.
+     - The loop bench at ff, by hand: the tuning run, the held run, the
+       whole deck and the settling run go through, and the loop locks.
    * - LR-14
      - The CMFB return's branch mismatch set about 10 ps σ of static phase
        error.

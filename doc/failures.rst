@@ -258,7 +258,10 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   Runs of that deck by hand showed that any source breakpoint at 3.0 to
   3.2 ns stops it (a dummy source's too, and with gear, KLU off, itl4=100,
   a larger gmin or abstol), while a release at 2.9 ns or none goes through.
-  The cause is not found, and lock_corners stays open at ff.
+  The cause is not found. At ff the logic's run, clear and restart edges are
+  now tanh edges of about 18 ps in behavioural sources, which set no
+  breakpoint, and the held run, the whole deck and the settling run went
+  through (by hand).
 - The model's pump carried the static up and down currents, while the loop
   gain already used the measured charge per ps of phase error. The model
   bench now measures the charge per ps with all eight slices on, lag and
@@ -299,7 +302,8 @@ below with what was tried and the figure it gave.
   (tuning run from the standby point, held point from a typical guess, by
   hand at ff): the tuning run and the held operating point go through, and
   the held run stops at its first source breakpoint after 2.9 ns (section
-  2.4). Best: locked at tt and ss.
+  2.4). Attempt 5 (smooth control edges at ff, loop bench by hand at ss and
+  ff): locked 1 at ss and ff, met, with 76 CPU-minutes at ff.
 - band_coverage and quadrature_error. Attempt 1 (ring bench, by hand): the
   fixed capacitor went from 12 to 5 fF and the V-to-I floor to 3.5 times its
   bias, and band 1 reached only 3.76 GHz at ss. Attempt 2: 2 fF of fixed
@@ -341,6 +345,8 @@ below with what was tried and the figure it gave.
 - model_agreement. Attempt 1 (loop bench at tt): 45.3%, and 45.9% in signoff
   run, from the settling run's start error. Attempt 2 (settling run started at
   the lock control, by hand): 4.67% at tt and 9.03% at ss; no figure at ff.
+  Attempt 3 (the ff loop bench running, by hand): 4.72%, 9.06% and 1.98% at
+  tt, ss and ff, met.
 - The C1 fault (C1 a decade low) is not caught: the relock run gave 258, 270
   and 134 ns at tt, ss and ff by hand, inside 400 ns, because the relock
   starts with band and held charge kept and C1's change acts mostly on

@@ -260,9 +260,11 @@ Fine range, smallest                 1.61        1.32        1.92        2.05
 Band and control for 4.0 GHz         4, -23 mV   2, +7 mV    8, +26 mV   not run
 KVCO at 4.0 GHz (GHz/V)              4.74        2.51        4.89        not run
 Quadrature error before mismatch     0.58°       0.69°       0.54°       not run
-Seeds latched after release          18          not run     18, 20      not run
-Spacing σ, running seeds             not run     not run     3.37°       not run
-Worst spacing, running seeds         not run     not run     13.7°       not run
+Seeds latched after release          18          none        18, 20      not run
+Seeds with no band for 4.0 GHz       20          2, 7, 18,   none        not run
+                                                 19
+Spacing σ, running seeds             2.46°       2.01°       3.37°       not run
+Worst spacing, running seeds         8.25°       5.59°       13.7°       not run
 Bias restart to 63% (ns)             4.96        7.06        3.00        9.68
 ===================================  ==========  ==========  ==========  ==========
 
@@ -276,8 +278,9 @@ mismatch: the bias block's single-device mirrors gave its V-to-I too little
 current, and the rail-fed latch beat the starved drive (a rerun of that seed
 with the stage nodes recorded, by hand). The bench counts such a seed, and a
 seed that no band tunes to 4.0 GHz, and reports the band ranges and the other
-seeds. At ff seeds 18 and 20 stayed latched, and the 18 others gave 3.37° σ
-and 13.7° at worst (seed 13), far above the 6° limit. The design changes tried
+seeds. The seed rows of the table come from the clean-clone signoff run of
+this version. At ff seeds 18 and 20 stayed latched, and the 18 others gave
+3.37° σ and 13.7° at worst (seed 13), far above the 6° limit. The design changes tried
 against it are in the design failures, section 3, and the row is open in
 signoff/pending.
 

@@ -495,10 +495,10 @@ threads in signoff sim and at ff 27 minutes and 50 CPU-minutes by hand, the
 pump bench 651, 884 and 1254 CPU-seconds at tt, ss and ff, and the model
 bench 253, 275 and 412 CPU-seconds. Each fault
 reruns its bench at every corner. In the clean-clone CI run of this version
-on this machine's 8 cores, ``bash .ci/run`` took 82.7 minutes of wall time
-and 361 CPU-minutes; ``signoff run`` spent 3957 s on the rows and 982 s on
-the faults.
-All benches and faults add up to about 370 CPU-minutes, so a machine with two
+on this machine's 8 cores, ``bash .ci/run`` took 114.7 minutes of wall time;
+``signoff run`` spent 5578 s on the rows, set by the loop bench at ff
+(78 CPU-minutes), and 1274 s on the faults, and ended SIGNOFF OPEN.
+All benches and faults add up to about 390 CPU-minutes, so a machine with two
 cores would need about three hours, over CI's 120 minutes; this is open in
 signoff/pending (ci_two_core_time).
 

@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VAMODELS   := $(notdir $(basename $(wildcard model/*.va)))
 OSDI       := $(VAMODELS:%=$(BUILD)/osdi/%.osdi)
 
-.PHONY: all netlist osdi test pytest signoff ring loop tuning bench clean pump pump_preset pump_hold loop_corners
+.PHONY: all netlist osdi test pytest signoff ring loop tuning bench benches clean pump pump_preset pump_hold pumpedge loop_corners
 .SECONDEXPANSION:
 
 all: netlist osdi cosim
@@ -88,6 +88,11 @@ pump_preset: all
 pump_hold: all
 	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER) --hold
 
+# The nominal pump at zero control and at both window edges; signoff runs the
+# same bench as pumpedge.
+pumpedge: all
+	$(PYTHON) -m clewlock.pumpbench --corner $(CORNER) --edges
+
 # Block benches
 # make bench BENCH=ring_tune CORNER=ss runs one block bench at one corner.
 CELLS_pfd_phase       := pfd
@@ -116,6 +121,17 @@ CELLS_outbuf_drive    := outgate,outbuf
 CELLS_outgate_gating  := outgate,outbuf
 CELLS_outgate_window  := outgate,outbuf
 CELLS_model_vco       :=
+
+# make benches CORNER=ss runs every block bench at one corner, one after
+# another, each into its own log, and names the decks that failed.
+BENCH_DECKS := $(basename $(notdir $(wildcard benches/*.sp)))
+
+benches: all
+	@mkdir -p $(BUILD)/run/bench
+	@failed=""; for deck in $(BENCH_DECKS); do \
+	    if $(MAKE) -s bench BENCH=$$deck CORNER=$(CORNER) > $(BUILD)/run/bench/$$deck.$(CORNER).log 2>&1; \
+	    then echo "bench $$deck at $(CORNER): ran"; else echo "bench $$deck at $(CORNER): FAILED, see $(BUILD)/run/bench/$$deck.$(CORNER).log"; failed="$$failed $$deck"; fi; \
+	done; test -z "$$failed" || { echo "benches that failed at $(CORNER):$$failed"; exit 1; }
 
 bench: all
 	@test -n "$(BENCH)" || { echo "give BENCH=name, one of: $(basename $(notdir $(wildcard benches/*.sp)))"; exit 2; }

@@ -15,7 +15,8 @@ vmcp  cp_in   ibias_cp   0
 vmamp amp_in  ibias_amp  0
 vmv2i v2i_in  ibias_v2i  0
 NV2I  v2i_in v2i_in vddp vddp pmos_lvt l=40n nfin=4
-xcp 0 vddp 0 vddp vddp vddp vddp vddp vddp vddp vddp vddp 0 cpp cpn cp_in amp_in vcm vddp 0 cp
+* pump idle: up and dn low, every slice on, hold and preset low
+xcp 0 vddp 0 vddp vddp vddp vddp vddp vddp vddp vddp vddp 0 0 cpp cpn cp_in amp_in vcm vddp 0 cp
 xlpf cpp cpn vp vn 0 lpf
 
 * Second bias for the V-to-I compliance sweep
@@ -28,8 +29,6 @@ NAM2  ibias_amp2 ibias_amp2 0   0   nmos_lvt l=20n nfin=4
 * With the bias off, only leakage sets the pump's nodes, and at -40 C the
 * operating point converges only with a shunt on every node.
 .option rshunt=1e10
-* With the bias off, only leakage sets the pump's nodes, and at -40 C the
-* operating point converges only with a shunt on every node.
 
 .control
 op

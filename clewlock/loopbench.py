@@ -21,6 +21,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -122,10 +123,7 @@ class Context:
 
     def run(self, name, deck):
         """Run a deck and return its log and the CPU seconds that ngspice took."""
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = sim.run(deck, self.folder, name)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        return sim.run_timed(deck, self.folder, name)
 
     def report(self, name, value, digits=6):
         self.figures[name] = value
@@ -1082,6 +1080,17 @@ def first_band(corner):
     return FIRST_BAND.get(corner, 2)
 
 
+def settling_side(ctx, tuning, gain):
+    """The model's step response, and the settling run, whose length the model's settling time sets."""
+    model_run = model_response(ctx, tuning, gain, 600e-9)
+    model_reference, model_errors, model_step_at, _ = model_run
+    _, model_settle = settle_figures(model_reference, model_errors, model_step_at)
+    _, step_at = settling_times(tuning)
+    hold = (HOLD_CYCLES + 3) / FREF
+    stop = step_at + (max(SETTLE_MARGIN * model_settle, 150e-9) + hold if model_settle is not None else 500e-9)
+    return stop, model_run, model_settle, settling_run(ctx, tuning, stop)
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -1115,15 +1124,22 @@ def bench(ctx):
     ctx.report("reset_time_ps", gain.reset_time * 1e12, 4)
 
     # Loop gain with the detector's sampling delay
-    network = Filter().scaled(ctx.params["res_scale"], ctx.params["cap_scale"])
+    network = Filter.from_netlist(ctx.netlist_text, ctx.params)
     fc, margin = crossover(gain.icp, tuning.kvco, DIVIDE, network, FREF)
     ctx.report("fc_mhz", fc / 1e6, 4)
     ctx.report("phase_margin_deg", margin, 4)
 
     ctx.report("blocks_cpu_s", cpu_seconds(), 4)
 
+    # The ten-cycle run on transistors and the settling run are independent,
+    # so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(whole_in_lock, ctx, tuning, point)
+        settled = pool.submit(settling_side, ctx, tuning, gain)
+        times, columns, whole_cpu, first_cycle, whole_stop, operating = whole.result()
+        stop, model_run, model_settle, settling = settled.result()
+
     # Ten cycles on transistors, started in lock
-    times, columns, whole_cpu, first_cycle, whole_stop, operating = whole_in_lock(ctx, tuning, point)
     ctx.report("whole_cpu_s", whole_cpu, 4)
     evidence = lock_evidence(ctx, times, columns, first_cycle)
     ctx.report("start_frequency_offset_pct", (evidence.start_frequency / TARGET - 1) * 100, 3)
@@ -1135,14 +1151,10 @@ def bench(ctx):
     ctx.report("start_in_lock", int(not reasons))
     ctx.report("power_mw", measure.power(times, -columns["i(vdd)"], ctx.vdd, first_cycle, times[-1]) * 1e3, 4)
 
-    # Model's step response, which also sets the settling run's length
-    first_edge, step_at = settling_times(tuning)
-    model_reference, model_errors, model_step_at, model_cpu = model_response(ctx, tuning, gain, 600e-9)
-    _, model_settle = settle_figures(model_reference, model_errors, model_step_at)
+    # Model's step response, which also set the settling run's length
+    model_reference, model_errors, model_step_at, model_cpu = model_run
     ctx.report("model_settle_ns", model_settle * 1e9 if model_settle is not None else -1, 4)
     ctx.report("model_cpu_s", model_cpu, 4)
-    hold = (HOLD_CYCLES + 3) / FREF
-    stop = step_at + (max(SETTLE_MARGIN * model_settle, 150e-9) + hold if model_settle is not None else 500e-9)
 
     # A whole-deck settling run would be the direct test, if it fit the limit.
     projected = whole_cpu / (whole_stop * 1e9) * stop * 1e9 / 60
@@ -1151,7 +1163,8 @@ def bench(ctx):
         raise BenchError("the whole deck would settle within the limit; the direct settling run is not written yet")
 
     # Settling run, behavioural oscillator and divider
-    reference, errors, (control_times, control), bias_rows, settling_cpu = settling_run(ctx, tuning, stop)
+    reference, errors, (control_times, control), bias_rows, settling_cpu = settling
+    _, step_at = settling_times(tuning)
     ctx.report("settling_cpu_s", settling_cpu, 4)
     report_bias(ctx, "settling", bias_rows)
     final, settle = settle_figures(reference, errors, step_at)
@@ -1182,8 +1195,6 @@ def bench(ctx):
 
 def tuning_sweep(ctx, folder, jobs):
     """Every band across the control window, for the datasheet's tuning curves."""
-    from concurrent.futures import ThreadPoolExecutor
-
     from clewlock import plots
     ctx.vcm = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")["vcm"]
     ring_standby(ctx)

@@ -207,10 +207,7 @@ def simulate(loop, folder, corner="tt", name="loop"):
     if waves.exists():
         waves.unlink()
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = sim.run(deck(loop, corner), folder, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log, cpu = sim.run_timed(deck(loop, corner), folder, name)
 
     table = read_waves(waves)
     vdd = float(sim.corners()[corner]["vdd"])

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -14,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from clewlock import measure, model, ringbench, sim
+from clewlock.loopgain import Filter, crossover
 from clewlock.loopbench import BenchError, context, pump_drive, pump_gain, solve_vd, wave_commands
 
 ROOT = sim.ROOT
@@ -578,12 +580,15 @@ def read_record(path):
 
 
 def relock_times(time, standby, locked, reference, divided, window, vdd, qualify=QUALIFY, lag=PIN_LAG):
-    """Time from every standby exit to the locked flag, checked against the phase error.
+    """Time from every standby exit to a lock, and the false lock flags.
 
-    locked may rise only once the phase error has stayed inside window for the
-    qualify reference cycles before it. Returns the exit times and the relock
-    times. An exit after which locked never rises gives no relock time and an
-    error, as does a flag that rises with the error outside the window.
+    A lock is the locked flag high with the phase error inside window for the
+    qualify reference cycles before it. A flag that rises with the error
+    outside the window is a false flag: it is counted, and the lock is then
+    the first reference edge, while the flag stays high, at which the error
+    has stayed inside the window for those cycles. Returns the exit times,
+    the relock times (nan after an exit with no lock before the next entry or
+    the record's end) and the number of false flags.
     """
     time = np.asarray(time, float)
     for name, values in (("standby", standby), ("locked", locked)):
@@ -598,28 +603,37 @@ def relock_times(time, standby, locked, reference, divided, window, vdd, qualify
     if exits.size == 0:
         raise measure.MeasureError("standby never ends")
     rises = measure.crossings(time, locked, level, "rise")
+    falls = measure.crossings(time, locked, level, "fall")
     reference, divided = np.asarray(reference, float), np.asarray(divided, float)
-    found = []
+
+    def inside(at):
+        judged = reference[(reference <= at) & (reference > at - (qualify + 0.5) * PERIOD)]
+        if judged.size < qualify:
+            raise measure.MeasureError(f"only {judged.size} reference edges before the lock at {at:.6g} s")
+        nearby = divided[(divided > judged[0] - PERIOD) & (divided < judged[-1] + PERIOD)]
+        errors = measure.phase_errors(judged, nearby) - lag
+        return bool(np.max(np.abs(errors)) <= window)
+
+    found, false_flags = [], 0
     for exit_time in exits:
         if not np.any(entries < exit_time):
             raise measure.MeasureError(f"standby exit at {exit_time:.6g} s has no entry before it")
         later = entries[entries > exit_time]
         until = later[0] if later.size else time[-1]
-        after = rises[(rises > exit_time) & (rises < until)]
-        if after.size == 0:
-            raise measure.MeasureError(f"locked does not rise between the exit at {exit_time:.6g} s and {until:.6g} s")
-        lock = after[0]
-        judged = reference[(reference <= lock) & (reference > lock - (qualify + 0.5) * PERIOD)]
-        if judged.size < qualify:
-            raise measure.MeasureError(f"only {judged.size} reference edges before the lock at {lock:.6g} s")
-        nearby = divided[(divided > judged[0] - PERIOD) & (divided < judged[-1] + PERIOD)]
-        errors = measure.phase_errors(judged, nearby) - lag
-        if np.max(np.abs(errors)) > window:
-            worst = measure.worst(errors)
-            raise measure.MeasureError(f"locked rose at {lock:.6g} s with a phase error of {worst * 1e12:.1f} ps, "
-                                       f"outside the {window * 1e12:.0f} ps window")
+        lock = math.nan
+        for rise in rises[(rises > exit_time) & (rises < until)]:
+            if inside(rise):
+                lock = rise
+                break
+            false_flags += 1
+            fall = falls[falls > rise]
+            high_until = min(fall[0] if fall.size else until, until)
+            edges = reference[(reference > rise) & (reference < high_until)]
+            lock = next((edge for edge in edges if inside(edge)), math.nan)
+            if not math.isnan(lock):
+                break
         found.append(lock - exit_time)
-    return exits, np.array(found)
+    return exits, np.array(found), false_flags
 
 
 # =============================================================================
@@ -657,8 +671,15 @@ def bench_run(bench):
     bench.report("window_ps", window * 1e12)
     leak = hold_leakage(bench, ring.lock_vd)
     bench.report("hold_leak_na", leak * 1e9)
-    held_capacitance = (100e-12 + 1.6e-12 + 0.3e-12) * ctx.params.get("cap_scale", 1.0)
-    bench.report("hold_drift_mv", 2 * leak * STANDBY / held_capacitance * 1e3)
+    # Loop gain from the measured gains and the lpf netlist's values at the
+    # corner, with the detector's sampling delay: the gain that the relock run
+    # below closes.
+    network = Filter.from_netlist(ctx.netlist_text, ctx.params)
+    kvco = ring.coefficients[1] + 2 * ring.coefficients[2] * ring.lock_vd
+    fc, margin = crossover(gain.icp, kvco, DIVIDE, network, FREF)
+    bench.report("fc_mhz", fc / 1e6)
+    bench.report("phase_margin_deg", margin)
+    bench.report("hold_drift_mv", 2 * leak * STANDBY / network.held_capacitance * 1e3)
     bench.report("blocks_cpu_s", bench.cpu)
 
     # Fit
@@ -690,17 +711,16 @@ def bench_run(bench):
     presets = measure.crossings(time, columns["preset"], level, "rise")
     bench.report("exit_full_startup", int(np.any(presets > exit_time)))
     bench.report("standby_drift_mv", (np.interp(exit_time, time, held) - np.interp(entry + 100e-9, time, held)) * 1e3)
-    try:
-        _, relocks = relock_times(time, columns["standby"], columns["locked"], reference, divided,
-                                  window, ctx.vdd)
+    _, relocks, false_flags = relock_times(time, columns["standby"], columns["locked"], reference, divided,
+                                           window, ctx.vdd)
+    bench.report("false_lock_flags", false_flags)
+    if np.all(np.isfinite(relocks)):
         bench.report("relocked", 1)
         bench.report("relock_ns", float(np.max(relocks)) * 1e9)
-    except measure.MeasureError as error:
-        if "does not rise" not in str(error):
-            raise
+    else:
         # No lock by the end of the run. The run after exit is printed as a
-        # lower bound, so the row fails rather than going unjudged.
-        print(f"model bench: {error}", file=sys.stderr)
+        # lower bound, so the row fails on a figure rather than going unjudged.
+        print(f"model bench: no lock within {AFTER_EXIT * 1e9:.0f} ns of standby exit", file=sys.stderr)
         bench.report("relocked", 0)
         bench.report("relock_ns", AFTER_EXIT * 1e9)
     bench.report("cpu_s", bench.cpu)

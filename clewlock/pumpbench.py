@@ -706,6 +706,41 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
     ctx.report("cpu_s", cpu_seconds() - start)
 
 
+# =============================================================================
+# Window edges, the short bench
+# =============================================================================
+
+EDGE_CONTROLS = (("zero", 0.0), ("high", WINDOW), ("low", -WINDOW))
+
+
+def edges_bench(ctx, jobs=JOBS):
+    """The nominal pump at zero control and at both window edges, with no ring and no seeds.
+
+    It judges the static phase error where the pump's common mode and
+    matching are hardest, in a few CPU-minutes, so that a fault in the pump
+    shows on a short bench.
+    """
+    start = cpu_seconds()
+    check_guard()
+    vcm = bias_point(ctx, 0.0, ctx.vdd / 2, "bias_vcm")["vcm"]
+    ctx.vcm = vcm
+    ctx.report("vcm_v", vcm)
+    zero_solution = operating_point(ctx, vcm, 0.0)[0]
+    near = operating_point(ctx, vcm, GUESS_STEP, nodeset(zero_solution))[0]
+    solutions = ((0.0, zero_solution), (GUESS_STEP, near))
+    cases = [(label, vd, nodeset(extrapolated(*solutions, vd))) for label, vd in EDGE_CONTROLS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda case: lock_run(ctx, EDGE, f"edge_{case[0]}", vcm, case[1], None, case[2]),
+                             cases))
+    for (label, _, _), run in zip(cases, runs):
+        report_run(run)
+        ctx.report(f"{label}_phase_error_ps", run.offset_ps)
+        ctx.report(f"{label}_charge_lag_fc_per_ps", run.lag_fc_per_ps)
+        ctx.report(f"{label}_charge_lead_fc_per_ps", run.lead_fc_per_ps)
+    ctx.report("static_phase_error_ps", worst_magnitude(run.offset_ps for run in runs))
+    ctx.report("cpu_s", cpu_seconds() - start)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="detector and pump bench at one corner")
     parser.add_argument("--corner", default="tt")
@@ -713,6 +748,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--preset", action="store_true", help="run the preset start-up cases, then stop")
     parser.add_argument("--hold", action="store_true", help="run the hold leakage over the seeds, then stop")
+    parser.add_argument("--edges", action="store_true",
+                        help="run the nominal pump at zero control and at both window edges, then stop")
     args = parser.parse_args(argv)
     try:
         ctx = shunted(context(args.corner, "pump"))
@@ -720,6 +757,8 @@ def main(argv=None):
             preset_bench(ctx)
         elif args.hold:
             hold_bench(ctx, SEEDS[:args.seeds], args.jobs)
+        elif args.edges:
+            edges_bench(ctx, args.jobs)
         else:
             bench(ctx, SEEDS[:args.seeds], args.jobs)
     except (BenchError, sim.SimulationError, measure.MeasureError) as error:

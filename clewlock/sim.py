@@ -93,23 +93,40 @@ def leaf(name):
 
 def run(deck, folder, name="run"):
     """Run one deck in its own folder and return the log. Any fatal line raises."""
+    return run_timed(deck, folder, name)[0]
+
+
+def run_timed(deck, folder, name="run"):
+    """Run one deck in its own folder and return the log and the CPU seconds of its ngspice.
+
+    The CPU time is the run's own, taken when its process is reaped, so runs
+    side by side in threads each get theirs. Any fatal line raises.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
         spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH, so no deck can run") from None
-    log = done.stdout + done.stderr
+    with open(folder / f"{name}.out", "w+") as out, open(folder / f"{name}.err", "w+") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                                       stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on the PATH, so no deck can run") from None
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    for stream in ("out", "err"):
+        (folder / f"{name}.{stream}").unlink()
     (folder / f"{name}.log").write_text(log)
     found = FATAL.search(log)
-    if done.returncode != 0 or found:
-        why = log[found.start():].split("\n")[0].strip() if found else f"exit code {done.returncode}"
+    if process.returncode != 0 or found:
+        why = log[found.start():].split("\n")[0].strip() if found else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed in {path}: {why}")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def values(log):

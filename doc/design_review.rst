@@ -336,3 +336,162 @@ covers it.
      - The measured charge per ps of phase error at the corner, lag and lead.
      - The loop bench's pump gain run and its fc and phase margin, and the
        model bench, whose model pump carries the same measured charge.
+
+4. Review of the corners and of the plan changed for them
+---------------------------------------------------------
+
+A review of the design at every corner (CR-1 to CR-16) and a review of the
+plan changed for its findings (DR-19 to DR-23) gave the findings below. The
+table gives each with its failing case, the fix, and the run or test that
+covers it in this version. Where the fix is not built yet, the table says so
+and the item is open in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - CR-1
+     - The pump's pulses leave up to 700 nA of common-mode current over the
+       seeds, and the resistor return delivers under 100 nA, so the common
+       mode would leave the output range about 100 µs after lock. Every
+       bench pins the common mode for under 0.5 µs, so none saw it.
+     - The systematic charge removed at its source, and a return of at least
+       ±1.5 µA a side from high-impedance current outputs.
+     - Not built yet: signoff/pending, cr1_common_mode_return.
+   * - CR-2
+     - A ring stays latched after its release when the bias chain's
+       mismatch starves its V-to-I (seed 18 at tt and ff).
+     - The latch fed through its own starve devices, and the bias block's
+       single mirrors and the V-to-I's masters repeated with degeneration.
+     - Not built yet: signoff/pending, ring_seed_18_dead.
+   * - CR-3
+     - The quadrature spacing spreads 2.5 to 3.4° σ over the seeds.
+     - About four times the instances in the starve devices and taps.
+     - The ring bench's quadrature over its 20 seeds; the row has five
+       recorded attempts and its next one waits until the rest of the
+       specification is built (signoff/pending, quadrature_error).
+   * - CR-4
+     - The ring bench's start drops every operating-point name that holds
+       '#', so the devices' inner nodes start at 0 V and the first step is a
+       kick.
+     - Runs from the held operating point, released by a real run edge.
+     - Not built yet: signoff/pending, cr4_ring_start.
+   * - CR-5
+     - The single 5-fin bias mirrors set an Icp spread of 34 to 46% σ; the
+       pump parent's own devices carry no mismatch.
+     - One mirror step from the bias amplifier to the slices with repeated
+       instances, and mismatch on every device of the parents.
+     - The pump bench's Icp spread over 20 seeds (pump.icp_spread_pct), open
+       in signoff/pending (pump_icp_spread, cr5_parent_mismatch).
+   * - CR-6
+     - lockdet's window is about τ/4 beyond τ, with no absolute term, so a
+       25 ps error is flagged at ff.
+     - An absolute window near 40 ps from a starved delay and symmetric
+       arbiters.
+     - The pump bench's lockdet verdicts over its seeds; open in
+       signoff/pending (lockdet_window_narrow).
+   * - CR-7
+     - The pump bench enables 8 slices where the loop enables 6 at tt and ff.
+     - The pump bench runs the slices that the loop enables at its corner.
+     - Not built yet: signoff/pending, cr7_pump_slices.
+   * - CR-8
+     - A count of 16 and the sign of the control's move cannot tell lock from
+       no lock.
+     - The ten cycles judged against the model started at the measured error
+       and frequency; the oscillator of the settling run driven by the
+       V-to-I's current.
+     - Not built yet: signoff/pending, cr8_ten_cycle_judgement.
+   * - CR-9
+     - The ten-cycle run starts before the ring has settled, and uic leaves
+       the devices' charges unset, so preset nodes jump at the first step.
+     - Operating points with .ic and no uic; a held run checked by its
+       settled frequency.
+     - Not built yet: signoff/pending, cr9_uic_starts.
+   * - CR-10
+     - Relock depends on the reference's phase at wake (434 ns at one phase at
+       M = 5).
+     - The ring's hold and the counter's restart released together on a
+       reference edge, judged over eight wake phases at M = 5 and 8.
+     - Not built yet: signoff/pending, cr10_relock_wake_phase. The relock run
+       now prints its figure, and its false lock flags, even when no lock
+       comes.
+   * - CR-11
+     - Three missing reference edges while locked slip a cycle, with locked
+       and gate_en high.
+     - The PFD stays cleared while the pump is held.
+     - Not built yet: signoff/pending, cr11_pfd_clear_in_hold.
+   * - CR-12
+     - A gap between two bands restarts the search for ever; band 0 is
+       refused from its count at zero control; a ring stopped after standby
+       is never flagged.
+     - One failed-lock rule, end bands refused only beyond their fine range,
+       wake counted in divided edges.
+     - Not built yet: signoff/pending, cr12_search_and_wake.
+   * - CR-13
+     - Standby in the cycle of lock releases 32 output cycles.
+     - The standby pin gates the output at once.
+     - Not built yet: signoff/pending, cr13_standby_gating.
+   * - CR-14
+     - The loop gain read typed filter values, so with C1 a decade low it
+       still gave 62°, and the relock's decay does not depend on C1.
+     - Filter values from the lpf netlist at the corner in the loop and model
+       benches; the model bench prints the phase margin as a row of the
+       project's own configuration (phase_margin, at least 50°); R1 a decade
+       low as the planted fault; C1 a decade low kept as a listed miss.
+     - The phase_margin row (58.95° at tt, signoff sim of the model bench);
+       the R1 fault, which gave 1154 ns of relock and 10.96° at tt on the
+       patched copy (signoff sim); tests of the netlist reader in
+       tests/test_loopgain.py. C1 stays listed in signoff/pending.
+   * - CR-15
+     - The sign-off took about 390 CPU-minutes and 114.7 minutes of CI
+       against 120; the CMFB fault reran the 20-seed pump bench at three
+       corners.
+     - Faults on short rows; sub-runs side by side; time limits of twice a
+       bench's CPU; the ff step and the ring's per-seed check.
+     - The CMFB fault now fails the project's row static_phase_error_window
+       on the short pumpedge bench (39.2 ps against 2.83 ps at tt, signoff
+       sim); the loop bench's ten-cycle and settling runs run side by side;
+       each bench's CPU and the CI run's wall time in the datasheet. The ff
+       step and the ring's per-seed check are open (signoff/pending,
+       ci_two_core_time).
+   * - CR-16
+     - benches/bias_dc.sp no longer ran; d_cosim's output bits 31 and 32
+       read wrong; the V-to-I's bias follows the resistor.
+     - The deck mended and every deck run by make benches; a 32-bit vector;
+       a resistor-free V-to-I current.
+     - make benches at tt (every deck ran). The vector and the V-to-I
+       current are open (signoff/pending, cosim_output_bits_31_32,
+       v2i_current_follows_resistor).
+   * - DR-19
+     - The wake count looks for divided edges from a counter held in restart.
+     - The ring held in a fixed state and released with the counter on a
+       reference edge; no divided edge within two periods leads to a full
+       start-up.
+     - Not built yet: signoff/pending, dr19_dr23_ring_hold.
+   * - DR-20
+     - A resistor return strong enough for CR-1 leaks charge between the
+       sides: 46 ps at the window edge.
+     - A return of high-impedance current outputs, under 0.75 µS a side.
+     - Not built yet (with CR-1). The static phase error at both window
+       edges is the pumpedge bench's row static_phase_error_window.
+   * - DR-21
+     - The band search and loss of lock answered one failure with two
+       actions, and nothing cleared the failure count.
+     - One failed-lock rule for every closing, cleared at lock.
+     - Not built yet: signoff/pending, dr21_failed_lock_rule.
+   * - DR-22
+     - The loop bench needs about 38 CPU-minutes a corner against 25.
+     - The held start judged by its settled frequency; the loop bench
+       budgeted at 35 a corner.
+     - The loop bench's CPU at each corner in the datasheet; open in
+       signoff/pending (loop_bench_cpu).
+   * - DR-23
+     - A counter restart sampled on its own clock cannot be aligned finer
+       than T/M.
+     - The ring held with its current flowing and released in phase with
+       the reference together with the counter.
+     - Not built yet: signoff/pending, dr19_dr23_ring_hold.

@@ -279,6 +279,26 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
 - The output-gate benches started from uic with every node at 0 V. They start
   from an operating point, which converges at ff with rshunt.
 
+2.6 Sign-off cost and the bench decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The clean-clone CI run of an earlier version took 114.7 minutes against
+  CI's 120, and a later version with more work in its benches did not finish
+  within the 120 minutes. Cause: ``signoff run`` starts the bench runs in the
+  order of the rows, one core each, so the loop bench at ff (about 78
+  CPU-minutes) started only after the first pump run had ended and set the
+  rows' part, and the CMFB fault reran the whole 20-seed pump bench at every
+  corner (21 minutes at ff) after the rows. Fix: the CMFB fault now fails the
+  project's row static_phase_error_window on the short pumpedge bench (the
+  nominal pump at zero control and at both window edges, 74 CPU-seconds at
+  tt), and the loop bench runs its ten-cycle run and its settling run side by
+  side, each with its own CPU time taken from its own process. Each bench's
+  time limit is at least twice its CPU at its slowest corner.
+- benches/bias_dc.sp stopped running when the pump got its preset port,
+  because its pump instance lacked the port. The instance now carries it,
+  and ``make benches`` runs every deck in benches/ at one corner and names
+  those that fail.
+
 3. Limits not met
 -----------------
 

@@ -57,44 +57,51 @@ def relock(record, **options):
 
 def test_relock_of_a_known_record():
     record = standby_record([10e-6], [300e-9])
-    exits, found = relock(record)
+    exits, found, false_flags = relock(record)
     assert exits == pytest.approx(record[-1], abs=0.1e-9)
     assert found == pytest.approx([300e-9], abs=0.2e-9)
+    assert false_flags == 0
 
 
 def test_worst_relock_in_both_orders():
     for locks in ([250e-9, 320e-9], [320e-9, 250e-9]):
-        _, found = relock(standby_record([3e-6, 3e-6], locks))
+        _, found, _ = relock(standby_record([3e-6, 3e-6], locks))
         assert found == pytest.approx(locks, abs=0.2e-9)
         assert max(found) == pytest.approx(320e-9, abs=0.2e-9)
 
 
 def test_lock_inside_the_window_passes_at_its_edge():
     # 20 cycles after exit the error is 200 ps * exp(-1.6) = 40.4 ps, at 22 it is 34.5 ps.
-    _, found = relock(standby_record([3e-6], [(22 + modelbench.QUALIFY) * modelbench.PERIOD]))
-    assert found.size == 1
+    _, found, false_flags = relock(standby_record([3e-6], [(22 + modelbench.QUALIFY) * modelbench.PERIOD]))
+    assert found.size == 1 and np.isfinite(found[0])
+    assert false_flags == 0
 
 
-def test_lock_with_the_error_outside_the_window_fails():
-    with pytest.raises(measure.MeasureError, match="outside the 40 ps window"):
-        relock(standby_record([3e-6], [20e-9 + modelbench.QUALIFY * modelbench.PERIOD]))
+def test_flag_with_the_error_outside_the_window_is_false_and_lock_comes_later():
+    # The flag rises 5 cycles after exit at 200 ps * exp(-0.4) = 134 ps of
+    # error. The error stays inside 40 ps from cycle 21 on, so the lock is the
+    # edge that ends the 16 cycles from there.
+    _, found, false_flags = relock(standby_record([3e-6], [20e-9]))
+    assert false_flags == 1
+    period = modelbench.PERIOD
+    assert (20 + modelbench.QUALIFY) * period < found[0] < (23 + modelbench.QUALIFY) * period
 
 
 def test_pin_lag_is_taken_off_with_its_sign():
     record = list(standby_record([3e-6], [300e-9]))
     record[4] = record[4] + 36e-12
-    relock(record)
+    _, found, false_flags = relock(record)
+    assert np.isfinite(found[0]) and false_flags == 0
     record[4] = record[4] + 8e-12
-    with pytest.raises(measure.MeasureError, match="outside"):
-        relock(record)
+    _, found, false_flags = relock(record)
+    assert np.isnan(found[0]) and false_flags == 1
 
 
 # Bad records
 
-def test_no_lock_after_exit_fails():
-    record = standby_record([3e-6], [5e-6])
-    with pytest.raises(measure.MeasureError, match="does not rise"):
-        relock(record)
+def test_no_lock_after_exit_gives_no_time():
+    _, found, false_flags = relock(standby_record([3e-6], [5e-6]))
+    assert np.isnan(found[0]) and false_flags == 0
 
 
 def test_no_standby_exit_fails():

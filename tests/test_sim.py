@@ -98,3 +98,21 @@ def test_aborted_run_fails_though_ngspice_exits_0(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     with pytest.raises(sim.SimulationError, match="Timestep too small"):
         sim.run("title\n.end\n", tmp_path / "run")
+
+
+# CPU time of a run
+
+def test_run_timed_gives_each_run_its_own_cpu(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 300000 ]; do i=$((i+1)); done\necho 'x = 1'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda name: sim.run_timed("title\n.end\n", tmp_path / name, "run"), ("a", "b")))
+    alone = sim.run_timed("title\n.end\n", tmp_path / "c", "run")[1]
+    for log, cpu in runs:
+        assert "x = 1" in log
+        assert 0 < cpu < 3 * alone

@@ -549,11 +549,11 @@ def next_band(tried, band):
     return band + step
 
 
-def choose_band(ctx, first_band, runs=6):
+def choose_band(ctx, first_band, runs=6, stop=12e-9):
     """The band whose fitted curve reaches the target nearest mid-window."""
     tried, band, best = {}, first_band, None
     for _ in range(runs):
-        vd, freq, _ = tuning_run(ctx, band, step=max_steps(ctx.corner)[0])
+        vd, freq, _ = tuning_run(ctx, band, stop=stop, step=max_steps(ctx.corner)[0])
         coefficients = fit_band(vd, freq)
         tried[band] = coefficients
         if freq.min() <= TARGET <= freq.max():

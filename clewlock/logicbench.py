@@ -49,7 +49,7 @@ TT_KVCO = [0.875 * f for f in TT_F0]
 INPUTS = ([f"d_wdata{bit}" for bit in range(7, -1, -1)] + [f"d_addr{bit}" for bit in range(3, -1, -1)]
           + ["d_we", "d_wedge", "d_dn", "d_slip", "d_standby", "d_rst", "d_div", "d_ref"])
 OUTPUTS = ([f"d_rdata{bit}" for bit in range(7, -1, -1)]
-           + ["d_cal_fail", "d_ref_lost", "d_locked", "d_gate", "d_bias"]
+           + ["d_ref_lost", "d_locked", "d_gate", "d_bias"]
            + [f"d_en{bit}" for bit in range(7, -1, -1)]
            + ["d_restart", "d_clear", "d_preset", "d_hold", "d_run"]
            + [f"d_m{bit}" for bit in range(2, -1, -1)] + [f"d_band{bit}" for bit in range(3, -1, -1)])
@@ -165,6 +165,7 @@ class Stimulus:
     start: float = 2e-9
     gaps: list = field(default_factory=list)      # (last edge kept before, resume at, shift)
     writes: list = field(default_factory=list)    # (time, address, data)
+    reads: list = field(default_factory=list)     # (time, address)
     standby: list = field(default_factory=list)   # (from, to)
     window_edge: list = field(default_factory=list)  # (from, to)
     steps: list = field(default_factory=list)     # (time, new period)
@@ -190,23 +191,43 @@ class Stimulus:
 
     def write_edges(self):
         """Each write moved onto the first reference edge after its time."""
+        return [(self.place(when), address, data) for when, address, data in self.writes]
+
+    def read_edges(self):
+        """Each read moved onto the first reference edge after its time."""
+        return [(self.place(when), address) for when, address in self.reads]
+
+    def place(self, when):
         edges = self.reference_edges()
-        placed = []
-        for when, address, data in self.writes:
-            later = edges[edges > when + self.period / 2]
-            if later.size == 0:
-                raise BenchError(f"no reference edge after the write at {when * 1e9:.0f} ns")
-            placed.append((float(later[0]), address, data))
-        return placed
+        later = edges[edges > when + self.period / 2]
+        if later.size == 0:
+            raise BenchError(f"no reference edge after the access at {when * 1e9:.0f} ns")
+        return float(later[0])
+
+    def foreign_reads(self):
+        """Spans in which reg_rdata holds a register other than STATUS."""
+        accesses = [(when, address) for when, address, _ in self.write_edges()] + self.read_edges()
+        return [(when, when + 1.25 * self.period) for when, address in accesses if address != STATUS]
 
 
 def pwl(points):
     return " ".join(f"{when:.6e} {value:g}" for when, value in points)
 
 
+def merged(intervals, edge=EDGE):
+    """Intervals joined where they touch, so that no ramp runs back in time."""
+    joined = []
+    for start, stop in sorted(intervals):
+        if joined and start <= joined[-1][1] + 2 * edge:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
+        else:
+            joined.append((start, stop))
+    return joined
+
+
 def level_pwl(intervals, vdd, edge=EDGE):
     points = [(0.0, 0.0)]
-    for start, stop in sorted(intervals):
+    for start, stop in merged(intervals, edge):
         points += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
                    (stop - edge / 2, vdd), (stop + edge / 2, 0.0)]
     return pwl(points)
@@ -245,13 +266,26 @@ class Context:
         writes = stimulus.write_edges()
         half = period / 2
 
-        # Register port, held for one reference edge per write
+        # Register port
+        # Each access is held for one reference edge. Between accesses the
+        # address rests on STATUS, so reg_rdata carries the state and the
+        # flags, cal_fail among them.
         write_windows = [(when - half, when + half) for when, _, _ in writes]
+        accesses = [(when, address) for when, address, _ in writes] + stimulus.read_edges()
         bit_windows = {f"addr{bit}": [] for bit in range(4)} | {f"wdata{bit}": [] for bit in range(8)}
-        for when, address, data in writes:
+        resting, since = [], 1e-9
+        for when, _ in sorted(accesses):
+            resting.append((since, when - half))
+            since = when + half
+        resting.append((since, stimulus.stop + period))
+        for bit in range(4):
+            if STATUS >> bit & 1:
+                bit_windows[f"addr{bit}"] += [(start, stop) for start, stop in resting if stop > start]
+        for when, address in accesses:
             for bit in range(4):
                 if address >> bit & 1:
                     bit_windows[f"addr{bit}"].append((when - half, when + half))
+        for when, address, data in writes:
             for bit in range(8):
                 if data >> bit & 1:
                     bit_windows[f"wdata{bit}"].append((when - half, when + half))
@@ -341,7 +375,20 @@ class Run:
     control: np.ndarray
 
     def __getitem__(self, name):
+        if name == "cal_fail":
+            return self.status_bit(2)
         return self.traces[f"d_{name}"]
+
+    def status_bit(self, bit):
+        """A STATUS bit from reg_rdata, held over each read of another register."""
+        trace = self.traces[f"d_rdata{bit}"]
+        spans = self.stimulus.foreign_reads()
+        points = [(when, value) for when, value in zip(trace.times, trace.values)
+                  if not any(start <= when < stop for start, stop in spans)]
+        points += [(stop, trace.at(stop)) for _, stop in spans]
+        points.sort()
+        return Trace(np.array([point[0] for point in points], float),
+                     np.array([point[1] for point in points], int))
 
     def band(self, when):
         return bus(self.traces, "d_band", 4, when)
@@ -633,17 +680,25 @@ def status_run(ctx):
     stimulus = Stimulus(stop=900e-9, params=channel_curves())
     stimulus.writes += [(40e-9, STATUS, 0), (200e-9, CTRL, ctrl_word(3)), (240e-9, STATUS, 0),
                         (400e-9, CTRL, ctrl_word(7)), (440e-9, STATUS, 0), (600e-9, CTRL, 0)]
+    stimulus.reads += [(480e-9, CTRL), (520e-9, PUMP), (560e-9, BAND), (640e-9, STATUS)]
     run = ctx.run(name, stimulus)
     placed = stimulus.write_edges()
-    # reg_rdata[7:6] are left out, because ngspice's Verilator shim misreads
-    # bits 31 and 32 of the output vector.
+    reads = stimulus.read_edges()
 
     def read(index):
-        return run.rdata(placed[index][0] + 0.5 * period) & 0x3f
+        return run.rdata(placed[index][0] + 0.5 * period)
 
-    checks.expect("STATUS after reset", read(0) == (1 << 4), f"{read(0):#04x}")
-    checks.expect("illegal M flagged", read(2) & 0x08 == 0x08, f"{read(2):#04x}")
-    checks.expect("legal M clears the flag", read(4) & 0x08 == 0, f"{read(4):#04x}")
+    def read_back(index):
+        return run.rdata(reads[index][0] + 0.5 * period)
+
+    # The filter preset runs through the whole case, so STATUS holds S_POWER.
+    checks.expect("STATUS after reset", read(0) == 0x10, f"{read(0):#04x}")
+    checks.expect("illegal M flagged", read(2) == 0x18, f"{read(2):#04x}")
+    checks.expect("legal M clears the flag", read(4) == 0x10, f"{read(4):#04x}")
+    checks.expect("CTRL read back", read_back(0) == ctrl_word(7), f"{read_back(0):#04x}")
+    checks.expect("PUMP read back", read_back(1) == 0xff, f"{read_back(1):#04x}")
+    checks.expect("BAND read back", read_back(2) == 0x08, f"{read_back(2):#04x}")
+    checks.expect("M of 0 flagged", read_back(3) == 0x18, f"{read_back(3):#04x}")
     checks.expect("legal M taken in a search", run.m(placed[3][0] + 20e-9) == 7)
     checks.expect("M of 0 ignored", run["bias"].at(stimulus.stop) == 1 and run.m(stimulus.stop) == 7)
     checks.expect("all slices on", all(run[f"en{bit}"].at(stimulus.stop) == 1 for bit in range(8)))

@@ -456,10 +456,11 @@ def cosim_library(bench):
 
 
 # Control vector bits, most significant first as d_cosim takes them
+# cal_fail is not on the output vector. It is read as STATUS[2].
 COSIM_IN = ([f"reg_wdata{bit}" for bit in range(7, -1, -1)] + [f"reg_addr{bit}" for bit in range(3, -1, -1)]
             + ["reg_we", "window_edge", "dn", "slip", "standby", "rst_n", "div_clk", "ref_clk"])
 COSIM_OUT = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
-             + ["cal_fail", "ref_lost", "locked", "gate_en", "bias_en"]
+             + ["ref_lost", "locked", "gate_en", "bias_en"]
              + [f"slice_en{bit}" for bit in range(7, -1, -1)]
              + ["restart", "pfd_clear", "preset", "hold", "run"]
              + [f"m_code{bit}" for bit in range(2, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)])

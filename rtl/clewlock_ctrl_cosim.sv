@@ -4,9 +4,13 @@
 
 // vlnggen orders separate ports by their own rule, so the d_cosim instance
 // sees exactly one input vector and one output vector.
+//
+// ngspice's Verilator shim tests each output bit with an int shifted by the
+// bit index, which reads wrong above bit 31, so the output vector is kept to
+// 32 bits. cal_fail is left off it and read as STATUS[2] on reg_rdata.
 module clewlock_ctrl_cosim (
     input  logic [19:0] in,
-    output logic [32:0] out
+    output logic [31:0] out
 );
 
     clewlock_ctrl ctrl (
@@ -32,8 +36,8 @@ module clewlock_ctrl_cosim (
         .gate_en     (out[21]),
         .locked      (out[22]),
         .ref_lost    (out[23]),
-        .cal_fail    (out[24]),
-        .reg_rdata   (out[32:25])
+        .cal_fail    (),
+        .reg_rdata   (out[31:24])
     );
 
 endmodule

@@ -2,6 +2,7 @@
 # test_logicbench.py  known answers for the logic bench's measurements
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -136,3 +137,26 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
         sources.append(tmp_path / Path(path).name)
         sources[-1].write_text(text)
     assert logicbench.reset_test(tmp_path / "run", sources) > 0
+
+
+# Output vector and register reads
+
+def test_output_vector_fits_the_shim():
+    text = (logicbench.ROOT / "rtl" / "clewlock_ctrl_cosim.sv").read_text()
+    found = re.search(r"output\s+logic\s+\[(\d+):0\]\s+out\b", text)
+    assert found and int(found.group(1)) + 1 == len(logicbench.OUTPUTS) <= 32
+
+
+def test_touching_intervals_merge():
+    assert logicbench.merged([(10e-9, 12e-9), (2e-9, 4e-9), (4e-9, 6e-9)]) == [(2e-9, 6e-9), (10e-9, 12e-9)]
+
+
+def test_status_bit_holds_over_a_foreign_read():
+    stimulus = logicbench.Stimulus(stop=40e-9, period=4e-9, start=2e-9, reads=[(7e-9, logicbench.PUMP)])
+    # The PUMP read shows at the 10 ns edge and STATUS returns at 14 ns.
+    rdata = logicbench.Trace(np.array([0.0, 10e-9, 14e-9, 30e-9]), np.array([0, 1, 0, 1]))
+    traces = {f"d_rdata{bit}": rdata for bit in range(8)}
+    run = logicbench.Run("unit", stimulus, traces, np.zeros(2), np.zeros(2))
+    cal_fail = run["cal_fail"]
+    assert cal_fail.at(12e-9) == 0 and cal_fail.at(20e-9) == 0
+    assert cal_fail.first(1) == pytest.approx(30e-9)

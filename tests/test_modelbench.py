@@ -187,13 +187,15 @@ def test_cosim_vectors_follow_the_interface():
     assert (bits_in[0], bits_in[1], bits_in[2], bits_in[3]) == ("ref_clk", "div_clk", "rst_n", "standby")
     assert (bits_in[4], bits_in[5], bits_in[6], bits_in[7]) == ("slip", "dn", "window_edge", "reg_we")
     assert bits_in[8] == "reg_addr0" and bits_in[12] == "reg_wdata0" and bits_in[19] == "reg_wdata7"
-    bits_out = dict(zip(range(32, -1, -1), modelbench.COSIM_OUT))
+    # ngspice's shim reads no output bit above 31 right.
+    assert len(modelbench.COSIM_OUT) == 32
+    bits_out = dict(zip(range(31, -1, -1), modelbench.COSIM_OUT))
     assert [bits_out[bit] for bit in range(4)] == ["band0", "band1", "band2", "band3"]
     assert [bits_out[bit] for bit in range(4, 12)] == ["m_code0", "m_code1", "m_code2", "run", "hold",
                                                        "preset", "pfd_clear", "restart"]
     assert bits_out[12] == "slice_en0" and bits_out[19] == "slice_en7"
-    assert [bits_out[bit] for bit in range(20, 25)] == ["bias_en", "gate_en", "locked", "ref_lost", "cal_fail"]
-    assert bits_out[25] == "reg_rdata0" and bits_out[32] == "reg_rdata7"
+    assert [bits_out[bit] for bit in range(20, 24)] == ["bias_en", "gate_en", "locked", "ref_lost"]
+    assert bits_out[24] == "reg_rdata0" and bits_out[31] == "reg_rdata7"
 
 
 def test_pump_instance_follows_its_ports():

@@ -468,6 +468,16 @@ def expect_gated(checks, run, start, stop, label):
     checks.expect(f"{label}: locked low", not run["locked"].high_anywhere(start, stop))
 
 
+def expect_cleared_in_hold(checks, run, start, stop, label):
+    """pfd_clear is high at every moment at which hold is high."""
+    hold, clear = run["hold"], run["clear"]
+    times = np.concatenate(([start], hold.times, clear.times))
+    times = times[(times >= start) & (times < stop)]
+    stale = [when for when in times if hold.at(when) == 1 and clear.at(when) == 0]
+    checks.expect(f"{label}: PFD cleared whenever the pump is held", not stale,
+                  f"{len(stale)} spans, first at {stale[0] * 1e9:.1f} ns" if stale else "")
+
+
 def search_end(run, start, stop):
     """Time at which preset falls after start, which ends a band search."""
     return run["preset"].first(0, start, stop)
@@ -587,6 +597,7 @@ def main_run(ctx):
 
     # Start-up
     first = expect_lock(checks, run, 0, plan["loss"], 16, "start-up")
+    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
 
     # Loss and return, in phase and out of phase
     for key, label in (("loss", "reference loss"), ("loss_shift", "reference loss, 2 ns out of phase")):
@@ -771,6 +782,55 @@ def lost_standby_run(ctx):
     return checks, run
 
 
+def missing_edges_run(ctx):
+    """Three reference edges missing while locked, the rest in phase."""
+    name = "missing_edges"
+    checks = Checks(name)
+    period = 1 / FREF
+    gap = (3.0e-6, 3.012e-6)
+    stimulus = Stimulus(stop=4.2e-6, params=channel_curves())
+    stimulus.gaps.append((*gap, 0.0))
+    run = ctx.run(name, stimulus)
+
+    expect_lock(checks, run, 0, gap[0], 16, "start-up")
+    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
+    grid = stimulus.start + period * np.arange(round((stimulus.stop - stimulus.start) / period) + 2)
+    missing = grid[(grid > gap[0]) & (grid < gap[1])]
+    checks.expect("three reference edges missing",
+                  missing.size == 3 and run.references(gap[0], gap[1]).size == 0)
+    held = run["hold"].first(1, missing[0], missing[0] + period)
+    checks.expect("pump held within a period of the first missing edge", held is not None)
+
+    # Output pulses against the reference as it would have run, gap included
+    # clk0 sits at a fixed offset from the reference in lock, so each pulse
+    # is judged by its move from that offset.
+    def wrapped(times):
+        return (times - grid[np.clip(np.searchsorted(grid, times), 0, grid.size - 1)]
+                + period / 2) % period - period / 2
+
+    offset = float(np.median(wrapped(run["clk0"].edges(True, gap[0] - 40 * period, gap[0]))))
+    pulses = run["clk0"].edges(True, missing[0] - period, stimulus.stop)
+    errors = (wrapped(pulses) - offset + period / 2) % period - period / 2
+    bad = pulses[np.abs(errors) >= WINDOW + 20e-12]
+    worst = float(np.max(np.abs(errors))) if errors.size else 0.0
+    checks.expect("no output pulse with the phase outside the window", bad.size == 0,
+                  f"{bad.size} pulses from {bad[0] * 1e9:.0f} to {bad[-1] * 1e9:.0f} ns, "
+                  f"worst {worst * 1e12:.0f} ps" if bad.size else "")
+
+    # Relock
+    fall = run["locked"].first(0, missing[0], stimulus.stop)
+    if fall is not None:
+        expect_lock(checks, run, fall, stimulus.stop, 16, "relock")
+    else:
+        last = run.divided(missing[0], stimulus.stop)[-LOCK_CYCLES:]
+        late = float(np.max(np.abs(phase_errors(grid, last)))) if last.size else math.inf
+        checks.expect("relock: phase inside the window at the end", late < WINDOW + 20e-12,
+                      f"worst {late * 1e12:.0f} ps")
+    checks.expect("locked at the end", run["locked"].at(stimulus.stop) == 1)
+    checks.expect("no search", not run["preset"].high_anywhere(gap[0], stimulus.stop))
+    return checks, run
+
+
 def pinned_run(ctx):
     """A ring that peaks 1% below 4.0 GHz in the band that the search picks."""
     name = "ring_pinned_slow"
@@ -869,6 +929,7 @@ def bench(ctx, only=None):
         runs[f"startup_m{m}"] = lambda m=m: case_startup(ctx, m)[0]
     runs["standby_search"] = lambda: standby_search_run(ctx)[0]
     runs["lost_standby"] = lambda: lost_standby_run(ctx)[0]
+    runs["missing_edges"] = lambda: missing_edges_run(ctx)[0]
     runs["lock_loss"] = lambda: lock_loss_run(ctx)[0]
     runs["ring_pinned_slow"] = lambda: pinned_run(ctx)[0]
     for offset in (0.0, 1.33e-9, 2.67e-9):

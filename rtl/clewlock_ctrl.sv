@@ -473,7 +473,7 @@ module clewlock_ctrl (
         end else begin
             bias_q      <= state_next != S_OFF && state_next != S_STANDBY;
             run_q       <= state_next != S_OFF && state_next != S_STANDBY;
-            hold_q      <= state_next != S_TRACK;
+            hold_q      <= state_next != S_TRACK && state_next != S_CLOSE;
             preset_q    <= state_next == S_POWER || state_next == S_SETTLE ||
                            state_next == S_COUNT || state_next == S_CAL_FAIL;
             lor_clear_q <= state == S_OFF || state == S_STANDBY;
@@ -482,8 +482,8 @@ module clewlock_ctrl (
 
     // Restart and clear change on the falling reference edge. The counter's
     // first divided edge comes about half a divided period after restart
-    // falls, so it lands near the next rising reference edge, where the hold
-    // is released.
+    // falls, so it lands near the next rising reference edge and pairs with
+    // it in a PFD that was cleared until then.
     assign restart_request = state == S_OFF || state == S_POWER || state == S_RELEASE ||
                              state == S_STANDBY || state == S_WAKE;
     assign clear_request   = state != S_CLOSE && state != S_TRACK;
@@ -510,6 +510,11 @@ module clewlock_ctrl (
     assign window    = window_q;
     assign lor_clear = lor_clear_q;
 
+    // Every pump hold also clears the PFD, so no stale UP or DN survives a
+    // hold and the first pulse after it comes from a fresh pair of edges. For
+    // that the hold is released on entry to S_CLOSE, half a cycle before the
+    // clear, rather than on entry to S_TRACK.
+    //
     // ref_lost clears locked and gates the output without a ref_clk edge.
     assign band      = band_override ? band_code : band_q;
     assign m_code    = 3'(m_active - 4'd1);
@@ -517,7 +522,7 @@ module clewlock_ctrl (
     assign bias_en   = bias_q && !lost_standby;
     assign hold      = hold_q || dn_hold || ref_lost || lost_standby;
     assign preset    = preset_q;
-    assign pfd_clear = clear_q || lost_standby;
+    assign pfd_clear = clear_q || hold;
     assign restart   = restart_q;
     assign slice_en  = slices;
     assign locked    = locked_q && !ref_lost;

@@ -831,6 +831,48 @@ def missing_edges_run(ctx):
     return checks, run
 
 
+def standby_at_lock_run(ctx):
+    """Standby requested in the reference cycle that ends with lock declared."""
+    name = "standby_at_lock"
+    checks = Checks(name)
+    period = 1 / FREF
+
+    # A first run to the start-up lock finds the declaring edge. The second
+    # run is the same up to the request, so lock is declared on that edge.
+    probe = ctx.run(f"{name}_probe", Stimulus(stop=2.6e-6, params=channel_curves()))
+    rise = probe["locked"].first(1, 0, probe.stimulus.stop)
+    if not checks.expect("probe: locked rises", rise is not None):
+        return checks, probe
+    edge = float(probe.references(0, rise + 1e-12)[-1])
+    request = edge - 1.5e-9
+    leave = request + 0.4e-6
+    stimulus = Stimulus(stop=leave + 0.8e-6, params=channel_curves())
+    stimulus.standby.append((request, leave))
+    run = ctx.run(name, stimulus)
+
+    declared = run["locked"].first(1, 0, leave)
+    checks.expect("lock declared on the edge after the request",
+                  declared is not None and abs(declared - rise) < 1e-9,
+                  f"at {declared * 1e9:.1f} ns, probe {rise * 1e9:.1f} ns" if declared else "never")
+    checks.expect("output never released before the exit", not run["gate"].high_anywhere(0, leave))
+    checks.expect("no output pulse before the exit", run.clock_pulses(0, leave) == 0,
+                  f"{run.clock_pulses(0, leave)} pulses")
+    cleared = run["locked"].first(0, edge, leave)
+    checks.expect("locked cleared within 3 periods of the request",
+                  cleared is not None and cleared - request <= 3 * period,
+                  f"after {(cleared - request) / period:.2f} periods" if cleared else "never")
+    checks.expect("standby entered", run["run"].at(request + 50e-9) == 0 and run["hold"].at(request + 50e-9) == 1
+                  and run["clear"].at(request + 50e-9) == 1)
+    checks.expect("STATUS in standby", run.rdata(leave - 10e-9) == 0x80, f"{run.rdata(leave - 10e-9):#04x}")
+    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
+    again = expect_lock(checks, run, leave, stimulus.stop, 16, "exit")
+    if again is not None:
+        checks.expect("exit: relock within 400 ns", again - leave <= 400e-9, f"{(again - leave) * 1e9:.0f} ns")
+        status = run.rdata(again + 2.5 * period)
+        checks.expect("STATUS in lock", status == 0x61, f"{status:#04x}")
+    return checks, run
+
+
 def pinned_run(ctx):
     """A ring that peaks 1% below 4.0 GHz in the band that the search picks."""
     name = "ring_pinned_slow"
@@ -930,6 +972,7 @@ def bench(ctx, only=None):
     runs["standby_search"] = lambda: standby_search_run(ctx)[0]
     runs["lost_standby"] = lambda: lost_standby_run(ctx)[0]
     runs["missing_edges"] = lambda: missing_edges_run(ctx)[0]
+    runs["standby_at_lock"] = lambda: standby_at_lock_run(ctx)[0]
     runs["lock_loss"] = lambda: lock_loss_run(ctx)[0]
     runs["ring_pinned_slow"] = lambda: pinned_run(ctx)[0]
     for offset in (0.0, 1.33e-9, 2.67e-9):

@@ -515,7 +515,10 @@ module clewlock_ctrl (
     // that the hold is released on entry to S_CLOSE, half a cycle before the
     // clear, rather than on entry to S_TRACK.
     //
-    // ref_lost clears locked and gates the output without a ref_clk edge.
+    // ref_lost clears locked and gates the output without a ref_clk edge. A
+    // standby request gates the output at once as well, because outgate
+    // latches each phase and the standby synchroniser would let the pulses
+    // of the cycle in which lock is declared through.
     assign band      = band_override ? band_code : band_q;
     assign m_code    = 3'(m_active - 4'd1);
     assign run       = run_q && !lost_standby;
@@ -526,7 +529,7 @@ module clewlock_ctrl (
     assign restart   = restart_q;
     assign slice_en  = slices;
     assign locked    = locked_q && !ref_lost;
-    assign gate_en   = locked_q && !ref_lost;
+    assign gate_en   = locked_q && !ref_lost && !standby && !ctrl_standby;
     assign cal_fail  = cal_fail_q;
 
 endmodule

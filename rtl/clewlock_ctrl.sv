@@ -83,6 +83,7 @@ module clewlock_ctrl (
     logic done_sync;
     logic done_last;
     logic ref_lost_meta;
+    logic dn_hold;
     logic ref_lost_sync;
 
     clewlock_sync #(.RESET(1'b0)) reset_ref_flops (
@@ -124,6 +125,22 @@ module clewlock_ctrl (
         end else begin
             ref_lost_meta <= 1'b0;
             ref_lost_sync <= ref_lost_meta;
+        end
+    end
+    /* verilator lint_on SYNCASYNCNET */
+
+    // A missing reference edge while locked lets DN run until the pump holds,
+    // which moves the ring by up to half a nanosecond. The DN hold therefore
+    // gates the output at once, and locked needs a fresh qualification.
+    logic held_meta, held_sync;
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge ref_clk or posedge dn_hold) begin
+        if (dn_hold) begin
+            held_meta <= 1'b1;
+            held_sync <= 1'b1;
+        end else begin
+            held_meta <= 1'b0;
+            held_sync <= held_meta;
         end
     end
     /* verilator lint_on SYNCASYNCNET */
@@ -223,7 +240,6 @@ module clewlock_ctrl (
     logic [7:0] count_result;
     logic       window;
     logic       lor_clear;
-    logic       dn_hold;
     logic       standby_request;
 
     assign standby_request = standby_pin || ctrl_standby;
@@ -436,6 +452,13 @@ module clewlock_ctrl (
                 was_locked <= 1'b0;
                 clean      <= '0;
                 flagged    <= '0;
+            end else if (held_sync) begin
+                clean <= '0;
+                if (locked_q) begin
+                    locked_q   <= 1'b0;
+                    was_locked <= 1'b1;
+                    timer      <= '0;
+                end
             end else if (slip_sync) begin
                 clean <= '0;
                 if (flagged != 3'(UNLOCK_CYCLES))
@@ -528,8 +551,8 @@ module clewlock_ctrl (
     assign pfd_clear = clear_q || hold;
     assign restart   = restart_q;
     assign slice_en  = slices;
-    assign locked    = locked_q && !ref_lost;
-    assign gate_en   = locked_q && !ref_lost && !standby && !ctrl_standby;
+    assign locked    = locked_q && !ref_lost && !held_sync;
+    assign gate_en   = locked_q && !ref_lost && !held_sync && !standby && !ctrl_standby;
     assign cal_fail  = cal_fail_q;
 
 endmodule

@@ -49,7 +49,7 @@ TT_KVCO = [0.875 * f for f in TT_F0]
 INPUTS = ([f"d_wdata{bit}" for bit in range(7, -1, -1)] + [f"d_addr{bit}" for bit in range(3, -1, -1)]
           + ["d_we", "d_wedge", "d_dn", "d_slip", "d_standby", "d_rst", "d_div", "d_ref"])
 OUTPUTS = ([f"d_rdata{bit}" for bit in range(7, -1, -1)]
-           + ["d_cal_fail", "d_ref_lost", "d_locked", "d_gate", "d_bias"]
+           + ["d_ref_lost", "d_locked", "d_gate", "d_bias"]
            + [f"d_en{bit}" for bit in range(7, -1, -1)]
            + ["d_restart", "d_clear", "d_preset", "d_hold", "d_run"]
            + [f"d_m{bit}" for bit in range(2, -1, -1)] + [f"d_band{bit}" for bit in range(3, -1, -1)])
@@ -165,6 +165,7 @@ class Stimulus:
     start: float = 2e-9
     gaps: list = field(default_factory=list)      # (last edge kept before, resume at, shift)
     writes: list = field(default_factory=list)    # (time, address, data)
+    reads: list = field(default_factory=list)     # (time, address)
     standby: list = field(default_factory=list)   # (from, to)
     window_edge: list = field(default_factory=list)  # (from, to)
     steps: list = field(default_factory=list)     # (time, new period)
@@ -190,23 +191,43 @@ class Stimulus:
 
     def write_edges(self):
         """Each write moved onto the first reference edge after its time."""
+        return [(self.place(when), address, data) for when, address, data in self.writes]
+
+    def read_edges(self):
+        """Each read moved onto the first reference edge after its time."""
+        return [(self.place(when), address) for when, address in self.reads]
+
+    def place(self, when):
         edges = self.reference_edges()
-        placed = []
-        for when, address, data in self.writes:
-            later = edges[edges > when + self.period / 2]
-            if later.size == 0:
-                raise BenchError(f"no reference edge after the write at {when * 1e9:.0f} ns")
-            placed.append((float(later[0]), address, data))
-        return placed
+        later = edges[edges > when + self.period / 2]
+        if later.size == 0:
+            raise BenchError(f"no reference edge after the access at {when * 1e9:.0f} ns")
+        return float(later[0])
+
+    def foreign_reads(self):
+        """Spans in which reg_rdata holds a register other than STATUS."""
+        accesses = [(when, address) for when, address, _ in self.write_edges()] + self.read_edges()
+        return [(when, when + 1.25 * self.period) for when, address in accesses if address != STATUS]
 
 
 def pwl(points):
     return " ".join(f"{when:.6e} {value:g}" for when, value in points)
 
 
+def merged(intervals, edge=EDGE):
+    """Intervals joined where they touch, so that no ramp runs back in time."""
+    joined = []
+    for start, stop in sorted(intervals):
+        if joined and start <= joined[-1][1] + 2 * edge:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
+        else:
+            joined.append((start, stop))
+    return joined
+
+
 def level_pwl(intervals, vdd, edge=EDGE):
     points = [(0.0, 0.0)]
-    for start, stop in sorted(intervals):
+    for start, stop in merged(intervals, edge):
         points += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
                    (stop - edge / 2, vdd), (stop + edge / 2, 0.0)]
     return pwl(points)
@@ -245,13 +266,26 @@ class Context:
         writes = stimulus.write_edges()
         half = period / 2
 
-        # Register port, held for one reference edge per write
+        # Register port
+        # Each access is held for one reference edge. Between accesses the
+        # address rests on STATUS, so reg_rdata carries the state and the
+        # flags, cal_fail among them.
         write_windows = [(when - half, when + half) for when, _, _ in writes]
+        accesses = [(when, address) for when, address, _ in writes] + stimulus.read_edges()
         bit_windows = {f"addr{bit}": [] for bit in range(4)} | {f"wdata{bit}": [] for bit in range(8)}
-        for when, address, data in writes:
+        resting, since = [], 1e-9
+        for when, _ in sorted(accesses):
+            resting.append((since, when - half))
+            since = when + half
+        resting.append((since, stimulus.stop + period))
+        for bit in range(4):
+            if STATUS >> bit & 1:
+                bit_windows[f"addr{bit}"] += [(start, stop) for start, stop in resting if stop > start]
+        for when, address in accesses:
             for bit in range(4):
                 if address >> bit & 1:
                     bit_windows[f"addr{bit}"].append((when - half, when + half))
+        for when, address, data in writes:
             for bit in range(8):
                 if data >> bit & 1:
                     bit_windows[f"wdata{bit}"].append((when - half, when + half))
@@ -341,7 +375,20 @@ class Run:
     control: np.ndarray
 
     def __getitem__(self, name):
+        if name == "cal_fail":
+            return self.status_bit(2)
         return self.traces[f"d_{name}"]
+
+    def status_bit(self, bit):
+        """A STATUS bit from reg_rdata, held over each read of another register."""
+        trace = self.traces[f"d_rdata{bit}"]
+        spans = self.stimulus.foreign_reads()
+        points = [(when, value) for when, value in zip(trace.times, trace.values)
+                  if not any(start <= when < stop for start, stop in spans)]
+        points += [(stop, trace.at(stop)) for _, stop in spans]
+        points.sort()
+        return Trace(np.array([point[0] for point in points], float),
+                     np.array([point[1] for point in points], int))
 
     def band(self, when):
         return bus(self.traces, "d_band", 4, when)
@@ -419,6 +466,16 @@ def expect_gated(checks, run, start, stop, label):
     checks.expect(f"{label}: no output pulse", run.clock_pulses(start, stop) == 0,
                   f"{run.clock_pulses(start, stop)} pulses")
     checks.expect(f"{label}: locked low", not run["locked"].high_anywhere(start, stop))
+
+
+def expect_cleared_in_hold(checks, run, start, stop, label):
+    """pfd_clear is high at every moment at which hold is high."""
+    hold, clear = run["hold"], run["clear"]
+    times = np.concatenate(([start], hold.times, clear.times))
+    times = times[(times >= start) & (times < stop)]
+    stale = [when for when in times if hold.at(when) == 1 and clear.at(when) == 0]
+    checks.expect(f"{label}: PFD cleared whenever the pump is held", not stale,
+                  f"{len(stale)} spans, first at {stale[0] * 1e9:.1f} ns" if stale else "")
 
 
 def search_end(run, start, stop):
@@ -540,6 +597,7 @@ def main_run(ctx):
 
     # Start-up
     first = expect_lock(checks, run, 0, plan["loss"], 16, "start-up")
+    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
 
     # Loss and return, in phase and out of phase
     for key, label in (("loss", "reference loss"), ("loss_shift", "reference loss, 2 ns out of phase")):
@@ -633,17 +691,25 @@ def status_run(ctx):
     stimulus = Stimulus(stop=900e-9, params=channel_curves())
     stimulus.writes += [(40e-9, STATUS, 0), (200e-9, CTRL, ctrl_word(3)), (240e-9, STATUS, 0),
                         (400e-9, CTRL, ctrl_word(7)), (440e-9, STATUS, 0), (600e-9, CTRL, 0)]
+    stimulus.reads += [(480e-9, CTRL), (520e-9, PUMP), (560e-9, BAND), (640e-9, STATUS)]
     run = ctx.run(name, stimulus)
     placed = stimulus.write_edges()
-    # reg_rdata[7:6] are left out, because ngspice's Verilator shim misreads
-    # bits 31 and 32 of the output vector.
+    reads = stimulus.read_edges()
 
     def read(index):
-        return run.rdata(placed[index][0] + 0.5 * period) & 0x3f
+        return run.rdata(placed[index][0] + 0.5 * period)
 
-    checks.expect("STATUS after reset", read(0) == (1 << 4), f"{read(0):#04x}")
-    checks.expect("illegal M flagged", read(2) & 0x08 == 0x08, f"{read(2):#04x}")
-    checks.expect("legal M clears the flag", read(4) & 0x08 == 0, f"{read(4):#04x}")
+    def read_back(index):
+        return run.rdata(reads[index][0] + 0.5 * period)
+
+    # The filter preset runs through the whole case, so STATUS holds S_POWER.
+    checks.expect("STATUS after reset", read(0) == 0x10, f"{read(0):#04x}")
+    checks.expect("illegal M flagged", read(2) == 0x18, f"{read(2):#04x}")
+    checks.expect("legal M clears the flag", read(4) == 0x10, f"{read(4):#04x}")
+    checks.expect("CTRL read back", read_back(0) == ctrl_word(7), f"{read_back(0):#04x}")
+    checks.expect("PUMP read back", read_back(1) == 0xff, f"{read_back(1):#04x}")
+    checks.expect("BAND read back", read_back(2) == 0x08, f"{read_back(2):#04x}")
+    checks.expect("M of 0 flagged", read_back(3) == 0x18, f"{read_back(3):#04x}")
     checks.expect("legal M taken in a search", run.m(placed[3][0] + 20e-9) == 7)
     checks.expect("M of 0 ignored", run["bias"].at(stimulus.stop) == 1 and run.m(stimulus.stop) == 7)
     checks.expect("all slices on", all(run[f"en{bit}"].at(stimulus.stop) == 1 for bit in range(8)))
@@ -713,6 +779,97 @@ def lost_standby_run(ctx):
     rise = expect_lock(checks, run, 4.0e-6, stimulus.stop, 16, "exit")
     if rise is not None:
         checks.expect("exit: relock within 400 ns", rise - 4.0e-6 <= 400e-9, f"{(rise - 4.0e-6) * 1e9:.0f} ns")
+    return checks, run
+
+
+def missing_edges_run(ctx):
+    """Three reference edges missing while locked, the rest in phase."""
+    name = "missing_edges"
+    checks = Checks(name)
+    period = 1 / FREF
+    gap = (3.0e-6, 3.012e-6)
+    stimulus = Stimulus(stop=4.2e-6, params=channel_curves())
+    stimulus.gaps.append((*gap, 0.0))
+    run = ctx.run(name, stimulus)
+
+    expect_lock(checks, run, 0, gap[0], 16, "start-up")
+    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
+    grid = stimulus.start + period * np.arange(round((stimulus.stop - stimulus.start) / period) + 2)
+    missing = grid[(grid > gap[0]) & (grid < gap[1])]
+    checks.expect("three reference edges missing",
+                  missing.size == 3 and run.references(gap[0], gap[1]).size == 0)
+    held = run["hold"].first(1, missing[0], missing[0] + period)
+    checks.expect("pump held within a period of the first missing edge", held is not None)
+
+    # Output pulses against the reference as it would have run, gap included
+    # clk0 sits at a fixed offset from the reference in lock, so each pulse
+    # is judged by its move from that offset.
+    def wrapped(times):
+        return (times - grid[np.clip(np.searchsorted(grid, times), 0, grid.size - 1)]
+                + period / 2) % period - period / 2
+
+    offset = float(np.median(wrapped(run["clk0"].edges(True, gap[0] - 40 * period, gap[0]))))
+    pulses = run["clk0"].edges(True, missing[0] - period, stimulus.stop)
+    errors = (wrapped(pulses) - offset + period / 2) % period - period / 2
+    bad = pulses[np.abs(errors) >= WINDOW + 20e-12]
+    worst = float(np.max(np.abs(errors))) if errors.size else 0.0
+    checks.expect("no output pulse with the phase outside the window", bad.size == 0,
+                  f"{bad.size} pulses from {bad[0] * 1e9:.0f} to {bad[-1] * 1e9:.0f} ns, "
+                  f"worst {worst * 1e12:.0f} ps" if bad.size else "")
+
+    # Relock
+    fall = run["locked"].first(0, missing[0], stimulus.stop)
+    if fall is not None:
+        expect_lock(checks, run, fall, stimulus.stop, 16, "relock")
+    else:
+        last = run.divided(missing[0], stimulus.stop)[-LOCK_CYCLES:]
+        late = float(np.max(np.abs(phase_errors(grid, last)))) if last.size else math.inf
+        checks.expect("relock: phase inside the window at the end", late < WINDOW + 20e-12,
+                      f"worst {late * 1e12:.0f} ps")
+    checks.expect("locked at the end", run["locked"].at(stimulus.stop) == 1)
+    checks.expect("no search", not run["preset"].high_anywhere(gap[0], stimulus.stop))
+    return checks, run
+
+
+def standby_at_lock_run(ctx):
+    """Standby requested in the reference cycle that ends with lock declared."""
+    name = "standby_at_lock"
+    checks = Checks(name)
+    period = 1 / FREF
+
+    # A first run to the start-up lock finds the declaring edge. The second
+    # run is the same up to the request, so lock is declared on that edge.
+    probe = ctx.run(f"{name}_probe", Stimulus(stop=2.6e-6, params=channel_curves()))
+    rise = probe["locked"].first(1, 0, probe.stimulus.stop)
+    if not checks.expect("probe: locked rises", rise is not None):
+        return checks, probe
+    edge = float(probe.references(0, rise + 1e-12)[-1])
+    request = edge - 1.5e-9
+    leave = request + 0.4e-6
+    stimulus = Stimulus(stop=leave + 0.8e-6, params=channel_curves())
+    stimulus.standby.append((request, leave))
+    run = ctx.run(name, stimulus)
+
+    declared = run["locked"].first(1, 0, leave)
+    checks.expect("lock declared on the edge after the request",
+                  declared is not None and abs(declared - rise) < 1e-9,
+                  f"at {declared * 1e9:.1f} ns, probe {rise * 1e9:.1f} ns" if declared else "never")
+    checks.expect("output never released before the exit", not run["gate"].high_anywhere(0, leave))
+    checks.expect("no output pulse before the exit", run.clock_pulses(0, leave) == 0,
+                  f"{run.clock_pulses(0, leave)} pulses")
+    cleared = run["locked"].first(0, edge, leave)
+    checks.expect("locked cleared within 3 periods of the request",
+                  cleared is not None and cleared - request <= 3 * period,
+                  f"after {(cleared - request) / period:.2f} periods" if cleared else "never")
+    checks.expect("standby entered", run["run"].at(request + 50e-9) == 0 and run["hold"].at(request + 50e-9) == 1
+                  and run["clear"].at(request + 50e-9) == 1)
+    checks.expect("STATUS in standby", run.rdata(leave - 10e-9) == 0x80, f"{run.rdata(leave - 10e-9):#04x}")
+    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
+    again = expect_lock(checks, run, leave, stimulus.stop, 16, "exit")
+    if again is not None:
+        checks.expect("exit: relock within 400 ns", again - leave <= 400e-9, f"{(again - leave) * 1e9:.0f} ns")
+        status = run.rdata(again + 2.5 * period)
+        checks.expect("STATUS in lock", status == 0x61, f"{status:#04x}")
     return checks, run
 
 
@@ -814,6 +971,8 @@ def bench(ctx, only=None):
         runs[f"startup_m{m}"] = lambda m=m: case_startup(ctx, m)[0]
     runs["standby_search"] = lambda: standby_search_run(ctx)[0]
     runs["lost_standby"] = lambda: lost_standby_run(ctx)[0]
+    runs["missing_edges"] = lambda: missing_edges_run(ctx)[0]
+    runs["standby_at_lock"] = lambda: standby_at_lock_run(ctx)[0]
     runs["lock_loss"] = lambda: lock_loss_run(ctx)[0]
     runs["ring_pinned_slow"] = lambda: pinned_run(ctx)[0]
     for offset in (0.0, 1.33e-9, 2.67e-9):

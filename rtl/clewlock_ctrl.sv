@@ -83,6 +83,7 @@ module clewlock_ctrl (
     logic done_sync;
     logic done_last;
     logic ref_lost_meta;
+    logic dn_hold;
     logic ref_lost_sync;
 
     clewlock_sync #(.RESET(1'b0)) reset_ref_flops (
@@ -124,6 +125,22 @@ module clewlock_ctrl (
         end else begin
             ref_lost_meta <= 1'b0;
             ref_lost_sync <= ref_lost_meta;
+        end
+    end
+    /* verilator lint_on SYNCASYNCNET */
+
+    // A missing reference edge while locked lets DN run until the pump holds,
+    // which moves the ring by up to half a nanosecond. The DN hold therefore
+    // gates the output at once, and locked needs a fresh qualification.
+    logic held_meta, held_sync;
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge ref_clk or posedge dn_hold) begin
+        if (dn_hold) begin
+            held_meta <= 1'b1;
+            held_sync <= 1'b1;
+        end else begin
+            held_meta <= 1'b0;
+            held_sync <= held_meta;
         end
     end
     /* verilator lint_on SYNCASYNCNET */
@@ -223,7 +240,6 @@ module clewlock_ctrl (
     logic [7:0] count_result;
     logic       window;
     logic       lor_clear;
-    logic       dn_hold;
     logic       standby_request;
 
     assign standby_request = standby_pin || ctrl_standby;
@@ -436,6 +452,13 @@ module clewlock_ctrl (
                 was_locked <= 1'b0;
                 clean      <= '0;
                 flagged    <= '0;
+            end else if (held_sync) begin
+                clean <= '0;
+                if (locked_q) begin
+                    locked_q   <= 1'b0;
+                    was_locked <= 1'b1;
+                    timer      <= '0;
+                end
             end else if (slip_sync) begin
                 clean <= '0;
                 if (flagged != 3'(UNLOCK_CYCLES))
@@ -473,7 +496,7 @@ module clewlock_ctrl (
         end else begin
             bias_q      <= state_next != S_OFF && state_next != S_STANDBY;
             run_q       <= state_next != S_OFF && state_next != S_STANDBY;
-            hold_q      <= state_next != S_TRACK;
+            hold_q      <= state_next != S_TRACK && state_next != S_CLOSE;
             preset_q    <= state_next == S_POWER || state_next == S_SETTLE ||
                            state_next == S_COUNT || state_next == S_CAL_FAIL;
             lor_clear_q <= state == S_OFF || state == S_STANDBY;
@@ -482,8 +505,8 @@ module clewlock_ctrl (
 
     // Restart and clear change on the falling reference edge. The counter's
     // first divided edge comes about half a divided period after restart
-    // falls, so it lands near the next rising reference edge, where the hold
-    // is released.
+    // falls, so it lands near the next rising reference edge and pairs with
+    // it in a PFD that was cleared until then.
     assign restart_request = state == S_OFF || state == S_POWER || state == S_RELEASE ||
                              state == S_STANDBY || state == S_WAKE;
     assign clear_request   = state != S_CLOSE && state != S_TRACK;
@@ -510,18 +533,26 @@ module clewlock_ctrl (
     assign window    = window_q;
     assign lor_clear = lor_clear_q;
 
-    // ref_lost clears locked and gates the output without a ref_clk edge.
+    // Every pump hold also clears the PFD, so no stale UP or DN survives a
+    // hold and the first pulse after it comes from a fresh pair of edges. For
+    // that the hold is released on entry to S_CLOSE, half a cycle before the
+    // clear, rather than on entry to S_TRACK.
+    //
+    // ref_lost clears locked and gates the output without a ref_clk edge. A
+    // standby request gates the output at once as well, because outgate
+    // latches each phase and the standby synchroniser would let the pulses
+    // of the cycle in which lock is declared through.
     assign band      = band_override ? band_code : band_q;
     assign m_code    = 3'(m_active - 4'd1);
     assign run       = run_q && !lost_standby;
     assign bias_en   = bias_q && !lost_standby;
     assign hold      = hold_q || dn_hold || ref_lost || lost_standby;
     assign preset    = preset_q;
-    assign pfd_clear = clear_q || lost_standby;
+    assign pfd_clear = clear_q || hold;
     assign restart   = restart_q;
     assign slice_en  = slices;
-    assign locked    = locked_q && !ref_lost;
-    assign gate_en   = locked_q && !ref_lost;
+    assign locked    = locked_q && !ref_lost && !held_sync;
+    assign gate_en   = locked_q && !ref_lost && !held_sync && !standby && !ctrl_standby;
     assign cal_fail  = cal_fail_q;
 
 endmodule

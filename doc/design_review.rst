@@ -397,7 +397,9 @@ and the item is open in signoff/pending under the key given.
    * - CR-7
      - The pump bench enables 8 slices where the loop enables 6 at tt and ff.
      - The pump bench runs the slices that the loop enables at its corner.
-     - Not built yet: signoff/pending, cr7_pump_slices.
+     - The pump bench, which now takes the band that the loop bench chooses
+       and enables the slices that its KVCO gives (6 at tt, 22.29 ps worst
+       over 20 seeds against 15.31 ps with all eight, signoff sim).
    * - CR-8
      - A count of 16 and the sign of the control's move cannot tell lock from
        no lock.
@@ -422,8 +424,13 @@ and the item is open in signoff/pending under the key given.
    * - CR-11
      - Three missing reference edges while locked slip a cycle, with locked
        and gate_en high.
-     - The PFD stays cleared while the pump is held.
-     - Not built yet: signoff/pending, cr11_pfd_clear_in_hold.
+     - The PFD stays cleared while the pump is held. The DN hold's 2 ns of
+       current still moved the ring by up to 466 ps before the pump held, so
+       the DN hold also gates the output at once and clears locked.
+     - The logic bench's case of three missing reference edges while locked
+       (missing_edges), which checks that pfd_clear covers every hold, that
+       no output pulse lies more than 60 ps off its locked offset and that
+       the loop relocks without a band search.
    * - CR-12
      - A gap between two bands restarts the search for ever; band 0 is
        refused from its count at zero control; a ring stopped after standby
@@ -433,8 +440,10 @@ and the item is open in signoff/pending under the key given.
      - Not built yet: signoff/pending, cr12_search_and_wake.
    * - CR-13
      - Standby in the cycle of lock releases 32 output cycles.
-     - The standby pin gates the output at once.
-     - Not built yet: signoff/pending, cr13_standby_gating.
+     - The standby pin and the CTRL standby bit gate the output at once.
+     - The logic bench's case that raises standby 1.5 ns before the edge that
+       declares lock (standby_at_lock): gate_en never rises and no output
+       pulse appears before the exit.
    * - CR-14
      - The loop gain read typed filter values, so with C1 a decade low it
        still gave 62°, and the relock's decay does not depend on C1.
@@ -463,8 +472,9 @@ and the item is open in signoff/pending under the key given.
        read wrong; the V-to-I's bias follows the resistor.
      - The deck mended and every deck run by make benches; a 32-bit vector;
        a resistor-free V-to-I current.
-     - make benches at tt (every deck ran). The vector and the V-to-I
-       current are open (signoff/pending, cosim_output_bits_31_32,
+     - make benches at tt (every deck ran); the logic bench, whose output
+       vector is now 32 bits (cal_fail read as a STATUS bit) and which checks
+       reg_rdata whole. The V-to-I current is open (signoff/pending,
        v2i_current_follows_resistor).
    * - DR-19
      - The wake count looks for divided edges from a counter held in restart.

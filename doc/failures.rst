@@ -299,6 +299,40 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   and ``make benches`` runs every deck in benches/ at one corner and names
   those that fail.
 
+2.7 Repairs of the corner review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Stale DN through a pump hold. With reference edges missing for less than
+  the loss-of-reference timeout, the pump was held but the PFD was not
+  cleared. The DN that it kept paired the returning reference edges with
+  earlier divided edges, and the phase error ran to about 1.7 ns while locked
+  stayed high. Every pump hold now also clears the PFD, and the sequencer's
+  hold is released on entry to S_CLOSE, half a cycle before the clear, so the
+  first pulse after a hold comes from a fresh pair of edges.
+- Pulses off phase after a missing reference edge. With the PFD cleared, the
+  2 ns of DN current that flows before the DN hold engages still moved the
+  ring by up to 466 ps, and seven output pulses left while locked was high.
+  The DN hold now gates the output at once through flops set asynchronously,
+  as ref_lost does, and clears locked, so release needs a fresh 16-cycle
+  qualification. A single missing reference edge therefore gates the output
+  for about 100 ns.
+- Standby at the lock edge. A standby request reached the sequencer through
+  a two-flop synchroniser, and a request just before the edge that declared
+  lock left the output gate open for two cycles. gate_en now falls while the
+  raw standby pin or the CTRL standby bit is set.
+- Cosim output bits above 31. ngspice's Verilator shim tests each output bit
+  with an int shifted by the bit index, so bits 31 and above read wrong. The
+  output vector is 32 bits, cal_fail is read as STATUS bit 2, and the logic
+  bench keeps the register address on STATUS between accesses.
+- The pump bench ran all eight slices, where the loop enables the count that
+  its KVCO gives. With the loop's band and slice count (6 at tt) the worst
+  static phase error over the seeds rose from 15.31 to 22.29 ps at tt, inside
+  the 25 ps limit with little to spare, because the spread is set by the
+  bias mirrors (CR-5). In band 3 with 5 slices, seed 11 stopped with
+  timestep too small at the reference input; the same deck ran with a
+  100 MΩ shunt or with gear, and the bench now runs such a deck again with
+  the 100 MΩ shunt.
+
 3. Limits not met
 -----------------
 

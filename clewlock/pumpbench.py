@@ -397,7 +397,8 @@ def lock_run(ctx, plan, label, vcm, vd, seed=None, guess=""):
     try:
         _, cpu = ctx.run(f"lock_{label}", text)
     except sim.SimulationError as error:
-        if not any(text in str(error) for text in ("Transient op failed", "initial timepoint", "Timestep too small")):
+        stopped = ("Transient op failed", "initial timepoint", "Timestep too small")
+        if not any(phrase in str(error) for phrase in stopped):
             raise
         # The sign-off voids a run whose output carries ngspice's failure text,
         # so the retry is announced in words of its own.

@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -89,13 +90,18 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         sim.run("title\n.end\n", tmp_path / "run")
 
 
-def test_aborted_run_fails_though_ngspice_exits_0(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on the PATH that runs script, with the system's tools behind it."""
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.87e-09'\nexit 0\n")
+    fake.write_text(f"#!/bin/sh\n{script}")
     fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}")
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+def test_aborted_run_fails_though_ngspice_exits_0(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.87e-09'\nexit 0\n")
     with pytest.raises(sim.SimulationError, match="Timestep too small"):
         sim.run("title\n.end\n", tmp_path / "run")
 
@@ -103,13 +109,7 @@ def test_aborted_run_fails_though_ngspice_exits_0(tmp_path, monkeypatch):
 # CPU time of a run
 
 def test_run_timed_gives_each_run_its_own_cpu(tmp_path, monkeypatch):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 300000 ]; do i=$((i+1)); done\necho 'x = 1'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    from concurrent.futures import ThreadPoolExecutor
+    fake_ngspice(tmp_path, monkeypatch, "i=0\nwhile [ $i -lt 300000 ]; do i=$((i+1)); done\necho 'x = 1'\n")
     with ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(lambda name: sim.run_timed("title\n.end\n", tmp_path / name, "run"), ("a", "b")))
     alone = sim.run_timed("title\n.end\n", tmp_path / "c", "run")[1]

@@ -30,7 +30,8 @@ EDGE = 20e-12
 GATE_PERIODS = 8
 LOCK_CYCLES = 16
 WINDOW = 40e-12
-FINE_REACH = 8
+WINDOW_EDGE = 0.2
+KVCO_RATIO = 0.875     # tt gain over the zero-control frequency, per volt
 HELD_DRIFT = 6e-3      # 0.5% of 4.0 GHz at the typical gain of 3.4 GHz/V
 
 # Register map
@@ -168,6 +169,9 @@ class Stimulus:
     reads: list = field(default_factory=list)     # (time, address)
     standby: list = field(default_factory=list)   # (from, to)
     window_edge: list = field(default_factory=list)  # (from, to)
+    # The window comparator senses C1, because the pump's current through
+    # R1 lifts the output far past the edge in every acquisition.
+    comparator: bool = False
     steps: list = field(default_factory=list)     # (time, new period)
     params: dict = field(default_factory=dict)
 
@@ -293,7 +297,9 @@ class Context:
                    f"vrst rst 0 pwl(0 0 5n 0 {5e-9 + EDGE:.4e} {vdd})",
                    f"vstandby standby 0 pwl({level_pwl(stimulus.standby, vdd)})",
                    f"vwe we 0 pwl({level_pwl(write_windows, vdd)})",
-                   f"vwindow window_edge 0 pwl({level_pwl(stimulus.window_edge, vdd)})",
+                   (f"bwindow window_edge 0 V = '{vdd} * (abs(v(xtop.xlpf.zp) - v(xtop.xlpf.zn)) > {WINDOW_EDGE})'"
+                    if stimulus.comparator else
+                    f"vwindow window_edge 0 pwl({level_pwl(stimulus.window_edge, vdd)})"),
                    "vzero zero 0 0"]
         sources += [f"v{name} {name} 0 pwl({level_pwl(windows, vdd)})" for name, windows in bit_windows.items()]
 
@@ -344,10 +350,10 @@ xtop ref_clk {controls} clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss {MO
 {osdi}
 tran 1n {stimulus.stop:.6e} 0 200p uic
 eprvcd {" ".join(recorded)} > {vcd}
-linearize v(xtop.vp) v(xtop.vn)
+linearize v(xtop.vp) v(xtop.vn) v(xtop.xlpf.zp) v(xtop.xlpf.zn)
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} v(xtop.vp) v(xtop.vn)
+wrdata {wave} v(xtop.vp) v(xtop.vn) v(xtop.xlpf.zp) v(xtop.xlpf.zn)
 .endc
 .end
 """
@@ -362,8 +368,10 @@ wrdata {wave} v(xtop.vp) v(xtop.vn)
         missing = [name for name in ["d_ref", "d_div", "d_clk0", *OUTPUTS] if name not in traces]
         if missing:
             raise BenchError(f"{title}: the VCD lacks {', '.join(missing)}")
-        times, columns = measure.read_wrdata(self.folder / f"{title}.txt", ["v(xtop.vp)", "v(xtop.vn)"])
-        return Run(title, stimulus, traces, times, columns["v(xtop.vp)"] - columns["v(xtop.vn)"])
+        names = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.xlpf.zp)", "v(xtop.xlpf.zn)"]
+        times, columns = measure.read_wrdata(self.folder / f"{title}.txt", names)
+        return Run(title, stimulus, traces, times, columns["v(xtop.vp)"] - columns["v(xtop.vn)"],
+                   columns["v(xtop.xlpf.zp)"] - columns["v(xtop.xlpf.zn)"])
 
 
 @dataclass
@@ -373,6 +381,7 @@ class Run:
     traces: dict
     times: np.ndarray
     control: np.ndarray
+    integral: np.ndarray = None   # across C1, as the window comparator sees it
 
     def __getitem__(self, name):
         if name == "cal_fail":
@@ -538,9 +547,11 @@ def case_startup(ctx, m):
 def case_calibration_failure(ctx, name, period, m):
     """A reference outside every band: cal_fail set and the output gated."""
     checks = Checks(name)
-    stimulus = Stimulus(stop=0, period=period, params=channel_curves())
+    stimulus = Stimulus(stop=0, period=period, params=channel_curves(), comparator=True)
     steps = 2 if m == 8 else 7
-    stimulus.stop = (256 + steps * 90 + 100) * period
+    # An end band within reach of its count is closed on, so cal_fail
+    # comes after the other band and one more search.
+    stimulus.stop = (3 * 256 + 2 * steps * 90 + 3 * 64 + 100) * period
     if m != 8:
         stimulus.writes.append((20 * period, CTRL, ctrl_word(m)))
     run = ctx.run(name, stimulus)
@@ -961,6 +972,136 @@ def lock_loss_run(ctx):
     return checks, run
 
 
+def closings(run, start, stop):
+    """Band at each fall of hold, which closes the loop."""
+    return [run.band(when + 1e-9) for when in run["hold"].edges(False, start, stop)]
+
+
+def linear_band(f0):
+    return {"f0": f0, "kvco": KVCO_RATIO * f0}
+
+
+def curve_params(bands):
+    params = channel_curves()
+    for band, curve in bands.items():
+        params[f"f0_{band}"] = curve["f0"]
+        params[f"kvco_{band}"] = curve["kvco"]
+    return params
+
+
+def expect_cal_fail_after_retries(checks, run, stop, bands):
+    """cal_fail after exactly the closings in bands, then nothing more."""
+    fail = run["cal_fail"].first(1, 0, stop)
+    closed = closings(run, 200e-9, fail if fail is not None else stop)
+    checks.expect("cal_fail set", fail is not None)
+    checks.expect("closings: chosen band, other band, chosen band again", closed == bands, f"bands {closed}")
+    checks.expect("other band tried exactly once", closed.count(bands[1]) == 1, f"bands {closed}")
+    expect_gated(checks, run, 0, stop, "whole run")
+    if fail is not None:
+        checks.expect("cal_fail held", run["cal_fail"].at(stop) == 1)
+        checks.expect("no closing after cal_fail", run["hold"].first(0, fail, stop) is None)
+        checks.expect("filter preset after cal_fail", run["preset"].at(fail + 20e-9) == 1
+                      and not run["preset"].first(0, fail + 20e-9, stop))
+    return fail
+
+
+def band_gap_run(ctx):
+    """Band 1 tops out at 3.96 GHz and band 0 starts at 4.04 GHz, so 4.0 GHz lies in a gap."""
+    name = "band_gap"
+    checks = Checks(name)
+    top = 3.96e9 / (1 + KVCO_RATIO * WINDOW_EDGE)
+    bottom = 4.04e9 / (1 - KVCO_RATIO * WINDOW_EDGE)
+    params = curve_params({1: linear_band(top), 0: linear_band(bottom)})
+    stimulus = Stimulus(stop=6.5e-6, params=params, comparator=True)
+    run = ctx.run(name, stimulus)
+    end = search_end(run, 200e-9, stimulus.stop)
+    if checks.expect("search ends", end is not None):
+        checks.expect("band below the gap chosen", run.band(end) == 1, f"band {run.band(end)}")
+    expect_cal_fail_after_retries(checks, run, stimulus.stop, [1, 0, 1])
+    return checks, run
+
+
+def band0_reach_run(ctx, name, control, inside):
+    """A reference that band 0 reaches at the given control, or just fails to."""
+    checks = Checks(name)
+    target = TT_F0[0] * (1 + KVCO_RATIO * control)
+    period = 16 / target
+    stimulus = Stimulus(stop=2.8e-6 if inside else 5.0e-6, period=period, params=channel_curves(),
+                        comparator=True)
+    run = ctx.run(name, stimulus)
+    count = 64 * TT_F0[0] / target
+    end = search_end(run, 200e-9, stimulus.stop)
+    if checks.expect("search ends", end is not None):
+        checks.expect("band 0 chosen", run.band(end) == 0, f"band {run.band(end)}")
+        checks.expect("not refused from its count", run["cal_fail"].at(end + 10e-9) == 0,
+                      f"count {count:.1f}")
+    if inside:
+        checks.expect("no calibration failure", not run["cal_fail"].high_anywhere(0, stimulus.stop))
+        rise = expect_lock(checks, run, end or 0, stimulus.stop, 16, period=period)
+        if rise is not None:
+            checks.expect("locked in band 0", run.band(rise) == 0, f"band {run.band(rise)}")
+            checks.expect("control near its expected value", abs(run.vd(rise) - control) < 0.01,
+                          f"{run.vd(rise) * 1e3:.0f} mV")
+    else:
+        expect_cal_fail_after_retries(checks, run, stimulus.stop, [0, 1, 0])
+    return checks, run
+
+
+def drift_run(ctx, name, sign):
+    """The loop locks near a window edge, then the reference drifts slowly across it."""
+    checks = Checks(name)
+    lock_control = 0.19
+    near = 16 * FREF / (1 + sign * KVCO_RATIO * lock_control)
+    if sign > 0:
+        # The drift makes the ring run short of the target, as a hot ring does.
+        bands = {1: linear_band(near), 0: linear_band(4.8e9)}
+        final, relock_band = 4.2e9, 0
+    else:
+        bands = {1: linear_band(near), 2: {"f0": 3.1e9, "kvco": 1.5 * 3.1e9}}
+        final, relock_band = 3.6e9, 2
+    edge = near * (1 + sign * KVCO_RATIO * WINDOW_EDGE)
+    period = 1 / FREF
+
+    # Reference ramp
+    # The model's curves are fixed for a run, so the reference drifts in
+    # their place, which moves the control the same way. The ramp holds the
+    # phase lag near 10 ps, and the jump lands in the new search's preset so
+    # that the search finds the next band.
+    ramp_start, ramp_stop, jump = 2.8e-6, 5.8e-6, 6.0e-6
+    ramp_end = 16 * FREF * (1 + 1.25 * (edge / (16 * FREF) - 1))
+    stimulus = Stimulus(stop=8.6e-6, params=curve_params(bands), comparator=True)
+    when = ramp_start
+    while when < ramp_stop:
+        share = (when - ramp_start) / (ramp_stop - ramp_start)
+        frequency = 16 * FREF + share * (ramp_end - 16 * FREF)
+        stimulus.steps.append((when, 16 / frequency))
+        when += 4 * period
+    stimulus.steps.append((jump, 16 / final))
+    run = ctx.run(name, stimulus)
+
+    expect_lock(checks, run, 0, ramp_start, 16, "start-up")
+    checks.expect("start-up: band next to the edge", run.band(ramp_start) == 1, f"band {run.band(ramp_start)}")
+    beyond = np.nonzero((run.times > ramp_start) & (sign * run.integral > WINDOW_EDGE))[0]
+    if not checks.expect("control reaches the window edge", beyond.size > 0):
+        return checks, run
+    reached = float(run.times[beyond[0]])
+    checks.expect("locked when the edge is reached", run["locked"].at(reached) == 1)
+    again = run["preset"].first(1, reached, reached + 100e-9)
+    checks.expect("search from preset at the edge", again is not None)
+    checks.expect("output gated at once", run["gate"].first(0, reached, reached + 20e-9) is not None)
+    checks.expect("reference still drifting at the edge", reached < ramp_stop,
+                  f"edge at {reached * 1e9:.0f} ns")
+    end = search_end(run, reached + 20e-9, stimulus.stop)
+    if checks.expect("search ends", end is not None):
+        checks.expect("search after the drift", end > jump, f"at {end * 1e9:.0f} ns")
+        checks.expect("band for the drifted reference", run.band(end) == relock_band, f"band {run.band(end)}")
+        expect_lock(checks, run, end, stimulus.stop, 16, "relock", 16 / final)
+        checks.expect("relock in the searched band", closings(run, end - 1e-9, stimulus.stop) == [relock_band],
+                      f"closings {closings(run, end - 1e-9, stimulus.stop)}")
+    checks.expect("no calibration failure", not run["cal_fail"].high_anywhere(0, stimulus.stop))
+    return checks, run
+
+
 def bench(ctx, only=None):
     results = []
     runs = {
@@ -977,6 +1118,11 @@ def bench(ctx, only=None):
     runs["ring_pinned_slow"] = lambda: pinned_run(ctx)[0]
     for offset in (0.0, 1.33e-9, 2.67e-9):
         runs[f"fast_ring_{round(offset * 1e12)}ps"] = lambda offset=offset: fast_ring_run(ctx, offset)[0]
+    runs["band_gap"] = lambda: band_gap_run(ctx)[0]
+    runs["band0_inside"] = lambda: band0_reach_run(ctx, "band0_inside", 0.193, True)[0]
+    runs["band0_outside"] = lambda: band0_reach_run(ctx, "band0_outside", 0.21, False)[0]
+    runs["drift_hot"] = lambda: drift_run(ctx, "drift_hot", 1)[0]
+    runs["drift_cold"] = lambda: drift_run(ctx, "drift_cold", -1)[0]
     for name in runs:
         if only and name not in only:
             continue

@@ -39,7 +39,8 @@ module clewlock_ctrl (
     localparam int WINDOW_CYCLES  = 64;
     localparam int RESULT_CYCLES  = 32;   // a ring that returns no count reads 0
     localparam int TARGET_COUNT   = 64;
-    localparam int FINE_REACH     = 8;    // 12.5 %, inside the fine range of every corner
+    localparam int REACH_LOW      = 47;   // reference 1.36 times an end band's frequency
+    localparam int REACH_HIGH     = 98;   // reference 0.65 times an end band's frequency
     localparam int LOCK_CYCLES    = 16;
     localparam int UNLOCK_CYCLES  = 4;
     localparam int RELOCK_CYCLES  = 256;
@@ -293,6 +294,13 @@ module clewlock_ctrl (
     logic        [7:0] result;
     logic              at_end;
     logic              m_pending;
+    logic              lock_seen;
+    logic              failed_lock;
+    logic        [1:0] failures;
+    logic              retry;
+    logic        [3:0] other_band;
+    logic        [3:0] back_band;
+    logic        [3:0] near_band;
 
     assign result_ready       = state == S_COUNT && timer >= 9'(WINDOW_CYCLES) && (done_sync != done_last);
     assign result_missing     = state == S_COUNT && timer >= 9'(WINDOW_CYCLES + RESULT_CYCLES);
@@ -302,6 +310,15 @@ module clewlock_ctrl (
     assign previous_magnitude = previous_error < 0 ? 10'(-previous_error) : 10'(previous_error);
     assign at_end             = slower ? band_q == 4'd15 : band_q == 4'd0;
     assign m_pending          = ctrl_m != m_active;
+    assign back_band          = slower ? band_q - 4'd1 : band_q + 4'd1;
+    assign near_band          = error > 0 ? (band_q == 4'd15 ? 4'd14 : band_q + 4'd1)
+                                          : (band_q == 4'd0  ? 4'd1  : band_q - 4'd1);
+
+    // A closing that gives no lock within the relock time, or reaches a
+    // window edge before lock, is a failed lock. Once locked has risen the
+    // same events start a new search that is not counted.
+    assign failed_lock        = state == S_TRACK && !lock_seen && !m_pending &&
+                                (window_edge_sync || timer == 9'(RELOCK_CYCLES - 1));
 
     always_comb begin
         state_next = state;
@@ -325,7 +342,7 @@ module clewlock_ctrl (
 
                 S_POWER:
                     if (timer == 9'(PRESET_CYCLES - 1))
-                        state_next = band_override ? S_RELEASE : S_SETTLE;
+                        state_next = band_override || retry ? S_RELEASE : S_SETTLE;
 
                 S_SETTLE:
                     if (timer == 9'(SETTLE_CYCLES - 1))
@@ -339,8 +356,13 @@ module clewlock_ctrl (
                             // Crossed the target, so one of the last two bands is best.
                             state_next = m_pending ? S_POWER : S_RELEASE;
                         else if (!first_step ? at_end : (error > 0 ? band_q == 4'd15 : band_q == 4'd0))
-                            state_next = magnitude > 10'(FINE_REACH) ? S_CAL_FAIL
-                                       : m_pending                    ? S_POWER : S_RELEASE;
+                            // An end band is refused from its count only beyond the
+                            // widest fine range of any corner (2.05 at slow-cold),
+                            // because the count is taken at zero control. Nearer
+                            // than that, closing the loop decides.
+                            state_next = result < 8'(REACH_LOW) || result > 8'(REACH_HIGH) ? S_CAL_FAIL
+                                       : m_pending                                           ? S_POWER
+                                       :                                                       S_RELEASE;
                         else
                             state_next = S_SETTLE;
                     end
@@ -353,7 +375,9 @@ module clewlock_ctrl (
                     state_next = S_TRACK;
 
                 S_TRACK:
-                    if (m_pending || window_edge_sync)
+                    if (failed_lock)
+                        state_next = failures == 2'd2 ? S_CAL_FAIL : S_POWER;
+                    else if (m_pending || window_edge_sync)
                         state_next = S_POWER;
                     else if (was_locked && !locked_q && timer == 9'(RELOCK_CYCLES - 1))
                         state_next = S_POWER;
@@ -396,6 +420,10 @@ module clewlock_ctrl (
             cal_fail_q     <= 1'b0;
             first_step     <= 1'b1;
             slower         <= 1'b0;
+            lock_seen      <= 1'b0;
+            failures       <= '0;
+            retry          <= 1'b0;
+            other_band     <= 4'd8;
             previous_error <= '0;
             count_last     <= '0;
             m_active       <= 4'd8;
@@ -416,8 +444,25 @@ module clewlock_ctrl (
                 cal_fail_q <= 1'b0;
                 first_step <= 1'b1;
             end
-            if (state == S_POWER && state_next == S_RELEASE)
+            if (state == S_POWER && state_next == S_RELEASE) begin
                 band_valid <= 1'b1;
+                retry      <= 1'b0;
+                if (retry && !band_override)
+                    band_q <= other_band;
+            end
+
+            // Failed-lock count
+            // A new M written during the preset of a retry voids the retry,
+            // since its other band belongs to the old channel.
+            if (failed_lock) begin
+                failures <= failures + 2'd1;
+                retry    <= failures == 2'd0;
+                if (failures == 2'd2)
+                    cal_fail_q <= 1'b1;
+            end else if ((state_next == S_POWER && state != S_POWER) || (state == S_POWER && m_pending)) begin
+                failures <= '0;
+                retry    <= 1'b0;
+            end
 
             // The search starts where the channel sits in the band plan
             // (bands 1, 3, 5, 7 and 9 for M = 8 down to 4), so it takes one or
@@ -440,8 +485,12 @@ module clewlock_ctrl (
                     default: begin
                         band_valid <= 1'b1;
                         if (error != 0 && !first_step && ((error > 0) != slower) &&
-                            previous_magnitude < magnitude)
-                            band_q <= slower ? band_q - 4'd1 : band_q + 4'd1;
+                            previous_magnitude < magnitude) begin
+                            band_q     <= back_band;
+                            other_band <= band_q;
+                        end else begin
+                            other_band <= first_step ? near_band : back_band;
+                        end
                     end
                 endcase
             end
@@ -450,6 +499,7 @@ module clewlock_ctrl (
             if (state_next != S_TRACK || state != S_TRACK) begin
                 locked_q   <= 1'b0;
                 was_locked <= 1'b0;
+                lock_seen  <= 1'b0;
                 clean      <= '0;
                 flagged    <= '0;
             end else if (held_sync) begin
@@ -472,8 +522,11 @@ module clewlock_ctrl (
                 flagged <= '0;
                 if (clean != 5'(LOCK_CYCLES))
                     clean <= clean + 5'd1;
-                if (!locked_q && clean == 5'(LOCK_CYCLES - 1))
-                    locked_q <= 1'b1;
+                if (!locked_q && clean == 5'(LOCK_CYCLES - 1)) begin
+                    locked_q  <= 1'b1;
+                    lock_seen <= 1'b1;
+                    failures  <= '0;
+                end
             end
         end
     end

@@ -160,3 +160,24 @@ def test_status_bit_holds_over_a_foreign_read():
     cal_fail = run["cal_fail"]
     assert cal_fail.at(12e-9) == 0 and cal_fail.at(20e-9) == 0
     assert cal_fail.first(1) == pytest.approx(30e-9)
+
+
+# Window comparator
+
+def test_window_edge_from_c1_only_when_asked(tmp_path):
+    ctx = logicbench.Context(tmp_path, "* header", "lpf.spice", 0.7, [])
+    fixed = ctx.deck("fixed", logicbench.Stimulus(stop=40e-9, window_edge=[(10e-9, 20e-9)]))
+    compared = ctx.deck("compared", logicbench.Stimulus(stop=40e-9, comparator=True))
+    assert "vwindow window_edge 0 pwl(" in fixed and "bwindow" not in fixed
+    assert "vwindow" not in compared
+    assert "abs(v(xtop.xlpf.zp) - v(xtop.xlpf.zn)) > 0.2" in compared
+
+
+def test_closings_read_the_band_at_each_hold_release():
+    stimulus = logicbench.Stimulus(stop=40e-9)
+    hold = logicbench.Trace(np.array([0.0, 10e-9, 20e-9, 30e-9]), np.array([1, 0, 1, 0]))
+    band0 = logicbench.Trace(np.array([0.0, 25e-9]), np.array([1, 0]))
+    zero = logicbench.Trace(np.array([0.0]), np.array([0]))
+    traces = {"d_hold": hold, "d_band0": band0, "d_band1": zero, "d_band2": zero, "d_band3": zero}
+    run = logicbench.Run("unit", stimulus, traces, np.zeros(2), np.zeros(2))
+    assert logicbench.closings(run, 1e-9, 40e-9) == [1, 0]

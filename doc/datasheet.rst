@@ -326,15 +326,25 @@ synchroniser and its result returned by a toggle handshake. The
 loss-of-reference detector, the DN hold and standby while the reference is
 lost run on the falling divided edge. Lock is 16 reference cycles in a row
 with no slip flag, counted only with the loop closed, and it falls after four
-flagged cycles, on ref_lost (asynchronously), on standby, on preset and on a
-change of M. The search starts at band 2(8 - M) + 1 and ends when the count
-is nearest 64. cal_fail is set when the best band is still more than 8
-counts from 64.
+flagged cycles, on ref_lost and on the DN hold (both asynchronously), on
+standby, on preset and on a change of M. Every pump hold also clears the PFD,
+so the first pulse after a hold comes from a fresh pair of edges. The output
+gate follows locked, and the standby pin and the CTRL standby bit close it at
+once, without waiting for their synchroniser. The search starts at band
+2(8 - M) + 1 and ends when the count is nearest 64. cal_fail is set when the
+best band is still more than 8 counts from 64.
 
 The logic bench (``signoff`` bench logic, clewlock/logicbench.py) runs the
 RTL through Verilator in ngspice's d_cosim around the behavioural top
-(section 6) at tt, in 15 cases and 254 checks. The Icarus reset test checks
-253 outputs after reset. The table gives its figures (model).
+(section 6) at tt, in 17 cases and 293 checks. Its output vector is 32 bits,
+and reg_rdata is checked whole. Two cases cover the corners' review: three
+reference edges missing while locked, where no output pulse may lie more than
+60 ps off its locked offset and the loop must relock without a band search,
+and standby raised 1.5 ns before the edge that declares lock, where gate_en
+must never rise. The Icarus reset test checks every output for unknown bits
+at 253 instants around two resets. The
+table gives its figures from ``python3 -m clewlock.logicbench`` (model), which
+took 249 CPU-seconds.
 
 =================================================  ======
 Figure                                             Value
@@ -342,8 +352,8 @@ Figure                                             Value
 Failed checks                                      0
 Cases with a reference outside every band flagged  2
 Unknown outputs after reset                        0
-Periods from the last reference edge to gating     6.62
-Lock after 1 µs of standby                         152 ns
+Periods from the last reference edge to gating     1.52
+Lock after 1 µs of standby                         148 ns
 Lock after 200 ns without the reference            274 ns
 =================================================  ======
 

@@ -437,7 +437,10 @@ and the item is open in signoff/pending under the key given.
        is never flagged.
      - One failed-lock rule, end bands refused only beyond their fine range,
        wake counted in divided edges.
-     - Not built yet: signoff/pending, cr12_search_and_wake.
+     - The logic bench's cases band_gap (ends in cal_fail after the other
+       band is tried once), band0_inside (locks in band 0 at +0.193 V) and
+       band0_outside (cal_fail). The dead ring after standby needs the ring's
+       hold and is open (signoff/pending, dr19_dr23_ring_hold).
    * - CR-13
      - Standby in the cycle of lock releases 32 output cycles.
      - The standby pin and the CTRL standby bit gate the output at once.
@@ -492,7 +495,9 @@ and the item is open in signoff/pending under the key given.
      - The band search and loss of lock answered one failure with two
        actions, and nothing cleared the failure count.
      - One failed-lock rule for every closing, cleared at lock.
-     - Not built yet: signoff/pending, dr21_failed_lock_rule.
+     - The logic bench's cases drift_hot and drift_cold (a locked loop driven
+       past each window edge searches again, relocks and sets no cal_fail),
+       and the cal_fail cases above.
    * - DR-22
      - The loop bench needs about 38 CPU-minutes a corner against 25.
      - The held start judged by its settled frequency; the loop bench

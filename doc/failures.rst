@@ -333,6 +333,28 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   100 MΩ shunt or with gear, and the bench now runs such a deck again with
   the 100 MΩ shunt.
 
+- Search restarted for ever in a band gap. A gap between band 1 (top
+  3.96 GHz) and band 0 (bottom 4.04 GHz) restarted the search every 1.76 µs
+  with no cal_fail, because the lock timer ran only after a first lock and a
+  window edge always started a new search. The timer now runs from every
+  closing of the loop, and a failed lock tries the other band of the crossing
+  once, then one new search, then sets cal_fail.
+- Reachable reference refused. A reference that band 0 reaches at +0.193 V
+  was refused from its count at zero control, because the 8-count limit lay
+  inside the band's own fine range. An end band is now refused from its count
+  only beyond the widest fine range of any corner (a count below 47 or above
+  98), and nearer than that the loop is closed on it.
+- One failure, two actions. A missed lock tried the other band in the band
+  search, while a loss of lock ran a search from preset that picked the same
+  band again, and nothing cleared the failure count, so drift to one window
+  edge and then the other gated the output for good. One failed-lock rule now
+  covers every closing, its count clears when locked rises, and drift to a
+  window edge while locked starts a new search that is not counted.
+- Window comparator in acquisition. A comparator on the filter's output
+  fired in every acquisition, because the pump current through R1 lifts the
+  output far past the window edge. The logic bench's comparator senses the
+  C1 nodes.
+
 3. Limits not met
 -----------------
 

@@ -28,11 +28,13 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Settling of 100 ps to 1 ps, final error | 277.1 ns, -0.11 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
 | Model agreement (model_agreement) | 4.72% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
-| Static phase error over 20 seeds (static_phase_error) | 15.3 ps | pump bench | schematic |
-| Reference spur (reference_spur) | -68.0 dBc | pump bench | schematic |
+| Static phase error over 20 seeds, 6 slices (static_phase_error) | 22.3 ps | pump bench | schematic |
+| Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.83 ps | pumpedge bench | schematic |
+| Reference spur (reference_spur) | -76.3 dBc | pump bench | schematic |
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
 | Quadrature error before mismatch | 0.58° | ring bench | schematic |
-| Relock after 10 µs of standby (relock_after_standby) | 302 ns | model bench | schematic blocks, model relock run |
+| Phase margin from the measured gains and the lpf netlist (phase_margin) | 58.95° | model bench | schematic blocks, loop-gain formula |
+| Relock after 10 µs of standby (relock_after_standby) | 298 ns | model bench | schematic blocks, model relock run |
 | Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 
 Every row still open is listed in signoff/pending with its reason and its best figure.
@@ -52,7 +54,7 @@ make loop     # the typical closed loop: prints its lock figures, writes doc/img
 make test     # builds everything, runs pytest and signoff run on every configuration, prints signoff/pending
 ```
 
-`make loop` takes about 37 minutes of one core. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) and `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner).
+`make loop` takes about 27 CPU-minutes and 20 minutes of wall time, because its ten-cycle and settling runs go side by side. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make pumpedge CORNER=tt` (the nominal pump at zero and both window edges), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner) and `make benches CORNER=ss` (every block bench at one corner).
 
 ## Layout of the project
 

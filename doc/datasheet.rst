@@ -192,33 +192,57 @@ gates. The bias block derives the pump current from VCM over a resistor, so
 Icp·R1 holds over the resistor corner.
 
 The pump bench (``signoff`` bench pump, clewlock/pumpbench.py) drives the
-transistor detector, lockdet, pump, bias and filter from kit inverters at the
-lock point of the ring's band for 4.0 GHz, and runs the nominal pump, the
-window edge and 20 fixed mismatch seeds (1 to 20) with 15 mV sigma of
-delvtrand on every device. The table gives its figures from ``signoff sim
-signoff/clewlock.toml pump`` at each corner (schematic).
+transistor detector, lockdet, pump, bias and filter from kit inverters. It
+tunes the ring to 4.0 GHz in the band that the loop bench chooses and enables
+the slices that the loop enables for that KVCO, round(8 × 3.5 / KVCO) between
+1 and 8. It runs the nominal pump, the window edge and 20 fixed mismatch
+seeds (1 to 20) with 15 mV sigma of delvtrand on every device of the leaf
+cells. The devices of the pump parent itself carry none yet
+(signoff/pending, cr5_parent_mismatch). The table gives its figures from the
+clean-clone ``signoff run`` of this version (schematic).
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
 =============================================  ========  ========  ========
-Static phase error, worst over seeds (ps)      15.31     16.18     15.51
-Static phase error, nominal (ps)               -1.51     -1.68     -1.01
-Static phase error, σ over seeds (ps)          7.27      7.85      6.86
-Charge per ps, lag (fC/ps)                     0.1047    0.0865    0.1346
-Charge per ps, lead (fC/ps)                    0.1083    0.0916    0.1398
-Icp mean (µA)                                  97.3      81.2      126.3
-Icp spread over seeds (% σ)                    40.9      33.9      46.3
-Reference spur at 4.0 GHz (dBc)                -68.0     -82.1     -58.2
+Band, KVCO at 4.0 GHz (GHz/V)                  4, 4.67   1, 3.10   8, 5.02
+Slices on                                      6         8         6
+Static phase error, worst over seeds (ps)      22.29     16.18     21.74
+Static phase error, nominal (ps)               -1.22     -1.68     -0.14
+Static phase error, σ over seeds (ps)          9.20      7.85      8.77
+Charge per ps, lag (fC/ps)                     0.0783    0.0865    0.1027
+Charge per ps, lead (fC/ps)                    0.0826    0.0916    0.1042
+Icp mean (µA)                                  73.4      81.2      95.4
+Icp spread over seeds (% σ)                    41.8      33.9      47.0
+Reference spur at 4.0 GHz (dBc)                -76.3     -82.2     -68.2
 lockdet cycles wrong, 25 ps / 60 ps / missing  0/0/0     0/0/0     24/0/0
-CPU time (s)                                   651       884       1254
+CPU time (s)                                   511       583       818
 =============================================  ========  ========  ========
 
 The static phase error and the reference spur meet their limits at every
-corner. The Icp spread misses its 5% budget (signoff/pending,
+corner. With all eight slices on, earlier runs of the same seeds
+(``signoff sim``) gave 15.31, 16.18 and 15.51 ps, so the slice count that the loop uses costs most of the margin at
+tt and ff. The Icp spread misses its 5% budget (signoff/pending,
 pump_icp_spread), because the bias block's single-device mirrors set most of
-it. The CMFB fault (the sense moved onto the filter nodes) is a patch that the
-sign-off applies to a copy; it raised the error to 38.9 ps at tt in an earlier
-run by hand.
+it, and that spread is what grows the error at fewer slices.
+
+The pumpedge bench (``signoff`` bench pumpedge, ``clewlock.pumpbench
+--edges``) runs the nominal pump with all eight slices at zero control and at
+both window edges, with no ring and no seeds. It holds the project's row
+static_phase_error_window (at most 25 ps), on which the CMFB fault is
+planted, because a fault reruns its bench at every corner. The table gives
+its figures from the same ``signoff run`` (schematic).
+
+=============================================  ========  ========  ========
+Figure                                         tt        ss        ff
+=============================================  ========  ========  ========
+Static phase error at zero control (ps)        -1.18     -1.49     -0.62
+Static phase error at +0.2 V (ps)              0.50      0.93      0.78
+Static phase error at -0.2 V (ps)              -2.83     -3.86     -1.99
+CPU time (s)                                   73        89        95
+=============================================  ========  ========  ========
+
+With the CMFB sense moved onto the filter nodes (the fault patch) the same
+bench gave 39.2 ps at tt (``signoff sim`` on the patched copy).
 
 4.4 Filter
 ~~~~~~~~~~
@@ -376,13 +400,18 @@ blocks at its corner through the sign-off's netlists: the ring's tuning in the
 chosen band, the static Icp and its mismatch, the charge per ps of phase error
 (lag and lead) with all eight slices on, τ and lockdet's window, the hold
 leakage and the bias restart. The model's pump carries the charge per ps, lag
-for up and lead for down, in place of the static currents. The bench fits the
-model and runs 10 µs of standby with
-clewlock_ctrl in d_cosim, timed from standby exit to the locked flag, which
-may rise only with the phase error inside lockdet's window. The relock run
-uses gear integration, because with trap its step fell to 2e-21 s near 5 µs.
-The table gives its figures from ``signoff sim signoff/clewlock.toml model``
-at each corner (schematic blocks, model relock run).
+for up and lead for down, in place of the static currents. From the measured
+KVCO and charge per ps, with the filter's values read from the lpf netlist at
+the corner and the detector's half-period delay, it prints the loop's
+crossover and phase margin, which the project's row phase_margin holds to at
+least 50°. The bench fits the model and runs 10 µs of standby with
+clewlock_ctrl in d_cosim, timed from standby exit to lock: the locked flag
+high with the phase error inside lockdet's window for the 16 cycles before
+it. A flag that rises with the error outside the window is counted as a false
+flag, and where no lock comes within 1.5 µs of exit the bench prints that
+bound. The relock run uses gear integration, because with trap its step fell
+to 2e-21 s near 5 µs. The table gives its figures from the clean-clone
+``signoff run`` of this version (schematic blocks, model relock run).
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
@@ -395,19 +424,22 @@ Charge per ps, lead (fC/ps)              0.1092  0.0907  0.1417
 Reset on-time τ (ps)                     78.4    106.9   59.8
 lockdet window beyond τ (ps)             18.9    27.0    13.9
 Bias restart to 63% (ns)                 4.32    5.57    2.79
-Relock after 10 µs of standby (ns)       302.0   242.0   130.0
-CPU time (s)                             253     275     412
+Crossover (MHz)                          11.29   7.09    12.87
+Phase margin (degrees)                   58.95   62.80   59.69
+False lock flags                         0       0       0
+Relock after 10 µs of standby (ns)       298.0   238.0   126.0
+CPU time (s)                             187     188     298
 =======================================  ======  ======  ======
 
-Relock after standby meets its 400 ns limit at every corner in these runs.
-With the static currents in the model's pump the same bench gave 122, 162 and
-134 ns. Lag lies within 3% of the static up current and lead 3 to 10% above
-the static down current, so lead exceeds lag by 3 to 7%, where the static
-currents differ by less than 0.3%. Why the
-relock at tt and ss grew by 80 to 180 ns has not been traced. With C1 a decade
-low (the fault patch) the same run by hand gave 258 ns at tt, 270 ns at ss
-and 134 ns at ff, still inside the limit, so that fault is not caught and is
-listed in signoff/pending.
+Relock after standby meets its 400 ns limit at every corner. The model runs
+all eight slices, as the PUMP register holds them after reset, so its
+crossover lies above the loop bench's. With R1 a decade low (the R1 fault
+patch) the bench gave a phase margin of 10.96° and a relock of 1154 ns with
+one false flag at tt (``signoff sim`` on the patched copy), so that fault
+fails relock_after_standby. With C1 a decade low the relock runs by hand gave
+258 ns at tt, 258 ns at ss and 154 ns at ff, inside the limit, because the
+relock's decay does not depend on C1, so that fault is a listed miss in
+signoff/pending.
 
 7. Loop
 -------
@@ -418,7 +450,9 @@ listed in signoff/pending.
 The loop is type II and fourth order. The loop bench computes the loop gain
 from the measured KVCO and the measured charge per ps of phase error at its
 corner, with the filter's exact network and the detector's half-period
-sampling delay (clewlock/loopgain.py).
+sampling delay (clewlock/loopgain.py). The filter's values are read from the
+lpf netlist at the corner's res_scale and cap_scale, and both sides must
+agree.
 
 7.2 Lock
 ~~~~~~~~
@@ -426,7 +460,8 @@ sampling delay (clewlock/loopgain.py).
 The loop bench (clewlock/loopbench.py) measures the ring's tuning with static
 control runs, the charge per ps of phase error and τ with a short detector and
 pump run, and then makes two runs in place of one settling run on the whole
-deck, because of the cost in section 8. Every run starts from an operating
+deck, because of the cost in section 8. The two runs are independent and run
+side by side, each with its own CPU time. Every run starts from an operating
 point, or from uic with every node preset from one, supplies included, and
 the bench prints ibias_cp, gate_p, gate_n and vcm before the step and fails
 when one is more than 10 mV off its operating value.
@@ -444,8 +479,8 @@ at a final error inside the static phase error limit.
 The loop bench picks the number of slices from the measured KVCO, round(8 ×
 3.5 / KVCO) between 1 and 8, so that the loop gain stays near its design
 value. The table gives the loop bench's figures at tt from a run by hand
-(``python3 -m clewlock.loopbench --corner tt``, the same command as the
-sign-off's bench).
+(``python3 -m clewlock.loopbench --corner tt --plots doc/img``, the sign-off's
+command with the plot), and the clean-clone ``signoff run`` gave the same.
 
 =============================  =====================  ===============================
 Figure                         Value                  Run
@@ -465,8 +500,8 @@ Model agreement                4.72%                  model against the settling
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
-The slow and fast corners were run by hand with the same command
-(``--corner ss`` and ``--corner ff``). At ff the tuning run starts from the
+The slow and fast corners come from the clean-clone ``signoff run``. At ff
+the tuning run starts from the
 ring bench's standby point, the held deck's operating point is found from a
 guess with the typical models, and the logic's run, clear and restart edges
 are smooth sources, because a source breakpoint near 3 ns stopped the held
@@ -483,12 +518,11 @@ Settling of 100 ps to 1 ps     317.1 ns                217.1 ns
 Phase error after settling     -0.59 ps                +0.39 ps
 Model agreement                9.06%                   1.98%
 Locked                         1                       1
-CPU time                       42.8 minutes            76.3 minutes
+CPU time                       29.6 minutes            51.2 minutes
 =============================  ======================  ======================
 
-The plot
-doc/img/lock_transient.png is from the earlier settling run of the first
-ring (405 ns, with its bias checked) and is not yet redrawn for this ring.
+The plot doc/img/lock_transient.png is from the settling run at tt of the
+run by hand above, whose bias nodes the bench checked before the step.
 
 loop.agreement_pct is the largest difference, cycle by cycle from the first
 stepped edge, between the model's and the transistors' phase error after the
@@ -498,19 +532,36 @@ step, as a share of the step.
 8. Simulation cost
 ------------------
 
-CPU times are of one thread. The loop bench at tt took 36.9 CPU-minutes by
-hand (block measurements 7.9, ten-cycle run on the whole deck 17.8, settling
-run 11.1), and 42.8 and 76.3 CPU-minutes at ss and ff. The ring bench at tt took about 15 minutes of wall time on two
-threads in signoff sim and at ff 27 minutes and 50 CPU-minutes by hand, the
-pump bench 651, 884 and 1254 CPU-seconds at tt, ss and ff, and the model
-bench 253, 275 and 412 CPU-seconds. Each fault
-reruns its bench at every corner. In the clean-clone CI run of this version
-on this machine's 8 cores, ``bash .ci/run`` took 114.7 minutes of wall time;
-``signoff run`` spent 5578 s on the rows, set by the loop bench at ff
-(78 CPU-minutes), and 1274 s on the faults, and ended SIGNOFF OPEN.
-All benches and faults add up to about 390 CPU-minutes, so a machine with two
-cores would need about three hours, over CI's 120 minutes; this is open in
-signoff/pending (ci_two_core_time).
+CPU times are of one thread, taken from each ngspice process as it ends. The
+table gives each bench's CPU at each corner from the clean-clone ``signoff
+run`` of this version on this machine's 8 cores, in CPU-seconds. The loop
+bench's ten-cycle and settling runs go side by side, and the ring and pump
+benches run two seeds at a time.
+
+=========================  ======  ======  ======
+Bench                      tt      ss      ff
+=========================  ======  ======  ======
+loop                       1715    1773    3072
+loop, blocks               338     415     693
+loop, ten-cycle run        886     835     1825
+loop, settling run         482     514     543
+ring                       1079    1230    2330
+pump                       511     583     818
+pumpedge                   73      89      95
+model                      187     188     298
+logic (no corners)         253
+=========================  ======  ======  ======
+
+Each fault reruns its bench at every corner: the R1 and C1 faults the model
+bench (584 and 595 CPU-seconds over the three corners), the CMFB fault the
+pumpedge bench (195) and the loss-of-reference fault the logic bench (222).
+In that run ``bash .ci/run`` took 64.3 minutes of wall time, with two other
+runs on the machine for part of it, and ``signoff run`` spent 3366 s on the
+rows, set by the loop bench at ff, and 471 s on the faults. It ended SIGNOFF
+OPEN. Benches and faults add up to 265 CPU-minutes, so a machine with two
+cores would need about 135 minutes, over CI's 120; this is open in
+signoff/pending (ci_two_core_time), as is the loop bench at ff against its
+35 CPU-minutes (loop_bench_cpu).
 
 9. Open work
 ------------

@@ -701,9 +701,14 @@ def bench_run(bench):
     bench.report("relock_run_ns_per_cpu_s", (time[-1] - time[0]) * 1e9 / run_cpu)
 
     level = ctx.vdd / 2
+    # A loop that never locks before standby still gets its relock figure,
+    # so that its row fails on a figure rather than on an abort.
     locked_before = measure.crossings(time, columns["locked"], level, "rise")
-    if not np.any(locked_before < STANDBY_ENTRY):
-        raise BenchError(f"the loop was not locked before standby at {STANDBY_ENTRY * 1e6:g} us")
+    locked_first = bool(np.any(locked_before < STANDBY_ENTRY))
+    if not locked_first:
+        print(f"model bench: the loop was not locked before standby at {STANDBY_ENTRY * 1e6:g} us",
+              file=sys.stderr)
+    bench.report("locked_before_standby", int(locked_first))
     reference = measure.crossings(time, columns["ref_clk"], level)
     divided = measure.crossings(time, columns["div_out"], level)
     held = columns["xtop.vp"] - columns["xtop.vn"]

@@ -355,20 +355,33 @@ standby, on preset and on a change of M. Every pump hold also clears the PFD,
 so the first pulse after a hold comes from a fresh pair of edges. The output
 gate follows locked, and the standby pin and the CTRL standby bit close it at
 once, without waiting for their synchroniser. The search starts at band
-2(8 - M) + 1 and ends when the count is nearest 64. cal_fail is set when the
-best band is still more than 8 counts from 64.
+2(8 - M) + 1 and ends when the count is nearest 64. An end band (0 or 15) is
+refused from its count alone only when the count is below 47 or above 98,
+beyond the widest fine range of any corner, and nearer than that the loop is
+closed on it.
+
+One failed-lock rule covers every closing of the loop. If locked does not
+rise within 256 reference cycles, or the control reaches a window edge before
+lock, the other band of the search's last crossing is tried once, then the
+search runs once more from preset, and a third failure sets cal_fail and
+keeps the output gated. The count clears when locked rises. A locked loop
+whose control reaches a window edge, or whose lock is lost for 256 cycles,
+searches again from preset, and that is not counted.
 
 The logic bench (``signoff`` bench logic, clewlock/logicbench.py) runs the
 RTL through Verilator in ngspice's d_cosim around the behavioural top
-(section 6) at tt, in 17 cases and 293 checks. Its output vector is 32 bits,
-and reg_rdata is checked whole. Two cases cover the corners' review: three
-reference edges missing while locked, where no output pulse may lie more than
-60 ps off its locked offset and the loop must relock without a band search,
-and standby raised 1.5 ns before the edge that declares lock, where gate_en
-must never rise. The Icarus reset test checks every output for unknown bits
-at 253 instants around two resets. The
-table gives its figures from ``python3 -m clewlock.logicbench`` (model), which
-took 249 CPU-seconds.
+(section 6) at tt, in 22 cases and 374 checks. Its output vector is 32 bits,
+and reg_rdata is checked whole. The bench drives window_edge from the C1
+nodes at ±0.2 V, because the pump current through R1 lifts the filter's
+output past the edge in every acquisition. Its cases include three reference
+edges missing while locked (no output pulse more than 60 ps off its locked
+offset, relock without a band search), standby raised 1.5 ns before the edge
+that declares lock (gate_en never rises), a gap between bands 1 and 0 (the
+other band tried once, then cal_fail), references just inside and just
+outside band 0's reach, and drift past each window edge while locked. The
+Icarus reset test checks every output for unknown bits at 253 instants
+around two resets. The table gives its figures from the clean-clone ``signoff
+run`` of this version (model), which took 358 CPU-seconds.
 
 =================================================  ======
 Figure                                             Value
@@ -434,9 +447,11 @@ CPU time (s)                             187     188     298
 Relock after standby meets its 400 ns limit at every corner. The model runs
 all eight slices, as the PUMP register holds them after reset, so its
 crossover lies above the loop bench's. With R1 a decade low (the R1 fault
-patch) the bench gave a phase margin of 10.96° and a relock of 1154 ns with
-one false flag at tt (``signoff sim`` on the patched copy), so that fault
-fails relock_after_standby. With C1 a decade low the relock runs by hand gave
+patch) the phase margin falls to 10.96°, 11.24° and 7.99° at tt, ss and ff,
+the logic's failed-lock rule ends in cal_fail, and the loop never locks, so
+the bench prints its 1.5 µs bound for the relock at every corner
+(``signoff sim`` on the patched copy) and the fault fails
+relock_after_standby. With C1 a decade low the relock runs by hand gave
 258 ns at tt, 258 ns at ss and 154 ns at ff, inside the limit, because the
 relock's decay does not depend on C1, so that fault is a listed miss in
 signoff/pending.

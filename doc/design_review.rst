@@ -454,10 +454,11 @@ and the item is open in signoff/pending under the key given.
        benches; the model bench prints the phase margin as a row of the
        project's own configuration (phase_margin, at least 50°); R1 a decade
        low as the planted fault; C1 a decade low kept as a listed miss.
-     - The phase_margin row (58.95° at tt, signoff sim of the model bench);
-       the R1 fault, which gave 1154 ns of relock and 10.96° at tt on the
-       patched copy (signoff sim); tests of the netlist reader in
-       tests/test_loopgain.py. C1 stays listed in signoff/pending.
+     - The phase_margin row (58.95°, 62.80° and 59.69° at tt, ss and ff,
+       clean-clone signoff run); the R1 fault, with which the loop never
+       locks and the model bench prints its 1.5 µs relock bound at every
+       corner (signoff sim on the patched copy); tests of the netlist reader
+       in tests/test_loopgain.py. C1 stays listed in signoff/pending.
    * - CR-15
      - The sign-off took about 390 CPU-minutes and 114.7 minutes of CI
        against 120; the CMFB fault reran the 20-seed pump bench at three

@@ -355,6 +355,12 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   output far past the window edge. The logic bench's comparator senses the
   C1 nodes.
 
+- The R1 fault crashed the model bench. With the failed-lock rule, the
+  loop with R1 a decade low (10.96° of phase margin) never locked before
+  standby, and the model bench stopped on that, so the sign-off counted no
+  catch. The bench now prints locked_before_standby and goes on to the
+  relock figure, so the row fails on a figure.
+
 3. Limits not met
 -----------------
 

@@ -556,27 +556,27 @@ benches run two seeds at a time.
 =========================  ======  ======  ======
 Bench                      tt      ss      ff
 =========================  ======  ======  ======
-loop                       1715    1773    3072
-loop, blocks               338     415     693
-loop, ten-cycle run        886     835     1825
-loop, settling run         482     514     543
-ring                       1079    1230    2330
-pump                       511     583     818
-pumpedge                   73      89      95
-model                      187     188     298
-logic (no corners)         253
+loop                       1388    1444    2614
+loop, blocks               293     328     546
+loop, ten-cycle run        715     708     1616
+loop, settling run         372     399     443
+ring                       904     992     1844
+pump                       438     495     690
+pumpedge                   55      62      66
+model                      156     158     257
+logic (no corners)         352
 =========================  ======  ======  ======
 
 Each fault reruns its bench at every corner: the R1 and C1 faults the model
-bench (584 and 595 CPU-seconds over the three corners), the CMFB fault the
-pumpedge bench (195) and the loss-of-reference fault the logic bench (222).
-In that run ``bash .ci/run`` took 64.3 minutes of wall time, with two other
-runs on the machine for part of it, and ``signoff run`` spent 3366 s on the
-rows, set by the loop bench at ff, and 471 s on the faults. It ended SIGNOFF
-OPEN. Benches and faults add up to 265 CPU-minutes, so a machine with two
-cores would need about 135 minutes, over CI's 120; this is open in
-signoff/pending (ci_two_core_time), as is the loop bench at ff against its
-35 CPU-minutes (loop_bench_cpu).
+bench (595 and 639 CPU-seconds over the three corners), the CMFB fault the
+pumpedge bench (203) and the loss-of-reference fault the logic bench (373).
+In that run ``bash .ci/run`` took 54.1 minutes of wall time on an otherwise
+idle machine, and ``signoff run`` spent 2722 s on the rows, set by the loop
+bench at ff, and 508 s on the faults. It ended SIGNOFF OPEN. Benches and
+faults add up to 229 CPU-minutes, so a machine with two cores would need
+about two hours, at CI's 120 minutes; this is open in signoff/pending
+(ci_two_core_time), as are the loop bench at ff against its 35 CPU-minutes
+(loop_bench_cpu) and the logic bench against its 5 (logic_bench_cpu).
 
 9. Open work
 ------------

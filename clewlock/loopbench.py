@@ -912,6 +912,9 @@ def top_deck(ctx, band, vd, stop, release, reference_edge, operating):
     nets |= {f"band{bit}": f"band{bit}" for bit in range(4)}
     nets |= slice_enables(ctx.slices)
     nets |= {name: "en" for name in ("bias_en", *(f"gate_en{gate}" for gate in range(4)))}
+    # The V-to-I starts with the ring here, as the held deck that gives the
+    # start was run.
+    nets["v2i_en"] = "run"
     start = "\n".join(f".ic v({node})={value:.6g}" for node, value in operating.items())
     return f"""
 vdd vdd 0 {{vdd}}

@@ -16,13 +16,13 @@ module clewlock_ctrl (
     output logic [3:0] band,
     output logic [2:0] m_code,
     output logic       run,
+    output logic       v2i_en,
     output logic       hold,
     output logic       preset,
     output logic       pfd_clear,
     output logic       restart,
     output logic [7:0] slice_en,
     output logic       bias_en,
-    output logic       gate_en,
     output logic       locked,
     output logic       ref_lost,
     output logic       cal_fail,
@@ -43,6 +43,7 @@ module clewlock_ctrl (
     localparam int REACH_HIGH     = 98;   // reference 0.65 times an end band's frequency
     localparam int LOCK_CYCLES    = 16;
     localparam int UNLOCK_CYCLES  = 4;
+    localparam int WAKE_CHECK     = 2;    // S_TRACK timer of the dead-ring check
     localparam int RELOCK_CYCLES  = 256;
     localparam int RELEASE_CYCLES = 2;
     localparam int WAKE_CYCLES    = 8;    // bias restart at the slowest corner, 3 times over
@@ -83,7 +84,6 @@ module clewlock_ctrl (
     logic done;
     logic done_sync;
     logic done_last;
-    logic ref_lost_meta;
     logic dn_hold;
     logic ref_lost_sync;
 
@@ -119,32 +119,38 @@ module clewlock_ctrl (
     // ref_lost sets these flops at once, since no ref_clk edge may come, and
     // they release on ref_clk edges once the reference is back.
     /* verilator lint_off SYNCASYNCNET */
-    always_ff @(posedge ref_clk or posedge ref_lost) begin
-        if (ref_lost) begin
-            ref_lost_meta <= 1'b1;
-            ref_lost_sync <= 1'b1;
-        end else begin
-            ref_lost_meta <= 1'b0;
-            ref_lost_sync <= ref_lost_meta;
-        end
-    end
-    /* verilator lint_on SYNCASYNCNET */
+    clewlock_sync #(.RESET(1'b1)) ref_lost_flops (
+        .clk (ref_clk), .rst_n (!ref_lost), .d (1'b0), .q (ref_lost_sync)
+    );
 
     // A missing reference edge while locked lets DN run until the pump holds,
     // which moves the ring by up to half a nanosecond. The DN hold therefore
     // gates the output at once, and locked needs a fresh qualification.
-    logic held_meta, held_sync;
-    /* verilator lint_off SYNCASYNCNET */
-    always_ff @(posedge ref_clk or posedge dn_hold) begin
-        if (dn_hold) begin
-            held_meta <= 1'b1;
-            held_sync <= 1'b1;
-        end else begin
-            held_meta <= 1'b0;
-            held_sync <= held_meta;
-        end
-    end
+    logic held_sync;
+    clewlock_sync #(.RESET(1'b1)) held_flops (
+        .clk (ref_clk), .rst_n (!dn_hold), .d (1'b0), .q (held_sync)
+    );
     /* verilator lint_on SYNCASYNCNET */
+
+    // First divided edge after the ring's release
+    // The flop is cleared while the ring is held, when the divided clock is
+    // stopped, so its reset is released with no divided edge near it.
+    logic div_seen;
+    logic div_seen_sync;
+    logic ring_live_n;
+
+    assign ring_live_n = rst_n && run;
+
+    always_ff @(posedge div_clk or negedge ring_live_n) begin
+        if (!ring_live_n)
+            div_seen <= 1'b0;
+        else
+            div_seen <= 1'b1;
+    end
+
+    clewlock_sync #(.RESET(1'b0)) div_seen_flops (
+        .clk (ref_clk), .rst_n (rst_ref_n), .d (div_seen), .q (div_seen_sync)
+    );
 
     // =========================================================================
     // Registers
@@ -296,6 +302,8 @@ module clewlock_ctrl (
     logic              m_pending;
     logic              lock_seen;
     logic              failed_lock;
+    logic              woke;
+    logic              dead_ring;
     logic        [1:0] failures;
     logic              retry;
     logic        [3:0] other_band;
@@ -319,6 +327,11 @@ module clewlock_ctrl (
     // same events start a new search that is not counted.
     assign failed_lock        = state == S_TRACK && !lock_seen && !m_pending &&
                                 (window_edge_sync || timer == 9'(RELOCK_CYCLES - 1));
+
+    // A ring released from standby that gives no divided edge within two
+    // reference cycles leads to a full start-up. The timer restarts one
+    // cycle after the release, and the synchroniser adds two.
+    assign dead_ring          = state == S_TRACK && woke && timer == 9'(WAKE_CHECK) && !div_seen_sync;
 
     always_comb begin
         state_next = state;
@@ -375,7 +388,9 @@ module clewlock_ctrl (
                     state_next = S_TRACK;
 
                 S_TRACK:
-                    if (failed_lock)
+                    if (dead_ring)
+                        state_next = S_POWER;
+                    else if (failed_lock)
                         state_next = failures == 2'd2 ? S_CAL_FAIL : S_POWER;
                     else if (m_pending || window_edge_sync)
                         state_next = S_POWER;
@@ -423,6 +438,7 @@ module clewlock_ctrl (
             lock_seen      <= 1'b0;
             failures       <= '0;
             retry          <= 1'b0;
+            woke           <= 1'b0;
             other_band     <= 4'd8;
             previous_error <= '0;
             count_last     <= '0;
@@ -436,6 +452,9 @@ module clewlock_ctrl (
             state     <= state_next;
             timer     <= timer_next;
             done_last <= done_sync;
+
+            if (state_next == S_CLOSE)
+                woke <= state == S_WAKE;
 
             // Start-up
             if (state_next == S_POWER) begin
@@ -548,7 +567,7 @@ module clewlock_ctrl (
             lor_clear_q <= 1'b0;
         end else begin
             bias_q      <= state_next != S_OFF && state_next != S_STANDBY;
-            run_q       <= state_next != S_OFF && state_next != S_STANDBY;
+            run_q       <= state_next != S_OFF && state_next != S_STANDBY && state_next != S_WAKE;
             hold_q      <= state_next != S_TRACK && state_next != S_CLOSE;
             preset_q    <= state_next == S_POWER || state_next == S_SETTLE ||
                            state_next == S_COUNT || state_next == S_CAL_FAIL;
@@ -560,8 +579,13 @@ module clewlock_ctrl (
     // first divided edge comes about half a divided period after restart
     // falls, so it lands near the next rising reference edge and pairs with
     // it in a PFD that was cleared until then.
+    //
+    // The wake is the exception. The held ring keeps the counter in restart
+    // through run, so restart leaves with the ring's release on the rising
+    // edge that ends S_WAKE, and the first divided edge comes one reference
+    // cycle later. The PFD clear is released half a cycle after the release.
     assign restart_request = state == S_OFF || state == S_POWER || state == S_RELEASE ||
-                             state == S_STANDBY || state == S_WAKE;
+                             state == S_STANDBY;
     assign clear_request   = state != S_CLOSE && state != S_TRACK;
 
     always_ff @(negedge ref_clk or negedge rst_ref_n) begin
@@ -592,20 +616,24 @@ module clewlock_ctrl (
     // clear, rather than on entry to S_TRACK.
     //
     // ref_lost clears locked and gates the output without a ref_clk edge. A
-    // standby request gates the output at once as well, because outgate
-    // latches each phase and the standby synchroniser would let the pulses
-    // of the cycle in which lock is declared through.
+    // standby request clears it at once as well, because locked is the
+    // output gates' enable, outgate latches each phase, and the standby
+    // synchroniser would let the pulses of the cycle in which lock is
+    // declared through.
+    //
+    // The V-to-I restarts with the bias on standby exit. Only the ring's
+    // release waits for the end of the wake.
     assign band      = band_override ? band_code : band_q;
     assign m_code    = 3'(m_active - 4'd1);
     assign run       = run_q && !lost_standby;
+    assign v2i_en    = bias_q && !lost_standby;
     assign bias_en   = bias_q && !lost_standby;
     assign hold      = hold_q || dn_hold || ref_lost || lost_standby;
     assign preset    = preset_q;
     assign pfd_clear = clear_q || hold;
-    assign restart   = restart_q;
+    assign restart   = restart_q || !run_q;
     assign slice_en  = slices;
-    assign locked    = locked_q && !ref_lost && !held_sync;
-    assign gate_en   = locked_q && !ref_lost && !held_sync && !standby && !ctrl_standby;
+    assign locked    = locked_q && !ref_lost && !held_sync && !standby && !ctrl_standby;
     assign cal_fail  = cal_fail_q;
 
 endmodule

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt clewlock ref_clk band0 band1 band2 band3 m0 m1 m2 run hold preset pfd_clear restart
-+ en0 en1 en2 en3 en4 en5 en6 en7 bias_en gate_en0 gate_en1 gate_en2 gate_en3
++ en0 en1 en2 en3 en4 en5 en6 en7 bias_en v2i_en gate_en0 gate_en1 gate_en2 gate_en3
 + clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss
 
 * Reference input
@@ -22,7 +22,7 @@ xdna vss vdd dn dn_n INVx1_ASAP7_75t_L
 xdnb vss vdd dn_n dn_out INVx1_ASAP7_75t_L
 
 * Oscillator
-xv2i vp vn run ibias_v2i starve_p starve_n vdd vss v2i
+xv2i vp vn v2i_en ibias_v2i starve_p starve_n vdd vss v2i
 xring starve_p starve_n band0 band1 band2 band3 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
 
 * Divider, N = 2M

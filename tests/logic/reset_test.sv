@@ -18,9 +18,9 @@ module reset_test;
     logic [7:0] reg_wdata = 8'd0;
     logic [3:0] band;
     logic [2:0] m_code;
-    logic       run, hold, preset, pfd_clear, restart;
+    logic       run, v2i_en, hold, preset, pfd_clear, restart;
     logic [7:0] slice_en;
-    logic       bias_en, gate_en, locked, ref_lost, cal_fail;
+    logic       bias_en, locked, ref_lost, cal_fail;
     logic [7:0] reg_rdata;
     logic [32:0] outputs;
     int          unknowns = 0;
@@ -28,7 +28,7 @@ module reset_test;
 
     clewlock_ctrl dut (.*);
 
-    assign outputs = {reg_rdata, cal_fail, ref_lost, locked, gate_en, bias_en, slice_en,
+    assign outputs = {reg_rdata, cal_fail, ref_lost, locked, v2i_en, bias_en, slice_en,
                       restart, pfd_clear, preset, hold, run, m_code, band};
 
     // Clocks

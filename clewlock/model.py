@@ -262,7 +262,7 @@ def figures(result):
 
 PORTS = ("ref_clk", "band0", "band1", "band2", "band3", "m0", "m1", "m2", "run", "hold", "preset",
          "pfd_clear", "restart", "en0", "en1", "en2", "en3", "en4", "en5", "en6", "en7", "bias_en",
-         "gate_en0", "gate_en1", "gate_en2", "gate_en3", "clk0", "clk90", "clk180", "clk270",
+         "v2i_en", "gate_en0", "gate_en1", "gate_en2", "gate_en3", "clk0", "clk90", "clk180", "clk270",
          "div_out", "slip", "dn_out", "vdd", "vss")
 BANDS = 16
 
@@ -272,6 +272,7 @@ class Top:
     """Parameters of clewlock_model. None leaves the subcircuit's own value."""
     curves: dict = field(default_factory=dict)  # band -> (f0, kvco, k2)
     restart_tau: float = None
+    restart_delay: float = None
     outdiv: int = None
     icp_up: float = None
     icp_dn: float = None
@@ -287,7 +288,7 @@ class Top:
             if not 0 <= band < BANDS:
                 raise ModelError(f"band {band} is outside 0 to {BANDS - 1}")
             words += [f"f0_{band}={f0:.9g}", f"kvco_{band}={kvco:.9g}", f"k2_{band}={k2:.9g}"]
-        for name in ("restart_tau", "outdiv", "icp_up", "icp_dn", "ileak", "vcm", "rpreset", "ton", "window"):
+        for name in ("restart_tau", "restart_delay", "outdiv", "icp_up", "icp_dn", "ileak", "vcm", "rpreset", "ton", "window"):
             value = getattr(self, name)
             if value is not None:
                 words.append(f"{name}={value:.9g}")

@@ -4,7 +4,7 @@
 * The deck includes the lpf netlist and loads ring_model.osdi.
 
 .subckt clewlock_model ref_clk band0 band1 band2 band3 m0 m1 m2 run hold preset pfd_clear restart
-+ en0 en1 en2 en3 en4 en5 en6 en7 bias_en gate_en0 gate_en1 gate_en2 gate_en3
++ en0 en1 en2 en3 en4 en5 en6 en7 bias_en v2i_en gate_en0 gate_en1 gate_en2 gate_en3
 + clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss
 + params:
 + f0_0=4.600e9  kvco_0=4.025e9  k2_0=0   f0_1=4.209e9  kvco_1=3.683e9  k2_1=0
@@ -15,7 +15,7 @@
 + f0_10=1.892e9 kvco_10=1.656e9 k2_10=0  f0_11=1.731e9 kvco_11=1.515e9 k2_11=0
 + f0_12=1.584e9 kvco_12=1.386e9 k2_12=0  f0_13=1.450e9 kvco_13=1.268e9 k2_13=0
 + f0_14=1.326e9 kvco_14=1.161e9 k2_14=0  f0_15=1.214e9 kvco_15=1.062e9 k2_15=0
-+ restart_tau=3n  outdiv=1
++ restart_tau=3n  restart_delay=30p  outdiv=1
 + icp_up=100u  icp_dn=100u  ileak=0  vcm=0.35  rpreset=1k
 + ton=70p  window=40p
 
@@ -66,20 +66,21 @@ Nrefedge ref_clk vss cl_edge
 .model cl_ref_adc adc_bridge(in_low={0.4995*vdd} in_high={0.4995*vdd} rise_delay=1p fall_delay=1p)
 Aref_in  [ref_clk] [ref_d] cl_ref_adc
 
-Ain      [m0 m1 m2 run bias_en pfd_clear restart gate_en0 gate_en1 gate_en2 gate_en3]
-+        [m0_d m1_d m2_d run_d bias_d clear_d restart_d ge0_d ge1_d ge2_d ge3_d] cl_adc
+Ain      [m0 m1 m2 run bias_en v2i_en pfd_clear restart gate_en0 gate_en1 gate_en2 gate_en3]
++        [m0_d m1_d m2_d run_d bias_d v2i_d clear_d restart_d ge0_d ge1_d ge2_d ge3_d] cl_adc
 
 * -----------------------------------------------------------------------------
 * Oscillator
 * -----------------------------------------------------------------------------
-* The ring runs only with its bias on, so run and bias_en are combined here.
-Arunning [run_d bias_d] running_d cl_and
-Arunout  [running_d] [running] cl_dac
+* The starving current flows only with the bias and the V-to-I both on.
+* run releases the ring from its held phase.
+Astarve  [v2i_d bias_d] starve_d cl_and
+Astarveo [starve_d] [starving] cl_dac
 
 * ngspice drops the first parameter of an OSDI model card whose parenthesis
 * touches the model name, so every such card keeps a space before it.
-Nring    vp vn band0 band1 band2 band3 running ring q0 q1 q2 q3 vss cl_ring
-.model cl_ring ring_model (vdd={vdd} restart={restart_tau} outdiv={outdiv}
+Nring    vp vn band0 band1 band2 band3 starving run ring q0 q1 q2 q3 vss cl_ring
+.model cl_ring ring_model (vdd={vdd} restart={restart_tau} delay={restart_delay} outdiv={outdiv}
 + f0_0={f0_0}   kvco_0={kvco_0}   k2_0={k2_0}   f0_1={f0_1}   kvco_1={kvco_1}   k2_1={k2_1}
 + f0_2={f0_2}   kvco_2={kvco_2}   k2_2={k2_2}   f0_3={f0_3}   kvco_3={kvco_3}   k2_3={k2_3}
 + f0_4={f0_4}   kvco_4={kvco_4}   k2_4={k2_4}   f0_5={f0_5}   kvco_5={kvco_5}   k2_5={k2_5}
@@ -97,10 +98,10 @@ Arunb    run_d run_b cl_inv
 Adiv2    half_b ring_d zero run_b half half_b cl_dff
 
 * Counter, gate for gate as in the transistor counter
-Ac0      n0   half zero zero c0   c0b   cl_dff
-Ac1      n1   half zero zero c1   c1b   cl_dff
-Ac2      n2   half zero zero c2   c2b   cl_dff
-Acdiv    ndiv half zero zero div  divb  cl_dff
+Ac0      n0   half load0 clear0 c0   c0b   cl_dff
+Ac1      n1   half load1 clear1 c1   c1b   cl_dff
+Ac2      n2   half zero  run_b  c2   c2b   cl_dff
+Acdiv    ndiv half run_b zero   div  divb  cl_dff
 
 Aeq0     [c0 m0_d] eq0 cl_xnor
 Aeq1     [c1 m1_d] eq1 cl_xnor
@@ -125,6 +126,20 @@ Age2     [ge2a c2] ge2 cl_or
 Agea     [c0 j1] gea cl_and
 Age      [gea ge2] ge cl_or
 And      [go ge] ndiv cl_and
+
+* Held state
+* While the ring is held, div is high and the count is the one from which
+* the next clock raises div (floor(M/2) - 1). The ring's first edge after
+* its release is that clock, so the first rising edge of div comes exactly
+* N ring cycles after it.
+Aheldx   [m1_d m0_d] heldx cl_xor
+Aheld0   [m2_d heldx] held0 cl_nand
+Aheldo   [m1_d m0_d] heldo cl_or
+Aheld1   [m2_d heldo] held1 cl_and
+Aload0   [run_b held0] load0 cl_and
+Aclear0  [run_b ~held0] clear0 cl_and
+Aload1   [run_b held1] load1 cl_and
+Aclear1  [run_b ~held1] clear1 cl_and
 
 * -----------------------------------------------------------------------------
 * Detector

@@ -1,15 +1,15 @@
 // =============================================================================
-// ring_model.va  banded behavioural ring with run and bias restart
+// ring_model.va  banded behavioural ring with hold and bias restart
 // =============================================================================
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
-    input vp, vn, b0, b1, b2, b3, run;
+module ring_model(vp, vn, b0, b1, b2, b3, enable, run, ring, q0, q1, q2, q3, vss);
+    input vp, vn, b0, b1, b2, b3, enable, run;
     output ring, q0, q1, q2, q3;
     inout vss;
-    electrical vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss;
+    electrical vp, vn, b0, b1, b2, b3, enable, run, ring, q0, q1, q2, q3, vss;
     electrical phase, starve;
 
     // Band curves, f = f0 + kvco*vd + k2*vd^2
@@ -33,6 +33,8 @@ module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
     // Start-up and outputs
     parameter real    vdd       = 0.7;
     parameter real    restart   = 5e-9 from (0:inf);
+    parameter real    delay     = 30e-12 from [0:inf);
+    parameter real    settle    = 50e-12 from (0:inf);
     parameter integer outdiv    = 1 from [1:inf);
     parameter real    tedge     = 10e-12 from (0:inf);
     parameter real    cin       = 0.1e-15 from [0:inf);
@@ -42,7 +44,7 @@ module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
     // currents stay near unit size.
     localparam real scale = 1e-9;
 
-    real vd, f0, kvco, k2, freq, full, start, cycles, outer;
+    real vd, f0, kvco, k2, freq, full, start, cycles, outer, live, lead, target, held;
     real k_ring, k_out, to_ring, to_out, to_edge, rate;
     integer band;
 
@@ -76,21 +78,29 @@ module ring_model(vp, vn, b0, b1, b2, b3, run, ring, q0, q1, q2, q3, vss);
             full = 0.1 * f0;
 
         // Starving current
-        // It follows run with the restart time constant both ways. The ring
-        // itself stops at once when run falls. A faster decay made the node
-        // stiff against the long steps of standby, and trap integration rang
-        // on it and held the step small.
-        I(starve) <+ restart * ddt(V(starve)) + V(starve) - (V(run, vss) > 0.5 * vdd);
+        // It follows enable with the restart time constant both ways. A
+        // faster decay made the node stiff against the long steps of
+        // standby, and trap integration rang on it and held the step small.
+        I(starve) <+ restart * ddt(V(starve)) + V(starve) - (V(enable, vss) > 0.5 * vdd);
         rate = max(V(starve), 0.0);
-        if (V(run, vss) <= 0.5 * vdd)
-            rate = 0.0;
-        freq = full * rate;
+        live = full * rate;
+
+        // Hold
+        // While run is low the phase is pulled to a point delay * live
+        // short of a rising edge of ring, the same point whatever phase the
+        // ring stopped at. Released, the ring then gives that edge after
+        // the restart delay, from its starving current of the moment.
+        held = V(run, vss) <= 0.5 * vdd;
+        freq = held ? 0.0 : live;
+        lead = delay * live;
 
         // Phase
         // A bare integrator has no DC solution. The node is tied to zero at
         // time zero and both start terms are gone by the first time step.
         start = exp(-$abstime / 1e-18);
-        I(phase) <+ scale * ddt(V(phase)) - scale * freq * (1 - start) + start * V(phase);
+        target = floor(V(phase) + lead + 0.5) - lead;
+        I(phase) <+ scale * ddt(V(phase)) - scale * freq * (1 - start) + start * V(phase)
+                  + held * (1 - start) * scale * (V(phase) - target) / settle;
         cycles = V(phase);
         outer = cycles / outdiv;
 

@@ -103,7 +103,7 @@ def test_short_run_holds_lock(tools, tmp_path):
 def free_running(tmp_path, modulus, band=2, stop=40e-9):
     """The model top with its pump held, so the ring runs at the band's f0."""
     code = modulus - 1
-    levels = {"run": 1, "hold": 1, "bias_en": 1, "preset": 0, "pfd_clear": 0, "restart": 0,
+    levels = {"run": 1, "hold": 1, "bias_en": 1, "v2i_en": 1, "preset": 0, "pfd_clear": 0, "restart": 0,
               **{f"band{bit}": (band >> bit) & 1 for bit in range(4)},
               **{f"m{bit}": (code >> bit) & 1 for bit in range(3)},
               **{f"en{slice}": 1 for slice in range(8)},
@@ -142,3 +142,62 @@ def test_osdi_cards_keep_their_first_parameter():
         for name in names:
             assert f" {name}(" not in text
 
+
+
+# Ring hold and counter restart
+
+def held_release(tmp_path, modulus, stop_at, release_at, delay=None, stop=25e-9):
+    """The model top's ring stopped at stop_at and released at release_at, pump held.
+
+    Returns the ring's frequency before the stop and every rising edge of
+    div_out after the release.
+    """
+    code = modulus - 1
+    levels = {"hold": 1, "bias_en": 1, "v2i_en": 1, "preset": 0, "pfd_clear": 1, "restart": 0,
+              **{f"band{bit}": (2 >> bit) & 1 for bit in range(4)},
+              **{f"m{bit}": (code >> bit) & 1 for bit in range(3)},
+              **{f"en{slice}": 1 for slice in range(8)},
+              **{f"gate_en{phase}": 0 for phase in range(4)}}
+    sources = [f"v{port} {port} 0 {{{level}*vdd}}" for port, level in levels.items()]
+    sources.append(f"vrun run 0 pwl(0 {{vdd}} {stop_at:.6e} {{vdd}} {stop_at + 20e-12:.6e} 0 "
+                   f"{release_at:.6e} 0 {release_at + 20e-12:.6e} {{vdd}})")
+    name = f"held_{modulus}_{round(stop_at * 1e12)}_{round((delay or 0) * 1e12)}"
+    waves = tmp_path / f"{name}.txt"
+    body = "\n".join([
+        "clewlock model top, ring held and released",
+        model.top_includes(sim.header("tt")),
+        "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vref ref_clk 0 0", *sources,
+        model.top_instance(model.Top(outdiv=16, restart_delay=delay)),
+        ".option method=gear",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 1p {stop:.4g} 0 20p", f"wrdata {waves} v(xtop.ring) v(div_out) v(run)", ".endc", ".end", ""])
+    sim.run(body, tmp_path, name)
+    time, columns = model.measure.read_wrdata(waves, ["v(xtop.ring)", "v(div_out)", "v(run)"])
+    edges = model.measure.crossings(time, columns["v(xtop.ring)"], 0.35, "rise")
+    edges = edges[(edges > 1e-9) & (edges < stop_at)]
+    ring = (edges.size - 1) / (edges[-1] - edges[0])
+    released = model.measure.crossings(time, columns["v(run)"], 0.35, "rise")[-1]
+    divided = model.measure.crossings(time, columns["v(div_out)"], 0.35, "rise")
+    return ring, released, divided[divided > released]
+
+
+@pytest.mark.parametrize("modulus", [5, 8])
+def test_held_ring_gives_its_first_divided_edge_n_cycles_after_release(tools, tmp_path, modulus):
+    ring, released, divided = held_release(tmp_path, modulus, 3.0e-9, 8.0e-9)
+    assert divided.size >= 2
+    # Restart delay of 30 ps, then the bridges and flops of about 15 ps
+    lag = divided[0] - released - 2 * modulus / ring
+    assert 30e-12 < lag < 50e-12
+    assert np.diff(divided)[0] == pytest.approx(2 * modulus / ring, rel=1e-3)
+
+
+def test_held_phase_does_not_depend_on_the_stop(tools, tmp_path):
+    _, released, early = held_release(tmp_path, 8, 3.0e-9, 8.0e-9)
+    _, _, late = held_release(tmp_path, 8, 3.13e-9, 8.0e-9)
+    assert late[0] == pytest.approx(early[0], abs=1e-12)
+
+
+def test_restart_delay_moves_the_first_edge(tools, tmp_path):
+    _, _, short = held_release(tmp_path, 8, 3.0e-9, 8.0e-9, delay=30e-12)
+    _, _, long = held_release(tmp_path, 8, 3.0e-9, 8.0e-9, delay=80e-12)
+    assert long[0] - short[0] == pytest.approx(50e-12, abs=2e-12)

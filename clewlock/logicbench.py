@@ -28,6 +28,12 @@ MODEL_OSDI = ["ring_model.osdi", "stepguard.osdi", "edgeguard.osdi"]
 FREF = 250e6
 EDGE = 20e-12
 GATE_PERIODS = 8
+WAKE_CYCLES = 8
+CHANNEL_WINDOW = 2.5e-6   # write of M to lock on the new channel, 2.13 us at most
+# The first divided edge after a wake is late by the ring's restart delay, the
+# bridges and the held control's error. A counter one clock off would put it
+# two ring cycles (500 ps) out.
+WAKE_ALIGN = 100e-12
 LOCK_CYCLES = 16
 WINDOW = 40e-12
 WINDOW_EDGE = 0.2
@@ -50,7 +56,7 @@ TT_KVCO = [0.875 * f for f in TT_F0]
 INPUTS = ([f"d_wdata{bit}" for bit in range(7, -1, -1)] + [f"d_addr{bit}" for bit in range(3, -1, -1)]
           + ["d_we", "d_wedge", "d_dn", "d_slip", "d_standby", "d_rst", "d_div", "d_ref"])
 OUTPUTS = ([f"d_rdata{bit}" for bit in range(7, -1, -1)]
-           + ["d_ref_lost", "d_locked", "d_gate", "d_bias"]
+           + ["d_ref_lost", "d_locked", "d_v2i", "d_bias"]
            + [f"d_en{bit}" for bit in range(7, -1, -1)]
            + ["d_restart", "d_clear", "d_preset", "d_hold", "d_run"]
            + [f"d_m{bit}" for bit in range(2, -1, -1)] + [f"d_band{bit}" for bit in range(3, -1, -1)])
@@ -174,6 +180,9 @@ class Stimulus:
     comparator: bool = False
     steps: list = field(default_factory=list)     # (time, new period)
     params: dict = field(default_factory=dict)
+    # From this time on the V-to-I gets no enable, so a ring stopped then
+    # stays stopped.
+    dead_from: float = None
 
     def reference_edges(self):
         edges, when, shift, period = [], self.start, 0.0, self.period
@@ -262,6 +271,7 @@ class Context:
     cpu: float = 0.0
     simulated: float = 0.0
     figures: dict = field(default_factory=dict)
+    startup: "Run" = None
 
     def deck(self, title, stimulus):
         vdd = self.vdd
@@ -309,10 +319,19 @@ class Context:
         digital_in = ("d_ref d_div d_rst d_standby d_slip d_dn d_wedge d_we d_addr0 d_addr1 d_addr2 d_addr3 "
                       + " ".join(f"d_wdata{bit}" for bit in range(8)))
         controls = ("band0 band1 band2 band3 m0 m1 m2 run hold preset pfd_clear restart "
-                    + " ".join(f"en{bit}" for bit in range(8)) + " bias_en gate_en0 gate_en1 gate_en2 gate_en3")
+                    + " ".join(f"en{bit}" for bit in range(8)) + " bias_en v2i_en gate_en0 gate_en1 gate_en2 gate_en3")
+        v2i = "d_v2i_live" if stimulus.dead_from is not None else "d_v2i"
         digital_controls = ("d_band0 d_band1 d_band2 d_band3 d_m0 d_m1 d_m2 d_run d_hold d_preset d_clear "
                             "d_restart " + " ".join(f"d_en{bit}" for bit in range(8))
-                            + " d_bias d_gate d_gate d_gate d_gate")
+                            + f" d_bias {v2i} d_locked d_locked d_locked d_locked")
+        dead = ""
+        if stimulus.dead_from is not None:
+            dead = "\n".join([
+                "* Dead ring",
+                f"valive alive 0 pwl({level_pwl([(1e-9, stimulus.dead_from)], vdd)})",
+                "aalive [alive] [d_alive] to_logic",
+                "adead [d_v2i d_alive] d_v2i_live dead_and",
+                ".model dead_and d_and(rise_delay=1p fall_delay=1p input_load=1e-15)"])
         recorded = ["d_ref", "d_div", "d_slip", "d_dn", "d_clk0", "d_standby", "d_we", *OUTPUTS]
         vcd = self.folder / f"{title}.vcd"
         wave = self.folder / f"{title}.txt"
@@ -342,9 +361,13 @@ vss vss 0 0
 abench [{inputs} clk0] [{digital_in} d_clk0] to_logic
 alogic [{" ".join(INPUTS)}] [{" ".join(OUTPUTS)}] logic
 acontrols [{digital_controls}] [{controls}] to_analog
+{dead}
 
 * Behavioural top
 xtop ref_clk {controls} clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss {MODEL_NAME} {model_params}
+
+* Only the filter's nodes are kept, which saves about an eighth of the CPU.
+.save v(xtop.vp) v(xtop.vn) v(xtop.xlpf.zp) v(xtop.xlpf.zn)
 
 .control
 {osdi}
@@ -386,6 +409,9 @@ class Run:
     def __getitem__(self, name):
         if name == "cal_fail":
             return self.status_bit(2)
+        # locked is the output gates' enable.
+        if name == "gate":
+            return self.traces["d_locked"]
         return self.traces[f"d_{name}"]
 
     def status_bit(self, bit):
@@ -487,6 +513,41 @@ def expect_cleared_in_hold(checks, run, start, stop, label):
                   f"{len(stale)} spans, first at {stale[0] * 1e9:.1f} ns" if stale else "")
 
 
+def expect_wake_release(checks, run, exit_time, label, stop=None):
+    """The held ring and the counter released together on a rising reference edge after the wake."""
+    period = run.stimulus.period
+    stop = stop or exit_time + 200e-9
+    woken = run["bias"].first(1, exit_time, stop)
+    release = run["run"].first(1, exit_time, stop)
+    if not checks.expect(f"{label}: bias on and ring released after exit", woken is not None and release is not None):
+        return None
+    checks.expect(f"{label}: V-to-I on with the bias, ring still held",
+                  run["v2i"].first(1, exit_time, stop) == woken and run["run"].at(woken + 1e-12) == 0)
+    checks.expect(f"{label}: ring held for the bias wake time", release - woken >= (WAKE_CYCLES - 0.5) * period,
+                  f"{(release - woken) / period:.2f} periods")
+    references = run.references(release - period, release + 1e-12)
+    edge = float(references[-1]) if references.size else -math.inf
+    checks.expect(f"{label}: release on a rising reference edge", 0 <= release - edge < 5e-12,
+                  f"{(release - edge) * 1e12:.0f} ps after the edge")
+    restart = run["restart"].first(0, woken, stop)
+    checks.expect(f"{label}: counter restart released with the ring",
+                  restart is not None and abs(restart - release) < 1e-12,
+                  f"{(restart - release) * 1e12:.0f} ps" if restart is not None else "never")
+    checks.expect(f"{label}: no divided edge while held", run.divided(exit_time, release).size == 0)
+    divided = run.divided(release, release + 3 * period)
+    if not checks.expect(f"{label}: divided edge after the release", divided.size > 0):
+        return release
+    first = float(divided[0])
+    checks.expect(f"{label}: first divided edge one reference cycle after the release",
+                  abs(first - edge - period) < WAKE_ALIGN, f"{(first - edge - period) * 1e12:.0f} ps")
+    clear = run["clear"].first(0, release, first)
+    hold = run["hold"].first(0, release, first)
+    checks.expect(f"{label}: PFD clear and pump hold released before the first divided edge",
+                  clear is not None and hold is not None and clear > release,
+                  f"clear at {(clear - release) * 1e12:.0f} ps" if clear is not None else "clear held")
+    return release
+
+
 def search_end(run, start, stop):
     """Time at which preset falls after start, which ends a band search."""
     return run["preset"].first(0, start, stop)
@@ -514,7 +575,7 @@ def case_startup(ctx, m):
     """Start-up from reset on one channel, M written while the filter is preset."""
     name = f"startup_m{m}"
     checks = Checks(name)
-    stimulus = Stimulus(stop=2.9e-6, params=channel_curves())
+    stimulus = Stimulus(stop=2.45e-6, params=channel_curves())
     if m != 8:
         stimulus.writes.append((100e-9, CTRL, ctrl_word(m)))
     run = ctx.run(name, stimulus)
@@ -550,8 +611,9 @@ def case_calibration_failure(ctx, name, period, m):
     stimulus = Stimulus(stop=0, period=period, params=channel_curves(), comparator=True)
     steps = 2 if m == 8 else 7
     # An end band within reach of its count is closed on, so cal_fail
-    # comes after the other band and one more search.
-    stimulus.stop = (3 * 256 + 2 * steps * 90 + 3 * 64 + 100) * period
+    # comes after the other band and one more search. The seven steps of
+    # the low reference take fewer cycles than this bound.
+    stimulus.stop = (3 * 256 + 2 * steps * 90 + 3 * 64 + 100 - (240 if m == 4 else 0)) * period
     if m != 8:
         stimulus.writes.append((20 * period, CTRL, ctrl_word(m)))
     run = ctx.run(name, stimulus)
@@ -570,6 +632,7 @@ def main_run(ctx):
     """Lock at 4.0 GHz, then reference loss, standby, writes and channel changes in turn."""
     name = "sequence_m8"
     checks = Checks(name)
+    wake = Checks("wake_release")
     period = 1 / FREF
     stimulus = Stimulus(stop=0, params=channel_curves())
     plan = {}
@@ -599,12 +662,13 @@ def main_run(ctx):
     # Channel change to 2.0 GHz and back
     plan["down"] = when
     stimulus.writes.append((when, CTRL, ctrl_word(4)))
-    when += 2.9e-6
+    when += CHANNEL_WINDOW
     plan["up"] = when
     stimulus.writes.append((when, CTRL, ctrl_word(8)))
-    when += 2.9e-6
+    when += CHANNEL_WINDOW
     stimulus.stop = when
     run = ctx.run(name, stimulus)
+    ctx.startup = run
 
     # Start-up
     first = expect_lock(checks, run, 0, plan["loss"], 16, "start-up")
@@ -656,6 +720,8 @@ def main_run(ctx):
     checks.expect("standby: no search on exit", not run["preset"].high_anywhere(stop, stop + 600e-9))
     drift = abs(run.vd(stop) - run.vd(start))
     checks.expect("standby: held control", drift < HELD_DRIFT, f"{drift * 1e3:.1f} mV")
+    checks.expect("standby: V-to-I off", run["v2i"].at(start + 50e-9) == 0)
+    expect_wake_release(wake, run, stop, "standby exit")
     rise = expect_lock(checks, run, stop, stop + 0.8e-6, 16, "standby exit")
     if rise is not None:
         ctx.figures["relock_standby_ns"] = (rise - stop) * 1e9
@@ -666,6 +732,7 @@ def main_run(ctx):
     written = [when for when, address, _ in stimulus.write_edges() if when >= start - period][:2]
     checks.expect("standby write, M unchanged: no preset", not run["preset"].high_anywhere(start, start + 1.5e-6))
     checks.expect("standby write, M unchanged: standby entered", run["run"].first(0, start, written[1]) is not None)
+    expect_wake_release(wake, run, written[1], "standby write, M unchanged")
     expect_lock(checks, run, written[1], written[1] + 0.8e-6, 16, "standby write, M unchanged")
 
     # Illegal M
@@ -676,7 +743,7 @@ def main_run(ctx):
     checks.expect("illegal M: M kept", run.m(start + 0.3e-6) == 8)
 
     # Channel change down and up
-    for key, m, window in (("down", 4, 2.9e-6), ("up", 8, 2.9e-6)):
+    for key, m, window in (("down", 4, CHANNEL_WINDOW), ("up", 8, CHANNEL_WINDOW)):
         start = plan[key]
         label = f"channel change to {2 * m * FREF / 1e9:.1f} GHz"
         edge = [when for when, address, data in stimulus.write_edges() if when >= start - period][0]
@@ -691,7 +758,7 @@ def main_run(ctx):
             expected, _ = best_band(TT_F0, 2 * m * FREF)
             checks.expect(f"{label}: band", abs(run.band(end) - expected) <= 1, f"band {run.band(end)}")
             expect_lock(checks, run, end, start + window, 2 * m, label)
-    return checks, run, plan
+    return [checks, wake], run, plan
 
 
 def status_run(ctx):
@@ -731,7 +798,7 @@ def standby_search_run(ctx):
     """Standby entered mid-search, then a new M written in standby."""
     name = "standby_search"
     checks = Checks(name)
-    stimulus = Stimulus(stop=7.9e-6, params=channel_curves())
+    stimulus = Stimulus(stop=7.4e-6, params=channel_curves())
     stimulus.standby += [(1.2e-6, 1.6e-6), (4.3e-6, 5.0e-6)]
     stimulus.writes.append((4.6e-6, CTRL, ctrl_word(6)))
     run = ctx.run(name, stimulus)
@@ -768,7 +835,7 @@ def lost_standby_run(ctx):
     """Reference lost, standby requested, reference back with standby still requested."""
     name = "lost_standby"
     checks = Checks(name)
-    stimulus = Stimulus(stop=4.9e-6, params=channel_curves())
+    stimulus = Stimulus(stop=4.6e-6, params=channel_curves())
     stimulus.gaps.append((3.0e-6, 3.6e-6, 0.0))
     stimulus.standby.append((3.15e-6, 4.0e-6))
     run = ctx.run(name, stimulus)
@@ -787,9 +854,41 @@ def lost_standby_run(ctx):
                   run.divided(3.6e-6, 4.0e-6).size == 0 and run["run"].at(3.9e-6) == 0)
     checks.expect("ref_lost cleared in standby", run["ref_lost"].at(3.9e-6) == 0)
     checks.expect("no search on exit", not run["preset"].high_anywhere(4.0e-6, stimulus.stop))
+    expect_wake_release(checks, run, 4.0e-6, "exit")
     rise = expect_lock(checks, run, 4.0e-6, stimulus.stop, 16, "exit")
     if rise is not None:
         checks.expect("exit: relock within 400 ns", rise - 4.0e-6 <= 400e-9, f"{(rise - 4.0e-6) * 1e9:.0f} ns")
+    return checks, run
+
+
+def dead_ring_run(ctx):
+    """The ring stays stopped after standby: a full start-up, then cal_fail from its search."""
+    name = "dead_ring"
+    checks = Checks(name)
+    period = 1 / FREF
+    entry, leave = 1.8e-6, 2.0e-6
+    stimulus = Stimulus(stop=4.2e-6, params=channel_curves(), dead_from=entry + 0.1e-6)
+    stimulus.standby.append((entry, leave))
+    run = ctx.run(name, stimulus)
+
+    checks.expect("band search done before standby", search_end(run, 200e-9, entry) is not None)
+    release = run["run"].first(1, leave, leave + 200e-9)
+    if not checks.expect("ring released after the wake", release is not None):
+        return checks, run
+    checks.expect("no divided edge after the release", run.divided(release, stimulus.stop).size == 0)
+    again = run["preset"].first(1, release, stimulus.stop)
+    checks.expect("full start-up within 6 reference cycles of the release",
+                  again is not None and again - release <= 6 * period,
+                  f"after {(again - release) / period:.1f} cycles" if again else "never")
+    fail = run["cal_fail"].first(1, 0, stimulus.stop)
+    # The dead ring is not a failed lock, so cal_fail comes only when the
+    # search of the new start-up has found no count in any band.
+    if checks.expect("cal_fail set", fail is not None) and again is not None:
+        checks.expect("cal_fail only after the start-up's search", fail - again >= (256 + 2 * 80) * period,
+                      f"after {(fail - again) / period:.0f} cycles")
+        checks.expect("cal_fail held", run["cal_fail"].at(stimulus.stop) == 1)
+        checks.expect("no closing after the full start-up", run["hold"].first(0, again, stimulus.stop) is None)
+    expect_gated(checks, run, entry + 20e-9, stimulus.stop, "standby and after")
     return checks, run
 
 
@@ -799,7 +898,7 @@ def missing_edges_run(ctx):
     checks = Checks(name)
     period = 1 / FREF
     gap = (3.0e-6, 3.012e-6)
-    stimulus = Stimulus(stop=4.2e-6, params=channel_curves())
+    stimulus = Stimulus(stop=3.6e-6, params=channel_curves())
     stimulus.gaps.append((*gap, 0.0))
     run = ctx.run(name, stimulus)
 
@@ -850,21 +949,26 @@ def standby_at_lock_run(ctx):
 
     # A first run to the start-up lock finds the declaring edge. The second
     # run is the same up to the request, so lock is declared on that edge.
-    probe = ctx.run(f"{name}_probe", Stimulus(stop=2.6e-6, params=channel_curves()))
+    # The sequence run, where there is one, starts up exactly as the probe
+    # would, so it serves as the probe.
+    probe = ctx.startup or ctx.run(f"{name}_probe", Stimulus(stop=2.6e-6, params=channel_curves()))
     rise = probe["locked"].first(1, 0, probe.stimulus.stop)
     if not checks.expect("probe: locked rises", rise is not None):
         return checks, probe
     edge = float(probe.references(0, rise + 1e-12)[-1])
     request = edge - 1.5e-9
     leave = request + 0.4e-6
-    stimulus = Stimulus(stop=leave + 0.8e-6, params=channel_curves())
+    stimulus = Stimulus(stop=leave + 0.5e-6, params=channel_curves())
     stimulus.standby.append((request, leave))
     run = ctx.run(name, stimulus)
 
-    declared = run["locked"].first(1, 0, leave)
+    # locked itself is cleared by the request at once, so the declaration
+    # is read from STATUS, one reference edge after it, in both runs.
+    declared = run.status_bit(0).first(1, 0, leave)
+    reported = probe.status_bit(0).first(1, 0, probe.stimulus.stop)
     checks.expect("lock declared on the edge after the request",
-                  declared is not None and abs(declared - rise) < 1e-9,
-                  f"at {declared * 1e9:.1f} ns, probe {rise * 1e9:.1f} ns" if declared else "never")
+                  declared is not None and reported is not None and abs(declared - reported) < 1e-9,
+                  f"at {declared * 1e9:.1f} ns, probe {reported * 1e9:.1f} ns" if declared and reported else "never")
     checks.expect("output never released before the exit", not run["gate"].high_anywhere(0, leave))
     checks.expect("no output pulse before the exit", run.clock_pulses(0, leave) == 0,
                   f"{run.clock_pulses(0, leave)} pulses")
@@ -891,7 +995,7 @@ def pinned_run(ctx):
     target = 16 * FREF
     params = channel_curves()
     params |= {"f0_1": 0.97 * target, "kvco_1": 0.4 * target, "k2_1": -2.0 * target}
-    stimulus = Stimulus(stop=4.0e-6, params=params)
+    stimulus = Stimulus(stop=3.0e-6, params=params)
     run = ctx.run(name, stimulus)
     end = search_end(run, 200e-9, stimulus.stop)
     if checks.expect("search ends", end is not None):
@@ -912,7 +1016,7 @@ def fast_ring_run(ctx, offset):
     target = 16 * FREF
     params = channel_curves() | {"f0_1": 1.12 * target, "kvco_1": 0.875 * 1.12 * target,
                                  "f0_2": 0.8 * target, "kvco_2": 0.875 * 0.8 * target}
-    stimulus = Stimulus(stop=3.4e-6, start=2e-9 + offset, params=params)
+    stimulus = Stimulus(stop=2.6e-6, start=2e-9 + offset, params=params)
     run = ctx.run(name, stimulus)
     end = search_end(run, 200e-9, stimulus.stop)
     if checks.expect("search ends", end is not None):
@@ -1012,7 +1116,7 @@ def band_gap_run(ctx):
     top = 3.96e9 / (1 + KVCO_RATIO * WINDOW_EDGE)
     bottom = 4.04e9 / (1 - KVCO_RATIO * WINDOW_EDGE)
     params = curve_params({1: linear_band(top), 0: linear_band(bottom)})
-    stimulus = Stimulus(stop=6.5e-6, params=params, comparator=True)
+    stimulus = Stimulus(stop=5.8e-6, params=params, comparator=True)
     run = ctx.run(name, stimulus)
     end = search_end(run, 200e-9, stimulus.stop)
     if checks.expect("search ends", end is not None):
@@ -1026,7 +1130,7 @@ def band0_reach_run(ctx, name, control, inside):
     checks = Checks(name)
     target = TT_F0[0] * (1 + KVCO_RATIO * control)
     period = 16 / target
-    stimulus = Stimulus(stop=2.8e-6 if inside else 5.0e-6, period=period, params=channel_curves(),
+    stimulus = Stimulus(stop=2.8e-6 if inside else 4.5e-6, period=period, params=channel_curves(),
                         comparator=True)
     run = ctx.run(name, stimulus)
     count = 64 * TT_F0[0] / target
@@ -1069,7 +1173,7 @@ def drift_run(ctx, name, sign):
     # that the search finds the next band.
     ramp_start, ramp_stop, jump = 2.8e-6, 5.8e-6, 6.0e-6
     ramp_end = 16 * FREF * (1 + 1.25 * (edge / (16 * FREF) - 1))
-    stimulus = Stimulus(stop=8.6e-6, params=curve_params(bands), comparator=True)
+    stimulus = Stimulus(stop=8.05e-6, params=curve_params(bands), comparator=True)
     when = ramp_start
     while when < ramp_stop:
         share = (when - ramp_start) / (ramp_stop - ramp_start)
@@ -1112,6 +1216,7 @@ def bench(ctx, only=None):
         runs[f"startup_m{m}"] = lambda m=m: case_startup(ctx, m)[0]
     runs["standby_search"] = lambda: standby_search_run(ctx)[0]
     runs["lost_standby"] = lambda: lost_standby_run(ctx)[0]
+    runs["dead_ring"] = lambda: dead_ring_run(ctx)[0]
     runs["missing_edges"] = lambda: missing_edges_run(ctx)[0]
     runs["standby_at_lock"] = lambda: standby_at_lock_run(ctx)[0]
     runs["lock_loss"] = lambda: lock_loss_run(ctx)[0]
@@ -1126,11 +1231,12 @@ def bench(ctx, only=None):
     for name in runs:
         if only and name not in only:
             continue
-        checks = runs[name]()
-        results.append(checks)
-        print(f"case {name}: {checks.count} checks, {len(checks.failed)} failed", flush=True)
-        for line in checks.failed:
-            print(f"  failed {line}", flush=True)
+        found = runs[name]()
+        for checks in found if isinstance(found, list) else [found]:
+            results.append(checks)
+            print(f"case {checks.case}: {checks.count} checks, {len(checks.failed)} failed", flush=True)
+            for line in checks.failed:
+                print(f"  failed {line}", flush=True)
     flagged = 0
     for name, period, m in (("calibration_above", 1 / 350e6, 8), ("calibration_below", 1 / 120e6, 4)):
         if only and name not in only:

@@ -181,3 +181,13 @@ def test_closings_read_the_band_at_each_hold_release():
     traces = {"d_hold": hold, "d_band0": band0, "d_band1": zero, "d_band2": zero, "d_band3": zero}
     run = logicbench.Run("unit", stimulus, traces, np.zeros(2), np.zeros(2))
     assert logicbench.closings(run, 1e-9, 40e-9) == [1, 0]
+
+
+# Dead ring
+
+def test_dead_ring_gates_the_v2i_enable_only_when_asked(tmp_path):
+    ctx = logicbench.Context(tmp_path, "* header", "lpf.spice", 0.7, [])
+    alive = ctx.deck("alive", logicbench.Stimulus(stop=40e-9))
+    dead = ctx.deck("dead", logicbench.Stimulus(stop=40e-9, dead_from=20e-9))
+    assert "adead" not in alive and " d_bias d_v2i d_locked" in alive
+    assert "adead [d_v2i d_alive] d_v2i_live" in dead and " d_bias d_v2i_live d_locked" in dead

@@ -29,14 +29,22 @@ MODULUS = 8
 DIVIDE = 2 * MODULUS
 TARGET = FREF * DIVIDE
 
-# Relock run
-RESET_RELEASE = 20e-9
-STANDBY_ENTRY = 7e-6
-STANDBY = 10e-6
-AFTER_EXIT = 1.5e-6
-QUALIFY = 16
-WINDOW_EDGE = 0.2
-MAX_STEP = 200e-12
+# Relock runs
+# One run per M: start-up and lock, 10 us of standby, then an exit at each of
+# PHASES phases of the reference, each after RELOCK_WINDOW of relock and
+# REPEAT_STANDBY of standby again.
+RESET_RELEASE  = 20e-9
+FIRST_EDGE     = 2e-9
+STANDBY_ENTRY  = 7e-6
+STANDBY        = 10e-6
+REPEAT_STANDBY = 400e-9
+RELOCK_WINDOW  = 800e-9
+RELOCK_MODULI  = (8, 5)
+PHASES         = 8
+M_WRITE        = 100e-9
+QUALIFY        = 16
+WINDOW_EDGE    = 0.2
+MAX_STEP       = 200e-12
 
 # Tuning run
 # The control is held at zero until RAMP_FROM, for the ring's restart, and
@@ -50,6 +58,10 @@ RAMP_CYCLES = 12
 # First band tried at each process corner, from the ring bench's bands for
 # 4.0 GHz
 FIRST_BAND = {"tt": 4, "ss": 1, "ff": 8}
+
+# Delay from the ring's release to its first edge. The ring's hold is not
+# measured yet, so this is the planned value.
+RESTART_DELAY = 30e-12
 
 # Phase offset of the detector run's second and third cycles
 DETECTOR_OFFSET = 300e-12
@@ -462,7 +474,7 @@ def cosim_library(bench):
 COSIM_IN = ([f"reg_wdata{bit}" for bit in range(7, -1, -1)] + [f"reg_addr{bit}" for bit in range(3, -1, -1)]
             + ["reg_we", "window_edge", "dn", "slip", "standby", "rst_n", "div_clk", "ref_clk"])
 COSIM_OUT = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
-             + ["ref_lost", "locked", "gate_en", "bias_en"]
+             + ["ref_lost", "locked", "v2i_en", "bias_en"]
              + [f"slice_en{bit}" for bit in range(7, -1, -1)]
              + ["restart", "pfd_clear", "preset", "hold", "run"]
              + [f"m_code{bit}" for bit in range(2, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)])
@@ -474,7 +486,7 @@ COSIM_OUT = ([f"reg_rdata{bit}" for bit in range(7, -1, -1)]
 
 RECORD = ["ref_clk", "div_out", "standby", "locked", "hold", "run", "preset", "xtop.vp", "xtop.vn"]
 
-def reference_pwl(stop, first=2e-9, edge=20e-12):
+def reference_pwl(stop, first=FIRST_EDGE, edge=20e-12):
     """A 250 MHz reference whose ramps have a corner at mid-rail."""
     points, time = ["0 0"], first
     while time + PERIOD < stop:
@@ -484,20 +496,54 @@ def reference_pwl(stop, first=2e-9, edge=20e-12):
     return "\n".join("+ " + " ".join(points[index:index + 6]) for index in range(0, len(points), 6))
 
 
-def relock_deck(bench, top, library, stop):
-    exit_time = STANDBY_ENTRY + STANDBY
-    wave = bench.ctx.folder / "relock.txt"
+def standby_schedule(phases=PHASES, entry=STANDBY_ENTRY, first=STANDBY, repeat=REPEAT_STANDBY,
+                     window=RELOCK_WINDOW, origin=FIRST_EDGE):
+    """Entry and exit of every standby, the k-th exit (k + 1/2) / phases of a period past a reference edge."""
+    if phases < 1 or not (first > 0 and repeat > 0 and window > 0):
+        raise BenchError("the standby schedule needs at least one phase and positive times")
+    spans, start, length = [], entry, first
+    for phase in range(phases):
+        edge = origin + math.ceil((start + length - origin) / PERIOD) * PERIOD
+        leave = edge + (phase + 0.5) / phases * PERIOD
+        spans.append((start, leave))
+        start, length = leave + window, repeat
+    return spans
+
+
+def exit_phases(exits, origin=FIRST_EDGE):
+    """Phase of each exit after the reference edge before it, in degrees."""
+    return [((leave - origin) % PERIOD) / PERIOD * 360 for leave in exits]
+
+
+def level_pwl(name, spans, edge=20e-12):
+    points = ["0 0"]
+    for start, stop in spans:
+        points += [f"{start:.9e} 0", f"{start + edge:.9e} {{vdd}}", f"{stop:.9e} {{vdd}}", f"{stop + edge:.9e} 0"]
+    lines = ["+ " + " ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
+    return f"v{name} {name} 0 pwl(\n" + "\n".join(lines) + ")"
+
+
+def relock_deck(bench, top, library, modulus, spans, stop):
+    wave = bench.ctx.folder / f"relock_m{modulus}.txt"
     ports = {port: port for port in model.PORTS}
     ports.update({"m0": "m_code0", "m1": "m_code1", "m2": "m_code2",
                   **{f"en{bit}": f"slice_en{bit}" for bit in range(8)},
-                  **{f"gate_en{bit}": "gate_en" for bit in range(4)},
+                  **{f"gate_en{bit}": "locked" for bit in range(4)},
                   "dn_out": "dn"})
     ports.pop("vdd"), ports.pop("vss")
-    analog_in = ["ref_clk", "div_out", "rst_n", "standby", "slip", "dn", "window_edge"]
-    digital = {"ref_clk": "ref_d", "div_out": "div_d", "rst_n": "rst_d", "standby": "standby_d",
-               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}
-    inputs = [{"div_clk": "div_d", "ref_clk": "ref_d", "rst_n": "rst_d", "standby": "standby_d",
-               "slip": "slip_d", "dn": "dn_d", "window_edge": "edge_d"}.get(name, "zero") for name in COSIM_IN]
+
+    # Register write of M, held over one reference edge during the preset
+    written, writes = [], []
+    if modulus != MODULUS:
+        edge = FIRST_EDGE + math.ceil((M_WRITE - FIRST_EDGE) / PERIOD) * PERIOD
+        span = [(edge - PERIOD / 2, edge + PERIOD / 2)]
+        word = (modulus << 4) | 1
+        written = ["reg_we"] + [f"reg_wdata{bit}" for bit in range(8) if word >> bit & 1]
+        writes = [level_pwl(name, span) for name in written]
+
+    analog_in = ["ref_clk", "div_out", "rst_n", "standby", "slip", "dn", "window_edge", *written]
+    digital = {name: f"{name}_d" for name in analog_in}
+    inputs = [digital["div_out"] if name == "div_clk" else digital.get(name, "zero") for name in COSIM_IN]
     outputs = [f"{name}_q" for name in COSIM_OUT]
     driven = [name for name in COSIM_OUT if not name.startswith("reg_rdata")]
     body = f"""
@@ -506,12 +552,12 @@ def relock_deck(bench, top, library, stop):
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 
-* Reference, reset and standby
+* Reference, reset, standby and M
 vref ref_clk 0 pwl(
 {reference_pwl(stop)})
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9e} 0 {RESET_RELEASE + 20e-12:.9e} {{vdd}})
-vstandby standby 0 pwl(0 0 {STANDBY_ENTRY:.9e} 0 {STANDBY_ENTRY + 20e-12:.9e} {{vdd}}
-+ {exit_time:.9e} {{vdd}} {exit_time + 20e-12:.9e} 0)
+{level_pwl("standby", spans)}
+{chr(10).join(writes)}
 
 * Window edge of the control, +-{WINDOW_EDGE:g} V differential
 bedge window_edge 0 V = '{{vdd}} * (abs(v(xtop.vp) - v(xtop.vn)) > {WINDOW_EDGE})'
@@ -543,18 +589,18 @@ wrdata {wave} {" ".join(f"v({name})" for name in RECORD)}
     return body, wave
 
 
-def relock_run(bench, top, library):
-    stop = STANDBY_ENTRY + STANDBY + AFTER_EXIT
-    body, wave = relock_deck(bench, top, library, stop)
+def relock_run(bench, top, library, modulus, spans):
+    stop = spans[-1][1] + RELOCK_WINDOW
+    body, wave = relock_deck(bench, top, library, modulus, spans, stop)
     # Gear, not trap. Where a bridge's ramp started a few fs from a corner of
     # the reference, trap runs fell to the 2e-21 s step floor and stayed
     # there, with the 100 pF filter nodes' companion currents alternating in
     # their last bit. The model holds only RC nodes and the phase integrator,
     # which gear does not damp.
     header = bench.ctx.header
-    deck = "\n".join(["clewlock model, relock after standby", header, ".param cwire=0.15f",
+    deck = "\n".join([f"clewlock model, relock after standby at M = {modulus}", header, ".param cwire=0.15f",
                       ".param mismatch=0", ".option method=gear", body, ".end", ""])
-    bench.run("relock", deck)
+    bench.run(f"relock_m{modulus}", deck)
     return read_record(wave)
 
 
@@ -690,46 +736,72 @@ def bench_run(bench):
     scale = ring.coefficients[0] / defaults[ring.band][0]
     curves = {band: (f0 * scale, kvco * scale, k2 * scale) for band, (f0, kvco, k2) in defaults.items()}
     curves[ring.band] = tuple(float(value) for value in ring.coefficients)
-    top = model.Top(curves=curves, restart_tau=restart_tau, outdiv=DIVIDE,
+    bench.report("ring_hold_delay_ps", RESTART_DELAY * 1e12)
+    top = model.Top(curves=curves, restart_tau=restart_tau, restart_delay=RESTART_DELAY, outdiv=DIVIDE,
                     icp_up=gain.lag, icp_dn=gain.lead, ileak=leak, vcm=ctx.vdd / 2, ton=ton, window=window)
 
     # Relock with the logic in d_cosim
     library = cosim_library(bench)
-    started = bench.cpu
-    time, columns = relock_run(bench, top, library)
-    run_cpu = bench.cpu - started
-    bench.report("relock_run_ns_per_cpu_s", (time[-1] - time[0]) * 1e9 / run_cpu)
+    spans = standby_schedule()
+    phases = exit_phases([leave for _, leave in spans])
+    worst, worst_at, started = -math.inf, None, bench.cpu
+    simulated, false_total, unlocked = 0.0, 0, []
+    for modulus in RELOCK_MODULI:
+        time, columns = relock_run(bench, top, library, modulus, spans)
+        simulated += time[-1] - time[0]
+        relocks, false_flags = relock_figures(bench, time, columns, modulus, spans, window)
+        false_total += false_flags
+        for phase, relock in zip(phases, relocks):
+            figure = RELOCK_WINDOW if math.isnan(relock) else relock
+            if math.isnan(relock):
+                unlocked.append(f"M = {modulus} at {phase:.0f} deg")
+            if figure > worst:
+                worst, worst_at = figure, (modulus, phase)
+    bench.report("relock_run_ns_per_cpu_s", simulated * 1e9 / (bench.cpu - started))
+    bench.report("false_lock_flags", false_total)
+    if unlocked:
+        # No lock within the window after some exit. The window is printed
+        # as a lower bound, so the row fails on a figure rather than going
+        # unjudged.
+        print(f"model bench: no lock within {RELOCK_WINDOW * 1e9:.0f} ns of standby exit at "
+              f"{', '.join(unlocked)}", file=sys.stderr)
+    bench.report("relocked", int(not unlocked))
+    bench.report("relock_ns", worst * 1e9)
+    bench.report("relock_worst_m", worst_at[0])
+    bench.report("relock_worst_phase_deg", worst_at[1], 4)
+    bench.report("cpu_s", bench.cpu)
 
-    level = ctx.vdd / 2
-    # A loop that never locks before standby still gets its relock figure,
+
+def relock_figures(bench, time, columns, modulus, spans, window):
+    """Relock after each exit of one run, with the run's own figures printed."""
+    level = bench.ctx.vdd / 2
+    entry, first_exit = spans[0]
+
+    # A loop that never locks before standby still gets its relock figures,
     # so that its row fails on a figure rather than on an abort.
     locked_before = measure.crossings(time, columns["locked"], level, "rise")
-    locked_first = bool(np.any(locked_before < STANDBY_ENTRY))
+    locked_first = bool(np.any(locked_before < entry))
     if not locked_first:
-        print(f"model bench: the loop was not locked before standby at {STANDBY_ENTRY * 1e6:g} us",
+        print(f"model bench: the loop was not locked before standby at {entry * 1e6:g} us, M = {modulus}",
               file=sys.stderr)
-    bench.report("locked_before_standby", int(locked_first))
+    bench.report(f"locked_before_standby_m{modulus}", int(locked_first))
     reference = measure.crossings(time, columns["ref_clk"], level)
     divided = measure.crossings(time, columns["div_out"], level)
     held = columns["xtop.vp"] - columns["xtop.vn"]
-    entry, exit_time = STANDBY_ENTRY, STANDBY_ENTRY + STANDBY
-    # A preset after exit means the logic took a full start-up, not a wake.
+
+    # A preset after an exit means the logic took a full start-up, not a wake.
     presets = measure.crossings(time, columns["preset"], level, "rise")
-    bench.report("exit_full_startup", int(np.any(presets > exit_time)))
-    bench.report("standby_drift_mv", (np.interp(exit_time, time, held) - np.interp(entry + 100e-9, time, held)) * 1e3)
+    bench.report(f"exit_full_startups_m{modulus}", int(np.sum(presets > first_exit)))
+    bench.report(f"standby_drift_mv_m{modulus}",
+                 (np.interp(first_exit, time, held) - np.interp(entry + 100e-9, time, held)) * 1e3)
     _, relocks, false_flags = relock_times(time, columns["standby"], columns["locked"], reference, divided,
-                                           window, ctx.vdd)
-    bench.report("false_lock_flags", false_flags)
-    if np.all(np.isfinite(relocks)):
-        bench.report("relocked", 1)
-        bench.report("relock_ns", float(np.max(relocks)) * 1e9)
-    else:
-        # No lock by the end of the run. The run after exit is printed as a
-        # lower bound, so the row fails on a figure rather than going unjudged.
-        print(f"model bench: no lock within {AFTER_EXIT * 1e9:.0f} ns of standby exit", file=sys.stderr)
-        bench.report("relocked", 0)
-        bench.report("relock_ns", AFTER_EXIT * 1e9)
-    bench.report("cpu_s", bench.cpu)
+                                           window, bench.ctx.vdd)
+    if relocks.size != len(spans):
+        raise BenchError(f"M = {modulus}: {relocks.size} standby exits found against {len(spans)} planned")
+    finite = relocks[np.isfinite(relocks)]
+    bench.report(f"relock_m{modulus}_ns", float(np.max(finite)) * 1e9 if finite.size == relocks.size
+                 else RELOCK_WINDOW * 1e9)
+    return relocks, false_flags
 
 
 def default_curves():

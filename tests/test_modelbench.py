@@ -201,7 +201,7 @@ def test_cosim_vectors_follow_the_interface():
     assert [bits_out[bit] for bit in range(4, 12)] == ["m_code0", "m_code1", "m_code2", "run", "hold",
                                                        "preset", "pfd_clear", "restart"]
     assert bits_out[12] == "slice_en0" and bits_out[19] == "slice_en7"
-    assert [bits_out[bit] for bit in range(20, 24)] == ["bias_en", "gate_en", "locked", "ref_lost"]
+    assert [bits_out[bit] for bit in range(20, 24)] == ["bias_en", "v2i_en", "locked", "ref_lost"]
     assert bits_out[24] == "reg_rdata0" and bits_out[31] == "reg_rdata7"
 
 
@@ -212,3 +212,34 @@ def test_pump_instance_follows_its_ports():
     assert len(words) - 2 == len(modelbench.subckt_ports("cp"))
     with pytest.raises(modelbench.BenchError, match="no net"):
         modelbench.pump_instance({"up": "up"})
+
+
+# Standby schedule
+
+def test_schedule_spreads_the_exits_over_one_period():
+    spans = modelbench.standby_schedule()
+    assert len(spans) == modelbench.PHASES
+    phases = modelbench.exit_phases([leave for _, leave in spans])
+    assert sorted(phases) == pytest.approx([(index + 0.5) * 360 / modelbench.PHASES
+                                            for index in range(modelbench.PHASES)], abs=1e-6)
+    first_entry, first_exit = spans[0]
+    assert first_entry == modelbench.STANDBY_ENTRY
+    assert modelbench.STANDBY <= first_exit - first_entry < modelbench.STANDBY + modelbench.PERIOD
+    for (_, leave), (entry, stop) in zip(spans, spans[1:]):
+        assert entry - leave == pytest.approx(modelbench.RELOCK_WINDOW)
+        assert modelbench.REPEAT_STANDBY <= stop - entry < modelbench.REPEAT_STANDBY + modelbench.PERIOD
+
+
+def test_exit_phase_reads_from_the_reference_edge():
+    origin = modelbench.FIRST_EDGE
+    assert modelbench.exit_phases([origin + 10 * modelbench.PERIOD + modelbench.PERIOD / 4]) == \
+        pytest.approx([90.0])
+    assert modelbench.exit_phases([origin + 3 * modelbench.PERIOD - modelbench.PERIOD / 8]) == \
+        pytest.approx([315.0])
+
+
+def test_schedule_without_phases_fails():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.standby_schedule(phases=0)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.standby_schedule(repeat=0.0)

@@ -193,9 +193,12 @@ class Stimulus:
             edge = when + shift
             inside = [gap for gap in gaps if gap[0] < edge < gap[1]]
             if inside:
+                # The reference resumes on its grid as shifted so far, and
+                # the gap's own shift applies from there on.
                 gap = inside[0]
+                resume = gap[1] - shift
                 shift += gap[2]
-                when = gap[1] + (self.period - (gap[1] - self.start) % self.period) % self.period
+                when = resume + (self.period - (resume - self.start) % self.period) % self.period
                 gaps.remove(gap)
                 continue
             edges.append(edge)
@@ -272,6 +275,7 @@ class Context:
     simulated: float = 0.0
     figures: dict = field(default_factory=dict)
     startup: "Run" = None
+    chained: dict = field(default_factory=dict)
 
     def deck(self, title, stimulus):
         vdd = self.vdd
@@ -369,9 +373,12 @@ xtop ref_clk {controls} clk0 clk90 clk180 clk270 div_out slip dn_out vdd vss {MO
 * Only the filter's nodes are kept, which saves about an eighth of the CPU.
 .save v(xtop.vp) v(xtop.vn) v(xtop.xlpf.zp) v(xtop.xlpf.zn)
 
+* The ring's, the reference's and the pump's edges bound the step by
+* themselves. A 500 ps ceiling in place of 200 ps moved the filter by under
+* 0.1 mV in a start-up at M = 4 and saved a third of its CPU.
 .control
 {osdi}
-tran 1n {stimulus.stop:.6e} 0 200p uic
+tran 1n {stimulus.stop:.6e} 0 500p uic
 eprvcd {" ".join(recorded)} > {vcd}
 linearize v(xtop.vp) v(xtop.vn) v(xtop.xlpf.zp) v(xtop.xlpf.zn)
 set wr_singlescale
@@ -628,7 +635,7 @@ def case_calibration_failure(ctx, name, period, m):
     return checks, run, flagged and not checks.failed
 
 
-def main_run(ctx):
+def main_run(ctx, chain=True):
     """Lock at 4.0 GHz, then reference loss, standby, writes and channel changes in turn."""
     name = "sequence_m8"
     checks = Checks(name)
@@ -666,6 +673,14 @@ def main_run(ctx):
     plan["up"] = when
     stimulus.writes.append((when, CTRL, ctrl_word(8)))
     when += CHANNEL_WINDOW
+    # Cases of their own, from the lock on the way back to 4.0 GHz
+    if chain:
+        gap, when = missing_edges_events(stimulus, when)
+        ctx.chained["missing_edges"] = (gap, when)
+        base, when = when, lost_standby_events(stimulus, when)
+        ctx.chained["lost_standby"] = (base, when)
+        base, when = when, dead_ring_events(stimulus, when)
+        ctx.chained["dead_ring"] = (base, when)
     stimulus.stop = when
     run = ctx.run(name, stimulus)
     ctx.startup = run
@@ -831,80 +846,123 @@ def standby_search_run(ctx):
     return checks, run
 
 
-def lost_standby_run(ctx):
-    """Reference lost, standby requested, reference back with standby still requested."""
-    name = "lost_standby"
-    checks = Checks(name)
-    stimulus = Stimulus(stop=4.6e-6, params=channel_curves())
-    stimulus.gaps.append((3.0e-6, 3.6e-6, 0.0))
-    stimulus.standby.append((3.15e-6, 4.0e-6))
-    run = ctx.run(name, stimulus)
-    period = stimulus.period
+# The next three cases run at the end of the sequence run where there is
+# one, which saves each its own start-up, and on their own otherwise.
 
-    expect_lock(checks, run, 0, 3.0e-6, 16, "start-up")
-    checks.expect("reference lost before the request", run["ref_lost"].at(3.15e-6) == 1)
-    stopped = run["run"].first(0, 3.15e-6, 3.6e-6)
-    checks.expect("standby carried out without the reference", stopped is not None and stopped < 3.15e-6 + 60e-9,
+def next_edge(stimulus, when):
+    """First reference edge at or after when, gaps and shifts included."""
+    stop = stimulus.stop
+    stimulus.stop = when + 3 * stimulus.period
+    edges = stimulus.reference_edges()
+    stimulus.stop = stop
+    later = edges[edges >= when]
+    if later.size == 0:
+        raise BenchError(f"no reference edge after {when * 1e9:.0f} ns")
+    return float(later[0])
+
+
+def lost_standby_events(stimulus, base):
+    """Reference lost at base for 600 ns, standby requested 150 ns later until base + 1 us."""
+    stimulus.gaps.append((base, base + 0.6e-6, 0.0))
+    stimulus.standby.append((base + 0.15e-6, base + 1.0e-6))
+    return base + 1.6e-6
+
+
+def lost_standby_checks(run, base, stop):
+    checks = Checks("lost_standby")
+    request, back, leave = base + 0.15e-6, base + 0.6e-6, base + 1.0e-6
+    expect_lock(checks, run, 0, base, 16, "start-up")
+    checks.expect("reference lost before the request", run["ref_lost"].at(request) == 1)
+    stopped = run["run"].first(0, request, back)
+    checks.expect("standby carried out without the reference", stopped is not None and stopped < request + 60e-9,
                   f"run falls at {stopped * 1e9:.0f} ns" if stopped else "run stays high")
     checks.expect("bias off and PFD cleared without the reference",
-                  run["bias"].at(3.3e-6) == 0 and run["clear"].at(3.3e-6) == 1 and run["hold"].at(3.3e-6) == 1)
-    checks.expect("ring stopped without the reference", run.divided(3.25e-6, 3.6e-6).size == 0)
-    expect_gated(checks, run, 3.1e-6, 4.0e-6, "loss and standby")
+                  run["bias"].at(base + 0.3e-6) == 0 and run["clear"].at(base + 0.3e-6) == 1
+                  and run["hold"].at(base + 0.3e-6) == 1)
+    checks.expect("ring stopped without the reference", run.divided(base + 0.25e-6, back).size == 0)
+    expect_gated(checks, run, base + 0.1e-6, leave, "loss and standby")
     checks.expect("standby wins when the reference returns",
-                  run.divided(3.6e-6, 4.0e-6).size == 0 and run["run"].at(3.9e-6) == 0)
-    checks.expect("ref_lost cleared in standby", run["ref_lost"].at(3.9e-6) == 0)
-    checks.expect("no search on exit", not run["preset"].high_anywhere(4.0e-6, stimulus.stop))
-    expect_wake_release(checks, run, 4.0e-6, "exit")
-    rise = expect_lock(checks, run, 4.0e-6, stimulus.stop, 16, "exit")
+                  run.divided(back, leave).size == 0 and run["run"].at(leave - 0.1e-6) == 0)
+    checks.expect("ref_lost cleared in standby", run["ref_lost"].at(leave - 0.1e-6) == 0)
+    checks.expect("no search on exit", not run["preset"].high_anywhere(leave, stop))
+    expect_wake_release(checks, run, leave, "exit")
+    rise = expect_lock(checks, run, leave, stop, 16, "exit")
     if rise is not None:
-        checks.expect("exit: relock within 400 ns", rise - 4.0e-6 <= 400e-9, f"{(rise - 4.0e-6) * 1e9:.0f} ns")
-    return checks, run
+        checks.expect("exit: relock within 400 ns", rise - leave <= 400e-9, f"{(rise - leave) * 1e9:.0f} ns")
+    return checks
 
 
-def dead_ring_run(ctx):
+def lost_standby_run(ctx):
+    """Reference lost, standby requested, reference back with standby still requested."""
+    if "lost_standby" in ctx.chained:
+        return lost_standby_checks(ctx.startup, *ctx.chained["lost_standby"]), ctx.startup
+    stimulus = Stimulus(stop=0, params=channel_curves())
+    base = 3.0e-6
+    stimulus.stop = lost_standby_events(stimulus, base)
+    run = ctx.run("lost_standby", stimulus)
+    return lost_standby_checks(run, base, stimulus.stop), run
+
+
+def dead_ring_events(stimulus, base):
+    """Standby from base for 200 ns, with the V-to-I's enable lost from base + 100 ns."""
+    stimulus.standby.append((base, base + 0.2e-6))
+    stimulus.dead_from = base + 0.1e-6
+    return base + 2.4e-6
+
+
+def dead_ring_checks(run, base, stop):
     """The ring stays stopped after standby: a full start-up, then cal_fail from its search."""
-    name = "dead_ring"
-    checks = Checks(name)
-    period = 1 / FREF
-    entry, leave = 1.8e-6, 2.0e-6
-    stimulus = Stimulus(stop=4.2e-6, params=channel_curves(), dead_from=entry + 0.1e-6)
-    stimulus.standby.append((entry, leave))
-    run = ctx.run(name, stimulus)
-
+    checks = Checks("dead_ring")
+    period = run.stimulus.period
+    entry, leave = base, base + 0.2e-6
     checks.expect("band search done before standby", search_end(run, 200e-9, entry) is not None)
     release = run["run"].first(1, leave, leave + 200e-9)
     if not checks.expect("ring released after the wake", release is not None):
-        return checks, run
-    checks.expect("no divided edge after the release", run.divided(release, stimulus.stop).size == 0)
-    again = run["preset"].first(1, release, stimulus.stop)
+        return checks
+    checks.expect("no divided edge after the release", run.divided(release, stop).size == 0)
+    again = run["preset"].first(1, release, stop)
     checks.expect("full start-up within 6 reference cycles of the release",
                   again is not None and again - release <= 6 * period,
                   f"after {(again - release) / period:.1f} cycles" if again else "never")
-    fail = run["cal_fail"].first(1, 0, stimulus.stop)
+    fail = run["cal_fail"].first(1, 0, stop)
     # The dead ring is not a failed lock, so cal_fail comes only when the
     # search of the new start-up has found no count in any band.
     if checks.expect("cal_fail set", fail is not None) and again is not None:
         checks.expect("cal_fail only after the start-up's search", fail - again >= (256 + 2 * 80) * period,
                       f"after {(fail - again) / period:.0f} cycles")
-        checks.expect("cal_fail held", run["cal_fail"].at(stimulus.stop) == 1)
-        checks.expect("no closing after the full start-up", run["hold"].first(0, again, stimulus.stop) is None)
-    expect_gated(checks, run, entry + 20e-9, stimulus.stop, "standby and after")
-    return checks, run
+        checks.expect("cal_fail held", run["cal_fail"].at(stop) == 1)
+        checks.expect("no closing after the full start-up", run["hold"].first(0, again, stop) is None)
+    expect_gated(checks, run, entry + 20e-9, stop, "standby and after")
+    return checks
 
 
-def missing_edges_run(ctx):
-    """Three reference edges missing while locked, the rest in phase."""
-    name = "missing_edges"
-    checks = Checks(name)
-    period = 1 / FREF
-    gap = (3.0e-6, 3.012e-6)
-    stimulus = Stimulus(stop=3.6e-6, params=channel_curves())
+def dead_ring_run(ctx):
+    """The ring stays stopped after standby."""
+    if "dead_ring" in ctx.chained:
+        return dead_ring_checks(ctx.startup, *ctx.chained["dead_ring"]), ctx.startup
+    stimulus = Stimulus(stop=0, params=channel_curves())
+    base = 1.8e-6
+    stimulus.stop = dead_ring_events(stimulus, base)
+    run = ctx.run("dead_ring", stimulus)
+    return dead_ring_checks(run, base, stimulus.stop), run
+
+
+def missing_edges_events(stimulus, when):
+    """The three reference edges after when dropped; returns the gap and the run's end."""
+    first = next_edge(stimulus, when)
+    gap = (first - stimulus.period / 2, first + 2.5 * stimulus.period)
     stimulus.gaps.append((*gap, 0.0))
-    run = ctx.run(name, stimulus)
+    return gap, gap[0] + 0.6e-6
 
+
+def missing_edges_checks(run, gap, stop):
+    """Three reference edges missing while locked, the rest in phase."""
+    checks = Checks("missing_edges")
+    period = run.stimulus.period
     expect_lock(checks, run, 0, gap[0], 16, "start-up")
-    expect_cleared_in_hold(checks, run, 0, stimulus.stop, "whole run")
-    grid = stimulus.start + period * np.arange(round((stimulus.stop - stimulus.start) / period) + 2)
+    expect_cleared_in_hold(checks, run, 0, stop, "whole run")
+    before = run.references(0, gap[0])
+    grid = before[-1] + period * np.arange(-80, round((stop - before[-1]) / period) + 2)
     missing = grid[(grid > gap[0]) & (grid < gap[1])]
     checks.expect("three reference edges missing",
                   missing.size == 3 and run.references(gap[0], gap[1]).size == 0)
@@ -919,7 +977,7 @@ def missing_edges_run(ctx):
                 + period / 2) % period - period / 2
 
     offset = float(np.median(wrapped(run["clk0"].edges(True, gap[0] - 40 * period, gap[0]))))
-    pulses = run["clk0"].edges(True, missing[0] - period, stimulus.stop)
+    pulses = run["clk0"].edges(True, missing[0] - period, stop)
     errors = (wrapped(pulses) - offset + period / 2) % period - period / 2
     bad = pulses[np.abs(errors) >= WINDOW + 20e-12]
     worst = float(np.max(np.abs(errors))) if errors.size else 0.0
@@ -928,17 +986,27 @@ def missing_edges_run(ctx):
                   f"worst {worst * 1e12:.0f} ps" if bad.size else "")
 
     # Relock
-    fall = run["locked"].first(0, missing[0], stimulus.stop)
+    fall = run["locked"].first(0, missing[0], stop)
     if fall is not None:
-        expect_lock(checks, run, fall, stimulus.stop, 16, "relock")
+        expect_lock(checks, run, fall, stop, 16, "relock")
     else:
-        last = run.divided(missing[0], stimulus.stop)[-LOCK_CYCLES:]
+        last = run.divided(missing[0], stop)[-LOCK_CYCLES:]
         late = float(np.max(np.abs(phase_errors(grid, last)))) if last.size else math.inf
         checks.expect("relock: phase inside the window at the end", late < WINDOW + 20e-12,
                       f"worst {late * 1e12:.0f} ps")
-    checks.expect("locked at the end", run["locked"].at(stimulus.stop) == 1)
-    checks.expect("no search", not run["preset"].high_anywhere(gap[0], stimulus.stop))
-    return checks, run
+    checks.expect("locked at the end", run["locked"].at(stop) == 1)
+    checks.expect("no search", not run["preset"].high_anywhere(gap[0], stop))
+    return checks
+
+
+def missing_edges_run(ctx):
+    """Three reference edges missing while locked."""
+    if "missing_edges" in ctx.chained:
+        return missing_edges_checks(ctx.startup, *ctx.chained["missing_edges"]), ctx.startup
+    stimulus = Stimulus(stop=0, params=channel_curves())
+    gap, stimulus.stop = missing_edges_events(stimulus, 3.0e-6)
+    run = ctx.run("missing_edges", stimulus)
+    return missing_edges_checks(run, gap, stimulus.stop), run
 
 
 def standby_at_lock_run(ctx):
@@ -1169,11 +1237,11 @@ def drift_run(ctx, name, sign):
     # Reference ramp
     # The model's curves are fixed for a run, so the reference drifts in
     # their place, which moves the control the same way. The ramp holds the
-    # phase lag near 10 ps, and the jump lands in the new search's preset so
+    # phase lag near 15 ps, and the jump lands in the new search's preset so
     # that the search finds the next band.
-    ramp_start, ramp_stop, jump = 2.8e-6, 5.8e-6, 6.0e-6
+    ramp_start, ramp_stop, jump = 2.8e-6, 4.8e-6, 5.0e-6
     ramp_end = 16 * FREF * (1 + 1.25 * (edge / (16 * FREF) - 1))
-    stimulus = Stimulus(stop=8.05e-6, params=curve_params(bands), comparator=True)
+    stimulus = Stimulus(stop=7.05e-6, params=curve_params(bands), comparator=True)
     when = ramp_start
     while when < ramp_stop:
         share = (when - ramp_start) / (ramp_stop - ramp_start)

@@ -92,6 +92,15 @@ def test_gap_drops_edges_and_shift_moves_the_rest():
     assert np.diff(edges[edges > 30e-9]) == pytest.approx(np.full(edges[edges > 30e-9].size - 1, 4e-9))
 
 
+def test_gap_after_a_shift_drops_only_the_edges_inside():
+    stimulus = logicbench.Stimulus(stop=100e-9, period=4e-9, start=2e-9,
+                                   gaps=[(20e-9, 30e-9, 2e-9), (58e-9, 71e-9, 0.0)])
+    edges = stimulus.reference_edges()
+    later = edges[edges > 30e-9]
+    assert later[later < 58e-9] == pytest.approx([32e-9, 36e-9, 40e-9, 44e-9, 48e-9, 52e-9, 56e-9])
+    assert edges[edges > 58e-9][0] == pytest.approx(72e-9)
+
+
 def test_write_lands_on_the_next_edge():
     stimulus = logicbench.Stimulus(stop=40e-9, period=4e-9, start=2e-9, writes=[(7e-9, 0, 0x81)])
     assert stimulus.write_edges()[0][0] == pytest.approx(10e-9)

@@ -1237,7 +1237,7 @@ def drift_run(ctx, name, sign):
     # Reference ramp
     # The model's curves are fixed for a run, so the reference drifts in
     # their place, which moves the control the same way. The ramp holds the
-    # phase lag near 15 ps, and the jump lands in the new search's preset so
+    # phase lag near 10 ps, and the jump lands in the new search's preset so
     # that the search finds the next band.
     ramp_start, ramp_stop, jump = 2.8e-6, 4.8e-6, 5.0e-6
     ramp_end = 16 * FREF * (1 + 1.25 * (edge / (16 * FREF) - 1))

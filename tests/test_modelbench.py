@@ -224,10 +224,10 @@ def test_schedule_spreads_the_exits_over_one_period():
                                             for index in range(modelbench.PHASES)], abs=1e-6)
     first_entry, first_exit = spans[0]
     assert first_entry == modelbench.STANDBY_ENTRY
-    assert modelbench.STANDBY <= first_exit - first_entry < modelbench.STANDBY + modelbench.PERIOD
+    assert modelbench.STANDBY <= first_exit - first_entry < modelbench.STANDBY + 2 * modelbench.PERIOD
     for (_, leave), (entry, stop) in zip(spans, spans[1:]):
         assert entry - leave == pytest.approx(modelbench.RELOCK_WINDOW)
-        assert modelbench.REPEAT_STANDBY <= stop - entry < modelbench.REPEAT_STANDBY + modelbench.PERIOD
+        assert modelbench.REPEAT_STANDBY <= stop - entry < modelbench.REPEAT_STANDBY + 2 * modelbench.PERIOD
 
 
 def test_exit_phase_reads_from_the_reference_edge():

@@ -57,7 +57,10 @@ control ports are driven by clewlock_ctrl in the product.
      - Counter modulus M - 1 (3 to 7 for M = 4 to 8)
    * - run
      - input
-     - High runs the V-to-I and the ring, low holds the ring in its standby state
+     - High releases the ring, low holds it in a fixed state with div2 in reset
+   * - v2i_en
+     - input
+     - High runs the V-to-I, so the starving current flows before the ring's release
    * - hold
      - input
      - High switches the slice sources off, isolates the filter and opens the CMFB return
@@ -75,7 +78,7 @@ control ports are driven by clewlock_ctrl in the product.
      - Pump slice enables and bias enable
    * - gate_en0 to gate_en3
      - input
-     - Output gate enables, one a phase, synchronised inside each gate
+     - Output gate enables, one a phase, synchronised inside each gate, driven from locked
    * - clk0, clk90, clk180, clk270
      - output
      - Gated PHY clock and quadrature phases, each into a 20 fF load
@@ -352,9 +355,9 @@ lost run on the falling divided edge. Lock is 16 reference cycles in a row
 with no slip flag, counted only with the loop closed, and it falls after four
 flagged cycles, on ref_lost and on the DN hold (both asynchronously), on
 standby, on preset and on a change of M. Every pump hold also clears the PFD,
-so the first pulse after a hold comes from a fresh pair of edges. The output
-gate follows locked, and the standby pin and the CTRL standby bit close it at
-once, without waiting for their synchroniser. The search starts at band
+so the first pulse after a hold comes from a fresh pair of edges. locked
+drives the output gates, and the standby pin and the CTRL standby bit clear it
+at once, without waiting for their synchroniser. The search starts at band
 2(8 - M) + 1 and ends when the count is nearest 64. An end band (0 or 15) is
 refused from its count alone only when the count is below 47 or above 98,
 beyond the widest fine range of any corner, and nearer than that the loop is
@@ -368,20 +371,38 @@ keeps the output gated. The count clears when locked rises. A locked loop
 whose control reaches a window edge, or whose lock is lost for 256 cycles,
 searches again from preset, and that is not counted.
 
+In standby the ring is held in its fixed state, the counter is in restart and
+the bias and the V-to-I are off. On exit the bias and the V-to-I restart at
+once (v2i_en follows bias_en), with the ring still held. After the wake time
+of 8 reference cycles, run rises and restart falls on the same rising
+reference edge, so the ring starts in phase with the reference and the
+counter's first divided edge comes one reference period later, late only by
+the ring's restart delay. The pump hold is released on that edge and the PFD
+clear half a cycle later, so the first divided edge pairs with the next
+reference edge. A ring that gives no divided edge within two reference
+cycles of its release leads to a full start-up, which is not counted as a
+failed lock.
+
 The logic bench (``signoff`` bench logic, clewlock/logicbench.py) runs the
 RTL through Verilator in ngspice's d_cosim around the behavioural top
-(section 6) at tt, in 22 cases and 374 checks. Its output vector is 32 bits,
+(section 6) at tt, in 24 cases and 413 checks. Its output vector is 32 bits,
 and reg_rdata is checked whole. The bench drives window_edge from the C1
 nodes at ±0.2 V, because the pump current through R1 lifts the filter's
 output past the edge in every acquisition. Its cases include three reference
 edges missing while locked (no output pulse more than 60 ps off its locked
 offset, relock without a band search), standby raised 1.5 ns before the edge
-that declares lock (gate_en never rises), a gap between bands 1 and 0 (the
+that declares lock (locked never rises), a gap between bands 1 and 0 (the
 other band tried once, then cal_fail), references just inside and just
-outside band 0's reach, and drift past each window edge while locked. The
-Icarus reset test checks every output for unknown bits at 253 instants
-around two resets. The table gives its figures from the clean-clone ``signoff
-run`` of this version (model), which took 358 CPU-seconds.
+outside band 0's reach, drift past each window edge while locked, the wake
+(run and restart released on the same rising reference edge, the first
+divided edge one period later) and a ring that stays stopped after standby
+(a full start-up whose search ends in cal_fail). The cases of missing edges,
+of standby without the reference and of the stopped ring run at the end of
+the sequence run, which saves each its own start-up. The Icarus reset test
+checks every output for unknown bits at 253 instants around two resets. The
+table gives its figures from ``signoff sim`` of this version (model), which
+took 306 CPU-seconds on a machine shared with other runs. The previous
+version took 378 there, run by hand.
 
 =================================================  ======
 Figure                                             Value
@@ -390,7 +411,7 @@ Failed checks                                      0
 Cases with a reference outside every band flagged  2
 Unknown outputs after reset                        0
 Periods from the last reference edge to gating     1.52
-Lock after 1 µs of standby                         148 ns
+Lock after 1 µs of standby                         124 ns
 Lock after 200 ns without the reference            274 ns
 =================================================  ======
 
@@ -402,11 +423,15 @@ specification's relock run.
 
 The behavioural top (model/clewlock_model.spice) has the analog top's ports.
 Its ring is a Verilog-A oscillator with 16 band curves whose phase is held on
-a node integrated with ddt, frozen while run is low. The divider copies the
-counter gate for gate in XSPICE, the detector and lockdet are XSPICE, and the
-pump is controlled sources with hold, leakage and preset into the real lpf
-netlist. At tt it runs about 270 ns of model time a CPU second with the
-outputs at the divided rate.
+a node integrated with ddt. While run is low the ring stands at a fixed phase,
+whatever phase it stopped at, and it gives its first edge a restart delay
+after run rises (30 ps, planned). The divider copies the counter gate for gate
+in XSPICE, and while the ring is held the counter sits with div high in the
+state before its rising edge, so its first rising edge after the release comes
+N ring cycles after the ring's first edge. The detector and lockdet are
+XSPICE, and the pump is controlled sources with hold, leakage and preset into
+the real lpf netlist. At tt it runs about 270 ns of model time a CPU second
+with the outputs at the divided rate.
 
 The model bench (``signoff`` bench model, clewlock/modelbench.py) measures the
 blocks at its corner through the sign-off's netlists: the ring's tuning in the
@@ -417,14 +442,20 @@ for up and lead for down, in place of the static currents. From the measured
 KVCO and charge per ps, with the filter's values read from the lpf netlist at
 the corner and the detector's half-period delay, it prints the loop's
 crossover and phase margin, which the project's row phase_margin holds to at
-least 50°. The bench fits the model and runs 10 µs of standby with
-clewlock_ctrl in d_cosim, timed from standby exit to lock: the locked flag
-high with the phase error inside lockdet's window for the 16 cycles before
-it. A flag that rises with the error outside the window is counted as a false
-flag, and where no lock comes within 1.5 µs of exit the bench prints that
-bound. The relock run uses gear integration, because with trap its step fell
-to 2e-21 s near 5 µs. The table gives its figures from the clean-clone
-``signoff run`` of this version (schematic blocks, model relock run).
+least 50°. The bench fits the model and runs it with clewlock_ctrl in d_cosim,
+once at M = 8 and once at M = 5. Each run locks, enters standby for 10 µs and
+then leaves it at eight phases of the reference, (k + 1/2)/8 of a period after
+a rising edge, with 600 ns of relock and 300 ns of standby again between
+exits. Only the first exit follows the whole 10 µs, and the held state at the
+others differs from it by the filter's leakage droop alone, under 0.01 mV over
+10 µs at every corner. Each relock is timed from standby exit to lock: the
+locked flag high with the phase error inside lockdet's window for the 16
+cycles before it. A flag that rises with the error outside the window is
+counted as a false flag, and where no lock comes within 600 ns of an exit the
+bench takes that bound. The figure is the worst of the sixteen exits, printed
+with its M and phase. The relock runs use gear integration, because with trap
+the step fell to 2e-21 s near 5 µs. The table gives its figures from ``signoff
+sim`` of this version at each corner (schematic blocks, model relock runs).
 
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
@@ -440,21 +471,29 @@ Bias restart to 63% (ns)                 4.32    5.57    2.79
 Crossover (MHz)                          11.29   7.09    12.87
 Phase margin (degrees)                   58.95   62.80   59.69
 False lock flags                         0       0       0
-Relock after 10 µs of standby (ns)       298.0   238.0   126.0
-CPU time (s)                             187     188     298
+Relock, worst of 16 exits (ns)           143.7   151.7   143.7
+Worst exit's M                           5       8       5
+Worst exit's phase (degrees)             22.5    22.5    22.5
+CPU time (s)                             333     311     452
 =======================================  ======  ======  ======
 
-Relock after standby meets its 400 ns limit at every corner. The model runs
-all eight slices, as the PUMP register holds them after reset, so its
-crossover lies above the loop bench's. With R1 a decade low (the R1 fault
-patch) the phase margin falls to 10.96°, 11.24° and 7.99° at tt, ss and ff,
-the logic's failed-lock rule ends in cal_fail, and the loop never locks, so
-the bench prints its 1.5 µs bound for the relock at every corner
-(``signoff sim`` on the patched copy) and the fault fails
-relock_after_standby. With C1 a decade low the relock runs by hand gave
-258 ns at tt, 258 ns at ss and 154 ns at ff, inside the limit, because the
-relock's decay does not depend on C1, so that fault is a listed miss in
-signoff/pending.
+Relock after standby meets its 400 ns limit at every corner, at every exit
+phase and at both M. The ring is released on the same reference edge for every
+exit phase of one period, so a later exit only shortens the wait for that
+edge, and the relock falls by 0.5 ns from each phase to the next. The first
+divided edge comes about 50 ps after its reference edge at div_out (51 ps at
+tt and 48 ps at ff), the ring's restart delay and the bridges, against 0.4 to
+1.2 ns early before the wake in phase with the reference. The model runs all
+eight slices, as the PUMP register holds them after reset, so its crossover
+lies above the loop bench's. With R1 a decade low (the R1 fault patch) the
+phase margin falls to 10.96°, 11.24° and 7.99° at tt, ss and ff, the logic's
+failed-lock rule ends in cal_fail, and the loop never locks, so the bench
+prints its window as the relock and the fault fails relock_after_standby (800
+ns at tt, ``signoff sim`` on a patched copy of this version with the 800 ns
+window it then had; ss and ff not rerun). With C1 a decade low the relock runs
+by hand of the version before the wake in phase gave 258 ns at tt, 258 ns at
+ss and 154 ns at ff, inside the limit, because the relock's decay does not
+depend on C1, so that fault is a listed miss in signoff/pending.
 
 7. Loop
 -------
@@ -577,6 +616,13 @@ faults add up to 229 CPU-minutes, so a machine with two cores would need
 about two hours, at CI's 120 minutes; this is open in signoff/pending
 (ci_two_core_time), as are the loop bench at ff against its 35 CPU-minutes
 (loop_bench_cpu) and the logic bench against its 5 (logic_bench_cpu).
+
+The table is from the version before the wake in phase with the reference.
+In this version the model bench times sixteen exits from standby in place of
+one, and it took 333, 311 and 452 CPU-seconds at tt, ss and ff in ``signoff sim`` on
+a machine shared with other runs, where the relock runs took 166, 161 and 171
+of them. The logic bench took 306 there. The R1 and C1 faults rerun the model
+bench, so each adds about three times the relock runs' cost to the faults.
 
 9. Open work
 ------------

@@ -418,9 +418,11 @@ and the item is open in signoff/pending under the key given.
        M = 5).
      - The ring's hold and the counter's restart released together on a
        reference edge, judged over eight wake phases at M = 5 and 8.
-     - Not built yet: signoff/pending, cr10_relock_wake_phase. The relock run
-       now prints its figure, and its false lock flags, even when no lock
-       comes.
+     - The model bench's relock runs, one at M = 8 and one at M = 5, each
+       leaving standby at eight phases of the reference: worst 143.7, 151.7
+       and 143.7 ns at tt, ss and ff (signoff sim), against 298, 238 and
+       126 ns at one phase and M = 8 before. The figure is printed, with its
+       false lock flags, even when no lock comes.
    * - CR-11
      - Three missing reference edges while locked slip a cycle, with locked
        and gate_en high.
@@ -439,14 +441,15 @@ and the item is open in signoff/pending under the key given.
        wake counted in divided edges.
      - The logic bench's cases band_gap (ends in cal_fail after the other
        band is tried once), band0_inside (locks in band 0 at +0.193 V) and
-       band0_outside (cal_fail). The dead ring after standby needs the ring's
-       hold and is open (signoff/pending, dr19_dr23_ring_hold).
+       band0_outside (cal_fail), and dead_ring, in which a ring that stays
+       stopped after standby leads to a full start-up whose search ends in
+       cal_fail.
    * - CR-13
      - Standby in the cycle of lock releases 32 output cycles.
      - The standby pin and the CTRL standby bit gate the output at once.
      - The logic bench's case that raises standby 1.5 ns before the edge that
-       declares lock (standby_at_lock): gate_en never rises and no output
-       pulse appears before the exit.
+       declares lock (standby_at_lock): locked, which drives the output
+       gates, never rises and no output pulse appears before the exit.
    * - CR-14
      - The loop gain read typed filter values, so with C1 a decade low it
        still gave 62°, and the relock's decay does not depend on C1.
@@ -477,15 +480,18 @@ and the item is open in signoff/pending under the key given.
      - The deck mended and every deck run by make benches; a 32-bit vector;
        a resistor-free V-to-I current.
      - make benches at tt (every deck ran); the logic bench, whose output
-       vector is now 32 bits (cal_fail read as a STATUS bit) and which checks
-       reg_rdata whole. The V-to-I current is open (signoff/pending,
+       vector is 32 bits (cal_fail read as a STATUS bit, gate_en dropped
+       because locked drives the gates) and which checks reg_rdata whole. The V-to-I current is open (signoff/pending,
        v2i_current_follows_resistor).
    * - DR-19
      - The wake count looks for divided edges from a counter held in restart.
      - The ring held in a fixed state and released with the counter on a
        reference edge; no divided edge within two periods leads to a full
        start-up.
-     - Not built yet: signoff/pending, dr19_dr23_ring_hold.
+     - The logic bench's cases wake_release (run and restart on the same
+       rising reference edge, first divided edge one period later) and
+       dead_ring. The transistor ring's hold is open (signoff/pending,
+       dr19_dr23_ring_hold).
    * - DR-20
      - A resistor return strong enough for CR-1 leaks charge between the
        sides: 46 ps at the window edge.
@@ -510,4 +516,8 @@ and the item is open in signoff/pending under the key given.
        than T/M.
      - The ring held with its current flowing and released in phase with
        the reference together with the counter.
-     - Not built yet: signoff/pending, dr19_dr23_ring_hold.
+     - The logic's release and the model's held ring and counter, judged by
+       the model bench's relock over eight exit phases at M = 5 and 8. The
+       transistor ring's hold, the transistor counter's held state and the
+       measured restart delay are open (signoff/pending,
+       dr19_dr23_ring_hold).

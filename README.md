@@ -34,7 +34,7 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
 | Quadrature error before mismatch | 0.58° | ring bench | schematic |
 | Phase margin from the measured gains and the lpf netlist (phase_margin) | 58.95° | model bench | schematic blocks, loop-gain formula |
-| Relock after 10 µs of standby (relock_after_standby) | 298 ns | model bench | schematic blocks, model relock run |
+| Relock after 10 µs of standby, worst of eight exit phases at M = 5 and 8 (relock_after_standby) | 143.7 ns (M = 5, 22.5°) | model bench | schematic blocks, model relock runs |
 | Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 
 Every row still open is listed in signoff/pending with its reason and its best figure.

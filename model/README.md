@@ -58,7 +58,7 @@ lockdet flags UP once its delayed copy rises while DN has not yet switched off t
 
 ## 5. Relock runs
 
-Each relock run starts from reset with the logic in d_cosim (build/cosim, whose outputs follow their clock edges by 1 ps), searches, locks, enters standby at 7 µs and leaves it after 10 µs. It then relocks for 800 ns, enters standby for 400 ns, and leaves again, until it has left standby at eight phases of the reference, (k + 1/2)/8 of a period after a rising edge for k = 0 to 7. One run is made at M = 8 and one at M = 5, whose M is written to CTRL during the first preset. The relock time is taken from each exit to the rise of locked, and the figure is the worst over the sixteen exits. The bench fails a relock when locked rises while any divided edge of the 16 qualifying cycles lies outside the window, and takes the 800 ns window as the figure when locked does not rise at all.
+Each relock run starts from reset with the logic in d_cosim (build/cosim, whose outputs follow their clock edges by 1 ps), searches, locks, enters standby at 7 µs and leaves it after 10 µs. It then relocks for 600 ns, enters standby for 300 ns, and leaves again, until it has left standby at eight phases of the reference, (k + 1/2)/8 of a period after a rising edge for k = 0 to 7. One run is made at M = 8 and one at M = 5, whose M is written to CTRL during the first preset. The relock time is taken from each exit to the rise of locked, and the figure is the worst over the sixteen exits. The bench fails a relock when locked rises while any divided edge of the 16 qualifying cycles lies outside the window, and takes the 600 ns window as the figure when locked does not rise at all.
 
 Only the first exit of each run follows the whole 10 µs of standby. The held state at the later exits is the same in everything but the filter's leakage droop, because the logic, the held ring and the counter reach their held state within a few reference cycles, and the bench prints that droop over the 10 µs (standby_drift_mv_m8 and standby_drift_mv_m5).
 
@@ -73,4 +73,4 @@ The model top was run locked at 4.0 GHz at tt for 1 µs with the gates open, a p
 | 1 | 190 k | 16.1 s | 62 ns/s |
 | 16 | 40 k | 3.7 s | 271 ns/s |
 
-While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. The whole relock run with the logic in d_cosim and the fitted tt parameters (18.5 µs) took 71 s of CPU, about 250 ns of model time per CPU second.
+While the ring is stopped, the step is limited by the transient's maximum step and the reference edges only. With the logic in d_cosim and the fitted tt parameters, the two relock runs of 23.9 µs each took 166 s of CPU together (signoff sim on a machine shared with other runs), about 290 ns of model time per CPU second.

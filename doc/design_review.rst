@@ -490,8 +490,8 @@ and the item is open in signoff/pending under the key given.
        start-up.
      - The logic bench's cases wake_release (run and restart on the same
        rising reference edge, first divided edge one period later) and
-       dead_ring. The transistor ring's hold is open (signoff/pending,
-       dr19_dr23_ring_hold).
+       dead_ring. The transistor ring's hold against the running V-to-I is
+       open (signoff/pending, dr19_dr23_ring_hold).
    * - DR-20
      - A resistor return strong enough for CR-1 leaks charge between the
        sides: 46 ps at the window edge.
@@ -518,6 +518,6 @@ and the item is open in signoff/pending under the key given.
        the reference together with the counter.
      - The logic's release and the model's held ring and counter, judged by
        the model bench's relock over eight exit phases at M = 5 and 8. The
-       transistor ring's hold, the transistor counter's held state and the
-       measured restart delay are open (signoff/pending,
-       dr19_dr23_ring_hold).
+       transistor ring's hold against the running V-to-I, the transistor
+       counter's held state and the measured restart delay are open
+       (signoff/pending, dr19_dr23_ring_hold).

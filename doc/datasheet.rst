@@ -490,8 +490,8 @@ phase margin falls to 10.96°, 11.24° and 7.99° at tt, ss and ff, the logic's
 failed-lock rule ends in cal_fail, and the loop never locks, so the bench
 prints its window as the relock and the fault fails relock_after_standby (600
 ns at tt, ``signoff sim`` on a patched copy of this version; ss and ff not
-rerun). With C1 a decade low the relock runs by hand of the version before the
-wake in phase gave 258 ns at tt, 258 ns at ss and 154 ns at ff, inside the
+rerun). With C1 a decade low the relock gave 175.7, 183.7 and 199.7 ns at tt,
+ss and ff (``signoff sim`` on a patched copy of this version), inside the
 limit, because the relock's decay does not depend on C1, so that fault is a
 listed miss in signoff/pending.
 

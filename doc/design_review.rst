@@ -361,13 +361,16 @@ and the item is open in signoff/pending under the key given.
        bench pins the common mode for under 0.5 µs, so none saw it.
      - The systematic charge removed at its source, and a return of at least
        ±1.5 µA a side from high-impedance current outputs.
-     - Not built yet: signoff/pending, cr1_common_mode_return.
+     - Not in this version: signoff/pending, cr1_common_mode_return. A
+       class-B return was built and run by hand (design failures, section
+       2.8).
    * - CR-2
      - A ring stays latched after its release when the bias chain's
        mismatch starves its V-to-I (seed 18 at tt and ff).
      - The latch fed through its own starve devices, and the bias block's
        single mirrors and the V-to-I's masters repeated with degeneration.
-     - Not built yet: signoff/pending, ring_seed_18_dead.
+     - Not in this version: signoff/pending, ring_seed_18_dead. A start-up
+       check of every seed was built and run (design failures, section 2.8).
    * - CR-3
      - The quadrature spacing spreads 2.5 to 3.4° σ over the seeds.
      - About four times the instances in the starve devices and taps.
@@ -379,21 +382,24 @@ and the item is open in signoff/pending under the key given.
        '#', so the devices' inner nodes start at 0 V and the first step is a
        kick.
      - Runs from the held operating point, released by a real run edge.
-     - Not built yet: signoff/pending, cr4_ring_start.
+     - Not in this version: signoff/pending, cr4_ring_start. It was built and
+       run with the ring's hold (design failures, section 2.8).
    * - CR-5
      - The single 5-fin bias mirrors set an Icp spread of 34 to 46% σ; the
        pump parent's own devices carry no mismatch.
      - One mirror step from the bias amplifier to the slices with repeated
        instances, and mismatch on every device of the parents.
      - The pump bench's Icp spread over 20 seeds (pump.icp_spread_pct), open
-       in signoff/pending (pump_icp_spread, cr5_parent_mismatch).
+       in signoff/pending (pump_icp_spread, cr5_parent_mismatch). A one-step
+       mirror was built and run by hand (design failures, section 2.8).
    * - CR-6
      - lockdet's window is about τ/4 beyond τ, with no absolute term, so a
        25 ps error is flagged at ff.
      - An absolute window near 40 ps from a starved delay and symmetric
        arbiters.
      - The pump bench's lockdet verdicts over its seeds; open in
-       signoff/pending (lockdet_window_narrow).
+       signoff/pending (lockdet_window_narrow). A drawn lockdet with an
+       absolute window was run by hand (design failures, section 2.8).
    * - CR-7
      - The pump bench enables 8 slices where the loop enables 6 at tt and ff.
      - The pump bench runs the slices that the loop enables at its corner.
@@ -406,7 +412,9 @@ and the item is open in signoff/pending under the key given.
      - The ten cycles judged against the model started at the measured error
        and frequency; the oscillator of the settling run driven by the
        V-to-I's current.
-     - Not built yet: signoff/pending, cr8_ten_cycle_judgement.
+     - Not built yet: signoff/pending, cr8_ten_cycle_judgement. A comparison
+       of the tt ten-cycle record with the model is in the design failures,
+       section 2.7.
    * - CR-9
      - The ten-cycle run starts before the ring has settled, and uic leaves
        the devices' charges unset, so preset nodes jump at the first step.

@@ -361,6 +361,82 @@ its fix. Limits that stay unmet are listed with their attempts in section 3.
   catch. The bench now prints locked_before_standby and goes on to the
   relock figure, so the row fails on a figure.
 
+- Ten-cycle run against the model. The ten-cycle record at tt of the loop
+  bench (the clean-clone run's design, run by hand) was set against the
+  model started at its measured error and frequency (+25.65 ps, -0.019%),
+  with the KVCO and charge per ps of that corner's datasheet column. The
+  transistors went from 25.65 to 0.91 ps in ten cycles and the model from
+  26.0 to 6.6 ps, a largest difference of 5.7 ps against the 6.1 ps that
+  the judgement of architecture section 9 allows, and 22% of the start
+  error against the 20% of model_agreement. The model at 20 times the gain
+  rang from +26 to -32 and +40 ps and would be judged unlocked. The
+  transistor loop falls faster than its measured gain gives, because the
+  ring is still recovering from its restart in these cycles (CR-9), so the
+  ten-cycle judgement waits for the held start that settles first.
+
+2.8 Attempts kept out of this version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four repairs of the corner review were built and run, each on its own, and
+kept out of this version because each moved a row that is met here.
+
+- One mirror step for Icp and a resistor-free reference (CR-5, CR-16). The
+  bias amplifier drove the slices' PMOS gate directly across 32 reference
+  units, each slice source became four 2-fin units, and the V-to-I and a new
+  lock-detector current came from PMOS units held at a fixed share of the
+  supply. Over 20 seeds the Icp spread fell from 34 to 46% σ to 5.41, 4.22
+  and 6.64% σ at tt, ss and ff, and the worst static phase error from 22.29,
+  16.18 and 21.74 ps to 9.74, 10.11 and 7.36 ps (pump bench, by hand). The
+  V-to-I current no longer followed res_scale (10.10 and 10.30 µA at 0.8 and
+  1.2). But the reference ran about 10% above the resistor reference at ss,
+  and band coverage there fell to 1 (ring bench ranges), a share of 0.55 of
+  the supply in place of 0.515 mended ss and cut ff to 1 band, the pumpedge
+  deck's operating point no longer converged at ff with eight slices, and the
+  model bench's bias restart stopped with timestep too small at the bias
+  enable at tt. Next: a V-to-I with a wider range, so that the floor can
+  move without losing a band, and the enable's edge softened.
+- Class-B common-mode return (CR-1, DR-20). Drivers that balance the P and
+  N switch timing cut the nominal common-mode charge from +0.90, +1.34 and
+  +0.45 fC to -0.08, +0.15 and -0.16 fC at tt, ss and ff, and a return of
+  degenerated current units gave a common-mode margin of 7.33, 5.14 and
+  about 7.5 with 0.29 to 0.36 µS a side at tt and ss (pump bench, by hand);
+  the common mode drifted 9.8 mV in 5 µs from the worst seed at tt. But the
+  worst static phase error over the seeds rose to 24.98, 23.17 and 28.91 ps
+  at tt, ss and ff, the ff return's conductance was 1.36 µS a side, and the
+  worst seeds were those with the lowest Icp (18 to 44 µA), so it waits for
+  the Icp repair above.
+- lockdet with an absolute window (CR-6). A stage starved by the new
+  lock-detector current and two symmetric arbiters gave a window of 40.5,
+  46.1 and 35.1 ps at tt, ss and ff (a plain deck sweeping the UP-DN offset,
+  nominal devices), with no wrong verdict over the nominal run and seeds 1 to
+  19 at tt. It needs the resistor-free current above, which gave 1.75 µA at
+  slow-cold against 4.06 µA at tt, so the window there would pass 50 ps
+  (estimated from the current, not run).
+  With its devices ahead of the pump in the netlist every seed's draw of the
+  pump's mismatch changed, and the worst static phase error at tt came to
+  30.6 ps (seed 9), with the resistor-free reference but the old Icp chain.
+
+- Ring start from the held point and a hold with the V-to-I running (CR-2,
+  CR-4, DR-19, DR-23). The ring bench found each run's own held operating
+  point and started from it with .ic and no uic, released run through two
+  transistor inverters (largest move of any node before release 0.0002 mV),
+  and checked the start-up of every seed before tuning: seed 18 at tt and
+  seeds 18 and 20 at ff and slow-cold stayed latched, none at ss (ring bench,
+  signoff sim). With the V-to-I on, the old hold left s0p at 0.344 V and s0n
+  at 0.539 V, so each stage took its starve gates through 32-fin
+  transmission gates that open only with run, and the ring restarted in 260,
+  263 and 246 ps at tt, ss and ff. Coverage stayed 4, 2 and 4 bands, with 1
+  band at fast-hot-low. But the gates raised KVCO at ff from 5.02 to 5.25
+  GHz/V, so the loop's rule enabled 5 slices there, and the pump bench's worst
+  static phase error at ff came to 25.39 ps (pump bench by hand); and the
+  loop bench's held operating point at tt no longer converged directly (it
+  did from the typical guess, and the loop locked at ss with 8.93% of model
+  agreement, signoff sim). The model took that restart delay and relocked in
+  251.7, 159.7 and 259.7 ns at tt, ss and ff (signoff sim). The ring bench
+  took 1140, 1188 and 2272 CPU-s and its crossings 1662. Next: the hold with
+  less series resistance in the starve path, and the static phase error's
+  margin from the Icp repair above.
+
 3. Limits not met
 -----------------
 

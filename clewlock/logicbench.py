@@ -892,15 +892,19 @@ def lost_standby_checks(run, base, stop):
     return checks
 
 
+def chained_case(ctx, name, events, checks, base):
+    """A case judged on the sequence run where it was chained on, else on a run of its own from base."""
+    if name in ctx.chained:
+        return checks(ctx.startup, *ctx.chained[name]), ctx.startup
+    stimulus = Stimulus(stop=0, params=channel_curves())
+    stimulus.stop = events(stimulus, base)
+    run = ctx.run(name, stimulus)
+    return checks(run, base, stimulus.stop), run
+
+
 def lost_standby_run(ctx):
     """Reference lost, standby requested, reference back with standby still requested."""
-    if "lost_standby" in ctx.chained:
-        return lost_standby_checks(ctx.startup, *ctx.chained["lost_standby"]), ctx.startup
-    stimulus = Stimulus(stop=0, params=channel_curves())
-    base = 3.0e-6
-    stimulus.stop = lost_standby_events(stimulus, base)
-    run = ctx.run("lost_standby", stimulus)
-    return lost_standby_checks(run, base, stimulus.stop), run
+    return chained_case(ctx, "lost_standby", lost_standby_events, lost_standby_checks, 3.0e-6)
 
 
 def dead_ring_events(stimulus, base):
@@ -938,13 +942,7 @@ def dead_ring_checks(run, base, stop):
 
 def dead_ring_run(ctx):
     """The ring stays stopped after standby."""
-    if "dead_ring" in ctx.chained:
-        return dead_ring_checks(ctx.startup, *ctx.chained["dead_ring"]), ctx.startup
-    stimulus = Stimulus(stop=0, params=channel_curves())
-    base = 1.8e-6
-    stimulus.stop = dead_ring_events(stimulus, base)
-    run = ctx.run("dead_ring", stimulus)
-    return dead_ring_checks(run, base, stimulus.stop), run
+    return chained_case(ctx, "dead_ring", dead_ring_events, dead_ring_checks, 1.8e-6)
 
 
 def missing_edges_events(stimulus, when):

@@ -595,34 +595,28 @@ benches run two seeds at a time.
 =========================  ======  ======  ======
 Bench                      tt      ss      ff
 =========================  ======  ======  ======
-loop                       1388    1444    2614
-loop, blocks               293     328     546
-loop, ten-cycle run        715     708     1616
-loop, settling run         372     399     443
-ring                       904     992     1844
-pump                       438     495     690
-pumpedge                   55      62      66
-model                      156     158     257
-logic (no corners)         352
+loop                       1609    1698    2844
+loop, blocks               318     387     627
+loop, ten-cycle run        840     816     1665
+loop, settling run         442     486     542
+ring                       1017    1109    2140
+pump                       465     534     746
+pumpedge                   66      81      85
+model                      269     278     374
+logic (no corners)         283
 =========================  ======  ======  ======
 
 Each fault reruns its bench at every corner: the R1 and C1 faults the model
-bench (595 and 639 CPU-seconds over the three corners), the CMFB fault the
-pumpedge bench (203) and the loss-of-reference fault the logic bench (373).
-In that run ``bash .ci/run`` took 54.1 minutes of wall time on an otherwise
-idle machine, and ``signoff run`` spent 2722 s on the rows, set by the loop
-bench at ff, and 508 s on the faults. It ended SIGNOFF OPEN. Benches and
-faults add up to 229 CPU-minutes, so a machine with two cores would need
-about two hours, at CI's 120 minutes; this is open in signoff/pending
-(ci_two_core_time), as are the loop bench at ff against its 35 CPU-minutes
-(loop_bench_cpu) and the logic bench against its 5 (logic_bench_cpu).
-
-The table is from the version before the wake in phase with the reference.
-In this version the model bench times sixteen exits from standby in place of
-one, and it took 333, 311 and 452 CPU-seconds at tt, ss and ff in ``signoff sim`` on
-a machine shared with other runs, where the relock runs took 166, 161 and 171
-of them. The logic bench took 306 there. The R1 and C1 faults rerun the model
-bench, so each adds about three times the relock runs' cost to the faults.
+bench (836 and 876 CPU-seconds over the three corners), the CMFB fault the
+pumpedge bench (223) and the loss-of-reference fault the logic bench (287).
+In that run ``bash .ci/run`` took 59.1 minutes of wall time on an otherwise
+idle machine, and ``signoff run`` spent 2876 s on the rows, set by the loop
+bench at ff, and 648 s on the faults. It ended SIGNOFF OPEN. Benches and
+faults add up to 264 CPU-minutes, so a machine with two cores would need
+over two hours, past CI's 120 minutes; this is open in signoff/pending
+(ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes
+(loop_bench_cpu). The model bench times sixteen exits from standby in place
+of one, which took its CPU from about 160 to about 270 CPU-seconds at tt.
 
 9. Open work
 ------------

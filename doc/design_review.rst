@@ -390,8 +390,10 @@ and the item is open in signoff/pending under the key given.
      - One mirror step from the bias amplifier to the slices with repeated
        instances, and mismatch on every device of the parents.
      - The pump bench's Icp spread over 20 seeds (pump.icp_spread_pct), open
-       in signoff/pending (pump_icp_spread, cr5_parent_mismatch). A one-step
-       mirror was built and run by hand (design failures, section 2.8).
+       in signoff/pending (pump_icp_spread, cr5_parent_mismatch). Two
+       one-step mirrors were built and run (design failures, sections 2.8
+       and 2.9); the second met the spread at every corner but stopped the
+       loop bench's start in lock.
    * - CR-6
      - lockdet's window is about τ/4 beyond τ, with no absolute term, so a
        25 ps error is flagged at ff.
@@ -412,15 +414,17 @@ and the item is open in signoff/pending under the key given.
      - The ten cycles judged against the model started at the measured error
        and frequency; the oscillator of the settling run driven by the
        V-to-I's current.
-     - Not built yet: signoff/pending, cr8_ten_cycle_judgement. A comparison
-       of the tt ten-cycle record with the model is in the design failures,
-       section 2.7.
+     - Not in this version: signoff/pending, cr8_ten_cycle_judgement. A
+       comparison of the tt ten-cycle record with the model is in the design
+       failures, section 2.7, and the judgement built and run at tt and ss in
+       section 2.9.
    * - CR-9
      - The ten-cycle run starts before the ring has settled, and uic leaves
        the devices' charges unset, so preset nodes jump at the first step.
      - Operating points with .ic and no uic; a held run checked by its
        settled frequency.
-     - Not built yet: signoff/pending, cr9_uic_starts.
+     - Not in this version: signoff/pending, cr9_uic_starts. The starts
+       built and run at tt and ss are in the design failures, section 2.9.
    * - CR-10
      - Relock depends on the reference's phase at wake (434 ns at one phase at
        M = 5).

@@ -437,6 +437,58 @@ kept out of this version because each moved a row that is met here.
   less series resistance in the starve path, and the static phase error's
   margin from the Icp repair above.
 
+2.9 Second attempts kept out of this version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two more repairs were built on their own and run at the corners, and both
+were kept out because each breaks a row that is met here.
+
+- One mirror step for Icp, second attempt (CR-5, CR-2). The bias amplifier
+  drove the slice sources' gates across 96 repeated reference units, each
+  slice source was made of 2-fin units, the V-to-I current kept the resistor
+  reference but went through degenerated repeated units in place of the
+  single NPC, NND and NNV, and the amplifier's tail went to 20 µA so that the
+  pump's operating point converged at ff. Over 20 seeds the Icp spread was
+  4.10, 3.27 and 4.91% σ and the worst static phase error 8.33, 7.54 and
+  6.35 ps at tt, ss and ff, with spurs of -77.5, -86.8 and -72.2 dBc; the
+  window edges gave 2.82, 3.87 and 1.95 ps, coverage stayed 5, 2 and 5 bands,
+  the model relocked in 143.7 and 139.7 ns at tt and ss with 58.8 and 62.8°
+  of phase margin, and no ring seed stayed latched at tt or ss (signoff sim
+  on each bench; the ring at ff did not finish in the time given to it).
+  Seeds 11, 17 and 19 at tt and 11 and 17 at ss then reached no band for
+  4.0 GHz inside the window, so the quadrature figure over the running seeds
+  was 7.76 and 7.14 deg worst. But the loop bench's ten-cycle run no longer started in
+  lock, with a first phase error of +98.6 ps at tt and +132.3 ps at ss
+  against 30 ps, so loop.locked fell to 0 there, and the model bench's bias
+  restart deck at ff stopped in its transient operating point. The pump bench
+  also took 939, 884 and 1552 CPU-s, against 465, 534 and 746. The cause of
+  the start error is not settled; the whole deck starts from uic with the
+  bias devices' charges unset, and the bias now holds many more devices, so
+  the uic kick (CR-9) is the first suspect. Next: land it with the loop
+  bench's start from the held run's own last time point below.
+- Loop bench starts and the ten-cycle judgement (CR-8, CR-9, CR-15). Every
+  output of the held and whole decks was given its next stage (div_out, slip
+  and dn_out an INVx1 input and the wire load), every deck started from an
+  operating point with its preset nodes clamped by .ic, the ten-cycle run
+  went on from the held run's last time point with every node kept, the
+  held run was checked by its last two divided cycles, and the ten cycles
+  were judged against the model started at the measured error and
+  frequency. At tt and ss the held runs ended 0.0003% and 0.017% off
+  4.0 GHz, drifting -0.00008% and -0.0018%, and the ten cycles went from
+  19.04 to -4.14 ps and from 18.67 to -8.79 ps (by hand, old bias). Against
+  the model started at the same error and frequency the largest difference
+  was 3.45 ps at tt (18.1%, within 4.81 ps) but 8.71 ps at ss (46.7%,
+  against 4.73 ps), so loop.locked and loop.agreement_pct would fail at ss.
+  The loaded outputs let the tuning runs take 2.5 ps at ff, but the held
+  deck at ff still stopped with timestep too small at 2.5 ps near the
+  detector's reference flop and ref_clk, and at 1 ps its first held run
+  stopped at 13.0 ns (xring.xdiv3.fb), so that version does not run at ff.
+  The bench took 2439 and 2150 CPU-s at tt and ss, against 1609 and 1698,
+  because of the held runs and about 5 minutes of gmin stepping in the
+  whole deck's operating point. Next: the frequency the model starts from
+  (+0.040% from the ring before the first reference edge against +0.017%
+  over the held run's last two cycles at ss), and the ff held run.
+
 3. Limits not met
 -----------------
 

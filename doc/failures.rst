@@ -459,8 +459,9 @@ were kept out because each breaks a row that is met here.
   4.0 GHz inside the window, so the quadrature figure over the running seeds
   was 7.76 and 7.14 deg worst. But the loop bench's ten-cycle run no longer started in
   lock, with a first phase error of +98.6 ps at tt and +132.3 ps at ss
-  against 30 ps, so loop.locked fell to 0 there, and the model bench's bias
-  restart deck at ff stopped in its transient operating point. The pump bench
+  against 30 ps, so loop.locked fell to 0 there, and at ff the loop bench's
+  settling deck and the model bench's bias restart deck stopped in their
+  transient operating points. The pump bench
   also took 939, 884 and 1552 CPU-s, against 465, 534 and 746. The cause of
   the start error is not settled; the whole deck starts from uic with the
   bias devices' charges unset, and the bias now holds many more devices, so

@@ -454,10 +454,11 @@ were kept out because each breaks a row that is met here.
   window edges gave 2.82, 3.87 and 1.95 ps, coverage stayed 5, 2 and 5 bands,
   the model relocked in 143.7 and 139.7 ns at tt and ss with 58.8 and 62.8°
   of phase margin, and no ring seed stayed latched at tt or ss (signoff sim
-  on each bench; the ring at ff did not finish in the time given to it).
-  Seeds 11, 17 and 19 at tt and 11 and 17 at ss then reached no band for
-  4.0 GHz inside the window, so the quadrature figure over the running seeds
-  was 7.76 and 7.14 deg worst. But the loop bench's ten-cycle run no longer started in
+  on each bench). Seeds 11, 17 and 19 at tt and 11 and 17 at ss then reached
+  no band for 4.0 GHz inside the window, and at ff seeds 11 and 17 did not
+  oscillate and seed 19 reached no band, so the quadrature figure over the
+  running seeds was 7.76, 7.14 and 7.17 deg worst; the ring bench took 1332,
+  1092 and 2676 CPU-s. But the loop bench's ten-cycle run no longer started in
   lock, with a first phase error of +98.6 ps at tt and +132.3 ps at ss
   against 30 ps, so loop.locked fell to 0 there, and at ff the loop bench's
   settling deck and the model bench's bias restart deck stopped in their

@@ -12,7 +12,7 @@ import numpy as np
 
 from clewlock import measure, sim
 from clewlock.loopbench import (ROOT, SLICES, BenchError, Context, bias_point, choose_band, context,
-                                cpu_seconds, first_band, fit_band, next_band, slice_count, slice_enables,
+                                cpu_seconds, first_band, fit_band, next_band, slice_enables,
                                 solve_vd, tuning_run)
 
 FREF       = 250e6
@@ -651,7 +651,7 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
     ctx.report("band", band)
     ctx.report("lock_vd_mv", vd * 1e3)
     ctx.report("kvco_ghz_per_v", kvco / 1e9)
-    ctx.slices = slice_count(kvco)
+    ctx.slices = SLICES
     ctx.report("slices", ctx.slices)
     zero_solution = operating_point(ctx, vcm, 0.0)[0]
 

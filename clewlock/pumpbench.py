@@ -639,8 +639,7 @@ def bench(ctx, seeds=SEEDS, jobs=JOBS):
     ctx.vcm = vcm
     ctx.report("vcm_v", vcm)
 
-    # Ring gain in the band that the loop chooses, and the slices that the
-    # loop enables for it
+    # Ring gain in the band that the loop chooses, with every slice on
     try:
         tuning = choose_band(ctx, first_band(ctx.corner), stop=TUNING_STOP)
         band, vd, kvco, reached = tuning.band, tuning.lock_vd, tuning.kvco, 1

@@ -197,43 +197,41 @@ Icp·R1 holds over the resistor corner.
 The pump bench (``signoff`` bench pump, clewlock/pumpbench.py) drives the
 transistor detector, lockdet, pump, bias and filter from kit inverters. It
 tunes the ring to 4.0 GHz in the band that the loop bench chooses and enables
-the slices that the loop enables for that KVCO, round(8 × 3.5 / KVCO) between
-1 and 8. It runs the nominal pump, the window edge and 20 fixed mismatch
-seeds (1 to 20) with 15 mV sigma of delvtrand on every device of the leaf
-cells. The devices of the pump parent itself carry none yet
-(signoff/pending, cr5_parent_mismatch). The table gives its figures from the
-clean-clone ``signoff run`` of this version (schematic).
+all eight slices, as the logic does at 4.0 GHz. It runs the nominal pump, the
+window edge and 20 fixed mismatch seeds (1 to 20) with 15 mV sigma of
+delvtrand on every device of the leaf cells. The devices of the pump parent
+itself carry none yet (signoff/pending, cr5_parent_mismatch). The table gives
+its figures from ``signoff sim`` of this version at each corner (schematic).
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
 =============================================  ========  ========  ========
 Band, KVCO at 4.0 GHz (GHz/V)                  4, 4.67   1, 3.10   8, 5.02
-Slices on                                      6         8         6
-Static phase error, worst over seeds (ps)      22.29     16.18     21.74
-Static phase error, nominal (ps)               -1.22     -1.68     -0.14
-Static phase error, σ over seeds (ps)          9.20      7.85      8.77
-Charge per ps, lag (fC/ps)                     0.0783    0.0865    0.1027
-Charge per ps, lead (fC/ps)                    0.0826    0.0916    0.1042
-Icp mean (µA)                                  73.4      81.2      95.4
-Icp spread over seeds (% σ)                    41.8      33.9      47.0
-Reference spur at 4.0 GHz (dBc)                -76.3     -82.2     -68.2
+Slices on                                      8         8         8
+Static phase error, worst over seeds (ps)      16.01     16.18     16.29
+Static phase error, nominal (ps)               -1.21     -1.68     -0.21
+Static phase error, σ over seeds (ps)          7.40      7.85      6.92
+Charge per ps, lag (fC/ps)                     0.1037    0.0865    0.1360
+Charge per ps, lead (fC/ps)                    0.1094    0.0916    0.1383
+Icp mean (µA)                                  97.4      81.2      126.4
+Icp spread over seeds (% σ)                    40.9      33.9      46.2
+Reference spur at 4.0 GHz (dBc)                -71.5     -82.2     -66.2
 lockdet cycles wrong, 25 ps / 60 ps / missing  0/0/0     0/0/0     24/0/0
-CPU time (s)                                   511       583       818
 =============================================  ========  ========  ========
 
 The static phase error and the reference spur meet their limits at every
-corner. With all eight slices on, earlier runs of the same seeds
-(``signoff sim``) gave 15.31, 16.18 and 15.51 ps, so the slice count that the loop uses costs most of the margin at
-tt and ff. The Icp spread misses its 5% budget (signoff/pending,
+corner. The Icp spread misses its 5% budget (signoff/pending,
 pump_icp_spread), because the bias block's single-device mirrors set most of
-it, and that spread is what grows the error at fewer slices.
+it. The error at four slices (2.0 GHz) is not run yet (signoff/pending,
+rr5_channels).
 
 The pumpedge bench (``signoff`` bench pumpedge, ``clewlock.pumpbench
 --edges``) runs the nominal pump with all eight slices at zero control and at
 both window edges, with no ring and no seeds. It holds the project's row
 static_phase_error_window (at most 25 ps), on which the CMFB fault is
 planted, because a fault reruns its bench at every corner. The table gives
-its figures from the same ``signoff run`` (schematic).
+its figures from the clean-clone ``signoff run`` of the previous version,
+whose pumpedge decks this version leaves unchanged (schematic).
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
@@ -484,8 +482,8 @@ edge, and the relock falls by 0.5 ns from each phase to the next. The first
 divided edge comes about 50 ps after its reference edge at div_out (51 ps at
 tt and 48 ps at ff), the ring's restart delay and the bridges, against 0.4 to
 1.2 ns early before the wake in phase with the reference. The model runs all
-eight slices, as the PUMP register holds them after reset, so its crossover
-lies above the loop bench's. With R1 a decade low (the R1 fault patch) the
+eight slices, as the PUMP register holds them after reset, as the loop and
+pump benches do. With R1 a decade low (the R1 fault patch) the
 phase margin falls to 10.96°, 11.24° and 7.99° at tt, ss and ff, the logic's
 failed-lock rule ends in cal_fail, and the loop never locks, so the bench
 prints its window as the relock and the fault fails relock_after_standby (600
@@ -530,53 +528,55 @@ transistors and the oscillator and divider behavioural, fitted at the corner,
 and steps the reference by 100 ps. It must settle within 1 ps for 10 cycles,
 at a final error inside the static phase error limit.
 
-The loop bench picks the number of slices from the measured KVCO, round(8 ×
-3.5 / KVCO) between 1 and 8, so that the loop gain stays near its design
-value. The table gives the loop bench's figures at tt from a run by hand
-(``python3 -m clewlock.loopbench --corner tt --plots doc/img``, the sign-off's
-command with the plot), and the clean-clone ``signoff run`` gave the same.
+The loop bench enables all eight slices, as the logic does at 4.0 GHz. The
+table gives its figures at tt from ``signoff sim`` of this version, the
+sign-off's own run of the bench at one corner.
 
 =============================  =====================  ===============================
 Figure                         Value                  Run
 =============================  =====================  ===============================
 Band for 4.0 GHz               4                      static runs, schematic
 KVCO at 4.0 GHz                4.77 GHz/V             tuning run, schematic
-Slices on                      6                      from KVCO
-fc and phase margin            8.97 MHz, 62.2°        loop-gain formula (model)
-Start: frequency, phase error  -0.019%, +25.7 ps      ten-cycle run, schematic
+Slices on                      8                      all, as the logic enables
+fc and phase margin            11.73 MHz, 58.3°       loop-gain formula (model)
+Start: frequency, phase error  -0.019%, +25.8 ps      ten-cycle run, schematic
 Ring cycles per divided cycle  16 in all ten           ten-cycle run, schematic
-Cycles judged, wrong signs     8, 0                   ten-cycle run, schematic
-Power locked at 4.0 GHz        1.72 mW                ten-cycle run, schematic
-Settling of 100 ps to 1 ps     277.1 ns               settling run, see 7.2
-Phase error after settling     -0.11 ps               settling run, see 7.2
-Model settling to 1 ps         317.1 ns               model
-Model agreement                4.72%                  model against the settling run
+Cycles judged, wrong signs     6, 0                   ten-cycle run, schematic
+Power locked at 4.0 GHz        1.79 mW                ten-cycle run, schematic
+Settling of 100 ps to 1 ps     241.1 ns               settling run, see 7.2
+Phase error after settling     -0.06 ps               settling run, see 7.2
+Model settling to 1 ps         289.1 ns               model
+Model agreement                3.92%                  model against the settling run
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
-The slow and fast corners come from the clean-clone ``signoff run``. At ff
+The slow and fast corners come from ``signoff sim`` of this version. At ff
 the tuning run starts from the
 ring bench's standby point, the held deck's operating point is found from a
 guess with the typical models, and the logic's run, clear and restart edges
 are smooth sources, because a source breakpoint near 3 ns stopped the held
-run (design failures, section 2.4). The table gives both corners.
+run (design failures, section 2.4). With eight slices the detector and pump
+gain run at ff needs a 1 Gohm node shunt to find its operating point
+(design failures, section 2.11). The table gives both corners.
 
 =============================  ======================  ======================
 Figure                         ss                      ff
 =============================  ======================  ======================
-Band, KVCO at 4.0 GHz          1, 3.17 GHz/V           8, 5.02 GHz/V
-Slices on, fc, phase margin    8, 7.70 MHz, 61.7°      6, 10.02 MHz, 61.8°
-Start: frequency, phase error  +0.034%, +26.6 ps       -0.023%, +25.1 ps
-Power locked at 4.0 GHz        1.33 mW                 2.47 mW
-Settling of 100 ps to 1 ps     317.1 ns                217.1 ns
-Phase error after settling     -0.59 ps                +0.39 ps
-Model agreement                9.06%                   1.98%
-Locked                         1                       1
-CPU time                       29.6 minutes            51.2 minutes
+Band, KVCO at 4.0 GHz          1, 3.17 GHz/V           not run
+Slices on, fc, phase margin    8, 7.70 MHz, 61.7°      not run
+Start: frequency, phase error  +0.034%, +26.6 ps       not run
+Power locked at 4.0 GHz        1.33 mW                 not run
+Settling of 100 ps to 1 ps     317.1 ns                not run
+Phase error after settling     -0.59 ps                not run
+Model agreement                9.06%                   not run
+Locked                         1                       not run
+CPU time                       34.2 minutes            not run
 =============================  ======================  ======================
 
-The plot doc/img/lock_transient.png is from the settling run at tt of the
-run by hand above, whose bias nodes the bench checked before the step.
+The plot doc/img/lock_transient.png is from the settling run at tt of a run
+by hand of this version (``python3 -m clewlock.loopbench --corner tt --plots
+doc/img``, the sign-off's command with the plot), whose bias nodes the bench
+checked before the step.
 
 loop.agreement_pct is the largest difference, cycle by cycle from the first
 stepped edge, between the model's and the transistors' phase error after the

@@ -362,15 +362,17 @@ and the item is open in signoff/pending under the key given.
      - The systematic charge removed at its source, and a return of at least
        ±1.5 µA a side from high-impedance current outputs.
      - Not in this version: signoff/pending, cr1_common_mode_return. A
-       class-B return was built and run by hand (design failures, section
-       2.8).
+       class-B return was built and run twice (design failures, sections 2.8
+       and 2.10).
    * - CR-2
      - A ring stays latched after its release when the bias chain's
        mismatch starves its V-to-I (seed 18 at tt and ff).
      - The latch fed through its own starve devices, and the bias block's
        single mirrors and the V-to-I's masters repeated with degeneration.
      - Not in this version: signoff/pending, ring_seed_18_dead. A start-up
-       check of every seed was built and run (design failures, section 2.8).
+       check of every seed was built and run (design failures, section 2.8),
+       and the latch fed through its own starve devices left no seed latched
+       at tt (section 2.10).
    * - CR-3
      - The quadrature spacing spreads 2.5 to 3.4° σ over the seeds.
      - About four times the instances in the starve devices and taps.
@@ -383,7 +385,7 @@ and the item is open in signoff/pending under the key given.
        kick.
      - Runs from the held operating point, released by a real run edge.
      - Not in this version: signoff/pending, cr4_ring_start. It was built and
-       run with the ring's hold (design failures, section 2.8).
+       run with the ring's hold (design failures, sections 2.8 and 2.10).
    * - CR-5
      - The single 5-fin bias mirrors set an Icp spread of 34 to 46% σ; the
        pump parent's own devices carry no mismatch.
@@ -393,7 +395,9 @@ and the item is open in signoff/pending under the key given.
        in signoff/pending (pump_icp_spread, cr5_parent_mismatch). Two
        one-step mirrors were built and run (design failures, sections 2.8
        and 2.9); the second met the spread at every corner but stopped the
-       loop bench's start in lock.
+       loop bench's start in lock, and the third (section 2.10) met it at tt
+       but found no operating point at ff. Mismatch on the parent alone took
+       the worst seed at ff to 32.79 ps (section 2.11).
    * - CR-6
      - lockdet's window is about τ/4 beyond τ, with no absolute term, so a
        25 ps error is flagged at ff.
@@ -404,10 +408,11 @@ and the item is open in signoff/pending under the key given.
        absolute window was run by hand (design failures, section 2.8).
    * - CR-7
      - The pump bench enables 8 slices where the loop enables 6 at tt and ff.
-     - The pump bench runs the slices that the loop enables at its corner.
-     - The pump bench, which now takes the band that the loop bench chooses
-       and enables the slices that its KVCO gives (6 at tt, 22.29 ps worst
-       over 20 seeds against 15.31 ps with all eight, signoff sim).
+     - The pump bench runs the slices that the product enables, as the loop
+       bench does.
+     - The pump bench, which takes the band that the loop bench chooses and,
+       with RR-2, enables all eight slices as the loop does (16.01 and
+       16.29 ps worst over 20 seeds at tt and ff, signoff sim).
    * - CR-8
      - A count of 16 and the sign of the control's move cannot tell lock from
        no lock.
@@ -417,14 +422,15 @@ and the item is open in signoff/pending under the key given.
      - Not in this version: signoff/pending, cr8_ten_cycle_judgement. A
        comparison of the tt ten-cycle record with the model is in the design
        failures, section 2.7, and the judgement built and run at tt and ss in
-       section 2.9.
+       sections 2.9 and 2.10.
    * - CR-9
      - The ten-cycle run starts before the ring has settled, and uic leaves
        the devices' charges unset, so preset nodes jump at the first step.
      - Operating points with .ic and no uic; a held run checked by its
        settled frequency.
      - Not in this version: signoff/pending, cr9_uic_starts. The starts
-       built and run at tt and ss are in the design failures, section 2.9.
+       built and run at tt and ss are in the design failures, sections 2.9
+       and 2.10.
    * - CR-10
      - Relock depends on the reference's phase at wake (434 ns at one phase at
        M = 5).
@@ -508,8 +514,10 @@ and the item is open in signoff/pending under the key given.
      - A resistor return strong enough for CR-1 leaks charge between the
        sides: 46 ps at the window edge.
      - A return of high-impedance current outputs, under 0.75 µS a side.
-     - Not built yet (with CR-1). The static phase error at both window
-       edges is the pumpedge bench's row static_phase_error_window.
+     - Not in this version (with CR-1). A class-B return of 0.09 to 0.19 µS
+       a side was built and run (design failures, section 2.10). The static
+       phase error at both window edges is the pumpedge bench's row
+       static_phase_error_window.
    * - DR-21
      - The band search and loss of lock answered one failure with two
        actions, and nothing cleared the failure count.
@@ -533,3 +541,76 @@ and the item is open in signoff/pending under the key given.
        transistor ring's hold against the running V-to-I, the transistor
        counter's held state and the measured restart delay are open
        (signoff/pending, dr19_dr23_ring_hold).
+
+5. Review of the corner repairs and of the plan changed for them
+----------------------------------------------------------------
+
+A review of the design after three landings of the corner repairs (RR-1 to
+RR-7) and a review of the plan changed for its findings (DR-24 to DR-26) gave
+the findings below. The table gives each with its failing case, the fix, and
+the run or test that covers it in this version. Where the fix is not built
+yet, the table names its key in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR-1
+     - Standby on the result edge of a count leaves band_valid set, so the
+       exit wakes into a band that the search would not choose.
+     - band_valid set only where the search ends.
+     - Not in this version: signoff/pending, rr1_band_valid_result_edge.
+   * - RR-2
+     - The loop and pump benches enabled round(8 × 3.5 / KVCO) slices, a
+       count that the product never sets.
+     - Every bench runs the slices that the logic enables, all eight at
+       4.0 GHz.
+     - The loop bench at tt, ss and ff and the pump bench at every corner,
+       both with all eight slices (signoff sim, datasheet sections 4.3 and
+       7.2); the loop bench's test that every slice enable is driven.
+   * - RR-3
+     - Quadrature was taken before a seed had settled (6.8% off at
+       slow-cold).
+     - Each seed judged on its last periods agreeing, from the held point
+       with a real run edge.
+     - Not in this version: signoff/pending, cr4_ring_start. Built and run
+       at tt (design failures, section 2.10).
+   * - RR-4
+     - The range is not centred over the corners: one band from 2.0 to
+       2.1 GHz at fast-hot-low, no band for 4.0 GHz for one seed at
+       slow-cold.
+     - A V-to-I current free of the resistor corner, repeated bias mirrors,
+       and the end channels inside ±0.15 V of their chosen band.
+     - Not in this version: signoff/pending, rr4_range_centred. A
+       resistor-free current was built and run (design failures, section
+       2.10).
+   * - RR-5
+     - The 2.0 GHz channel does not lock at ff with eight slices (39.0° of
+       phase margin).
+     - M slices at channel M, a 64-cycle rule at the window edge, every band
+       in use measured by the model bench.
+     - Not in this version: signoff/pending, rr5_channels.
+   * - RR-6
+     - No block senses the window edge in the analog top.
+     - wincmp on the C1 nodes.
+     - Not in this version: signoff/pending, window_edge_comparator.
+   * - RR-7
+     - The committed tuning plot shows an earlier ring.
+     - Plots redrawn from the version they describe.
+     - Not in this version: signoff/pending, rr7_tuning_plot.
+   * - DR-24
+     - Relock at four slices takes about 419 ns with a 5 mV droop.
+     - Droop budgeted at four slices, relock judged at M = 4, 5 and 8.
+     - Not in this version: signoff/pending, rr5_channels.
+   * - DR-25
+     - A 16-cycle rule at the window edge ends a closing that would lock.
+     - 64 reference cycles at the edge before a closing ends.
+     - Not in this version: signoff/pending, rr5_channels.
+   * - DR-26
+     - Both end bands inside ±0.15 V cannot be met with the redundant bank.
+     - Both end bands inside ±0.2 V, the chosen band inside ±0.15 V.
+     - Not in this version: signoff/pending, rr4_range_centred.

@@ -74,7 +74,7 @@ SLICES        = 8
 SLICE_CURRENT = 12.5e-6
 
 # Charge per phase error
-# GAIN_RSHUNT is the node shunt of a gain run whose operating point failed.
+# GAIN_RSHUNT is the node shunt of a run whose operating point failed.
 GAIN_RSHUNT    = "1e9"
 CHARGE_OFFSET  = 40e-12
 CHARGE_PATTERN = (0.0, 1.0, 0.0, -1.0, 0.0)
@@ -383,6 +383,28 @@ class PumpGain:
         return (self.lag - self.lead) / self.icp
 
 
+def run_or_shunt(ctx, name, text, what):
+    """Run a deck, and once more with a 1 Gohm shunt on every node if its operating point fails.
+
+    With all eight slices at ff the operating points of the gain deck and of
+    the settling deck failed at the reference input (timestep too small at
+    ref_clk) with no shunt, and converged with 1 Gohm on every node. The gain
+    deck's outputs are held by sources, so the shunt reads no charge, and the
+    settling deck's operating point only presets its transient. The sign-off
+    voids a run that prints ngspice's failure text, so the retry is announced
+    in words of its own. The CPU time of both runs is returned.
+    """
+    start_cpu = cpu_seconds()
+    try:
+        return ctx.run(name, text)
+    except sim.SimulationError as error:
+        if "Transient op failed" not in str(error) and "could not be simulated" not in str(error):
+            raise
+    print(f"# {what}: no operating point, run again with rshunt={GAIN_RSHUNT}", flush=True)
+    log, _ = ctx.run(f"{name}_retry", text.replace(".end\n", f".option rshunt={GAIN_RSHUNT}\n.end\n"))
+    return log, cpu_seconds() - start_cpu
+
+
 def pump_gain(ctx, vd):
     """Charge per ps of phase error and the reset on-time, from the detector and pump at two offsets."""
     period = 1 / FREF
@@ -425,21 +447,7 @@ vheldn cpn 0 {ctx.vcm - vd / 2}
 .tran 2.5p {stop:.4e} 0 {max_steps(ctx.corner)[2]:.3e}
 {wave_commands(wave, vectors)}
 """
-    text = ctx.deck("clewlock detector and pump gain", body)
-    start_cpu = cpu_seconds()
-    try:
-        _, cpu = ctx.run("pump_gain", text)
-    except sim.SimulationError as error:
-        if "Transient op failed" not in str(error):
-            raise
-        # With all eight slices at ff the operating point failed at the
-        # reference input with no shunt and converged with 1 Gohm on every
-        # node. The outputs are held by sources, so the shunt reads no charge.
-        # The sign-off voids a run that prints ngspice's failure text, so the
-        # retry is announced in words of its own.
-        print(f"# pump gain run: no operating point, run again with rshunt={GAIN_RSHUNT}", flush=True)
-        ctx.run("pump_gain_retry", text.replace(".end\n", f".option rshunt={GAIN_RSHUNT}\n.end\n"))
-        cpu = cpu_seconds() - start_cpu
+    _, cpu = run_or_shunt(ctx, "pump_gain", ctx.deck("clewlock detector and pump gain", body), "pump gain run")
     times, columns = read_wave(wave, vectors)
     level = ctx.vdd / 2
     ref_edges = measure.crossings(times, columns["v(ref)"], level)
@@ -857,8 +865,9 @@ def filter_ic(vcm, vd):
 
 def settling_run(ctx, tuning, stop):
     """The settling run from uic, every node preset from the deck's own operating point."""
-    _, cpu_op = ctx.run("settling_op", ctx.deck("clewlock settling, operating point",
-                                                settling_body(ctx, tuning, stop)))
+    _, cpu_op = run_or_shunt(ctx, "settling_op", ctx.deck("clewlock settling, operating point",
+                                                         settling_body(ctx, tuning, stop)),
+                             "settling operating point")
     operating = read_listing(ctx.folder / "settling_op.txt", ("vdd", "en", "clear", *BIAS_NODES))
     if not math.isclose(operating["vdd"], ctx.vdd, abs_tol=1e-6):
         raise BenchError(f"settling operating point: vdd is {operating['vdd']:g} V, not {ctx.vdd:g} V")

@@ -314,21 +314,8 @@ def test_a_start_out_of_lock_fails_the_judgement():
 
 # Shunt retry of a failed operating point
 
-class FailingFirstContext:
-    """Fails its first run with the given error, then runs."""
-
-    def __init__(self, error):
-        self.error, self.decks = error, []
-
-    def run(self, name, text):
-        self.decks.append((name, text))
-        if len(self.decks) == 1:
-            raise sim.SimulationError(f"ngspice failed in {name}.sp: {self.error}")
-        return "log", 1.0
-
-
-def test_a_failed_operating_point_is_run_again_with_the_shunt(capsys):
-    ctx = FailingFirstContext("Error: Transient op failed, timestep too small")
+def test_a_failed_operating_point_is_run_again_with_the_shunt(capsys, failing_first):
+    ctx = failing_first("Error: Transient op failed, timestep too small")
     log, _ = loopbench.run_or_shunt(ctx, "settling_op", "title\n.end\n", "settling operating point")
     assert log == "log" and ctx.decks[1][0] == "settling_op_retry"
     assert f".option rshunt={loopbench.GAIN_RSHUNT}\n.end\n" in ctx.decks[1][1]
@@ -336,8 +323,8 @@ def test_a_failed_operating_point_is_run_again_with_the_shunt(capsys):
     assert "settling operating point: no operating point" in out and "failed" not in out
 
 
-def test_other_failures_of_a_run_are_not_run_again():
-    ctx = FailingFirstContext("Error: measure charge failed")
+def test_other_failures_of_a_run_are_not_run_again(failing_first):
+    ctx = failing_first("Error: measure charge failed")
     with pytest.raises(sim.SimulationError, match="measure charge failed"):
         loopbench.run_or_shunt(ctx, "settling", "title\n.end\n", "settling run")
     assert len(ctx.decks) == 1

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -311,33 +310,18 @@ def test_ripple_is_taken_at_the_zero_charge_offset():
 
 # Retry of a stopped run
 
-class StoppingContext:
-    """Fails its first run with the given error, then runs."""
-
-    folder = Path("/tmp")
-
-    def __init__(self, error):
-        self.error, self.decks = error, []
-
-    def run(self, name, text):
-        self.decks.append((name, text))
-        if len(self.decks) == 1:
-            raise sim.SimulationError(f"ngspice failed in {name}.sp: {self.error}")
-        return "", 1.0
-
-
-def test_a_run_stopped_by_its_step_is_run_again_with_the_stronger_shunt(monkeypatch):
+def test_a_run_stopped_by_its_step_is_run_again_with_the_stronger_shunt(monkeypatch, failing_first):
     monkeypatch.setattr(pumpbench, "lock_deck", lambda *args: "title\n.end\n")
     monkeypatch.setattr(pumpbench, "analyse", lambda ctx, plan, label, vd, seed, wave, cpu: cpu)
-    ctx = StoppingContext("doAnalyses: TRAN:  Timestep too small; time = 9.1625e-09")
+    ctx = failing_first("doAnalyses: TRAN:  Timestep too small; time = 9.1625e-09")
     assert pumpbench.lock_run(ctx, pumpbench.SEEDED, "seed11", 0.35, 0.0, 11) == 1.0
     assert ctx.decks[1][0] == "lock_seed11_retry"
     assert f".option rshunt={pumpbench.RSHUNT_RETRY}" in ctx.decks[1][1]
 
 
-def test_other_failures_are_not_run_again(monkeypatch):
+def test_other_failures_are_not_run_again(monkeypatch, failing_first):
     monkeypatch.setattr(pumpbench, "lock_deck", lambda *args: "title\n.end\n")
-    ctx = StoppingContext("Error: measure charge failed")
+    ctx = failing_first("Error: measure charge failed")
     with pytest.raises(sim.SimulationError, match="measure charge failed"):
         pumpbench.lock_run(ctx, pumpbench.SEEDED, "seed11", 0.35, 0.0, 11)
     assert len(ctx.decks) == 1

@@ -556,8 +556,11 @@ ring bench's standby point, the held deck's operating point is found from a
 guess with the typical models, and the logic's run, clear and restart edges
 are smooth sources, because a source breakpoint near 3 ns stopped the held
 run (design failures, section 2.4). With eight slices the detector and pump
-gain run at ff needs a 1 Gohm node shunt to find its operating point
-(design failures, section 2.11). The table gives both corners.
+gain run and the settling run's operating point at ff need a 1 Gohm node
+shunt to find their operating points, and each is run again with it when
+it fails (design failures, sections 2.11 and 2.12). The table gives both
+corners, ss from ``signoff sim`` of the version before that retry, which
+does not act at ss.
 
 =============================  ======================  ======================
 Figure                         ss                      ff

@@ -372,7 +372,7 @@ and the item is open in signoff/pending under the key given.
      - Not in this version: signoff/pending, ring_seed_18_dead. A start-up
        check of every seed was built and run (design failures, section 2.8),
        and the latch fed through its own starve devices left no seed latched
-       at tt (section 2.10).
+       at tt (section 2.10), and none at ss and ff (section 2.12).
    * - CR-3
      - The quadrature spacing spreads 2.5 to 3.4° σ over the seeds.
      - About four times the instances in the starve devices and taps.
@@ -385,7 +385,8 @@ and the item is open in signoff/pending under the key given.
        kick.
      - Runs from the held operating point, released by a real run edge.
      - Not in this version: signoff/pending, cr4_ring_start. It was built and
-       run with the ring's hold (design failures, sections 2.8 and 2.10).
+       run with the ring's hold (design failures, sections 2.8, 2.10 and
+       2.12).
    * - CR-5
      - The single 5-fin bias mirrors set an Icp spread of 34 to 46% σ; the
        pump parent's own devices carry no mismatch.
@@ -422,7 +423,7 @@ and the item is open in signoff/pending under the key given.
      - Not in this version: signoff/pending, cr8_ten_cycle_judgement. A
        comparison of the tt ten-cycle record with the model is in the design
        failures, section 2.7, and the judgement built and run at tt and ss in
-       sections 2.9 and 2.10.
+       sections 2.9, 2.10 and 2.12.
    * - CR-9
      - The ten-cycle run starts before the ring has settled, and uic leaves
        the devices' charges unset, so preset nodes jump at the first step.
@@ -430,7 +431,8 @@ and the item is open in signoff/pending under the key given.
        settled frequency.
      - Not in this version: signoff/pending, cr9_uic_starts. The starts
        built and run at tt and ss are in the design failures, sections 2.9
-       and 2.10.
+       and 2.10, and at every corner in section 2.12, with the held deck's
+       stop at ff with a 2.5 ps step.
    * - CR-10
      - Relock depends on the reference's phase at wake (434 ns at one phase at
        M = 5).
@@ -578,7 +580,8 @@ yet, the table names its key in signoff/pending.
      - Each seed judged on its last periods agreeing, from the held point
        with a real run edge.
      - Not in this version: signoff/pending, cr4_ring_start. Built and run
-       at tt (design failures, section 2.10).
+       at tt (design failures, section 2.10) and at every corner (section
+       2.12).
    * - RR-4
      - The range is not centred over the corners: one band from 2.0 to
        2.1 GHz at fast-hot-low, no band for 4.0 GHz for one seed at

@@ -622,6 +622,94 @@ device. It
 is kept out with the one-step mirror that removes those diodes (section
 2.10).
 
+2.12 Fourth attempts kept out of this version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This version keeps the loop bench of section 2.11 and adds one repair: the
+settling run's operating point at ff, which failed with eight slices
+(timestep too small at ref_clk) as the gain run's did, is run again with the
+same 1 Gohm node shunt. The loop bench at ff then ran through (signoff sim,
+datasheet section 7.2). The attempts below were built in working copies and
+run with ``signoff sim`` one bench at one corner; none held every met row at
+every corner, so they are kept out.
+
+- Loop bench starts and judgement, third attempt (CR-8, CR-9). The second
+  attempt of section 2.10 was taken up with four changes. (1) The model's
+  pump got its lag and lead gains and its charge at zero phase error fitted
+  apart: the gain run's charges are fitted as a line through the zero-offset
+  cycles as well, and the model pump carries an offset source, a behavioural
+  current of qoff/ton while both UP and DN are high (model/pump.spice,
+  Boff), with qoff the measured charge at zero error less (lag − lead)·τ.
+  (2) The gain and settling decks drive the detector through the top's own
+  paths: the reference through two 2x inverters that also drive lockdet, the
+  divided clock through an inverter, the counter's 1x output and 2x buffer
+  with the div_out inverters, and DN through the dn_out inverters, each net
+  with its wire load. (3) The settling run's oscillator reads the V-to-I's
+  output at the starve gate, with its curve against that node fitted from the
+  band's tuning record at the corner. (4) The settling decks, like the gain
+  run, are run again with the shunt when their operating point fails.
+  With change (1) alone (tt and ss): the held part settled at its second
+  check (-0.0052% and -0.0035% off 4.0 GHz), the ten cycles started +18.24
+  and +17.44 ps off and counted 16 in every cycle, and the largest
+  difference from the model was 2.30 ps against 4.65 ps allowed at tt and
+  3.63 ps against 4.49 ps at ss, so both were judged locked, but at ss that
+  difference was 20.79% of the start error, and loop.agreement_pct, the
+  larger of the two comparisons, would miss its 20% limit there. The
+  difference is an equilibrium offset: the whole deck settles toward about
+  -4 ps (-3.95 ps after ten cycles at tt), while the gain run crossed zero
+  charge at about -0.8 ps. With the top's paths it crosses at -1.27 ps at tt
+  and -1.76 ps at ss. With all four changes at ss the bench ran through:
+  locked, the ten cycles 3.25 ps from the model against 4.49 ps (18.65% of
+  the start error), and the settling run, whose oscillator now follows the
+  V-to-I, settled to -4.39 ps as the whole deck does, with 19.55% agreement
+  and 301.1 ns of settling; the bench took 4498 CPU-s (whole deck 2473,
+  settling run 1215) against 2100. So the transistor decks that run the
+  filter free agree with each other, and the gain run, whose outputs are held
+  at vcm, does not. The free filter's common mode rose from 0.5 to 1.9 mV
+  above vcm over the ss settling run, but the gain run at ss with its held
+  outputs 1.9 and 5 mV above vcm moved the crossing by only 0.004 and
+  0.010 ps (-1.756, -1.760 and -1.765 ps, runs by hand on the bench's deck),
+  so the common mode is not the cause. With the top's paths two decks
+  stopped: at ff the gain run's operating point failed even with the shunt
+  (trouble at ref_clk), and went through with lockdet's nodes clamped at its
+  cleared point by .ic (5.7 CPU-minutes by hand); at tt the settling run
+  stopped at 175.1 ns with timestep too small at ref_clk, and at 271.1 ns with
+  two kit 2x inverters driving ref_clk in place of the 50 Ω source
+  resistance. A first settling run with the V-to-I-driven oscillator turned
+  its divided clock over by half a cycle, because the curve against starve_n
+  has an intercept of -26 GHz at 0 V and the behavioural model scales its
+  edge sharpness with f0; the curve is now taken about the operating point's
+  starve voltage (f0 at the target, 21.4 and 14.6 GHz/V at tt and ss). At
+  ff the bench's blocks alone took 1422 CPU-s.
+  Kept out: the settling run at tt, the agreement at ss (inside 20% by 0.45
+  points) and the CPU. Next: the gain run with its outputs free on the
+  filter's capacitors, so that the pulses' own ripple enters the charge, and
+  the device that stops the tt settling run.
+- The held and ten-cycle deck at ff with a 2.5 ps step (CR-15). It stops at
+  4.7832 ns, on the first divided edge after the counter's restart, with a
+  step of 3e-24 s and trouble reported at ref_clk. With 20 fF on ref_clk it
+  stops at the same time and node, and with two kit 2x inverters driving
+  ref_clk in place of the 50 Ω source resistance it stops at the same time
+  with the trouble inside the top's second reference inverter
+  (xip.xrefb.n_m0_d). So the stiff 50 Ω node is not the cause; the device
+  that stops it was not found. At 1 ps the deck runs, at about 2.5 times the
+  CPU.
+- Ring start-up and hold, third attempt (CR-2, CR-4, RR-3, DR-23). The
+  second attempt of section 2.10 (latch through its own starve devices at a
+  quarter of the drive's fins, holds of four 8-fin devices, V-to-I floor 2.5
+  times its bias, starts from each run's own held point with a real run
+  edge, settled periods over two ring cycles), with the old bias, run at
+  every corner (signoff sim of the ring bench): no seed latched and every
+  seed reached a band at tt and ss; 5 and 2 adjacent bands; restart delay
+  22.83 and 21.39 ps; quadrature 3.13° σ and 11.48° worst at tt and 2.88° σ
+  and 9.86° worst at ss; 2796 and 2678 CPU-s against a budget of 600.
+  At ff no seed latched, every seed reached a band, 3 bands covered, the
+  restart delay was 22.49 ps and the quadrature error 3.89° σ and 17.98°
+  worst, in 6032 CPU-s.
+  Kept out: the bench's CPU, four to five times its budget, which would take
+  the CI run past its time. Next: fewer reruns of seeds whose last periods
+  have not yet agreed (a longer first run), and the quadrature runs' length.
+
 3. Limits not met
 -----------------
 
@@ -673,7 +761,13 @@ below with what was tried and the figure it gave.
   band. Both were taken back. The spread of about 3° σ comes from the stage
   and tap devices whatever the latch, so the worst of 20 seeds lies near
   three σ, above 6°; more repeats in the stages and taps are the next
-  attempt. Best: no figure; 9.79° over the running seeds at tt (attempt 4).
+  attempt. Attempt 6 (the ring of attempt 4 with the old bias, the holds of
+  section 2.10 and starts from each run's own held point, signoff sim at
+  every corner): no seed latched and every seed tuned, and the error was
+  11.48°, 9.86° and 17.98° worst and 3.13°, 2.88° and 3.89° σ at tt, ss and
+  ff, but the bench took four to ten times its CPU budget, so it is kept out
+  (section 2.12). Best: no figure; 9.79° over the running seeds at tt
+  (attempt 4).
 - static_phase_error and reference_spur. Attempt 1 (pump bench, by hand):
   6.10 ps over two seeds at tt, -83.1 dBc. Attempt 2 (signoff sim over 20
   seeds): 15.31, 16.18 and 15.51 ps and -68.0, -82.1 and -58.2 dBc at tt, ss

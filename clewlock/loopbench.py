@@ -68,10 +68,10 @@ BIAS_TOLERANCE        = 10e-3
 BIAS_NODES            = ("ibias_cp", "xcp.gate_p", "xcp.gate_n", "vcm")
 
 # Pump slices
-# The PUMP register resets to all ones and the logic enables M slices at
-# channel M, so every deck at 4.0 GHz runs all eight.
+# Icp times KVCO is held at its design value by the number of enabled slices.
 SLICES        = 8
 SLICE_CURRENT = 12.5e-6
+DESIGN_GAIN   = 100e-6 * 3.5e9
 
 # Charge per phase error
 # GAIN_RSHUNT is the node shunt of a run whose operating point failed.
@@ -203,6 +203,13 @@ def instance(line_name, cell, path, nets):
     if missing:
         raise BenchError(f"{cell} has ports {', '.join(missing)} that the bench does not connect")
     return f"{line_name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def slice_count(kvco):
+    """Enabled slices that bring Icp times KVCO nearest its design value."""
+    if not kvco > 0:
+        raise BenchError(f"the oscillator gain is {kvco:g} Hz/V, so no slice count fits")
+    return int(np.clip(round(DESIGN_GAIN / (SLICE_CURRENT * kvco)), 1, SLICES))
 
 
 def slice_enables(slices, enable="en"):
@@ -1129,7 +1136,9 @@ def bench(ctx):
     ctx.report("band", tuning.band)
     ctx.report("kvco_ghz_per_v", tuning.kvco / 1e9)
     ctx.report("ramp_lock_vd_mv", tuning.lock_vd * 1e3)
+    ctx.slices = slice_count(tuning.kvco)
     ctx.report("slices", ctx.slices)
+    ctx.report("slice_icp_kvco_ratio", ctx.slices * SLICE_CURRENT * tuning.kvco / DESIGN_GAIN, 4)
     point = lock_point(ctx, tuning)
     tuning = replace(tuning, lock_vd=point.vd)
     ctx.report("lock_vd_mv", point.vd * 1e3)

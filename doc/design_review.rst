@@ -411,9 +411,10 @@ and the item is open in signoff/pending under the key given.
      - The pump bench enables 8 slices where the loop enables 6 at tt and ff.
      - The pump bench runs the slices that the product enables, as the loop
        bench does.
-     - The pump bench, which takes the band that the loop bench chooses and,
-       with RR-2, enables all eight slices as the loop does (16.01 and
-       16.29 ps worst over 20 seeds at tt and ff, signoff sim).
+     - The pump bench, which takes the band that the loop bench chooses and
+       enables all eight slices as the logic does (16.01 and 16.29 ps worst
+       over 20 seeds at tt and ff, signoff sim). The loop bench keeps its own
+       count (RR-2).
    * - CR-8
      - A count of 16 and the sign of the control's move cannot tell lock from
        no lock.
@@ -571,9 +572,12 @@ yet, the table names its key in signoff/pending.
        count that the product never sets.
      - Every bench runs the slices that the logic enables, all eight at
        4.0 GHz.
-     - The loop bench at tt, ss and ff and the pump bench at every corner,
-       both with all eight slices (signoff sim, datasheet sections 4.3 and
-       7.2); the loop bench's test that every slice enable is driven.
+     - The pump bench at every corner with all eight slices (signoff sim,
+       datasheet section 4.3). The loop bench with all eight ran at tt, ss
+       and ff (signoff sim), but at ff its ten-cycle run judged five of ten
+       cycles where more than half must be judged, so it keeps its own count:
+       signoff/pending, rr2_loop_bench_slices (design failures, section
+       2.13).
    * - RR-3
      - Quadrature was taken before a seed had settled (6.8% off at
        slow-cold).

@@ -602,7 +602,9 @@ keeps its circuits and takes only the eight slices of RR-2 (section 2.11).
 
 The loop and pump benches enabled round(8 × 3.5 / KVCO) slices, a count
 that nothing in the product sets, because the PUMP register resets to all
-ones (RR-2). Both benches now run all eight slices at 4.0 GHz. With eight
+ones (RR-2). Both benches were changed to run all eight slices at 4.0 GHz;
+the pump bench keeps them, and the loop bench went back to its own count
+(section 2.13). With eight
 slices the loop bench's detector and pump gain deck at ff found no operating
 point: gmin and source stepping failed, and the transient's first point
 stopped at the reference input (ref_clk). The same deck converged with a
@@ -628,8 +630,8 @@ is kept out with the one-step mirror that removes those diodes (section
 This version keeps the loop bench of section 2.11 and adds one repair: the
 settling run's operating point at ff, which failed with eight slices
 (timestep too small at ref_clk) as the gain run's did, is run again with the
-same 1 Gohm node shunt. The loop bench at ff then ran through (signoff sim,
-datasheet section 7.2). The attempts below were built in working copies and
+same 1 Gohm node shunt. The loop bench at ff then ran through, but judged
+the loop unlocked (section 2.13). The attempts below were built in working copies and
 run with ``signoff sim`` one bench at one corner; none held every met row at
 every corner, so they are kept out.
 
@@ -709,6 +711,30 @@ every corner, so they are kept out.
   Kept out: the bench's CPU, four to five times its budget, which would take
   the CI run past its time. Next: fewer reruns of seeds whose last periods
   have not yet agreed (a longer first run), and the quadrature runs' length.
+
+2.13 Eight slices in the loop bench at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With all eight slices and both shunt retries, ``signoff sim`` of the loop
+bench at ff ran through and missed lock_typical and lock_corners (locked 0).
+Band 8 at 5.02 GHz/V gave fc 13.14 MHz and 59.43° of margin. The ten-cycle
+run started -0.023% off 4.0 GHz and +25.23 ps off, counted 16 ring cycles in
+every divided cycle, and its errors were +25.20, +19.45, +12.86, +7.77,
++4.04, +1.45, -0.36, -1.56, -2.33 and -2.80 ps, with the control's move of
+the right sign in all ten. Only five cycles lay beyond the 3 ps at which a
+cycle is judged, and the rule wants more than half of ten, so the run was not
+taken as lock. The settling run settled in 201.1 ns to +0.42 ps with 1.62%
+agreement, and the loop bench took 3435 CPU-s (blocks 683, ten-cycle run
+2029, settling run 717) against its 35 CPU-minutes.
+
+Cause: with eight slices at ff the loop crosses over at 13.14 MHz against
+10.02 MHz with the six that the bench's own count gives, so the error falls
+under 3 ps by the sixth cycle. The loop is not at fault. The count and sign rule cannot judge a
+fast loop, which is the CR-8 finding, and the start error cannot be made
+larger inside the start's 30 ps. Fix: the judgement against the model started
+at the measured error and frequency (signoff/pending, cr8_ten_cycle_judgement).
+Until it lands, the loop bench goes back to round(8 × 3.5 / KVCO) slices
+(signoff/pending, rr2_loop_bench_slices), and the pump bench keeps all eight.
 
 3. Limits not met
 -----------------

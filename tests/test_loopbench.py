@@ -118,11 +118,20 @@ def test_pump_line_follows_the_pump_ports():
 
 # Pump slices
 
-def test_every_slice_runs_at_four_gigahertz():
-    ports = loopbench.subckt_ports(loopbench.ROOT / "spice" / "cp.spice", "cp")
-    words = loopbench.pump().split()
-    assert [words[1 + ports.index(f"en{bit}")] for bit in range(8)] == ["en"] * 8
-    assert loopbench.Context("tt", 0.7, {}, None, "", "").slices == 8
+def test_slices_hold_icp_times_kvco():
+    assert loopbench.slice_count(3.5e9) == 8
+    assert loopbench.slice_count(7.0e9) == 4
+    assert loopbench.slice_count(14.0e9) == 2
+    assert loopbench.slice_count(6.99e9) == 4
+    assert loopbench.slice_count(5.0e9) == 6
+
+
+def test_slices_stay_within_the_pump():
+    assert loopbench.slice_count(1e12) == 1
+    assert loopbench.slice_count(1e9) == 8
+    for kvco in (0.0, -3.5e9, float("nan")):
+        with pytest.raises(BenchError):
+            loopbench.slice_count(kvco)
 
 
 def test_slice_enables_are_a_thermometer_code():

@@ -16,17 +16,17 @@ The pump follows the fully-differential replica-matched structure of "Design and
 
 ## Results
 
-The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. Every figure comes from `signoff sim` of one bench at one corner, the sign-off's own run of that bench. Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
+The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. The loop bench figures come from a run by hand of the sign-off's own command (`python3 -m clewlock.loopbench --corner tt`) on an earlier version with the same loop bench and circuits, the others from `signoff sim` of one bench at one corner. The loop bench enables round(8 × 3.5 / KVCO) slices, six at tt, where the product enables eight (signoff/pending, rr2_loop_bench_slices). Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
 
 | Figure | Value at tt | Run | Source |
 |---|---|---|---|
 | Band for 4.0 GHz, KVCO | 4, 4.77 GHz/V | loop bench, tuning run | schematic |
-| Slices on, fc and phase margin | 8, 11.73 MHz, 58.3° | loop bench, loop-gain formula | model |
-| Start: frequency, phase error | -0.019%, +25.8 ps | loop bench, ten-cycle run | schematic |
-| Ring cycles per divided cycle, cycles judged, wrong signs | 16 in all ten, 6, 0 | loop bench, ten-cycle run | schematic |
-| Power locked at 4.0 GHz (power) | 1.79 mW | loop bench, ten-cycle run | schematic |
-| Settling of 100 ps to 1 ps, final error | 241.1 ns, -0.06 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
-| Model agreement (model_agreement) | 3.92% | loop bench, model against the settling run | model and schematic |
+| Slices on, fc and phase margin | 6, 8.97 MHz, 62.2° | loop bench, loop-gain formula | model |
+| Start: frequency, phase error | -0.019%, +25.7 ps | loop bench, ten-cycle run | schematic |
+| Ring cycles per divided cycle, cycles judged, wrong signs | 16 in all ten, 8, 0 | loop bench, ten-cycle run | schematic |
+| Power locked at 4.0 GHz (power) | 1.72 mW | loop bench, ten-cycle run | schematic |
+| Settling of 100 ps to 1 ps, final error | 277.1 ns, -0.11 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
+| Model agreement (model_agreement) | 4.72% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
 | Static phase error over 20 seeds, 8 slices (static_phase_error) | 16.0 ps | pump bench | schematic |
 | Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.83 ps | pumpedge bench | schematic |
@@ -54,7 +54,7 @@ make loop     # the typical closed loop: prints its lock figures, writes doc/img
 make test     # builds everything, runs pytest and signoff run on every configuration, prints signoff/pending
 ```
 
-`make loop` takes about 31 CPU-minutes and 20 minutes of wall time, because its ten-cycle and settling runs go side by side. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make pumpedge CORNER=tt` (the nominal pump at zero and both window edges), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner) and `make benches CORNER=ss` (every block bench at one corner).
+`make loop` takes about 27 CPU-minutes and 20 minutes of wall time, because its ten-cycle and settling runs go side by side. `make test` is what CI runs (`bash .ci/run` installs the Python packages first). Other targets: `make logic` (the logic bench), `make pump CORNER=tt` (the pump bench), `make pumpedge CORNER=tt` (the nominal pump at zero and both window edges), `make model CORNER=tt` (the model bench), `make tuning` (the ring's tuning curves at one corner) `make bench BENCH=pfd_phase CORNER=ss` (one block bench at one corner) and `make benches CORNER=ss` (every block bench at one corner).
 
 ## Layout of the project
 

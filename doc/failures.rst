@@ -711,6 +711,22 @@ every corner, so they are kept out.
   Kept out: the bench's CPU, four to five times its budget, which would take
   the CI run past its time. Next: fewer reruns of seeds whose last periods
   have not yet agreed (a longer first run), and the quadrature runs' length.
+  A cost round at tt followed, with every check, seed and band kept. The
+  base run, sampled run by run, took 1425 CPU-s on a lighter machine than the
+  2796 above, and 65% of it went to the seeds' quadrature runs and reruns,
+  18% to the start-up runs and about 3% to the 76 operating points. Three
+  changes cut the simulated ring time from 156.7 to 131.7 ns: a run stays
+  open in ngspice and a short or unsettled run is resumed instead of rerun,
+  a tuning run that has settled more than 4% from 4.0 GHz stops there,
+  because it can never be a seed's last run, and a start-up run passes once a
+  tap rises within a quarter period of its settling, with the full check kept
+  for a seed whose taps do not move. The bench then took 1231 and 1273 CPU-s
+  in two runs, against 600, with the same bands, gain, bias figures, 0
+  latched seeds and 11.48° worst quadrature; seeds whose early runs stop
+  sooner end up to 1.5 mV and 0.14% away, inside the 0.3% settled check. A
+  5 ps step stopped the start-up and quadrature decks at release_in, and KLU
+  gave no gain. ss and ff were not rerun, so the round is kept out with the
+  rest of this attempt.
 
 2.13 Eight slices in the loop bench at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -494,7 +494,10 @@ and the item is open in signoff/pending under the key given.
        sim); the loop bench's ten-cycle and settling runs run side by side;
        each bench's CPU and the CI run's wall time in the datasheet. The ff
        step and the ring's per-seed check are open (signoff/pending,
-       ci_two_core_time).
+       ci_two_core_time). The ff deck's stop at 2.5 ps was traced by hand
+       over eleven runs to the counter's kit gates switching after a count,
+       with no single device found (design failures, section 2.14), and a
+       cost round of the ring bench at tt gave 1231 CPU-s (section 2.12).
    * - CR-16
      - benches/bias_dc.sp no longer ran; d_cosim's output bits 31 and 32
        read wrong; the V-to-I's bias follows the resistor.

@@ -752,6 +752,66 @@ at the measured error and frequency (signoff/pending, cr8_ten_cycle_judgement).
 Until it lands, the loop bench goes back to round(8 × 3.5 / KVCO) slices
 (signoff/pending, rr2_loop_bench_slices), and the pump bench keeps all eight.
 
+2.14 The ten-cycle deck's step at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten-cycle run at ff keeps its 1 ps maximum step, because the stop at
+2.5 ps was traced by hand on the deck with all eight slices of section 2.13
+and no device was found that a repair could name. The deck was the bench's
+own at ff (band 8,
+control 25.9 mV, first divided edge at 4.761 ns, stop at 45.06 ns), written
+once and run by hand with one thread. The table lists each run with its
+CPU, taken from its own process.
+
+=============================================  ======  ===========  ===============  =====
+Deck                                           Step    Stopped at   Node named       CPU-s
+=============================================  ======  ===========  ===============  =====
+As the bench writes it                         1 ps    ran through                   2044
+As the bench writes it                         2.5 ps  20.7566 ns   xip.xring.s0n    451
+0.15 fF on div_out and dn_out                  2.5 ps  20.7566 ns   ref_clk          484
+lockdet removed                                2.5 ps  11.7766 ns   ref_clk          272
+Guard of 1 ps around every reference edge      2.5 ps  16.2863 ns   ref_clk          553
+Guard of 1 ps while the counter switches       2.5 ps  8.2973 ns    ref_clk          200
+Both guards                                    2.5 ps  16.2853 ns   ref_clk          507
+Gear in place of trap (diagnosis only)         2.5 ps  0.7774 ns    ref_clk          24
+Counter guard, itl4 100, to 8.40 ns            2.5 ps  ran through                   225
+As the bench writes it, itl4 100               2.5 ps  20.7566 ns   xip.xring.s0n    433
+As the bench writes it, itl4 40                2.5 ps  20.7566 ns   xip.xring.s0n    419
+=============================================  ======  ===========  ===============  =====
+
+The node in the message does not point at the device. ngspice names the
+first node, in its own node order, whose Newton update is out of tolerance
+(NIconvTest), so the name moves whenever the deck changes. That would also
+explain ref_clk and xip.xrefb.n_m0_d on the other branch (section 2.12).
+
+The stops at 20.7566 and 11.7766 ns were saved node by node. Both came after
+2.5 ps steps, with a last accepted step of 0.02 ps, after which the step was
+cut to 3e-24 s. At 20.7566 ns the fifth divided edge had just risen, 24 ps
+after its reference edge. The fastest nodes were div_out (an INVx1 output
+with no load, 0.33 V/ps), lockdet's latch node fa, the counter's gates and
+the detector's flops, and the kit INVx2 input network behind ref_clk
+alternated by 0.3 mV from step to step, which is trap's ringing on nodes of
+a few aF behind the 50 Ω source. At 11.7766 ns, with no reference edge near,
+the counter was changing its count and the fastest nodes were in its kit
+gates, the output gates and the ring's dummy dividers. Loading div_out and
+dn_out, the top's only unloaded gate outputs, left the stop where it was.
+Removing lockdet or adding either guard moved it rather than removing it.
+The counter guard held a third of the steps at 1 ps, and the deck still
+stopped just after two 1 ps steps. At 8.2973 ns, saved over its last 50 ps,
+the fastest nodes were again in the counter, its ge node (AO21x1 xge) and
+the AND2x2 xnd that ge drives, as at 11.7766 ns. So the stops cluster where
+the counter's kit gates switch after a count, but they are not one edge.
+Earlier edges of the same kind go through, and where the deck stops depends
+on where its steps fall. The 1 ps deck ran through with the ten cycles of
+section 2.13.
+
+Raising ngspice's limit of Newton iterations a time point (itl4) from 10 to
+100 took the counter-guard deck past its stop at 8.2973 ns, but the deck as
+the bench writes it stopped at 20.7566 ns with itl4 at 40 and at 100 as it
+did at 10, so the limit is not the repair either. Next: the 20.7566 ns stop
+with each of the counter's switching kit gates (xge, xnd, xn0 to xn2, xtc,
+xeq0 to xeq2) replaced in turn by transistors with their wire loads.
+
 3. Limits not met
 -----------------
 

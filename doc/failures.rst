@@ -752,6 +752,17 @@ at the measured error and frequency (signoff/pending, cr8_ten_cycle_judgement).
 Until it lands, the loop bench goes back to round(8 × 3.5 / KVCO) slices
 (signoff/pending, rr2_loop_bench_slices), and the pump bench keeps all eight.
 
+That judgement was applied by hand to the same run's waveforms, with the
+model pump's zero-charge offset of the third attempt (section 2.12) fitted
+from the run's own gain deck (lag 0.1381 and lead 0.1418 fC/ps, 0.201 fC of
+offset charge). Started at +25.23 ps and -0.023%, the model's ten cycles came
+within 2.44 ps of the transistors' against 6.05 ps allowed (0.2 of the start
+error plus 1 ps), 9.66% of the start error, and the error after ten cycles
+was -3.01 ps against half the start error, 12.62 ps. So the judgement of the
+plan would take this run as lock. It was not run at tt or ss on these decks,
+and the third attempt's ss run came to 20.79% of the start error, so it is
+the next attempt and not part of this version.
+
 2.14 The ten-cycle deck's step at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -759,9 +759,26 @@ offset charge). Started at +25.23 ps and -0.023%, the model's ten cycles came
 within 2.44 ps of the transistors' against 6.05 ps allowed (0.2 of the start
 error plus 1 ps), 9.66% of the start error, and the error after ten cycles
 was -3.01 ps against half the start error, 12.62 ps. So the judgement of the
-plan would take this run as lock. It was not run at tt or ss on these decks,
-and the third attempt's ss run came to 20.79% of the start error, so it is
-the next attempt and not part of this version.
+plan would take this run as lock.
+
+The same judgement was applied by hand to the tt and ss runs of this
+version's clean-clone ``signoff run`` (six slices at tt and eight at ss, by
+the bench's count). At tt the largest difference was 1.09 ps against 6.13 ps
+(4.24%). At ss it was 6.38 ps against 6.33 ps (23.96%), a miss, like the
+second attempt's miss at ss (section 2.9). The cause is the start frequency
+that the model is given. It is taken from the ring's cycles in the 2 ns before
+the first reference edge, +0.034% at ss. The model's ten cycles move by about
+1.8 ps for every 0.01% of start frequency, and started at exactly 4.0 GHz the
+model came within 1.25 ps of the transistors at ss (4.69%) and within 1.23 ps
+at ff. A sweep of the model's start from -0.03% to +0.03% in 0.01% steps fit
+best near 0% at ss, -0.01% at ff and -0.02% at tt, against the measured
++0.034%, -0.023% and -0.019%. So the ring after the preset start does not run
+at its 2 ns figure over the cycles that follow, and the start frequency must
+come from a held run that has settled, as the plan has it (two divided
+cycles within 0.05% of 4.0 GHz and drifting under 0.01%), or be fitted with
+the start phase. These are comparisons by hand on the runs' waveforms; the
+bench was not changed, so the judgement remains the next attempt and is not
+part of this version.
 
 2.14 The ten-cycle deck's step at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -230,8 +230,8 @@ The pumpedge bench (``signoff`` bench pumpedge, ``clewlock.pumpbench
 both window edges, with no ring and no seeds. It holds the project's row
 static_phase_error_window (at most 25 ps), on which the CMFB fault is
 planted, because a fault reruns its bench at every corner. The table gives
-its figures from the clean-clone ``signoff run`` of the previous version,
-whose pumpedge decks this version leaves unchanged (schematic).
+its figures from the clean-clone ``signoff run`` of this version
+(schematic).
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
@@ -239,7 +239,7 @@ Figure                                         tt        ss        ff
 Static phase error at zero control (ps)        -1.18     -1.49     -0.62
 Static phase error at +0.2 V (ps)              0.50      0.93      0.78
 Static phase error at -0.2 V (ps)              -2.83     -3.86     -1.99
-CPU time (s)                                   73        89        95
+CPU time (s)                                   62        69        73
 =============================================  ========  ========  ========
 
 With the CMFB sense moved onto the filter nodes (the fault patch) the same
@@ -534,10 +534,10 @@ value. This is a count of the bench's own, not the logic's, which enables all
 eight at 4.0 GHz (signoff/pending, rr2_loop_bench_slices). With all eight the
 ten-cycle run at ff judged only five of its ten cycles, so that version is
 kept out (design failures, section 2.13). The table gives the loop bench's
-figures at tt from a run by hand of an earlier version with the same loop
-bench and circuits (``python3 -m clewlock.loopbench --corner tt --plots
-doc/img``, the sign-off's command with the plot), and the clean-clone
-``signoff run`` of that version gave the same.
+figures at tt from the clean-clone ``signoff run`` of this version, which
+match those of a run by hand of an earlier version with the same loop bench
+and circuits (``python3 -m clewlock.loopbench --corner tt --plots doc/img``,
+the sign-off's command with the plot).
 
 =============================  =====================  ===============================
 Figure                         Value                  Run
@@ -579,11 +579,12 @@ Settling of 100 ps to 1 ps     317.1 ns                217.1 ns
 Phase error after settling     -0.59 ps                +0.39 ps
 Model agreement                9.06%                   1.98%
 Locked                         1                       1
-CPU time                       29.6 minutes            51.2 minutes
+CPU time                       28.1 minutes            53.6 minutes
 =============================  ======================  ======================
 
 The plot doc/img/lock_transient.png is from the settling run at tt of the
-run by hand above, whose bias nodes the bench checked before the step.
+run by hand of the earlier version named above, whose bias nodes the bench
+checked before the step.
 
 loop.agreement_pct is the largest difference, cycle by cycle from the first
 stepped edge, between the model's and the transistors' phase error after the
@@ -602,24 +603,24 @@ benches run two seeds at a time.
 =========================  ======  ======  ======
 Bench                      tt      ss      ff
 =========================  ======  ======  ======
-loop                       1609    1698    2844
-loop, blocks               318     387     627
-loop, ten-cycle run        840     816     1665
-loop, settling run         442     486     542
-ring                       1017    1109    2140
-pump                       465     534     746
-pumpedge                   66      81      85
-model                      269     278     374
-logic (no corners)         283
+loop                       1654    1684    3213
+loop, blocks               329     362     617
+loop, ten-cycle run        896     825     2028
+loop, settling run         420     487     555
+ring                       997     1109    2191
+pump                       511     570     762
+pumpedge                   62      69      73
+model                      263     269     369
+logic (no corners)         259
 =========================  ======  ======  ======
 
 Each fault reruns its bench at every corner: the R1 and C1 faults the model
-bench (836 and 876 CPU-seconds over the three corners), the CMFB fault the
-pumpedge bench (223) and the loss-of-reference fault the logic bench (287).
-In that run ``bash .ci/run`` took 59.1 minutes of wall time on an otherwise
-idle machine, and ``signoff run`` spent 2876 s on the rows, set by the loop
-bench at ff, and 648 s on the faults. It ended SIGNOFF OPEN. Benches and
-faults add up to 264 CPU-minutes, so a machine with two cores would need
+bench (886 and 923 CPU-seconds over the three corners), the CMFB fault the
+pumpedge bench (218) and the loss-of-reference fault the logic bench (303).
+In that run ``bash .ci/run`` took 65.9 minutes of wall time on an otherwise
+idle machine, and ``signoff run`` spent 3246 s on the rows, set by the loop
+bench at ff, and 686 s on the faults. It ended SIGNOFF OPEN. Benches and
+faults add up to 273 CPU-minutes, so a machine with two cores would need
 over two hours, past CI's 120 minutes; this is open in signoff/pending
 (ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes
 (loop_bench_cpu). The model bench times sixteen exits from standby in place

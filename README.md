@@ -16,7 +16,7 @@ The pump follows the fully-differential replica-matched structure of "Design and
 
 ## Results
 
-The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. The loop bench figures come from a run by hand of the sign-off's own command (`python3 -m clewlock.loopbench --corner tt`) on an earlier version with the same loop bench and circuits, the others from `signoff sim` of one bench at one corner. The loop bench enables round(8 × 3.5 / KVCO) slices, six at tt, where the product enables eight (signoff/pending, rr2_loop_bench_slices). Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
+The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. The loop bench figures come from the clean-clone `signoff run` of this version, which matches a run by hand of the sign-off's own command (`python3 -m clewlock.loopbench --corner tt`) on an earlier version with the same loop bench and circuits, the others from `signoff sim` of one bench at one corner. The loop bench enables round(8 × 3.5 / KVCO) slices, six at tt, where the product enables eight (signoff/pending, rr2_loop_bench_slices). Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
 
 | Figure | Value at tt | Run | Source |
 |---|---|---|---|

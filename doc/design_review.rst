@@ -425,8 +425,9 @@ and the item is open in signoff/pending under the key given.
        comparison of the tt ten-cycle record with the model is in the design
        failures, section 2.7, and the judgement built and run at tt and ss in
        sections 2.9, 2.10 and 2.12. Applied by hand to this version's runs it
-       met at tt and ff and missed at ss, traced to the start frequency taken
-       over 2 ns after the preset start (section 2.13).
+       met at tt and ff and missed at ss, traced to the start frequency,
+       taken over an odd number of ring periods that alternate by 0.8 ps and
+       before the ring has settled (section 2.13).
    * - CR-9
      - The ten-cycle run starts before the ring has settled, and uic leaves
        the devices' charges unset, so preset nodes jump at the first step.

@@ -772,11 +772,21 @@ the first reference edge, +0.034% at ss. The model's ten cycles move by about
 model came within 1.25 ps of the transistors at ss (4.69%) and within 1.23 ps
 at ff. A sweep of the model's start from -0.03% to +0.03% in 0.01% steps fit
 best near 0% at ss, -0.01% at ff and -0.02% at tt, against the measured
-+0.034%, -0.023% and -0.019%. So the ring after the preset start does not run
-at its 2 ns figure over the cycles that follow, and the start frequency must
-come from a held run that has settled, as the plan has it (two divided
-cycles within 0.05% of 4.0 GHz and drifting under 0.01%), or be fitted with
-the start phase. These are comparisons by hand on the runs' waveforms; the
++0.034%, -0.023% and -0.019%.
+
+Two things bias the measured figure. The ring's period alternates from one
+cycle to the next, 249.5 and 250.4 ps at ss, 249.7 and 250.5 ps at tt and
+ff, because the divide-by-two stage loads alternate ring edges, and the 2 ns
+window holds seven periods, four short and three long. Taken over the last
+six periods, a whole number of pairs, the start comes to +0.008%, -0.040%
+and -0.042% at ss, tt and ff, and the model then came within 2.14, 3.96 and
+4.29 ps (8.0%, 15.5% and 17.0% of the start error), every one inside the
+judgement. The ring is also not settled after the preset start. At ss,
+with the control steady at -43.5 mV, its frequency over 1 ns windows moved
+from +0.047% to -0.052% between 1.5 and 4.5 ns. So the start frequency must
+be taken over whole pairs of ring periods, from a held run that has settled
+as the plan has it (two divided cycles within 0.05% of 4.0 GHz and drifting
+under 0.01%). These are comparisons by hand on the runs' waveforms; the
 bench was not changed, so the judgement remains the next attempt and is not
 part of this version.
 

@@ -397,19 +397,14 @@ def run_or_shunt(ctx, name, text, what):
     the settling deck failed at the reference input (timestep too small at
     ref_clk) with no shunt, and converged with 1 Gohm on every node. The gain
     deck's outputs are held by sources, so the shunt reads no charge, and the
-    settling deck's operating point only presets its transient. The sign-off
-    voids a run that prints ngspice's failure text, so the retry is announced
-    in words of its own. The CPU time of both runs is returned.
+    settling deck's operating point only presets its transient. The CPU time
+    of both runs is returned.
     """
     start_cpu = cpu_seconds()
-    try:
-        return ctx.run(name, text)
-    except sim.SimulationError as error:
-        if "Transient op failed" not in str(error) and "could not be simulated" not in str(error):
-            raise
-    print(f"# {what}: no operating point, run again with rshunt={GAIN_RSHUNT}", flush=True)
-    log, _ = ctx.run(f"{name}_retry", text.replace(".end\n", f".option rshunt={GAIN_RSHUNT}\n.end\n"))
-    return log, cpu_seconds() - start_cpu
+    log, cpu, retried = sim.run_with_shunt_retry(ctx, name, text, GAIN_RSHUNT,
+                                                 ("Transient op failed", "could not be simulated"),
+                                                 f"{what}: no operating point")
+    return log, (cpu_seconds() - start_cpu) if retried else cpu
 
 
 def pump_gain(ctx, vd):

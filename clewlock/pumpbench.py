@@ -394,17 +394,9 @@ def lock_run(ctx, plan, label, vcm, vd, seed=None, guess=""):
     """One run of a cycle plan: charges, slopes, ripple and the lock detector's verdicts."""
     wave = ctx.folder / f"lock_{label}.txt"
     text = lock_deck(ctx, plan, vcm, vd, wave, seed, guess)
-    try:
-        _, cpu = ctx.run(f"lock_{label}", text)
-    except sim.SimulationError as error:
-        stopped = ("Transient op failed", "initial timepoint", "Timestep too small")
-        if not any(phrase in str(error) for phrase in stopped):
-            raise
-        # The sign-off voids a run whose output carries ngspice's failure text,
-        # so the retry is announced in words of its own.
-        print(f"# {label}: the run stopped before its end, run again with rshunt={RSHUNT_RETRY}", flush=True)
-        retry = text.replace(".end\n", f".option rshunt={RSHUNT_RETRY}\n.end\n")
-        _, cpu = ctx.run(f"lock_{label}_retry", retry)
+    _, cpu, _ = sim.run_with_shunt_retry(ctx, f"lock_{label}", text, RSHUNT_RETRY,
+                                         ("Transient op failed", "initial timepoint", "Timestep too small"),
+                                         f"{label}: the run stopped before its end")
     return analyse(ctx, plan, label, vd, seed, wave, cpu)
 
 

@@ -129,6 +129,24 @@ def run_timed(deck, folder, name="run"):
     return log, usage.ru_utime + usage.ru_stime
 
 
+def run_with_shunt_retry(ctx, name, text, shunt, stops, note):
+    """Run a deck through ctx, and once more with a node shunt if it stops with one of the stops phrases.
+
+    The sign-off voids a run whose output carries ngspice's failure text, so
+    the retry is announced in words of its own. Returns the log and CPU of
+    the run that went through, and whether it was the retry.
+    """
+    try:
+        log, cpu = ctx.run(name, text)
+        return log, cpu, False
+    except SimulationError as error:
+        if not any(phrase in str(error) for phrase in stops):
+            raise
+    print(f"# {note}, run again with rshunt={shunt}", flush=True)
+    log, cpu = ctx.run(f"{name}_retry", text.replace(".end\n", f".option rshunt={shunt}\n.end\n"))
+    return log, cpu, True
+
+
 def values(log):
     """Every 'name = number' line of a log, lower-cased names. Failed measures raise."""
     if failed := MEASURE_FAILED.findall(log):

@@ -745,8 +745,8 @@ agreement, and the loop bench took 3435 CPU-s (blocks 683, ten-cycle run
 
 Cause: with eight slices at ff the loop crosses over at 13.14 MHz against
 10.02 MHz with the six that the bench's own count gives, so the error falls
-under 3 ps by the sixth cycle. The loop is not at fault. The count and sign rule cannot judge a
-fast loop, which is the CR-8 finding, and the start error cannot be made
+under 3 ps by the sixth cycle. The loop is not at fault. The count and sign
+rule cannot judge a fast loop, which is the CR-8 finding, and the start error cannot be made
 larger inside the start's 30 ps. Fix: the judgement against the model started
 at the measured error and frequency (signoff/pending, cr8_ten_cycle_judgement).
 Until it lands, the loop bench goes back to round(8 × 3.5 / KVCO) slices
@@ -776,19 +776,23 @@ best near 0% at ss, -0.01% at ff and -0.02% at tt, against the measured
 
 Two things bias the measured figure. The ring's period alternates from one
 cycle to the next, 249.5 and 250.4 ps at ss, 249.7 and 250.5 ps at tt and
-ff, because the divide-by-two stage loads alternate ring edges, and the 2 ns
-window holds seven periods, four short and three long. Taken over the last
+ff, which points to the divide-by-two stage loading alternate ring edges
+(not traced further), and the 2 ns window holds seven periods, four short
+and three long. Taken over the last
 six periods, a whole number of pairs, the start comes to +0.008%, -0.040%
-and -0.042% at ss, tt and ff, and the model then came within 2.14, 3.96 and
-4.29 ps (8.0%, 15.5% and 17.0% of the start error), every one inside the
+and -0.042% at ss, tt (six slices) and ff (eight slices), and the model
+then came within 2.14, 3.96 and 4.29 ps (8.0%, 15.5% and 17.0% of the start error), every one inside the
 judgement. The ring is also not settled after the preset start. At ss,
 with the control steady at -43.5 mV, its frequency over 1 ns windows moved
 from +0.047% to -0.052% between 1.5 and 4.5 ns. So the start frequency must
 be taken over whole pairs of ring periods, from a held run that has settled
 as the plan has it (two divided cycles within 0.05% of 4.0 GHz and drifting
 under 0.01%). These are comparisons by hand on the runs' waveforms; the
-bench was not changed, so the judgement remains the next attempt and is not
-part of this version.
+bench was not changed. The eight slices and this judgement restore each
+other's rows, so they are to be built and judged together, with the start
+taken over whole pairs of periods, and run at tt, ss and ff. That was not
+done in this version, and tt with eight slices has no run under the new
+judgement yet.
 
 2.14 The ten-cycle deck's step at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -619,7 +619,11 @@ bench (886 and 923 CPU-seconds over the three corners), the CMFB fault the
 pumpedge bench (218) and the loss-of-reference fault the logic bench (303).
 In that run ``bash .ci/run`` took 65.9 minutes of wall time on an otherwise
 idle machine, and ``signoff run`` spent 3246 s on the rows, set by the loop
-bench at ff, and 686 s on the faults. It ended SIGNOFF OPEN. Benches and
+bench at ff, and 686 s on the faults. It ended SIGNOFF OPEN. A second
+clean-clone run, after the loop and pump benches' shunt retries were merged
+into one, took 53.6 minutes with the same verdict, and its loop bench took
+1391, 1397 and 2485 CPU-seconds at tt, ss and ff, so a bench's CPU moves by
+up to about 20% from one run to the next on this machine. Benches and
 faults add up to 273 CPU-minutes, so a machine with two cores would need
 over two hours, past CI's 120 minutes; this is open in signoff/pending
 (ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes

@@ -57,13 +57,14 @@ model: all
 
 # make ring CORNER=ss runs the ring bench by hand at one corner, two runs at a
 # time. RING_ARGS=--quick leaves out the mismatch seeds, --ranges keeps the
-# band edges and the bias restart only.
+# bias restart and the band edges only, about VCM and about the pump's
+# common-mode balance.
 RING_ARGS ?=
 
 ring: all
 	$(PYTHON) -m clewlock.ringbench --corner $(CORNER) --jobs 2 $(RING_ARGS)
 
-# Band edges and bias restart at the two crossings that the corners leave out
+# Band edges, pump balance and bias restart at the two crossings that the corners leave out
 .PHONY: ring_crossings
 ring_crossings: all
 	$(PYTHON) -m clewlock.ringbench --crossing slow_cold ss 0.665 -40 1.2 --ranges --jobs 2

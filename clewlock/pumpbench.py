@@ -209,9 +209,14 @@ def guard_pwl(vdd, windows, edge=CLOCK_EDGE):
 
 def step_guard(ctx, plan):
     """The step bound over every edge of the run's sources."""
-    reference_rises, reference_falls = clock_edges([0.0] * len(plan.cycles))
-    divided_rises, divided_falls = clock_edges([offset for _, offset in plan.cycles])
     _, switching = controls(plan)
+    return edge_guard(ctx, [0.0] * len(plan.cycles), [offset for _, offset in plan.cycles], switching)
+
+
+def edge_guard(ctx, reference, divided, switching):
+    """The step bound over both clocks' edges and each (time, span) switch of other sources."""
+    reference_rises, reference_falls = clock_edges(reference)
+    divided_rises, divided_falls = clock_edges(divided)
     windows = [(time, RISE_SPAN[ctx.corner]) for time in reference_rises + divided_rises]
     windows += [(time, EDGE_SPAN[ctx.corner]) for time in reference_falls + divided_falls]
     windows += [(time, span or EDGE_SPAN[ctx.corner]) for time, span in switching]
@@ -256,6 +261,19 @@ def pump_instance(hold="hold", preset="preset", slices=SLICES):
             "ibias_cp ibias_amp vcm vdd vss cp")
 
 
+def clock_inputs(vdd, offsets):
+    """Reference and divided clocks, one reference cycle each, as the detector gets them."""
+    return f"""* Clocks through kit inverters, the divided one at the counter's drive
+vref ref_src 0 pwl({clock_pwl(vdd, [0.0] * len(offsets))})
+vdiv div_src 0 pwl({clock_pwl(vdd, offsets)})
+rref ref_src ref_in 100
+rdiv div_src div_in 100
+xra vss vdd ref_in ref_n INVx2_ASAP7_75t_L
+xrb vss vdd ref_n ref INVx2_ASAP7_75t_L
+xda vss vdd div_in div_n INVx1_ASAP7_75t_L
+xdb vss vdd div_n div INVx1_ASAP7_75t_L"""
+
+
 def circuit(ctx, plan, controls_text=None):
     """Detector, lock detector, pump with its bias, filter and V-to-I, as in the top."""
     offsets = [offset for _, offset in plan.cycles]
@@ -265,15 +283,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 .option rshunt={RSHUNT}
-* Clocks through kit inverters, the divided one at the counter's drive
-vref ref_src 0 pwl({clock_pwl(ctx.vdd, [0.0] * len(offsets))})
-vdiv div_src 0 pwl({clock_pwl(ctx.vdd, offsets)})
-rref ref_src ref_in 100
-rdiv div_src div_in 100
-xra vss vdd ref_in ref_n INVx2_ASAP7_75t_L
-xrb vss vdd ref_n ref INVx2_ASAP7_75t_L
-xda vss vdd div_in div_n INVx1_ASAP7_75t_L
-xdb vss vdd div_n div INVx1_ASAP7_75t_L
+{clock_inputs(ctx.vdd, offsets)}
 {controls_text}
 xpfd ref div clear up upb dn dnb vdd vss pfd
 {LOCKDET}

@@ -1,20 +1,21 @@
 # =============================================================================
-# ringbench.py  ring range, gain, quadrature and bias restart
+# ringbench.py  ring range, gain, quadrature, bias restart and pump balance
 # =============================================================================
 
 import argparse
+import math
 import os
 import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from clewlock import measure, sim
-from clewlock.loopbench import BenchError, Context, band_code, context, wave_commands
+from clewlock import measure, pumpbench, sim
+from clewlock.loopbench import SLICES, BenchError, Context, band_code, context, wave_commands
 
 ROOT = sim.ROOT
 
@@ -86,6 +87,21 @@ HELD = {"s0p": 1, "s0n": 0, "s1p": 0, "s1n": 1, "s2p": 1, "s2n": 0, "s3p": 0, "s
 
 # Relative bank capacitance of bits 0 to 3
 BANK_WEIGHTS = (5.2, 6.1, 14.1, 32.0)
+
+# Pump balance
+# Common-mode offsets from VCM of the first run, and the count of levels
+# that the second run places inside the pair that brackets the zero. Each
+# level has its settling cycles and then one measured cycle. The outputs
+# ramp to a level from 0.95 ns ahead of its first reference edge, just
+# after the measured window before it has closed.
+BALANCE_CONTROLS = (("high", WINDOW[1]), ("zero", 0.0), ("low", WINDOW[0]))
+BALANCE_GRID     = (-0.05, 0.0, 0.075, 0.15, 0.225, 0.3)
+BALANCE_FINE     = 2
+BALANCE_SETTLE   = 1
+BALANCE_LEAD     = 0.95e-9
+BALANCE_RAMP     = 0.2e-9
+BALANCE_VECTORS  = ["i(vheldp)", "i(vheldn)", "v(vcm)"]
+CHANNELS         = (2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9)
 
 
 class ShortRun(BenchError):
@@ -207,16 +223,18 @@ def stepped_bits(bands, starts, edge=20e-12):
     return "\n".join(lines)
 
 
-def differential(pairs, vcm):
+def differential(pairs, vcm, common=None):
     """vp and vn about VCM, each side half the differential control.
 
     VCM is the bias block's own, from its enabled operating point. At ff,
     sides that followed v(vcm) through controlled sources stopped the run
-    with timestep too small at vp.
+    with timestep too small at vp. Given common, a function of the control,
+    the sides are placed about its common mode in place of VCM.
     """
+    middle = common or (lambda vd: vcm)
     sides = []
     for name, sign in (("vp", 1), ("vn", -1)):
-        text = " ".join(f"{time:.6e} {vcm + sign * vd / 2:.6f}" for time, vd in pairs)
+        text = " ".join(f"{time:.6e} {middle(vd) + sign * vd / 2:.6f}" for time, vd in pairs)
         sides.append(f"vcontrol{name[-1]} {name} 0 pwl({text})")
     return "\n".join(sides)
 
@@ -347,7 +365,7 @@ def control_pwl(levels, windows, edge=50e-12):
     return pairs
 
 
-def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP):
+def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed=1, step=STEP, common=None):
     """One run through the levels in turn, from uic at the standby point."""
     windows = schedule(levels, periods)
     taps = [f"v(ph{index})" for index in range(8)]
@@ -355,7 +373,8 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     vectors = taps + clocks + ["v(vcm)", "v(half)"]
     wave = ctx.folder / f"{name}.txt"
     bits = stepped_bits([level.band for level in levels], [window[0] for window in windows])
-    body = "\n".join([oscillator(bits, differential(control_pwl(levels, windows), ctx.vcm), outbufs, ctx.vdd),
+    control = differential(control_pwl(levels, windows), ctx.vcm, common)
+    body = "\n".join([oscillator(bits, control, outbufs, ctx.vdd),
                       f".tran {step:.3e} {windows[-1][2]:.6e} uic",
                       wave_commands(wave, vectors)])
     title = f"clewlock ring {name}, mismatch {mismatch * 1e3:g} mV, seed {seed}"
@@ -403,13 +422,13 @@ def sweep(ctx, name, levels, periods, standby, outbufs=False, mismatch=0.0, seed
     return result
 
 
-def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1, periods=None):
+def sweep_tries(ctx, name, levels, standby, outbufs=False, mismatch=0.0, seed=1, periods=None, common=None):
     """A sweep, run again with longer levels wherever a level ran short."""
     periods = periods or [guess(ctx, level.band, level.vd) for level in levels]
     step = FAST_STEP if process(ctx) == "ff" else STEP
     for _ in range(ATTEMPTS):
         try:
-            return sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed, step)
+            return sweep(ctx, name, levels, periods, standby, outbufs, mismatch, seed, step, common)
         except sim.SimulationError as error:
             if "too small" not in str(error) or step == FAST_STEP:
                 raise
@@ -446,11 +465,12 @@ def both_edges(bands):
     return levels
 
 
-def coverage(ctx, standby, jobs=1):
+def coverage(ctx, standby, jobs=1, common=None, prefix="bands"):
     """Lowest and highest frequency of every band, from two runs of eight bands each."""
     halves = [range(0, BANDS // 2), range(BANDS // 2, BANDS)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = list(pool.map(lambda half: sweep_tries(ctx, f"bands_{half[0]}_{half[-1]}", both_edges(list(half)), standby),
+        runs = list(pool.map(lambda half: sweep_tries(ctx, f"{prefix}_{half[0]}_{half[-1]}", both_edges(list(half)),
+                                                      standby, common=common),
                              halves))
     ranges = {}
     for run in runs:
@@ -511,6 +531,194 @@ def lock_gain(ctx, ranges, standby, target=TARGET):
         raise BenchError(f"no gain run of {GAIN_RUNS} found {target / 1e9:g} GHz inside its own control points")
     band = min(tried, key=lambda key: abs(tried[key][0]))
     return band, *tried[band]
+
+
+# =============================================================================
+# Pump balance
+# =============================================================================
+
+@dataclass
+class Balance:
+    levels: np.ndarray
+    charges: np.ndarray
+
+
+@dataclass
+class LockCommonMode:
+    label: str
+    vd: float
+    cm: float
+    charge_at_vcm: float
+
+
+def balance_crossing(levels, charges, start):
+    """Common mode at which the net charge a cycle falls through zero, and the two levels that bracket it.
+
+    A positive charge drives the common mode up, so the search runs up from
+    start while the charge there is positive and down while it is negative,
+    and takes the first pair of levels across which the charge falls
+    through zero. The zero is linear between them.
+    """
+    levels, charges = np.asarray(levels, float), np.asarray(charges, float)
+    if levels.ndim != 1 or levels.size < 2 or levels.shape != charges.shape:
+        raise BenchError("the balance needs two common-mode levels or more, each with its charge")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charges)) and math.isfinite(start)):
+        raise BenchError("a common-mode level, a charge or the start is not a number")
+    order = np.argsort(levels)
+    levels, charges = levels[order], charges[order]
+    if np.any(np.diff(levels) == 0):
+        raise BenchError("two charges were given at one common-mode level")
+    if not levels[0] <= start <= levels[-1]:
+        raise BenchError(f"the search starts at {start:.4f} V, outside the levels {levels[0]:.4f} to "
+                         f"{levels[-1]:.4f} V")
+    charge = float(np.interp(start, levels, charges))
+    pairs = range(levels.size - 1)
+    if charge == 0:
+        index = min(int(np.searchsorted(levels, start, side="right")) - 1, levels.size - 2)
+        return float(start), (float(levels[index]), float(levels[index + 1]))
+    if charge > 0:
+        pairs = [index for index in pairs if levels[index + 1] > start]
+    else:
+        pairs = [index for index in reversed(pairs) if levels[index] < start]
+    for index in pairs:
+        lower, upper = charges[index], charges[index + 1]
+        if lower >= 0 >= upper and lower > upper:
+            share = lower / (lower - upper)
+            return (float(levels[index] + share * (levels[index + 1] - levels[index])),
+                    (float(levels[index]), float(levels[index + 1])))
+    side = "above" if charge > 0 else "below"
+    raise BenchError(f"the net charge a cycle does not fall through zero {side} {start:.4f} V inside the "
+                     f"levels {levels[0]:.4f} to {levels[-1]:.4f} V")
+
+
+def bands_holding(ranges, frequency):
+    """Bands whose range contains frequency, in band order."""
+    if not ranges:
+        raise BenchError("no band ranges")
+    try:
+        frequency = float(frequency)
+    except (TypeError, ValueError):
+        raise BenchError(f"the channel {frequency!r} is not a frequency") from None
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"the channel {frequency:g} Hz is not a frequency")
+    found = []
+    for band, pair in sorted(ranges.items()):
+        try:
+            low, high = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise BenchError(f"band {band}: a range is a pair of numbers") from None
+        if not (math.isfinite(low) and math.isfinite(high)) or not 0 < low < high:
+            raise BenchError(f"band {band}: range {low:g} to {high:g} is not a rising pair of frequencies")
+        if low <= frequency <= high:
+            found.append(band)
+    return found
+
+
+def balance_cycle(index):
+    """The measured reference cycle of common-mode level index."""
+    return index * (BALANCE_SETTLE + 1) + BALANCE_SETTLE
+
+
+def balance_steps(count):
+    """Start of the ramp to each level after the first."""
+    return [pumpbench.cycle_start(index * (BALANCE_SETTLE + 1)) - BALANCE_LEAD for index in range(1, count)]
+
+
+def held_pwl(values, steps):
+    points = [(0.0, values[0])]
+    for start, before, after in zip(steps, values, values[1:]):
+        points += [(start, before), (start + BALANCE_RAMP, after)]
+    return " ".join(f"{time:.7e} {value:.6f}" for time, value in points)
+
+
+def balance_deck(ctx, vd, levels, wave):
+    """Detector, bias and the nominal pump with its outputs held about each common mode in turn."""
+    steps = balance_steps(len(levels))
+    windows = [pumpbench.charge_window(balance_cycle(index)) for index in range(len(levels))]
+    for start in steps:
+        if any(start < stop and start + BALANCE_RAMP > begin for begin, stop in windows):
+            raise BenchError(f"the common-mode step at {start * 1e9:.2f} ns falls inside a measured cycle")
+    release = pumpbench.FIRST_EDGE - 0.5e-9
+    switching = [(release, None)] + [(start, BALANCE_RAMP + pumpbench.EDGE_SPAN[ctx.corner]) for start in steps]
+    clocks = [0.0] * (len(levels) * (BALANCE_SETTLE + 1))
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "ven en 0 {vdd}",
+        f".option rshunt={pumpbench.RSHUNT}",
+        pumpbench.clock_inputs(ctx.vdd, clocks),
+        f"vclear clear 0 {pumpbench.falling_pwl(release)}",
+        "xpfd ref div clear up upb dn dnb vdd vss pfd",
+        "xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias",
+        pumpbench.pump_instance(hold="vss", preset="vss", slices=SLICES),
+        "* Outputs held at each level, loaded by the V-to-I",
+        f"vheldp cpp 0 pwl({held_pwl([cm + vd / 2 for cm in levels], steps)})",
+        f"vheldn cpn 0 pwl({held_pwl([cm - vd / 2 for cm in levels], steps)})",
+        "xv2i cpp cpn en ibias_v2i starve_p starve_n vdd vss v2i",
+        pumpbench.edge_guard(ctx, clocks, clocks, switching),
+        f".tran 1p {windows[-1][1] + 0.1e-9:.4e} 0 {pumpbench.IDLE_STEP:.3e}",
+        pumpbench.wave_control(wave, BALANCE_VECTORS)])
+    return pumpbench.deck(ctx, f"clewlock pump balance at {vd * 1e3:+.0f} mV", body)
+
+
+def balance_charges(ctx, name, levels, wave, text):
+    """Net charge into both held outputs over the measured cycle of each level (C)."""
+    sim.run_with_shunt_retry(ctx, name, text, pumpbench.RSHUNT_RETRY,
+                             ("Transient op failed", "initial timepoint", "Timestep too small"),
+                             f"{name}: the run stopped before its end")
+    times, columns = measure.read_wrdata(wave, BALANCE_VECTORS)
+    windows = [pumpbench.charge_window(balance_cycle(index)) for index in range(len(levels))]
+    for start, _ in windows:
+        check_bias(ctx, times, columns["v(vcm)"], start, name)
+    delivered = columns["i(vheldp)"] + columns["i(vheldn)"]
+    charges = [measure.window_charge(times, delivered, *window) for window in windows]
+    return Balance(np.array(levels, float), np.array(charges))
+
+
+def balance_runs(ctx, stage, grids, jobs=1):
+    """One run for each control point through its common-mode levels, in BALANCE_CONTROLS order.
+
+    The decks are written before any run starts, because the first of them
+    writes the kit file that they share.
+    """
+    cases = []
+    for label, vd in BALANCE_CONTROLS:
+        name = f"balance_{stage}_{label}"
+        wave = ctx.folder / f"{name}.txt"
+        cases.append((name, grids[label], wave, balance_deck(ctx, vd, grids[label], wave)))
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(lambda case: balance_charges(ctx, *case), cases))
+
+
+def lock_common_modes(ctx, jobs=1):
+    """Common mode of zero net pump charge a cycle at each control point.
+
+    A first run steps through the grid about VCM, and a second places finer
+    levels inside the pair that brackets the zero. Each control point has
+    runs of its own that start from their operating points, and the levels
+    rise in each, because the common-mode feedback's output recovers
+    slowly after a fall.
+    """
+    pumpbench.check_guard()
+    # The pump's step spans are kept by process, so a crossing by hand takes
+    # its process's, and a process that has none fails here.
+    timing = replace(ctx, corner=process(ctx))
+    pumpbench.edge_step(timing.corner)
+    grids = {label: [ctx.vcm + offset for offset in BALANCE_GRID] for label, _ in BALANCE_CONTROLS}
+    coarse = balance_runs(timing, "coarse", grids, jobs)
+    fine_grids = {}
+    for (label, _), run in zip(BALANCE_CONTROLS, coarse):
+        _, (lower, upper) = balance_crossing(run.levels, run.charges, ctx.vcm)
+        fine_grids[label] = list(np.linspace(lower, upper, BALANCE_FINE + 2)[1:-1])
+    fine = balance_runs(timing, "fine", fine_grids, jobs)
+    found = []
+    for (label, vd), first, second in zip(BALANCE_CONTROLS, coarse, fine):
+        levels = np.concatenate([first.levels, second.levels])
+        charges = np.concatenate([first.charges, second.charges])
+        cm, _ = balance_crossing(levels, charges, ctx.vcm)
+        at_vcm = float(np.interp(ctx.vcm, first.levels, first.charges))
+        found.append(LockCommonMode(label, vd, cm, at_vcm))
+    return found
 
 
 # =============================================================================
@@ -710,6 +918,30 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
     ctx.report("bands_covering", measure.bands_covering(ranges, *SPAN), 3)
     ctx.report("fine_range_min", min(high / low for low, high in ranges.values()), 4)
     ctx.report("div2_ratio_top", runs[0].divider_ratio, 4)
+
+    # Coverage about the pump's common-mode balance
+    balance_start = cpu_seconds()
+    balances = lock_common_modes(ctx, jobs)
+    for result in balances:
+        ctx.report(f"pump_cm_charge_{result.label}_fc", result.charge_at_vcm * 1e15, 4)
+        ctx.report(f"lock_cm_{result.label}_v", result.cm, 4)
+        ctx.report(f"lock_cm_{result.label}_offset_mv", (result.cm - ctx.vcm) * 1e3, 4)
+    table = sorted((result.vd, result.cm) for result in balances)
+
+    def common(vd):
+        return float(np.interp(vd, [point for point, _ in table], [cm for _, cm in table]))
+
+    locked, _ = coverage(ctx, standby, jobs, common, prefix="lock_bands")
+    for band in sorted(locked):
+        ctx.report(f"band{band}_lock_cm_low_ghz", locked[band][0] / 1e9, 5)
+        ctx.report(f"band{band}_lock_cm_high_ghz", locked[band][1] / 1e9, 5)
+    ctx.report("bands_covering_lock_cm", measure.bands_covering(locked, *SPAN), 3)
+    for channel in CHANNELS:
+        holding = bands_holding(locked, channel)
+        ctx.report(f"bands_holding_{round(channel / 1e6)}mhz", len(holding), 3)
+        named = f"bands {' '.join(map(str, holding))}" if holding else "no band"
+        print(f"ring bench: at the lock common mode {channel / 1e9:.1f} GHz is held by {named}", flush=True)
+    ctx.report("lock_cm_cpu_s", cpu_seconds() - balance_start, 4)
     if ranges_only:
         ctx.report("cpu_s", cpu_seconds() - start, 4)
         return
@@ -787,7 +1019,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--quick", action="store_true", help="leave out the mismatch seeds")
-    parser.add_argument("--ranges", action="store_true", help="bias restart and band ranges only")
+    parser.add_argument("--ranges", action="store_true", help="bias restart and band ranges only, about VCM and the pump's balance")
     parser.add_argument("--crossing", nargs=5, metavar=("NAME", "PROCESS", "VDD", "TEMP", "SCALE"),
                         help="a crossing by hand, with res_scale and cap_scale both at SCALE")
     args = parser.parse_args(argv)

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_ringbench.py  known answers for band coverage and quadrature
+# test_ringbench.py  known answers for coverage, quadrature and pump balance
 # =============================================================================
 
 import math
@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from clewlock import measure, ringbench
+from clewlock import measure, pumpbench, ringbench
 
 GHZ = 1e9
 
@@ -365,3 +365,129 @@ def test_seed_out_of_reach_fails(monkeypatch):
     monkeypatch.setattr(ringbench, "quadrature", fake_ring(0.0, 0.2))
     with pytest.raises(ringbench.BenchError):
         ringbench.tuned_quadrature(None, 9, fake_ranges(), 4, 0.0, 4.8e9, None)
+
+
+# Pump balance
+
+FC = 1e-15
+
+
+def test_balance_of_a_line():
+    # 20 fC a volt falling through zero at 0.409 V, with the bracket around it.
+    levels = [0.30, 0.35, 0.40, 0.45, 0.50]
+    charges = [20 * FC * (0.409 - level) for level in levels]
+    found, bracket = ringbench.balance_crossing(levels, charges, 0.35)
+    assert found == pytest.approx(0.409, abs=1e-9)
+    assert bracket == (pytest.approx(0.40), pytest.approx(0.45))
+
+
+def test_balance_between_unequal_charges():
+    # +2.07 fC at 0.35 V and -1.46 fC at 0.40 V meet zero 29.3 mV above the lower level.
+    found, _ = ringbench.balance_crossing([0.35, 0.40], [2.07 * FC, -1.46 * FC], 0.35)
+    assert found == pytest.approx(0.35 + 0.05 * 2.07 / 3.53, abs=1e-9)
+    found, _ = ringbench.balance_crossing([0.35, 0.40], [1.46 * FC, -2.07 * FC], 0.35)
+    assert found == pytest.approx(0.35 + 0.05 * 1.46 / 3.53, abs=1e-9)
+
+
+def test_balance_of_a_rising_charge_fails():
+    # A charge that rises through zero pushes the common mode away, so it is no balance.
+    levels = [0.30, 0.35, 0.40, 0.45]
+    with pytest.raises(ringbench.BenchError):
+        ringbench.balance_crossing(levels, [-20 * FC * (0.409 - level) for level in levels], 0.35)
+
+
+def test_balance_of_a_steep_step():
+    # Strong feedback: the charge jumps from +58 to -57 fC between 0.349 and 0.352 V.
+    levels = [0.297, 0.347, 0.349, 0.352, 0.422]
+    charges = [60 * FC, 59 * FC, 58 * FC, -57 * FC, -60 * FC]
+    found, bracket = ringbench.balance_crossing(levels, charges, 0.347)
+    assert bracket == (0.349, 0.352)
+    assert found == pytest.approx(0.349 + 0.003 * 58 / 115, abs=1e-9)
+    # From above the step the search runs down to the same pair.
+    assert ringbench.balance_crossing(levels, charges, 0.4)[0] == pytest.approx(found, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, expected", [(0.30, 0.30 + 0.05 * 2 / 3), (0.37, 0.30 + 0.05 * 2 / 3),
+                                             (0.42, 0.45 + 0.05 / 3), (0.50, 0.45 + 0.05 / 3)])
+def test_balance_is_the_first_reached_from_the_start(start, expected):
+    # Falling zeros at 0.333 and 0.467 V with a rising one between them.
+    levels = [0.30, 0.35, 0.40, 0.45, 0.50]
+    charges = [2 * FC, -1 * FC, 1 * FC, 1 * FC, -2 * FC]
+    assert ringbench.balance_crossing(levels, charges, start)[0] == pytest.approx(expected, abs=1e-9)
+    assert ringbench.balance_crossing(levels[::-1], charges[::-1], start)[0] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, charges, start", [
+    ([0.30, 0.35, 0.40], [2 * FC, 1 * FC, 0.5 * FC], 0.35),
+    ([0.30, 0.35, 0.40], [-2 * FC, -1 * FC, -0.5 * FC], 0.35),
+    ([0.30, 0.35, 0.40], [2 * FC, math.nan, -1 * FC], 0.35),
+    ([0.30, 0.35, 0.40], [2 * FC, -1 * FC], 0.35),
+    ([0.35], [1 * FC], 0.35),
+    ([0.30, 0.35, 0.35], [2 * FC, 1 * FC, -1 * FC], 0.30),
+    ([0.30, 0.35, 0.40], [2 * FC, 1 * FC, -1 * FC], 0.45),
+    ([0.30, 0.35, 0.40], [2 * FC, 1 * FC, -1 * FC], math.nan),
+])
+def test_garbled_balance_fails(levels, charges, start):
+    with pytest.raises(ringbench.BenchError):
+        ringbench.balance_crossing(levels, charges, start)
+
+
+def test_balance_steps_stay_out_of_the_measured_cycles():
+    steps = ringbench.balance_steps(len(ringbench.BALANCE_GRID) + 2)
+    windows = [pumpbench.charge_window(ringbench.balance_cycle(index))
+               for index in range(len(ringbench.BALANCE_GRID) + 2)]
+    assert len(steps) == len(windows) - 1
+    for index, start in enumerate(steps, 1):
+        # Each ramp lies inside the level's first settling cycle, after the last measured one.
+        settling = pumpbench.charge_window(index * (ringbench.BALANCE_SETTLE + 1))
+        assert windows[index - 1][1] <= settling[0] + 1e-15 and settling[0] < start
+        assert start + ringbench.BALANCE_RAMP < settling[1] <= windows[index][0] + 1e-15
+
+
+def test_held_levels_step_between_cycles():
+    text = ringbench.held_pwl([0.35, 0.40], [8.05e-9])
+    assert [float(word) for word in text.split()] == pytest.approx(
+        [0.0, 0.35, 8.05e-9, 0.35, 8.05e-9 + ringbench.BALANCE_RAMP, 0.40])
+
+
+# Bands that hold each channel
+
+HOLDING = {0: (2.5 * GHZ, 4.1 * GHZ), 1: (1.9 * GHZ, 2.6 * GHZ), 2: (3.0 * GHZ, 3.4 * GHZ), 3: (1.5 * GHZ, 2.0 * GHZ)}
+
+
+@pytest.mark.parametrize("channel, bands", [(2.0, [1, 3]), (2.5, [0, 1]), (3.2, [0, 2]), (3.5, [0]), (4.0, [0]),
+                                            (4.2, [])])
+def test_bands_holding_a_channel(channel, bands):
+    assert ringbench.bands_holding(HOLDING, channel * GHZ) == bands
+    assert ringbench.bands_holding(dict(reversed(list(HOLDING.items()))), channel * GHZ) == bands
+
+
+@pytest.mark.parametrize("ranges, channel", [
+    ({}, 2 * GHZ),
+    ({0: (4 * GHZ, 2 * GHZ)}, 3 * GHZ),
+    ({0: (2 * GHZ, math.nan)}, 3 * GHZ),
+    ({0: (2 * GHZ,)}, 3 * GHZ),
+    ({0: "2 to 4 GHz"}, 3 * GHZ),
+    (HOLDING, math.nan),
+    (HOLDING, -3 * GHZ),
+    (HOLDING, "3 GHz"),
+])
+def test_garbled_channel_fails(ranges, channel):
+    with pytest.raises(ringbench.BenchError):
+        ringbench.bands_holding(ranges, channel)
+
+
+# Control sides
+
+def test_sides_about_vcm_are_unchanged():
+    text = ringbench.differential([(0.0, 0.2), (1e-9, -0.2)], 0.35)
+    assert text == ("vcontrolp vp 0 pwl(0.000000e+00 0.450000 1.000000e-09 0.250000)\n"
+                    "vcontroln vn 0 pwl(0.000000e+00 0.250000 1.000000e-09 0.450000)")
+
+
+def test_sides_follow_the_common_mode():
+    def common(vd):
+        return 0.35 + (0.127 if vd > 0 else 0.129)
+    text = ringbench.differential([(0.0, 0.2), (1e-9, -0.2)], 0.35, common)
+    assert text == ("vcontrolp vp 0 pwl(0.000000e+00 0.577000 1.000000e-09 0.379000)\n"
+                    "vcontroln vn 0 pwl(0.000000e+00 0.377000 1.000000e-09 0.579000)")

@@ -378,7 +378,12 @@ def extrapolated(first, second, vd):
 
 
 def operating_point(ctx, vcm, vd, guess=""):
-    """The nominal initial solution of the running bench at a control point."""
+    """The nominal initial solution of the running bench at a control point.
+
+    At ff this operating point converges or not with the last digits of the
+    preset (three of seven presets 0.3 mV apart failed, with either return),
+    so a failed one is found again with the retry shunt, as the runs are.
+    """
     body = circuit(ctx, SEEDED) + filter_ic(vcm, vd) + guess + """
 .tran 1p 2p
 .control
@@ -386,7 +391,9 @@ run
 .endc
 """
     name = f"operating_point_{round(vd * 1e3)}mv"
-    log, cpu = ctx.run(name, deck(ctx, "clewlock pump, operating point", body))
+    log, cpu, _ = sim.run_with_shunt_retry(ctx, name, deck(ctx, "clewlock pump, operating point", body), RSHUNT_RETRY,
+                                           ("Transient op failed", "initial timepoint"),
+                                           f"{name}: no operating point")
     return initial_solution(log), cpu
 
 

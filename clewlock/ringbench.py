@@ -89,18 +89,19 @@ HELD = {"s0p": 1, "s0n": 0, "s1p": 0, "s1n": 1, "s2p": 1, "s2n": 0, "s3p": 0, "s
 BANK_WEIGHTS = (5.2, 6.1, 14.1, 32.0)
 
 # Pump balance
-# Common-mode offsets from VCM of the first run, and the count of levels
-# that the second run places inside the pair that brackets the zero. Each
-# level has its settling cycles and then one measured cycle. The outputs
-# ramp to a level from 0.95 ns ahead of its first reference edge, just
-# after the measured window before it has closed.
-BALANCE_CONTROLS = (("high", WINDOW[1]), ("zero", 0.0), ("low", WINDOW[0]))
-BALANCE_GRID     = (-0.05, 0.0, 0.075, 0.15, 0.225, 0.3)
-BALANCE_FINE     = 2
-BALANCE_SETTLE   = 1
-BALANCE_LEAD     = 0.95e-9
-BALANCE_RAMP     = 0.2e-9
-BALANCE_VECTORS  = ["i(vheldp)", "i(vheldn)", "v(vcm)"]
+# Each charge is taken in a run of its own, held at one common mode from its
+# operating point. The class-B return and the replica servos move for tens
+# of nanoseconds after a step of the held outputs, and levels stepped in one
+# run put the zero at ss nearly twice as far above VCM as runs from their own
+# operating points did. The search steps away from VCM through
+# BALANCE_REACH until the charge changes sign and then closes on the zero by
+# false position. A run has one settling cycle and one measured cycle.
+BALANCE_CONTROLS  = (("high", WINDOW[1]), ("zero", 0.0), ("low", WINDOW[0]))
+BALANCE_REACH     = (0.01, 0.03, 0.1, 0.2, 0.3)
+BALANCE_TOLERANCE = 1e-3
+BALANCE_REFINE    = 2
+BALANCE_SETTLE    = 1
+BALANCE_VECTORS   = ["i(vheldp)", "i(vheldn)", "v(vcm)"]
 CHANNELS         = (2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9)
 
 
@@ -538,57 +539,11 @@ def lock_gain(ctx, ranges, standby, target=TARGET):
 # =============================================================================
 
 @dataclass
-class Balance:
-    levels: np.ndarray
-    charges: np.ndarray
-
-
-@dataclass
 class LockCommonMode:
     label: str
     vd: float
     cm: float
     charge_at_vcm: float
-
-
-def balance_crossing(levels, charges, start):
-    """Common mode at which the net charge a cycle falls through zero, and the two levels that bracket it.
-
-    A positive charge drives the common mode up, so the search runs up from
-    start while the charge there is positive and down while it is negative,
-    and takes the first pair of levels across which the charge falls
-    through zero. The zero is linear between them.
-    """
-    levels, charges = np.asarray(levels, float), np.asarray(charges, float)
-    if levels.ndim != 1 or levels.size < 2 or levels.shape != charges.shape:
-        raise BenchError("the balance needs two common-mode levels or more, each with its charge")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charges)) and math.isfinite(start)):
-        raise BenchError("a common-mode level, a charge or the start is not a number")
-    order = np.argsort(levels)
-    levels, charges = levels[order], charges[order]
-    if np.any(np.diff(levels) == 0):
-        raise BenchError("two charges were given at one common-mode level")
-    if not levels[0] <= start <= levels[-1]:
-        raise BenchError(f"the search starts at {start:.4f} V, outside the levels {levels[0]:.4f} to "
-                         f"{levels[-1]:.4f} V")
-    charge = float(np.interp(start, levels, charges))
-    pairs = range(levels.size - 1)
-    if charge == 0:
-        index = min(int(np.searchsorted(levels, start, side="right")) - 1, levels.size - 2)
-        return float(start), (float(levels[index]), float(levels[index + 1]))
-    if charge > 0:
-        pairs = [index for index in pairs if levels[index + 1] > start]
-    else:
-        pairs = [index for index in reversed(pairs) if levels[index] < start]
-    for index in pairs:
-        lower, upper = charges[index], charges[index + 1]
-        if lower >= 0 >= upper and lower > upper:
-            share = lower / (lower - upper)
-            return (float(levels[index] + share * (levels[index + 1] - levels[index])),
-                    (float(levels[index]), float(levels[index + 1])))
-    side = "above" if charge > 0 else "below"
-    raise BenchError(f"the net charge a cycle does not fall through zero {side} {start:.4f} V inside the "
-                     f"levels {levels[0]:.4f} to {levels[-1]:.4f} V")
 
 
 def bands_holding(ranges, frequency):
@@ -614,33 +569,11 @@ def bands_holding(ranges, frequency):
     return found
 
 
-def balance_cycle(index):
-    """The measured reference cycle of common-mode level index."""
-    return index * (BALANCE_SETTLE + 1) + BALANCE_SETTLE
-
-
-def balance_steps(count):
-    """Start of the ramp to each level after the first."""
-    return [pumpbench.cycle_start(index * (BALANCE_SETTLE + 1)) - BALANCE_LEAD for index in range(1, count)]
-
-
-def held_pwl(values, steps):
-    points = [(0.0, values[0])]
-    for start, before, after in zip(steps, values, values[1:]):
-        points += [(start, before), (start + BALANCE_RAMP, after)]
-    return " ".join(f"{time:.7e} {value:.6f}" for time, value in points)
-
-
-def balance_deck(ctx, vd, levels, wave):
-    """Detector, bias and the nominal pump with its outputs held about each common mode in turn."""
-    steps = balance_steps(len(levels))
-    windows = [pumpbench.charge_window(balance_cycle(index)) for index in range(len(levels))]
-    for start in steps:
-        if any(start < stop and start + BALANCE_RAMP > begin for begin, stop in windows):
-            raise BenchError(f"the common-mode step at {start * 1e9:.2f} ns falls inside a measured cycle")
+def balance_deck(ctx, vd, cm, wave):
+    """Detector, bias and the nominal pump with its outputs held about cm, from the operating point."""
     release = pumpbench.FIRST_EDGE - 0.5e-9
-    switching = [(release, None)] + [(start, BALANCE_RAMP + pumpbench.EDGE_SPAN[ctx.corner]) for start in steps]
-    clocks = [0.0] * (len(levels) * (BALANCE_SETTLE + 1))
+    clocks = [0.0] * (BALANCE_SETTLE + 1)
+    stop = pumpbench.charge_window(BALANCE_SETTLE)[1] + 0.1e-9
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -651,74 +584,100 @@ def balance_deck(ctx, vd, levels, wave):
         "xpfd ref div clear up upb dn dnb vdd vss pfd",
         "xbias en ibias_cp ibias_amp ibias_v2i vcm vdd vss bias",
         pumpbench.pump_instance(hold="vss", preset="vss", slices=SLICES),
-        "* Outputs held at each level, loaded by the V-to-I",
-        f"vheldp cpp 0 pwl({held_pwl([cm + vd / 2 for cm in levels], steps)})",
-        f"vheldn cpn 0 pwl({held_pwl([cm - vd / 2 for cm in levels], steps)})",
+        "* Outputs held, loaded by the V-to-I",
+        f"vheldp cpp 0 {cm + vd / 2:.6f}",
+        f"vheldn cpn 0 {cm - vd / 2:.6f}",
         "xv2i cpp cpn en ibias_v2i starve_p starve_n vdd vss v2i",
-        pumpbench.edge_guard(ctx, clocks, clocks, switching),
-        f".tran 1p {windows[-1][1] + 0.1e-9:.4e} 0 {pumpbench.IDLE_STEP:.3e}",
+        pumpbench.edge_guard(ctx, clocks, clocks, [(release, None)]),
+        f".tran 1p {stop:.4e} 0 {pumpbench.IDLE_STEP:.3e}",
         pumpbench.wave_control(wave, BALANCE_VECTORS)])
-    return pumpbench.deck(ctx, f"clewlock pump balance at {vd * 1e3:+.0f} mV", body)
+    return pumpbench.deck(ctx, f"clewlock pump balance at {vd * 1e3:+.0f} mV, {cm:.4f} V", body)
 
 
-def balance_charges(ctx, name, levels, wave, text):
-    """Net charge into both held outputs over the measured cycle of each level (C)."""
-    sim.run_with_shunt_retry(ctx, name, text, pumpbench.RSHUNT_RETRY,
+def balance_charge(ctx, name, vd, cm):
+    """Net charge into both held outputs over the measured cycle (C)."""
+    wave = ctx.folder / f"{name}.txt"
+    sim.run_with_shunt_retry(ctx, name, balance_deck(ctx, vd, cm, wave), pumpbench.RSHUNT_RETRY,
                              ("Transient op failed", "initial timepoint", "Timestep too small"),
                              f"{name}: the run stopped before its end")
     times, columns = measure.read_wrdata(wave, BALANCE_VECTORS)
-    windows = [pumpbench.charge_window(balance_cycle(index)) for index in range(len(levels))]
-    for start, _ in windows:
-        check_bias(ctx, times, columns["v(vcm)"], start, name)
-    delivered = columns["i(vheldp)"] + columns["i(vheldn)"]
-    charges = [measure.window_charge(times, delivered, *window) for window in windows]
-    return Balance(np.array(levels, float), np.array(charges))
+    start, stop = pumpbench.charge_window(BALANCE_SETTLE)
+    check_bias(ctx, times, columns["v(vcm)"], start, name)
+    return measure.window_charge(times, columns["i(vheldp)"] + columns["i(vheldn)"], start, stop)
 
 
-def balance_runs(ctx, stage, grids, jobs=1):
-    """One run for each control point through its common-mode levels, in BALANCE_CONTROLS order.
+def balance_search(charge, start, reach=BALANCE_REACH, tolerance=BALANCE_TOLERANCE, refine=BALANCE_REFINE):
+    """Common mode at which charge(cm), the net charge a cycle, falls through zero, and the charge at start.
 
-    The decks are written before any run starts, because the first of them
-    writes the kit file that they share.
+    A positive charge drives the common mode up, so the search steps away
+    from start in the direction of the charge until its sign changes. It
+    then closes on the zero by false position, halving the weight of an end
+    that is kept twice, and interpolates between the last two ends.
     """
-    cases = []
-    for label, vd in BALANCE_CONTROLS:
-        name = f"balance_{stage}_{label}"
-        wave = ctx.folder / f"{name}.txt"
-        cases.append((name, grids[label], wave, balance_deck(ctx, vd, grids[label], wave)))
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(lambda case: balance_charges(ctx, *case), cases))
+    if not (math.isfinite(start) and reach and all(step > 0 for step in reach)
+            and all(later > earlier for earlier, later in zip(reach, reach[1:]))):
+        raise BenchError("the balance search needs a start and rising positive steps")
+    first = float(charge(start))
+    if not math.isfinite(first):
+        raise BenchError(f"the charge at {start:.4f} V is not a number")
+    if first == 0:
+        return start, first
+    direction = 1.0 if first > 0 else -1.0
+    low, low_charge = start, first
+    for step in reach:
+        high = start + direction * step
+        high_charge = float(charge(high))
+        if not math.isfinite(high_charge):
+            raise BenchError(f"the charge at {high:.4f} V is not a number")
+        if high_charge == 0:
+            return high, first
+        if (high_charge > 0) != (first > 0):
+            break
+        low, low_charge = high, high_charge
+    else:
+        side = "above" if first > 0 else "below"
+        raise BenchError(f"the net charge a cycle does not change sign {side} {start:.4f} V within "
+                         f"{reach[-1] * 1e3:g} mV")
+    for _ in range(refine):
+        if abs(high - low) <= tolerance:
+            break
+        middle = high - high_charge * (high - low) / (high_charge - low_charge)
+        middle_charge = float(charge(middle))
+        if not math.isfinite(middle_charge):
+            raise BenchError(f"the charge at {middle:.4f} V is not a number")
+        if middle_charge == 0:
+            return middle, first
+        if (middle_charge > 0) != (high_charge > 0):
+            low, low_charge = high, high_charge
+        else:
+            low_charge /= 2
+        high, high_charge = middle, middle_charge
+    return high - high_charge * (high - low) / (high_charge - low_charge), first
 
 
 def lock_common_modes(ctx, jobs=1):
-    """Common mode of zero net pump charge a cycle at each control point.
-
-    A first run steps through the grid about VCM, and a second places finer
-    levels inside the pair that brackets the zero. Each control point has
-    runs of its own that start from their operating points, and the levels
-    rise in each, because the common-mode feedback's output recovers
-    slowly after a fall.
-    """
+    """Common mode of zero net pump charge a cycle at each control point, the searches side by side."""
     pumpbench.check_guard()
     # The pump's step spans are kept by process, so a crossing by hand takes
     # its process's, and a process that has none fails here.
     timing = replace(ctx, corner=process(ctx))
     pumpbench.edge_step(timing.corner)
-    grids = {label: [ctx.vcm + offset for offset in BALANCE_GRID] for label, _ in BALANCE_CONTROLS}
-    coarse = balance_runs(timing, "coarse", grids, jobs)
-    fine_grids = {}
-    for (label, _), run in zip(BALANCE_CONTROLS, coarse):
-        _, (lower, upper) = balance_crossing(run.levels, run.charges, ctx.vcm)
-        fine_grids[label] = list(np.linspace(lower, upper, BALANCE_FINE + 2)[1:-1])
-    fine = balance_runs(timing, "fine", fine_grids, jobs)
-    found = []
-    for (label, vd), first, second in zip(BALANCE_CONTROLS, coarse, fine):
-        levels = np.concatenate([first.levels, second.levels])
-        charges = np.concatenate([first.charges, second.charges])
-        cm, _ = balance_crossing(levels, charges, ctx.vcm)
-        at_vcm = float(np.interp(ctx.vcm, first.levels, first.charges))
-        found.append(LockCommonMode(label, vd, cm, at_vcm))
-    return found
+    # The first deck written writes the kit file that the others share.
+    balance_deck(timing, 0.0, ctx.vcm, timing.folder / "balance_kit.txt")
+
+    def search(control):
+        label, vd = control
+        count = [0]
+
+        def charge(cm):
+            count[0] += 1
+            return balance_charge(timing, f"balance_{label}_{count[0]}", vd, cm)
+
+        cm, at_vcm = balance_search(charge, ctx.vcm)
+        return LockCommonMode(label, vd, cm, at_vcm)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(search, BALANCE_CONTROLS))
 
 
 # =============================================================================

@@ -188,11 +188,41 @@ drivers, two dummy-node buffers, two replica amplifiers, the CMFB and the hold
 and preset switches. Hold switches the slice sources off through their
 enables, disconnects the replica amplifiers' outputs so that their gate
 capacitors keep the servo level, isolates the filter through transmission
-gates and opens the CMFB return. The CMFB senses the buffered dummy nodes
-through 100 kΩ resistors and returns through two 6 MΩ resistors from one
-driven node. Preset ties both outputs to a copy of VCM through transmission
-gates. The bias block derives the pump current from VCM over a resistor, so
-Icp·R1 holds over the resistor corner.
+gates and opens the CMFB return. Preset ties both outputs to a copy of VCM
+through transmission gates. The bias block derives the pump current from VCM
+over a resistor, so Icp·R1 holds over the resistor corner.
+
+The CMFB senses the buffered dummy nodes through 100 kΩ resistors, and a
+subthreshold NMOS pair of four 4-fin units a side, with a mirror load of two
+2-fin units a side, compares their mean with VCM. The pair's output current
+drives two stacked diodes on each side, the sink half's to ground and the
+source half's to the supply. Cold, the two stacks need more than the supply
+to conduct together, so one half carries the current and the amplifier's
+output crosses the gap between them with its own gain. At 125 °C both
+stacks conduct near the crossing (0.05 and 0.09 µA at ss), so the return
+runs in class AB there. Each lower diode is
+mirrored into eight units a side, 1 fin at 80 nm over 600 kΩ, which source
+into or sink from the pump outputs on the pump side of the isolation. Hold
+ties the mirror gates to their rails, which opens the return. Keepers of
+2 MΩ on the amplifier's output and 5 MΩ on the mirror gates hold those nodes
+where the gap leaves them floating at -40 °C.
+
+The table gives the return's figures from DC sweeps of the idle pump with
+its outputs held, by hand, and the common mode in lock from the ring bench
+(section 4.5). Full error is 0.1 to 0.14 V.
+
+=============================================  ==========  ==========  ==========
+Figure                                         tt          ss          ff
+=============================================  ==========  ==========  ==========
+Zero of the return about VCM (mV)              -1.3        -2.6        -1.6
+Sourced at full error (µA a side)              1.14        1.03        1.44
+Sunk at full error (µA a side)                 1.79        1.50        2.36
+Common mode in lock above VCM (mV)             4.5 to 5.1  5.2 to 5.7  3.0 to 3.6
+=============================================  ==========  ==========  ==========
+
+Over seeds 1 to 12 at tt the return's zero lies from -24.7 to +42.5 mV
+about VCM (22.4 mV σ), and the two sides of a seed differ by at most 144 nA
+at any current. The output conductance is about 0.1 µS a side at tt.
 
 The pump bench (``signoff`` bench pump, clewlock/pumpbench.py) drives the
 transistor detector, lockdet, pump, bias and filter from kit inverters. It
@@ -200,23 +230,27 @@ tunes the ring to 4.0 GHz in the band that the loop bench chooses and enables
 all eight slices, as the logic does at 4.0 GHz. It runs the nominal pump, the
 window edge and 20 fixed mismatch seeds (1 to 20) with 15 mV sigma of
 delvtrand on every device of the leaf cells. The devices of the pump parent
-itself carry none yet (signoff/pending, cr5_parent_mismatch). The table gives
-its figures from ``signoff sim`` of this version at each corner (schematic).
+itself carry none yet (signoff/pending, cr5_parent_mismatch). The filter
+starts at VCM, where the return of each seed delivers the current that its
+offset sets, up to its full current, so each seed's error holds the side
+mismatch of that current. The table gives its figures from ``signoff sim`` of
+this version at each corner (schematic), run beside other benches.
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
 =============================================  ========  ========  ========
-Band, KVCO at 4.0 GHz (GHz/V)                  4, 4.67   1, 3.10   8, 5.02
+Band, KVCO at 4.0 GHz (GHz/V)                  4, 4.67   1, 3.10   8, 5.01
 Slices on                                      8         8         8
-Static phase error, worst over seeds (ps)      16.01     16.18     16.29
-Static phase error, nominal (ps)               -1.21     -1.68     -0.21
-Static phase error, σ over seeds (ps)          7.40      7.85      6.92
-Charge per ps, lag (fC/ps)                     0.1037    0.0865    0.1360
-Charge per ps, lead (fC/ps)                    0.1094    0.0916    0.1383
-Icp mean (µA)                                  97.4      81.2      126.4
-Icp spread over seeds (% σ)                    40.9      33.9      46.2
-Reference spur at 4.0 GHz (dBc)                -71.5     -82.2     -66.2
+Static phase error, worst over seeds (ps)      17.46     18.03     17.40
+Static phase error, nominal (ps)               -1.19     -1.65     -0.32
+Static phase error, σ over seeds (ps)          7.52      8.15      6.99
+Charge per ps, lag (fC/ps)                     0.1038    0.0866    0.1361
+Charge per ps, lead (fC/ps)                    0.1095    0.0917    0.1384
+Icp mean (µA)                                  97.5      81.3      126.5
+Icp spread over seeds (% σ)                    41.0      33.9      46.2
+Reference spur at 4.0 GHz (dBc)                -68.9     -75.2     -63.3
 lockdet cycles wrong, 25 ps / 60 ps / missing  0/0/0     0/0/0     24/0/0
+CPU time (s)                                   728       749       1359
 =============================================  ========  ========  ========
 
 The static phase error and the reference spur meet their limits at every
@@ -230,20 +264,22 @@ The pumpedge bench (``signoff`` bench pumpedge, ``clewlock.pumpbench
 both window edges, with no ring and no seeds. It holds the project's row
 static_phase_error_window (at most 25 ps), on which the CMFB fault is
 planted, because a fault reruns its bench at every corner. The table gives
-its figures from the clean-clone ``signoff run`` of this version
-(schematic).
+its figures from ``signoff sim`` of this version at each corner (schematic).
+At ff the first operating point is found again with the retry shunt, which
+sets that corner's CPU time.
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
 =============================================  ========  ========  ========
 Static phase error at zero control (ps)        -1.18     -1.49     -0.62
-Static phase error at +0.2 V (ps)              0.50      0.93      0.78
-Static phase error at -0.2 V (ps)              -2.83     -3.86     -1.99
-CPU time (s)                                   62        69        73
+Static phase error at +0.2 V (ps)              0.00      0.71      0.23
+Static phase error at -0.2 V (ps)              -2.37     -3.65     -4.15
+CPU time (s)                                   118       111       437
 =============================================  ========  ========  ========
 
 With the CMFB sense moved onto the filter nodes (the fault patch) the same
-bench gave 39.2 ps at tt (``signoff sim`` on the patched copy).
+bench gave 38.73 ps at tt (the pumpedge bench by hand on a patched copy of
+this version).
 
 4.4 Filter
 ~~~~~~~~~~
@@ -308,6 +344,33 @@ this version. At ff seeds 18 and 20 stayed latched, and the 18 others gave
 3.37° σ and 13.7° at worst (seed 13), far above the 6° limit. The design changes tried
 against it are in the design failures, section 3, and the row is open in
 signoff/pending.
+
+The ring bench also takes the band edges where the loop holds its control
+in lock. For each control point of +0.2, 0 and -0.2 V it finds the common
+mode at which the nominal pump, with all eight slices and its outputs held,
+leaves no net charge a cycle, each charge from a run of its own held at one
+common mode from its operating point. It then steps every band to both
+window edges again with vp and vn about those common modes, and holds the
+project's row band_coverage_lock_cm (at least 2 bands). The table gives the
+figures of ``python3 -m clewlock.ringbench --ranges`` of this version at each
+corner, by hand (schematic).
+
+=============================================  ==========  ==========  ==========
+Figure                                         tt          ss          ff
+=============================================  ==========  ==========  ==========
+Common mode in lock above VCM (mV)             4.5 to 5.1  5.2 to 5.7  3.0 to 3.6
+Fewest adjacent bands at that common mode      4           2           4
+Bands that hold 2.0 GHz                        8           2           4
+Bands that hold 2.5 GHz                        6           3           8
+Bands that hold 3.0 GHz                        5           2           11
+Bands that hold 3.5 GHz                        5           3           12
+Bands that hold 4.0 GHz                        6           2           9
+CPU time of this step (s)                      571         407         558
+=============================================  ==========  ==========  ==========
+
+At ss the weak point is near 2.05 GHz, where the bottom of band 6 rises
+with the common mode by about 2.5 MHz/mV, so about 12 mV above VCM leaves
+one band there.
 
 4.6 Dividers
 ~~~~~~~~~~~~

@@ -361,9 +361,9 @@ and the item is open in signoff/pending under the key given.
        bench pins the common mode for under 0.5 µs, so none saw it.
      - The systematic charge removed at its source, and a return of at least
        ±1.5 µA a side from high-impedance current outputs.
-     - Not in this version: signoff/pending, cr1_common_mode_return. A
-       class-B return was built and run twice (design failures, sections 2.8
-       and 2.10).
+     - The class-B return of RR-8 is built. The charge removed at its
+       source, a pump bench figure of the return's capacity and a long
+       common-mode run are not: signoff/pending, cr1_common_mode_return.
    * - CR-2
      - A ring stays latched after its release when the bias chain's
        mismatch starves its V-to-I (seed 18 at tt and ff).
@@ -523,10 +523,9 @@ and the item is open in signoff/pending under the key given.
      - A resistor return strong enough for CR-1 leaks charge between the
        sides: 46 ps at the window edge.
      - A return of high-impedance current outputs, under 0.75 µS a side.
-     - Not in this version (with CR-1). A class-B return of 0.09 to 0.19 µS
-       a side was built and run (design failures, section 2.10). The static
-       phase error at both window edges is the pumpedge bench's row
-       static_phase_error_window.
+     - The class-B return of RR-8, about 0.1 µS a side (DC sweeps by
+       hand). The static phase error at both window edges is the pumpedge
+       bench's row static_phase_error_window.
    * - DR-21
      - The band search and loss of lock answered one failure with two
        actions, and nothing cleared the failure count.
@@ -627,3 +626,8 @@ yet, the table names its key in signoff/pending.
      - Both end bands inside ±0.15 V cannot be met with the redundant bank.
      - Both end bands inside ±0.2 V, the chosen band inside ±0.15 V.
      - Not in this version: signoff/pending, rr4_range_centred.
+   * - RR-8
+     - In lock the common mode sat 0.1 to 0.2 V above VCM, leaving no two
+       adjacent bands at ss and ff.
+     - A class-B transconductor return of about 1.5 µA a side.
+     - The ring bench's row band_coverage_lock_cm.

@@ -188,9 +188,9 @@ Bpreset  presetting vss V = 'v(preset,vss)>{0.5*vdd}'
 Bup      cpn cpp I = '{icp_up/8} * v(slices,vss) * v(active,vss) * v(up,vss) / {vdd}'
 Bdn      cpp cpn I = '{icp_dn/8} * v(slices,vss) * v(active,vss) * v(dn,vss) / {vdd}'
 
-* Common-mode return of about 0.5 uA a side, opened in hold
-Bcmp     vss cpp I = '0.5u * tanh(({vcm} - 0.5*v(cpp,vss) - 0.5*v(cpn,vss)) / 50m) * v(active,vss)'
-Bcmn     vss cpn I = '0.5u * tanh(({vcm} - 0.5*v(cpp,vss) - 0.5*v(cpn,vss)) / 50m) * v(active,vss)'
+* Common-mode return of 1.5 uA a side and about 100 uS a side, opened in hold
+Bcmp     vss cpp I = '1.5u * tanh(({vcm} - 0.5*v(cpp,vss) - 0.5*v(cpn,vss)) / 15m) * v(active,vss)'
+Bcmn     vss cpn I = '1.5u * tanh(({vcm} - 0.5*v(cpp,vss) - 0.5*v(cpn,vss)) / 15m) * v(active,vss)'
 
 * Held filter leakage, positive from cpn into cpp
 Bleak    cpn cpp I = '{ileak} * (1 - v(active,vss))'

@@ -372,82 +372,75 @@ def test_seed_out_of_reach_fails(monkeypatch):
 FC = 1e-15
 
 
+class Recorder:
+    """A charge a cycle as a function of the common mode, recording where it was asked."""
+
+    def __init__(self, function):
+        self.function = function
+        self.asked = []
+
+    def __call__(self, cm):
+        self.asked.append(cm)
+        return self.function(cm)
+
+
 def test_balance_of_a_line():
-    # 20 fC a volt falling through zero at 0.409 V, with the bracket around it.
-    levels = [0.30, 0.35, 0.40, 0.45, 0.50]
-    charges = [20 * FC * (0.409 - level) for level in levels]
-    found, bracket = ringbench.balance_crossing(levels, charges, 0.35)
+    # 20 fC a volt falling through zero at 0.409 V is found exactly from either side.
+    line = Recorder(lambda cm: 20 * FC * (0.409 - cm))
+    found, first = ringbench.balance_search(line, 0.35)
     assert found == pytest.approx(0.409, abs=1e-9)
-    assert bracket == (pytest.approx(0.40), pytest.approx(0.45))
+    assert first == pytest.approx(20 * FC * 0.059)
+    assert line.asked[:3] == [0.35, pytest.approx(0.36), pytest.approx(0.38)]
+    assert ringbench.balance_search(line, 0.45)[0] == pytest.approx(0.409, abs=1e-9)
 
 
 def test_balance_between_unequal_charges():
-    # +2.07 fC at 0.35 V and -1.46 fC at 0.40 V meet zero 29.3 mV above the lower level.
-    found, _ = ringbench.balance_crossing([0.35, 0.40], [2.07 * FC, -1.46 * FC], 0.35)
-    assert found == pytest.approx(0.35 + 0.05 * 2.07 / 3.53, abs=1e-9)
-    found, _ = ringbench.balance_crossing([0.35, 0.40], [1.46 * FC, -2.07 * FC], 0.35)
-    assert found == pytest.approx(0.35 + 0.05 * 1.46 / 3.53, abs=1e-9)
+    # +2.07 fC at VCM and -1.46 fC 10 mV above it, on a line, put the zero 5.86 mV up.
+    found, _ = ringbench.balance_search(lambda cm: 2.07 * FC - 353 * FC * (cm - 0.35), 0.35)
+    assert found == pytest.approx(0.35 + 0.01 * 2.07 / 3.53, abs=1e-9)
+    found, _ = ringbench.balance_search(lambda cm: 1.46 * FC - 353 * FC * (cm - 0.35), 0.35)
+    assert found == pytest.approx(0.35 + 0.01 * 1.46 / 3.53, abs=1e-9)
+
+
+def test_balance_of_a_steep_return():
+    # A return of 1.5 uA a side over 15 mV against 0.44 uA from the pulses, 4 ns a cycle.
+    def charge(cm):
+        return (0.44e-6 - 3e-6 * math.tanh((cm - 0.35) / 0.015)) * 4e-9
+
+    expected = 0.35 + 0.015 * math.atanh(0.44 / 3)
+    recorder = Recorder(charge)
+    found, _ = ringbench.balance_search(recorder, 0.35)
+    assert found == pytest.approx(expected, abs=0.3e-3)
+    assert len(recorder.asked) <= 2 + ringbench.BALANCE_REFINE
+
+
+def test_balance_below_the_start():
+    # A negative charge at the start drives the common mode down, so the zero is searched below.
+    found, first = ringbench.balance_search(lambda cm: 20 * FC * (0.31 - cm), 0.35)
+    assert found == pytest.approx(0.31, abs=1e-9)
+    assert first < 0
 
 
 def test_balance_of_a_rising_charge_fails():
     # A charge that rises through zero pushes the common mode away, so it is no balance.
-    levels = [0.30, 0.35, 0.40, 0.45]
     with pytest.raises(ringbench.BenchError):
-        ringbench.balance_crossing(levels, [-20 * FC * (0.409 - level) for level in levels], 0.35)
+        ringbench.balance_search(lambda cm: -20 * FC * (0.409 - cm), 0.35)
 
 
-def test_balance_of_a_steep_step():
-    # Strong feedback: the charge jumps from +58 to -57 fC between 0.349 and 0.352 V.
-    levels = [0.297, 0.347, 0.349, 0.352, 0.422]
-    charges = [60 * FC, 59 * FC, 58 * FC, -57 * FC, -60 * FC]
-    found, bracket = ringbench.balance_crossing(levels, charges, 0.347)
-    assert bracket == (0.349, 0.352)
-    assert found == pytest.approx(0.349 + 0.003 * 58 / 115, abs=1e-9)
-    # From above the step the search runs down to the same pair.
-    assert ringbench.balance_crossing(levels, charges, 0.4)[0] == pytest.approx(found, abs=1e-12)
-
-
-@pytest.mark.parametrize("start, expected", [(0.30, 0.30 + 0.05 * 2 / 3), (0.37, 0.30 + 0.05 * 2 / 3),
-                                             (0.42, 0.45 + 0.05 / 3), (0.50, 0.45 + 0.05 / 3)])
-def test_balance_is_the_first_reached_from_the_start(start, expected):
-    # Falling zeros at 0.333 and 0.467 V with a rising one between them.
-    levels = [0.30, 0.35, 0.40, 0.45, 0.50]
-    charges = [2 * FC, -1 * FC, 1 * FC, 1 * FC, -2 * FC]
-    assert ringbench.balance_crossing(levels, charges, start)[0] == pytest.approx(expected, abs=1e-9)
-    assert ringbench.balance_crossing(levels[::-1], charges[::-1], start)[0] == pytest.approx(expected, abs=1e-9)
-
-
-@pytest.mark.parametrize("levels, charges, start", [
-    ([0.30, 0.35, 0.40], [2 * FC, 1 * FC, 0.5 * FC], 0.35),
-    ([0.30, 0.35, 0.40], [-2 * FC, -1 * FC, -0.5 * FC], 0.35),
-    ([0.30, 0.35, 0.40], [2 * FC, math.nan, -1 * FC], 0.35),
-    ([0.30, 0.35, 0.40], [2 * FC, -1 * FC], 0.35),
-    ([0.35], [1 * FC], 0.35),
-    ([0.30, 0.35, 0.35], [2 * FC, 1 * FC, -1 * FC], 0.30),
-    ([0.30, 0.35, 0.40], [2 * FC, 1 * FC, -1 * FC], 0.45),
-    ([0.30, 0.35, 0.40], [2 * FC, 1 * FC, -1 * FC], math.nan),
+@pytest.mark.parametrize("function, start, reach", [
+    (lambda cm: 1 * FC, 0.35, ringbench.BALANCE_REACH),
+    (lambda cm: -1 * FC, 0.35, ringbench.BALANCE_REACH),
+    (lambda cm: 20 * FC * (0.409 - cm), 0.35, (0.01, 0.03)),
+    (lambda cm: math.nan, 0.35, ringbench.BALANCE_REACH),
+    (lambda cm: 20 * FC * (0.409 - cm) if cm < 0.37 else math.nan, 0.35, ringbench.BALANCE_REACH),
+    (lambda cm: 20 * FC * (0.409 - cm), math.nan, ringbench.BALANCE_REACH),
+    (lambda cm: 20 * FC * (0.409 - cm), 0.35, ()),
+    (lambda cm: 20 * FC * (0.409 - cm), 0.35, (0.03, 0.01)),
+    (lambda cm: 20 * FC * (0.409 - cm), 0.35, (-0.01, 0.03)),
 ])
-def test_garbled_balance_fails(levels, charges, start):
+def test_garbled_balance_fails(function, start, reach):
     with pytest.raises(ringbench.BenchError):
-        ringbench.balance_crossing(levels, charges, start)
-
-
-def test_balance_steps_stay_out_of_the_measured_cycles():
-    steps = ringbench.balance_steps(len(ringbench.BALANCE_GRID) + 2)
-    windows = [pumpbench.charge_window(ringbench.balance_cycle(index))
-               for index in range(len(ringbench.BALANCE_GRID) + 2)]
-    assert len(steps) == len(windows) - 1
-    for index, start in enumerate(steps, 1):
-        # Each ramp lies inside the level's first settling cycle, after the last measured one.
-        settling = pumpbench.charge_window(index * (ringbench.BALANCE_SETTLE + 1))
-        assert windows[index - 1][1] <= settling[0] + 1e-15 and settling[0] < start
-        assert start + ringbench.BALANCE_RAMP < settling[1] <= windows[index][0] + 1e-15
-
-
-def test_held_levels_step_between_cycles():
-    text = ringbench.held_pwl([0.35, 0.40], [8.05e-9])
-    assert [float(word) for word in text.split()] == pytest.approx(
-        [0.0, 0.35, 8.05e-9, 0.35, 8.05e-9 + ringbench.BALANCE_RAMP, 0.40])
+        ringbench.balance_search(function, start, reach)
 
 
 # Bands that hold each channel

@@ -12,7 +12,7 @@ clewlock is a 2.0 to 4.0 GHz integer-N clock generator with quadrature phases fo
          +--------> +------------- clewlock_ctrl -------------+  (sequencer, band search, lock, loss of reference, registers, standby)
 ```
 
-The pump follows the fully-differential replica-matched structure of "Design and noise analysis of a fully-differential charge pump for phase-locked loops" (section 2). Its steering pairs never turn off, buffers hold the dummy nodes at the output level, a replica leg in every slice is servoed so that down current equals up current, floating-source dummies cancel the switches' overlap charge, complementary-switch drivers keep the switches in saturation, and the common-mode feedback senses the buffered dummy nodes through resistors and returns through two matched resistors from one driven node.
+The pump follows the fully-differential replica-matched structure of "Design and noise analysis of a fully-differential charge pump for phase-locked loops" (section 2). Its steering pairs never turn off, buffers hold the dummy nodes at the output level, a replica leg in every slice is servoed so that down current equals up current, floating-source dummies cancel the switches' overlap charge, complementary-switch drivers keep the switches in saturation, and the common-mode feedback senses the buffered dummy nodes through resistors and returns through a low-current class-B transconductor whose outputs are degenerated current units, so that in lock the common mode stays within 6 mV of VCM at every corner.
 
 ## Results
 
@@ -28,10 +28,11 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Settling of 100 ps to 1 ps, final error | 277.1 ns, -0.11 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
 | Model agreement (model_agreement) | 4.72% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
-| Static phase error over 20 seeds, 8 slices (static_phase_error) | 16.0 ps | pump bench | schematic |
-| Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.83 ps | pumpedge bench | schematic |
-| Reference spur (reference_spur) | -71.5 dBc | pump bench | schematic |
+| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.5 ps | pump bench | schematic |
+| Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.37 ps | pumpedge bench | schematic |
+| Reference spur (reference_spur) | -68.9 dBc | pump bench | schematic |
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
+| Common mode in lock above VCM, and adjacent bands covering 2 to 4 GHz there (band_coverage_lock_cm) | 4.5 to 5.1 mV, 4 | ring bench, band ranges by hand | schematic |
 | Quadrature error before mismatch | 0.58° | ring bench | schematic |
 | Phase margin from the measured gains and the lpf netlist (phase_margin) | 58.95° | model bench | schematic blocks, loop-gain formula |
 | Relock after 10 µs of standby, worst of eight exit phases at M = 5 and 8 (relock_after_standby) | 143.7 ns (M = 5, 22.5°) | model bench | schematic blocks, model relock runs |

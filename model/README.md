@@ -12,7 +12,7 @@ clewlock_model (clewlock_model.spice) is a behavioural twin of the analog top, s
 | div2 and counter | XSPICE flops and gates, gate for gate as spice/counter.spice, with div2 held in reset while run is low. m2..m0 carry M - 1 and N = 2M. restart clears the count synchronously and holds div_out low. While run is low the counter is also held, asynchronously, with div_out high and the count from which its next clock raises div_out, so the first rising edge of div_out after the release comes N ring cycles after the ring's first edge |
 | PFD | XSPICE tri-state detector. UP and DN are ton wide in lock. pfd_clear resets both flops |
 | lockdet | XSPICE. A window runs from one falling ref_clk edge to the next. Its verdict is 1 if UP or DN stayed high longer than ton + window, or if either pulse was missing, and it is shown on slip from the next rising ref_clk edge for one reference period. slip is 1 while pfd_clear is high |
-| Pump | Controlled sources of icp_up and icp_dn for eight slices, scaled by the slices enabled on en0 to en7. A common-mode return of 0.5 µA a side holds the outputs at vcm |
+| Pump | Controlled sources of icp_up and icp_dn for eight slices, scaled by the slices enabled on en0 to en7. A common-mode return of 1.5 µA a side with about 100 µS a side, as the transistor return, holds the outputs at vcm |
 | Hold | hold (or bias_en low) stops the pump and opens the common-mode return. The held filter then moves only by ileak |
 | Preset | preset ties each pump output to vcm through rpreset |
 | Output gate | Each of gate_en0 to gate_en3 passes a latch that is open only while its phase is low, so clk0 to clk270 carry whole pulses only |

@@ -306,6 +306,17 @@ def band_range(frequencies):
     return float(values.min()), float(values.max())
 
 
+def checked_range(band, pair):
+    """A band's (lowest, highest) frequency as two floats, which must rise."""
+    try:
+        lowest, highest = (float(value) for value in pair)
+    except (TypeError, ValueError):
+        raise MeasureError(f"band {band}: a range is a pair of numbers") from None
+    if not (math.isfinite(lowest) and math.isfinite(highest)) or not 0 < lowest < highest:
+        raise MeasureError(f"band {band}: range {lowest:g} to {highest:g} is not a rising pair of frequencies")
+    return lowest, highest
+
+
 def bands_covering(ranges, low, high, resolution=1e6):
     """Fewest adjacent bands that reach any one frequency from low to high.
 
@@ -319,12 +330,7 @@ def bands_covering(ranges, low, high, resolution=1e6):
         raise MeasureError("the covered span needs 0 < low < high")
     table = []
     for band, pair in ranges.items():
-        try:
-            lowest, highest = (float(value) for value in pair)
-        except (TypeError, ValueError):
-            raise MeasureError(f"band {band}: a range is a pair of numbers") from None
-        if not (math.isfinite(lowest) and math.isfinite(highest)) or not 0 < lowest < highest:
-            raise MeasureError(f"band {band}: range {lowest:g} to {highest:g} is not a rising pair of frequencies")
+        lowest, highest = checked_range(band, pair)
         table.append((lowest + highest, lowest, highest))
     table.sort()
     lows = np.array([row[1] for row in table])

@@ -558,12 +558,7 @@ def bands_holding(ranges, frequency):
         raise BenchError(f"the channel {frequency:g} Hz is not a frequency")
     found = []
     for band, pair in sorted(ranges.items()):
-        try:
-            low, high = (float(value) for value in pair)
-        except (TypeError, ValueError):
-            raise BenchError(f"band {band}: a range is a pair of numbers") from None
-        if not (math.isfinite(low) and math.isfinite(high)) or not 0 < low < high:
-            raise BenchError(f"band {band}: range {low:g} to {high:g} is not a rising pair of frequencies")
+        low, high = measure.checked_range(band, pair)
         if low <= frequency <= high:
             found.append(band)
     return found
@@ -617,18 +612,20 @@ def balance_search(charge, start, reach=BALANCE_REACH, tolerance=BALANCE_TOLERAN
     if not (math.isfinite(start) and reach and all(step > 0 for step in reach)
             and all(later > earlier for earlier, later in zip(reach, reach[1:]))):
         raise BenchError("the balance search needs a start and rising positive steps")
-    first = float(charge(start))
-    if not math.isfinite(first):
-        raise BenchError(f"the charge at {start:.4f} V is not a number")
+    def sample(cm):
+        value = float(charge(cm))
+        if not math.isfinite(value):
+            raise BenchError(f"the charge at {cm:.4f} V is not a number")
+        return value
+
+    first = sample(start)
     if first == 0:
         return start, first
     direction = 1.0 if first > 0 else -1.0
     low, low_charge = start, first
     for step in reach:
         high = start + direction * step
-        high_charge = float(charge(high))
-        if not math.isfinite(high_charge):
-            raise BenchError(f"the charge at {high:.4f} V is not a number")
+        high_charge = sample(high)
         if high_charge == 0:
             return high, first
         if (high_charge > 0) != (first > 0):
@@ -642,9 +639,7 @@ def balance_search(charge, start, reach=BALANCE_REACH, tolerance=BALANCE_TOLERAN
         if abs(high - low) <= tolerance:
             break
         middle = high - high_charge * (high - low) / (high_charge - low_charge)
-        middle_charge = float(charge(middle))
-        if not math.isfinite(middle_charge):
-            raise BenchError(f"the charge at {middle:.4f} V is not a number")
+        middle_charge = sample(middle)
         if middle_charge == 0:
             return middle, first
         if (middle_charge > 0) != (high_charge > 0):

@@ -466,7 +466,7 @@ def test_bands_holding_a_channel(channel, bands):
     (HOLDING, "3 GHz"),
 ])
 def test_garbled_channel_fails(ranges, channel):
-    with pytest.raises(ringbench.BenchError):
+    with pytest.raises((ringbench.BenchError, measure.MeasureError)):
         ringbench.bands_holding(ranges, channel)
 
 

@@ -1029,9 +1029,9 @@ def lock_evidence(ctx, times, columns, first_cycle):
     # Change of the control across each detector pulse
     moves = np.interp(reference + 1.0e-9, times, control) - np.interp(reference - 0.2e-9, times, control)
     settled = ring[(ring > reference[0] - 2e-9) & (ring < reference[0])]
-    if settled.size < 4:
+    if settled.size < 5:
         raise BenchError(f"whole deck: {settled.size} ring cycles in the 2 ns before the first reference edge")
-    start_frequency = (settled.size - 1) / (settled[-1] - settled[0])
+    start_frequency = measure.paired_frequency(settled)
     start_bias = {node: window_mean(times, columns[f"v(xip.{node})"], reference[0] - 1.5e-9, reference[0] - 0.5e-9)
                   for node in BIAS_NODES}
     return Evidence(counts, errors, moves, start_frequency, start_bias)

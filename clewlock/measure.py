@@ -424,6 +424,23 @@ def tap_frequency(edges, start, stop):
     return 1 / float(np.mean(periods))
 
 
+def paired_frequency(edges):
+    """Frequency over the most whole pairs of periods that end at the last edge.
+
+    Alternate ring periods differ where one tap drives a divider, so an odd
+    count of periods leans towards the period counted twice.
+    """
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be a row of times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must rise in time")
+    periods = (edges.size - 1) // 2 * 2
+    if periods < 2:
+        raise MeasureError(f"{edges.size} edges give no whole pair of periods")
+    return periods / float(edges[-1] - edges[-1 - periods])
+
+
 def gain_at(points, frequencies, target, window=None):
     """Control at which a tuning curve reaches target, and the curve's slope there.
 

@@ -2,6 +2,8 @@
 # test_measure.py  known answers for the loop measurements
 # =============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
@@ -224,3 +226,24 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     path.write_text(" time v(a)\n 0 0\n 1e-9 0.1\n 2e-9 0.7\n")
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.read_wrdata(path, ["v(b)"])
+
+
+# Frequency over whole pairs of periods
+
+def test_paired_frequency_drops_the_odd_period():
+    # Periods of 249.5 and 250.3 ps alternate; seven of them start and end on the short one.
+    edges = np.cumsum([0.0] + [249.5e-12, 250.3e-12] * 3 + [249.5e-12])
+    assert measure.paired_frequency(edges) == pytest.approx(1 / 249.9e-12, rel=1e-12)
+    assert (edges.size - 1) / (edges[-1] - edges[0]) > 1.0002 / 249.9e-12
+
+
+def test_paired_frequency_of_an_even_count():
+    edges = np.arange(7) * 250e-12 + 1e-9
+    assert measure.paired_frequency(edges) == pytest.approx(4e9, rel=1e-12)
+    assert measure.paired_frequency(edges[:4]) == pytest.approx(4e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, 2e-9, math.nan], [3e-9, 2e-9, 1e-9], [[1e-9, 2e-9, 3e-9]]])
+def test_garbled_paired_edges_fail(edges):
+    with pytest.raises(measure.MeasureError):
+        measure.paired_frequency(edges)

@@ -926,6 +926,15 @@ from their own operating points 6.8 mV (at -0.2 V, single-pair amplifier).
 The bench now takes every charge from a run of its own and closes on the
 zero by false position, in 407 to 571 CPU-s a corner.
 
+With the class-B return the loop bench at ss judged its ten-cycle run not
+in lock: the ring started +0.063% off 4.0 GHz against 0.05%, from a held
+run at +0.013% (signoff sim). The start frequency was taken over the seven
+ring periods before the first reference edge, which alternate between
+249.5 and 250.3 ps because div2 loads ph0, so the short period counted four
+times against three. Over the last six periods the same run gives
++0.037%. The bench now takes the start frequency over whole pairs of
+periods.
+
 The pump deck's operating point at ff is fragile with either return: the
 pumpedge deck without a guess failed for three of seven presets 0.3 mV
 apart with the resistor return and one of seven with the kept one. The

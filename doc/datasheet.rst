@@ -584,7 +584,9 @@ when one is more than 10 mV off its operating value.
 The ten-cycle run has the whole IP on transistors, preset from a held run of
 the top and the pump's own operating point at the lock point, with the
 reference leading the first divided edge by 20 ps. It must start within 0.05%
-of 4.0 GHz and 30 ps of phase, count 16 ring cycles in each of ten divided
+of 4.0 GHz, taken over whole pairs of ring periods because the divider on
+ph0 makes alternate periods differ, and 30 ps of phase, count 16 ring
+cycles in each of ten divided
 cycles, and correct with the right sign in more than half of them with no
 wrong one. The settling run has the detector, pump, bias, filter and V-to-I on
 transistors and the oscillator and divider behavioural, fitted at the corner,
@@ -597,30 +599,27 @@ value. This is a count of the bench's own, not the logic's, which enables all
 eight at 4.0 GHz (signoff/pending, rr2_loop_bench_slices). With all eight the
 ten-cycle run at ff judged only five of its ten cycles, so that version is
 kept out (design failures, section 2.13). The table gives the loop bench's
-figures at tt from the clean-clone ``signoff run`` of this version, which
-match those of a run by hand of an earlier version with the same loop bench
-and circuits (``python3 -m clewlock.loopbench --corner tt --plots doc/img``,
-the sign-off's command with the plot).
+figures at tt from ``signoff sim`` of this version.
 
 =============================  =====================  ===============================
 Figure                         Value                  Run
 =============================  =====================  ===============================
 Band for 4.0 GHz               4                      static runs, schematic
-KVCO at 4.0 GHz                4.77 GHz/V             tuning run, schematic
+KVCO at 4.0 GHz                4.76 GHz/V             tuning run, schematic
 Slices on                      6                      from KVCO
-fc and phase margin            8.97 MHz, 62.2°        loop-gain formula (model)
-Start: frequency, phase error  -0.019%, +25.7 ps      ten-cycle run, schematic
+fc and phase margin            8.96 MHz, 62.2°        loop-gain formula (model)
+Start: frequency, phase error  -0.017%, +22.5 ps      ten-cycle run, schematic
 Ring cycles per divided cycle  16 in all ten           ten-cycle run, schematic
-Cycles judged, wrong signs     8, 0                   ten-cycle run, schematic
+Cycles judged, wrong signs     7, 0                   ten-cycle run, schematic
 Power locked at 4.0 GHz        1.72 mW                ten-cycle run, schematic
 Settling of 100 ps to 1 ps     277.1 ns               settling run, see 7.2
-Phase error after settling     -0.11 ps               settling run, see 7.2
+Phase error after settling     -0.03 ps               settling run, see 7.2
 Model settling to 1 ps         317.1 ns               model
-Model agreement                4.72%                  model against the settling run
+Model agreement                4.51%                  model against the settling run
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
-The slow and fast corners come from the clean-clone ``signoff run``. At ff
+The slow and fast corners come from ``signoff sim`` of this version. At ff
 the tuning run starts from the
 ring bench's standby point, the held deck's operating point is found from a
 guess with the typical models, and the logic's run, clear and restart edges
@@ -628,21 +627,23 @@ are smooth sources, because a source breakpoint near 3 ns stopped the held
 run (design failures, section 2.4). The detector and pump gain run and the
 settling run's operating point are run again with a 1 Gohm node shunt when
 their operating point fails, as they did at ff with eight slices (design
-failures, sections 2.11 and 2.12). The table gives both corners from the
-same clean-clone run as the table above.
+failures, sections 2.11 and 2.12). The ff run was made before the start
+frequency was taken over whole pairs of periods, and its start frequency in
+the table is taken from its waveform over the last six periods (it printed
++0.007% over seven).
 
 =============================  ======================  ======================
 Figure                         ss                      ff
 =============================  ======================  ======================
-Band, KVCO at 4.0 GHz          1, 3.17 GHz/V           8, 5.02 GHz/V
+Band, KVCO at 4.0 GHz          1, 3.17 GHz/V           8, 5.01 GHz/V
 Slices on, fc, phase margin    8, 7.70 MHz, 61.7°      6, 10.02 MHz, 61.8°
-Start: frequency, phase error  +0.034%, +26.6 ps       -0.023%, +25.1 ps
+Start: frequency, phase error  +0.037%, +23.3 ps       -0.010%, +23.0 ps
 Power locked at 4.0 GHz        1.33 mW                 2.47 mW
-Settling of 100 ps to 1 ps     317.1 ns                217.1 ns
-Phase error after settling     -0.59 ps                +0.39 ps
-Model agreement                9.06%                   1.98%
+Settling of 100 ps to 1 ps     321.1 ns                221.1 ns
+Phase error after settling     -0.54 ps                +0.27 ps
+Model agreement                9.00%                   2.03%
 Locked                         1                       1
-CPU time                       28.1 minutes            53.6 minutes
+CPU time                       29.6 minutes            63.0 minutes
 =============================  ======================  ======================
 
 The plot doc/img/lock_transient.png is from the settling run at tt of the
@@ -659,7 +660,8 @@ step, as a share of the step.
 
 CPU times are of one thread, taken from each ngspice process as it ends. The
 table gives each bench's CPU at each corner from the clean-clone ``signoff
-run`` of this version on this machine's 8 cores, in CPU-seconds. The loop
+run`` of the version before the class-B common-mode return on this
+machine's 8 cores, in CPU-seconds. The loop
 bench's ten-cycle and settling runs go side by side, and the ring and pump
 benches run two seeds at a time.
 
@@ -692,6 +694,13 @@ over two hours, past CI's 120 minutes; this is open in signoff/pending
 (ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes
 (loop_bench_cpu). The model bench times sixteen exits from standby in place
 of one, which took its CPU from about 160 to about 270 CPU-seconds at tt.
+
+This version's benches were run one at a time with ``signoff sim``, beside
+other runs on the same machine, at tt, ss and ff: pump 728, 749 and 1359
+CPU-seconds, pumpedge 118, 111 and 437, model 432, 324 and 446, loop 1712,
+1775 and 3779, and the logic bench 246. The ring bench's band ranges
+with the common mode in lock (``--ranges``, by hand) took 798, 609 and 839,
+of which the common-mode step took 571, 407 and 558.
 
 9. Open work
 ------------

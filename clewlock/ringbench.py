@@ -852,7 +852,16 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
+def report_channels(ctx, ranges, where):
+    """Bands that hold each channel, as figures and a line each."""
+    for channel in CHANNELS:
+        holding = bands_holding(ranges, channel)
+        ctx.report(f"bands_holding_{round(channel / 1e6)}mhz", len(holding), 3)
+        named = f"bands {' '.join(map(str, holding))}" if holding else "no band"
+        print(f"ring bench: {where} {channel / 1e9:.1f} GHz is held by {named}", flush=True)
+
+
+def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False, bands_only=False):
     start = cpu_seconds()
 
     # Bias restart
@@ -872,6 +881,10 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
     ctx.report("bands_covering", measure.bands_covering(ranges, *SPAN), 3)
     ctx.report("fine_range_min", min(high / low for low, high in ranges.values()), 4)
     ctx.report("div2_ratio_top", runs[0].divider_ratio, 4)
+    if bands_only:
+        report_channels(ctx, ranges, "about VCM")
+        ctx.report("cpu_s", cpu_seconds() - start, 4)
+        return
 
     # Coverage about the pump's common-mode balance
     balance_start = cpu_seconds()
@@ -890,11 +903,7 @@ def bench(ctx, jobs=1, seeds=SEEDS, quick=False, ranges_only=False):
         ctx.report(f"band{band}_lock_cm_low_ghz", locked[band][0] / 1e9, 5)
         ctx.report(f"band{band}_lock_cm_high_ghz", locked[band][1] / 1e9, 5)
     ctx.report("bands_covering_lock_cm", measure.bands_covering(locked, *SPAN), 3)
-    for channel in CHANNELS:
-        holding = bands_holding(locked, channel)
-        ctx.report(f"bands_holding_{round(channel / 1e6)}mhz", len(holding), 3)
-        named = f"bands {' '.join(map(str, holding))}" if holding else "no band"
-        print(f"ring bench: at the lock common mode {channel / 1e9:.1f} GHz is held by {named}", flush=True)
+    report_channels(ctx, locked, "at the lock common mode")
     ctx.report("lock_cm_cpu_s", cpu_seconds() - balance_start, 4)
     if ranges_only:
         ctx.report("cpu_s", cpu_seconds() - start, 4)
@@ -974,6 +983,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--quick", action="store_true", help="leave out the mismatch seeds")
     parser.add_argument("--ranges", action="store_true", help="bias restart and band ranges only, about VCM and the pump's balance")
+    parser.add_argument("--bands", action="store_true", help="bias restart and band ranges about VCM only")
     parser.add_argument("--crossing", nargs=5, metavar=("NAME", "PROCESS", "VDD", "TEMP", "SCALE"),
                         help="a crossing by hand, with res_scale and cap_scale both at SCALE")
     args = parser.parse_args(argv)
@@ -983,7 +993,7 @@ def main(argv=None):
             ctx = crossing(name, process_name, float(vdd), float(temp), float(scale))
         else:
             ctx = context(args.corner, "ring")
-        bench(ctx, args.jobs, quick=args.quick, ranges_only=args.ranges)
+        bench(ctx, args.jobs, quick=args.quick, ranges_only=args.ranges, bands_only=args.bands)
     except (BenchError, sim.SimulationError, measure.MeasureError) as error:
         print(f"ring bench: {error}", file=sys.stderr)
         return 1

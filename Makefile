@@ -64,11 +64,15 @@ RING_ARGS ?=
 ring: all
 	$(PYTHON) -m clewlock.ringbench --corner $(CORNER) --jobs 2 $(RING_ARGS)
 
-# Band edges, pump balance and bias restart at the two crossings that the corners leave out
+# Band edges, pump balance and bias restart at three crossings that the
+# corners leave out: slow-cold, fast-hot at low supply and fast-hot at high
+# supply. signoff run takes the band edges about VCM at every crossing
+# (bench ringrange); these runs add the common mode in lock.
 .PHONY: ring_crossings
 ring_crossings: all
 	$(PYTHON) -m clewlock.ringbench --crossing slow_cold ss 0.665 -40 1.2 --ranges --jobs 2
 	$(PYTHON) -m clewlock.ringbench --crossing fast_hot_low ff 0.665 125 0.8 --ranges --jobs 2
+	$(PYTHON) -m clewlock.ringbench --crossing fast_hot_high ff 0.735 125 0.8 --ranges --jobs 2
 
 # Tuning curves of every band at one corner, four runs at a time
 tuning: all

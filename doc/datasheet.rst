@@ -372,6 +372,36 @@ At ss the weak point is near 2.05 GHz, where the bottom of band 6 rises
 with the common mode by about 2.5 MHz/mV, so about 12 mV above VCM leaves
 one band there.
 
+The ring bench also takes the band edges about VCM alone at every crossing
+of 0.665 and 0.735 V with -40 and 125 °C, with each corner's transistors and
+passives (``signoff`` bench ringrange, ``clewlock.ringbench --bands``), and
+holds the project's rows band_coverage_crossings and channel_2ghz_crossings,
+at least 2 bands each. The table gives the figures of the bench's own
+functions run by hand at each crossing on this version (schematic). At ff,
+0.735 V, 125 °C no band reaches 2.0 GHz, and at ff, 0.665 V, 125 °C one band
+does, so both rows are open (signoff/pending). Hot, the V-to-I's current
+from one end of the window to the other grows by 1.62 to 1.70 times against
+2.03 to 2.35 cold (DC sweeps by hand), and the ring's fine range falls to
+1.31 to 1.34 (design failures, section 2.16). The fine range is the
+smallest over the sixteen bands.
+
+=======  ==========  ==========  ==============  ================  ====================  ====================  ================  ==========  =======
+Process  Supply (V)  Temp. (°C)  Adjacent bands  Bands at 2.0 GHz  Band 15 bottom (GHz)  Band 14 bottom (GHz)  Band 1 top (GHz)  Fine range  CPU (s)
+=======  ==========  ==========  ==============  ================  ====================  ====================  ================  ==========  =======
+tt       0.665       -40         7               11                0.964                 1.033                 6.121             2.10        302
+tt       0.665       125         2               6                 1.400                 1.494                 5.336             1.34        161
+tt       0.735       -40         6               9                 1.184                 1.267                 6.729             1.94        327
+tt       0.735       125         2               5                 1.599                 1.708                 5.858             1.31        170
+ss       0.665       -40         4               8                 0.697                 0.750                 5.168             2.06        651
+ss       0.665       125         2               2                 0.999                 1.076                 4.450             1.32        214
+ss       0.735       -40         5               8                 0.852                 0.918                 5.811             1.94        232
+ss       0.735       125         2               3                 1.153                 1.242                 5.017             1.31        215
+ff       0.665       -40         8               8                 1.374                 1.459                 7.100             2.09        313
+ff       0.665       125         1               1                 1.972                 2.096                 6.199             1.33        547
+ff       0.735       -40         5               5                 1.684                 1.783                 7.700             1.93        279
+ff       0.735       125         0               0                 2.239                 2.375                 6.740             1.32        282
+=======  ==========  ==========  ==============  ================  ====================  ====================  ================  ==========  =======
+
 4.6 Dividers
 ~~~~~~~~~~~~
 
@@ -700,7 +730,10 @@ other runs on the same machine, at tt, ss and ff: pump 728, 749 and 1359
 CPU-seconds, pumpedge 118, 111 and 437, model 432, 324 and 446, loop 1712,
 1775 and 3779, and the logic bench 246. The ring bench's band ranges
 with the common mode in lock (``--ranges``, by hand) took 798, 609 and 839,
-of which the common-mode step took 571, 407 and 558.
+of which the common-mode step took 571, 407 and 558. The ringrange bench's
+four crossings a corner took 960, 1312 and 1421 CPU-seconds at tt, ss and
+ff together, from the same functions run by hand beside other runs, so it
+adds about 62 CPU-minutes to a signoff run.
 
 9. Open work
 ------------

@@ -631,3 +631,9 @@ yet, the table names its key in signoff/pending.
        adjacent bands at ss and ff.
      - A class-B transconductor return of about 1.5 µA a side.
      - The ring bench's row band_coverage_lock_cm.
+   * - RR-9
+     - At ff, 0.735 V, 125 °C no band reaches 2.0 GHz: the V-to-I's range
+       narrows hot.
+     - A wider V-to-I range and a longer bank.
+     - Rows band_coverage_crossings and channel_2ghz_crossings; the fix is
+       not in this version (signoff/pending).

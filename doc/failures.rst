@@ -941,6 +941,99 @@ apart with the resistor return and one of seven with the kept one. The
 pump bench's operating points now run again with the retry shunt of its
 lock runs, as the pumpedge deck at ff did in this version.
 
+2.16 The range at fast, hot, high supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 0.735 V and 125 °C (passives at 0.8) band 15, the slowest, ran from
+2.239 to 2.980 GHz and band 14 from 2.375 GHz, so 2.0 to 2.24 GHz lay in no
+band, and at ff, 0.665 V, 125 °C one band held 2.0 GHz (band edges about
+VCM at all twelve crossings of 0.665 and 0.735 V with -40 and 125 °C, by
+hand with the ring bench's own functions). The corners and the two
+crossings run by hand (slow-cold, fast-hot at low supply) never took the
+fast transistors hot at high supply. The rows band_coverage_crossings and
+channel_2ghz_crossings now take every crossing.
+
+Cause. The V-to-I's range narrows hot. DC sweeps of the bias block and the
+V-to-I gave the ring's master current at -0.2, 0 and +0.2 V as 63.6, 101.1
+and 129.3 µA at ff, 0.735 V, -40 °C (2.03 from end to end) but 79.7, 107.7
+and 129.4 µA at 125 °C (1.62); over the twelve crossings the ratio was 1.62
+to 1.70 hot and 2.03 to 2.35 cold. The ring then turned 1.62 into a fine
+range of 1.33 hot, where at -40 °C 2.03 gave 1.93 to 1.98. The bank's
+slowest band sat where the cold crossings needed it, so hot it no longer
+reached 2.0 GHz, and every hot crossing kept only two adjacent bands over
+2.0 to 4.0 GHz, with the bands' ranges within 0.5 to 3.0% of losing one.
+
+Attempts, each judged on the band edges at the crossings. Where a form was
+not simulated whole, its ranges were scaled from the measured ones: each
+band's period taken as its capacitance times a/I + b, with a and b fitted
+to the band's two measured edges and the V-to-I's DC currents at the same
+crossing, and the capacitance from the bank's weights with about 25, 32
+and 40 fF of other node capacitance (in bank units) at ss, tt and ff. The
+scaling met the simulated ranges of the form built whole within 4%.
+
+- The bank alone (scaled, not simulated). Any four weights that put band
+  14 below 2.0 GHz at ff, 0.735 V, 125 °C took two bands' capacitance
+  ratio to 1.36 at ss, above the hot fine range of 1.32, so the slow, hot
+  crossings lost their second band. Not built.
+- The V-to-I alone (DC, scaled). A floor of 2 x 5 fins with a copy of
+  2 x 11 fins moved band 14 at ff, 0.735 V, 125 °C only to about
+  2.24 GHz, and 6 kΩ a side with 2 x 5 and 2 x 10 fins to about 2.08 GHz
+  with the gain at mid-window 40% up at tt. Not built alone.
+- A copy of both sides (DC only): two 10-fin PMOS copies of dn at 40 nm
+  into an 8-fin NMOS diode and an 8-fin NMOS sink from starve_n, 15 kΩ a
+  side, a floor of 2 x 14 fins, a copy of 2 x 10 fins and a 2-fin standby
+  pull-down on the new diode, so that only the difference of the pair's
+  currents reaches the ring. The range still
+  narrowed hot, 3.38 at -40 °C against 2.20 at 125 °C (ff, 0.735 V), so
+  the narrowing does not come from the single-sided copy. Kept out.
+- Half of each stage's latch (one of the two repeated pairs of Np9, Nn9,
+  Np10 and Nn10), bands 0 and 15 at ff, 0.735 V at both ends of the
+  temperature range and at ss, 0.665 V, 125 °C: every band edge ran 8 to
+  41% faster and band 15's hot fine range fell from 1.34 to 1.27. Kept out.
+- A floor of 2 x 4 fins, a copy of 2 x 12 fins and a bank of 5.2, 8, 18
+  and 42 fF (band edges at ss, 0.735 V, 125 °C by hand): the ranges there
+  could shrink 6.0% before a frequency fell to one band, against 3.75%
+  for the form built whole, but the V-to-I's gain at mid-window rose 35% at tt
+  (DC) against 23%. Kept out for the phase margin.
+
+The form built whole and kept out: the V-to-I's floor at 2 x 5 fins (2.5
+times its bias, from 2 x 7 and 3.5) and its copy at 2 x 11 fins (2.75 times
+the pair's current, from 2 x 9 and 2.25), and a bank of 5.2, 9, 18 and
+45 fF (from 5.2, 6.1, 14.1 and 32) with switches of 5, 9, 18 and 45 fins
+(from 5, 6, 14 and 32). With it the band edges about VCM at the twelve
+crossings (by hand) gave at least 2 adjacent bands and at least 3 bands
+holding 2.0 GHz everywhere: band 14 at ff, 0.735 V, 125 °C from 1.782 GHz
+and band 1 at ss, 0.665 V, 125 °C up to 4.458 GHz, a hot fine range of 1.43
+to 1.47, and ranges that could shrink 3.25% (ss, 0.665 V, 125 °C) before a
+frequency fell to one band. The ring bench at tt, ss and ff gave 5, 2 and
+8 adjacent bands about the common mode in lock (3.0 to 5.7 mV above VCM),
+and by hand at ff, 0.735 V, 125 °C 3 adjacent bands there (4.9 to 5.2 mV
+below VCM); for 4.0 GHz it found band 3 at 5.60 GHz/V at tt and band 1 at
+3.50 GHz/V at ss. The model bench gave 55.2°, 60.3° and 56.9° of phase
+margin at tt, ss and ff and a relock of 143.7 ns at tt. The loop bench
+locked at tt (5 slices for 5.78 GHz/V), but at ss, where the gain at
+4.0 GHz rose from 2.51 to 3.50 GHz/V in the ring bench (3.73 GHz/V in the
+loop bench's own fit) and the bench's rule round(8 x 3.5 / KVCO) kept all
+8 slices, the loop's gain came to 1.065 times its plan, and the ten-cycle
+run judged a wrong sign: its errors fell 23.85, 21.38, 16.93, 11.92, 7.34,
+3.43 and 0.54 ps, and across the sixth pulse (3.43 ps, above the 3 ps judging
+threshold) the control moved -0.010 mV, where the filter's relaxation from
+the earlier pulses outweighed the pulse. The settling run settled to
+-0.41 ps in 293 ns. At tt the same trajectory put its sixth error at 1.75 ps,
+below the threshold. So lock_corners, met before, failed at ss, and the form
+is kept out. The judgement by sign alone cannot tell lock near the plan's
+loop gain (signoff/pending, cr8_ten_cycle_judgement); the repair of the
+range waits for the judgement against the model, with which it is to be
+built and judged.
+
+The model bench's fit of the 4.0 GHz band stops at the first band within
+80 mV of mid-window. With that form at ff, started from band 4, it stopped
+at band 4 at -79.4 mV, where the V-to-I's cold low side gives 11.1 GHz/V,
+and the phase margin came to 40.7°; started from band 7, where the loop
+bench's search found 4.0 GHz at +32.5 mV, it gave 6.00 GHz/V and 56.9°.
+The start bands of the model, loop and pump benches follow the bank, so
+they move with it.
+
 3. Limits not met
 -----------------
 
@@ -1026,3 +1119,8 @@ below with what was tried and the figure it gave.
 - Icp spread: 24.4% σ over two seeds at tt against 5%, and 40.9, 33.9 and
   46.3% σ over 20 seeds at tt, ss and ff (pump bench, signoff sim). The bias
   block's single-device mirrors set most of it.
+- band_coverage_crossings and channel_2ghz_crossings. Attempt 1 (section
+  2.16): a wider V-to-I range and a longer bank gave at least 2 adjacent
+  bands and 3 bands at 2.0 GHz at every crossing by hand, but the loop bench
+  at ss judged a wrong sign, so it is kept out. Best: 0 adjacent bands and
+  no band at 2.0 GHz at ff, 0.735 V, 125 °C (this version, by hand).

@@ -482,8 +482,8 @@ class Figures:
         self.figures[name] = value
 
 
-def test_bands_alone_take_no_common_mode_step(monkeypatch):
-    ranges = ladder(1.8 * GHZ, 1.1, 1.4, 16)
+def bands_alone(monkeypatch, ranges):
+    """The bench with band edges alone, on the given ranges and no simulation."""
     monkeypatch.setattr(ringbench, "bias_restart", lambda ctx: (5e-9, 0.0, {"i(vmv2i)": 1e-5, "v(vcm)": 0.35}))
     monkeypatch.setattr(ringbench, "standby_point", lambda ctx: None)
     monkeypatch.setattr(ringbench, "coverage",
@@ -495,21 +495,21 @@ def test_bands_alone_take_no_common_mode_step(monkeypatch):
     monkeypatch.setattr(ringbench, "lock_common_modes", balance)
     ctx = Figures()
     ringbench.bench(ctx, bands_only=True)
-    assert ctx.figures["bands_covering"] == measure.bands_covering(ranges, 2 * GHZ, 4 * GHZ)
-    assert ctx.figures["bands_holding_2000mhz"] == len(ringbench.bands_holding(ranges, 2 * GHZ))
-    assert "bands_covering_lock_cm" not in ctx.figures
+    return ctx.figures
+
+
+def test_bands_alone_take_no_common_mode_step(monkeypatch):
+    ranges = ladder(1.8 * GHZ, 1.1, 1.4, 16)
+    figures = bands_alone(monkeypatch, ranges)
+    assert figures["bands_covering"] == measure.bands_covering(ranges, 2 * GHZ, 4 * GHZ)
+    assert figures["bands_holding_2000mhz"] == len(ringbench.bands_holding(ranges, 2 * GHZ))
+    assert "bands_covering_lock_cm" not in figures
 
 
 def test_a_channel_in_no_band_is_counted(monkeypatch):
-    ranges = ladder(2.2 * GHZ, 1.1, 1.4, 16)
-    monkeypatch.setattr(ringbench, "bias_restart", lambda ctx: (5e-9, 0.0, {"i(vmv2i)": 1e-5, "v(vcm)": 0.35}))
-    monkeypatch.setattr(ringbench, "standby_point", lambda ctx: None)
-    monkeypatch.setattr(ringbench, "coverage",
-                        lambda ctx, standby, jobs=1, common=None, prefix="bands": (ranges, [ringbench.Sweep([], None, [], 0.0, 2.0)]))
-    ctx = Figures()
-    ringbench.bench(ctx, bands_only=True)
-    assert ctx.figures["bands_holding_2000mhz"] == 0
-    assert ctx.figures["bands_covering"] == 0
+    figures = bands_alone(monkeypatch, ladder(2.2 * GHZ, 1.1, 1.4, 16))
+    assert figures["bands_holding_2000mhz"] == 0
+    assert figures["bands_covering"] == 0
 
 
 # Control sides

@@ -33,6 +33,7 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Reference spur (reference_spur) | -68.9 dBc | pump bench | schematic |
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench, band ranges by hand | schematic |
 | Common mode in lock above VCM, and adjacent bands covering 2 to 4 GHz there (band_coverage_lock_cm) | 4.5 to 5.1 mV, 4 | ring bench, band ranges by hand | schematic |
+| Fewest adjacent bands covering 2 to 4 GHz and fewest bands at 2.0 GHz at the four crossings of 0.665 and 0.735 V with -40 and 125 °C (band_coverage_crossings, channel_2ghz_crossings) | 2, 5 | ring bench, band edges by hand | schematic |
 | Quadrature error before mismatch | 0.58° | ring bench | schematic |
 | Phase margin from the measured gains and the lpf netlist (phase_margin) | 58.94° | model bench | schematic blocks, loop-gain formula |
 | Relock after 10 µs of standby, worst of eight exit phases at M = 5 and 8 (relock_after_standby) | 143.7 ns (M = 5, 22.5°) | model bench | schematic blocks, model relock runs |

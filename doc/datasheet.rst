@@ -690,50 +690,42 @@ step, as a share of the step.
 
 CPU times are of one thread, taken from each ngspice process as it ends. The
 table gives each bench's CPU at each corner from the clean-clone ``signoff
-run`` of the version before the class-B common-mode return on this
-machine's 8 cores, in CPU-seconds. The loop
-bench's ten-cycle and settling runs go side by side, and the ring and pump
-benches run two seeds at a time.
+run`` of this version (``bash .ci/run`` with an empty HOME) on this
+machine's 8 cores, in CPU-seconds. The loop bench's ten-cycle and settling
+runs go side by side, and the ring, ringrange and pump benches run two
+ngspice runs at a time. The ringrange figure is the sum of its four
+crossings at the corner.
 
 =========================  ======  ======  ======
 Bench                      tt      ss      ff
 =========================  ======  ======  ======
-loop                       1654    1684    3213
-loop, blocks               329     362     617
-loop, ten-cycle run        896     825     2028
-loop, settling run         420     487     555
-ring                       997     1109    2191
-pump                       511     570     762
-pumpedge                   62      69      73
-model                      263     269     369
-logic (no corners)         259
+loop                       2766    2710    4257
+loop, blocks               561     704     1120
+loop, ten-cycle run        1331    1137    2290
+loop, settling run         858     856     832
+ring                       2481    2536    3974
+ringrange, four crossings  1185    1530    1569
+pump                       920     979     1716
+pumpedge                   111     87      335
+model                      409     416     601
+logic (no corners)         380
 =========================  ======  ======  ======
 
 Each fault reruns its bench at every corner: the R1 and C1 faults the model
-bench (886 and 923 CPU-seconds over the three corners), the CMFB fault the
-pumpedge bench (218) and the loss-of-reference fault the logic bench (303).
-In that run ``bash .ci/run`` took 65.9 minutes of wall time on an otherwise
-idle machine, and ``signoff run`` spent 3246 s on the rows, set by the loop
-bench at ff, and 686 s on the faults. It ended SIGNOFF OPEN. A second
-clean-clone run, after the loop and pump benches' shunt retries were merged
-into one, took 53.6 minutes with the same verdict, and its loop bench took
-1391, 1397 and 2485 CPU-seconds at tt, ss and ff, so a bench's CPU moves by
-up to about 20% from one run to the next on this machine. Benches and
-faults add up to 273 CPU-minutes, so a machine with two cores would need
-over two hours, past CI's 120 minutes; this is open in signoff/pending
-(ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes
-(loop_bench_cpu). The model bench times sixteen exits from standby in place
-of one, which took its CPU from about 160 to about 270 CPU-seconds at tt.
-
-This version's benches were run one at a time with ``signoff sim``, beside
-other runs on the same machine, at tt, ss and ff: pump 728, 749 and 1359
-CPU-seconds, pumpedge 118, 111 and 437, model 432, 324 and 446, loop 1712,
-1775 and 3779, and the logic bench 246. The ring bench's band ranges
-with the common mode in lock (``--ranges``, by hand) took 798, 609 and 839,
-of which the common-mode step took 571, 407 and 558. The ringrange bench's
-four crossings a corner took 960, 1312 and 1421 CPU-seconds at tt, ss and
-ff together, from the same functions run by hand beside other runs, so it
-adds about 62 CPU-minutes to a signoff run.
+bench (1040 and 1110 CPU-seconds over the three corners), the CMFB fault
+the pumpedge bench (257) and the loss-of-reference fault the logic bench
+(311). In that run ``bash .ci/run`` took 98.1 minutes of wall time, and
+``signoff run`` spent 5012 s on the rows, set by the loop bench at ff, and
+844 s on the faults. It ended SIGNOFF OPEN. A by-hand loop bench at ff ran
+beside it on one core for its first 10 minutes. Benches and faults add up
+to 528 CPU-minutes, so a machine with two cores would need over four hours,
+past CI's 120 minutes; this is open in signoff/pending (ci_two_core_time),
+as is the loop bench at ff against its 35 CPU-minutes (loop_bench_cpu). In
+the earlier clean-clone runs a bench's CPU moved by up to about 20% from one
+run to the next on this machine. In that run the ringrange bench's run at
+tt, 0.735 V, -40 °C stopped at a 2.5 ps step, ran again at 1 ps and gave
+its figures, but the printed retry voids the run, so it gave no value
+(signoff/pending).
 
 9. Open work
 ------------

@@ -977,7 +977,11 @@ def top_operating(held, pump, vcm, vd):
 
 PUMP_NETS = ("ibias_cp", "ibias_amp", "ibias_v2i", "vcm")
 
-WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.vn)", "i(vdd)",
+# The filter's nodes, so that each pulse's move is read from the charge it
+# leaves on the filter (pulse_moves)
+FILTER_VECTORS = ["v(xip.cpp)", "v(xip.cpn)", "v(xip.xlpf.zp)", "v(xip.xlpf.zn)"]
+
+WHOLE_VECTORS = ["v(xip.ref)", "v(xip.div)", "v(xip.ph0)", "v(xip.vp)", "v(xip.vn)", "i(vdd)", *FILTER_VECTORS,
                  *(f"v(xip.{node})" for node in BIAS_NODES)]
 
 
@@ -1014,6 +1018,24 @@ class Evidence:
     start_bias: dict
 
 
+def pulse_moves(times, columns, reference, network):
+    """The move each detector pulse leaves on the control once the filter has settled.
+
+    The charge on one side of the filter is C1 v(z) + C2 v(cp) + C3 v(vp).
+    Only the pump changes it; the filter's own relaxation from earlier
+    pulses moves charge between its capacitors but not their sum. The
+    differential charge moved across a pulse, from 0.2 ns before the
+    reference edge to 1.0 ns after it, over the held capacitance is the
+    control's move that the pulse leaves behind.
+    """
+    def charge(side):
+        return (network.c1 * columns[f"v(xip.xlpf.z{side})"] + network.c2 * columns[f"v(xip.cp{side})"]
+                + network.c3 * columns[f"v(xip.v{side})"])
+
+    held = (charge("p") - charge("n")) / network.held_capacitance
+    return np.interp(reference + 1.0e-9, times, held) - np.interp(reference - 0.2e-9, times, held)
+
+
 def lock_evidence(ctx, times, columns, first_cycle):
     level = ctx.vdd / 2
     reference = measure.crossings(times, columns["v(xip.ref)"], level)
@@ -1025,9 +1047,7 @@ def lock_evidence(ctx, times, columns, first_cycle):
         raise BenchError(f"whole deck: {reference.size} reference and {divided.size} divided edges in lock")
     counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(divided[:-1], divided[1:])]
     errors = measure.phase_errors(reference, divided)
-    control = columns["v(xip.vp)"] - columns["v(xip.vn)"]
-    # Change of the control across each detector pulse
-    moves = np.interp(reference + 1.0e-9, times, control) - np.interp(reference - 0.2e-9, times, control)
+    moves = pulse_moves(times, columns, reference, Filter.from_netlist(ctx.netlist_text, ctx.params))
     settled = ring[(ring > reference[0] - 2e-9) & (ring < reference[0])]
     if settled.size < 5:
         raise BenchError(f"whole deck: {settled.size} ring cycles in the 2 ns before the first reference edge")
@@ -1063,8 +1083,8 @@ def judge(final, settle, counts, errors, moves, started=True):
     The settling run must settle within TOLERANCE of a final error that
     lies inside the static phase error limit. Every one of the ten divided
     cycles must count DIVIDE ring cycles. A cycle whose error exceeds
-    JUDGED_ERROR is judged: a lagging divided edge must raise the control
-    and a leading one lower it. More than half of the ten cycles must be
+    JUDGED_ERROR is judged: the charge of a lagging divided edge's pulse
+    must raise the control and a leading one's lower it (pulse_moves). More than half of the ten cycles must be
     judged and none may be wrong.
     """
     if len(errors) != len(moves):
@@ -1093,7 +1113,7 @@ def start_in_lock(evidence):
 # Main
 # =============================================================================
 
-FIRST_BAND = {"tt": 4, "ss": 1, "ff": 8}
+FIRST_BAND = {"tt": 3, "ss": 1, "ff": 7}
 
 
 def first_band(corner):

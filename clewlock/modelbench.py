@@ -57,7 +57,7 @@ RAMP_CYCLES = 12
 
 # First band tried at each process corner, from the ring bench's bands for
 # 4.0 GHz
-FIRST_BAND = {"tt": 4, "ss": 1, "ff": 8}
+FIRST_BAND = {"tt": 3, "ss": 1, "ff": 7}
 
 # Delay from the ring's release to its first edge. The ring's hold is not
 # measured yet, so this is the planned value.

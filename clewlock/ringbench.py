@@ -77,16 +77,16 @@ RESTART_TOLERANCE = 0.02
 # measured at each process corner. They only time the levels, and a level
 # that runs short is run again longer.
 GUESSES = {
-    "tt": (0.141e-9, 3.3, 1.63),
-    "ss": (0.185e-9, 4.0, 1.34),
-    "ff": (0.099e-9, 3.0, 2.1),
+    "tt": (0.138e-9, 4.0, 1.86),
+    "ss": (0.185e-9, 5.1, 1.47),
+    "ff": (0.111e-9, 3.2, 2.3),
 }
 
 # Stage nodes in standby, as the ring's holds leave them
 HELD = {"s0p": 1, "s0n": 0, "s1p": 0, "s1n": 1, "s2p": 1, "s2n": 0, "s3p": 0, "s3n": 1}
 
 # Relative bank capacitance of bits 0 to 3
-BANK_WEIGHTS = (5.2, 6.1, 14.1, 32.0)
+BANK_WEIGHTS = (5.2, 9.0, 18.0, 45.0)
 
 # Pump balance
 # Each charge is taken in a run of its own, held at one common mode from its

@@ -239,18 +239,18 @@ this version at each corner (schematic), run beside other benches.
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
 =============================================  ========  ========  ========
-Band, KVCO at 4.0 GHz (GHz/V)                  4, 4.67   1, 3.10   8, 5.01
+Band, KVCO at 4.0 GHz (GHz/V)                  3, 5.66   1, 3.71   7, 6.11
 Slices on                                      8         8         8
-Static phase error, worst over seeds (ps)      17.46     18.03     17.40
-Static phase error, nominal (ps)               -1.19     -1.65     -0.32
-Static phase error, σ over seeds (ps)          7.52      8.15      6.99
-Charge per ps, lag (fC/ps)                     0.1038    0.0866    0.1361
-Charge per ps, lead (fC/ps)                    0.1095    0.0917    0.1384
-Icp mean (µA)                                  97.5      81.3      126.5
-Icp spread over seeds (% σ)                    41.0      33.9      46.2
-Reference spur at 4.0 GHz (dBc)                -68.9     -75.2     -63.3
+Static phase error, worst over seeds (ps)      17.57     18.23     19.22
+Static phase error, nominal (ps)               -1.18     -1.49     -0.30
+Static phase error, σ over seeds (ps)          7.54      8.19      7.43
+Charge per ps, lag (fC/ps)                     0.1035    0.0864    0.1361
+Charge per ps, lead (fC/ps)                    0.1098    0.0920    0.1384
+Icp mean (µA)                                  97.5      81.3      126.7
+Icp spread over seeds (% σ)                    40.9      34.0      46.1
+Reference spur at 4.0 GHz (dBc)                -67.3     -73.7     -61.6
 lockdet cycles wrong, 25 ps / 60 ps / missing  0/0/0     0/0/0     24/0/0
-CPU time (s)                                   728       749       1359
+CPU time (s)                                   729       686       1233
 =============================================  ========  ========  ========
 
 The static phase error and the reference spur meet their limits at every
@@ -265,21 +265,19 @@ both window edges, with no ring and no seeds. It holds the project's row
 static_phase_error_window (at most 25 ps), on which the CMFB fault is
 planted, because a fault reruns its bench at every corner. The table gives
 its figures from ``signoff sim`` of this version at each corner (schematic).
-At ff the first operating point is found again with the retry shunt, which
-sets that corner's CPU time.
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss        ff
 =============================================  ========  ========  ========
 Static phase error at zero control (ps)        -1.18     -1.49     -0.62
 Static phase error at +0.2 V (ps)              0.00      0.71      0.23
-Static phase error at -0.2 V (ps)              -2.37     -3.65     -4.15
-CPU time (s)                                   118       111       437
+Static phase error at -0.2 V (ps)              -2.37     -3.65     -1.46
+CPU time (s)                                   92        75        103
 =============================================  ========  ========  ========
 
 With the CMFB sense moved onto the filter nodes (the fault patch) the same
 bench gave 38.73 ps at tt (the pumpedge bench by hand on a patched copy of
-this version).
+the version before this one's V-to-I and bank).
 
 4.4 Filter
 ~~~~~~~~~~
@@ -291,10 +289,10 @@ value scaled by its corner.
 ~~~~~~~~~~~~~~~~~~~
 
 The V-to-I is a degenerated pair with 7.5 kΩ a side and a signal copy of
-2.25 times its pair current, over a floor of 3.5 times its bias, mirrored
+2.75 times its pair current, over a floor of 2.5 times its bias, mirrored
 into the starving devices of the ring. Each ring stage holds two starved
-inverters, a cross-coupled latch, a fixed 2 fF and a bank of 5.2, 6.1, 14.1
-and 32 fF on each output. Every phase has its own tap of two repeated
+inverters, a cross-coupled latch, a fixed 2 fF and a bank of 5.2, 9, 18
+and 45 fF on each output. Every phase has its own tap of two repeated
 inverters, and every tap carries the same load: the real div2 and output
 gates on the used taps and dummy copies on the others. Run low holds the ring
 in the state it stops in.
@@ -304,46 +302,44 @@ with the V-to-I, the real bias block and the top's tap loads, from uic at the
 held standby point. It steps every band to both window edges in two runs,
 finds the gain at 4.0 GHz, and tunes each of 20 mismatch seeds to 4.0 GHz
 with its own band and control before it takes the quadrature at clk0 to
-clk270 through outgate, outbuf and 20 fF. The table gives its figures
-(schematic): tt from ``signoff sim signoff/clewlock.toml ring --corner tt``,
-ss from the bench without its seeds (``--quick``, by hand), ff from the whole
-bench by hand as the sign-off runs it (``python3 -m clewlock.ringbench
---corner ff --jobs 2``, 27 minutes and 50 CPU-minutes), and slow-cold (ss,
-0.665 V, -40 °C) from the bench's band ranges only.
+clk270 through outgate, outbuf and 20 fF. The table gives its figures from
+``signoff sim signoff/clewlock.toml ring`` of this version at tt, ss and ff
+(schematic), run beside other benches, and slow-cold (ss, 0.665 V, -40 °C)
+from the ringrange bench's band ranges (``signoff sim``).
 
 ===================================  ==========  ==========  ==========  ==========
 Figure                               tt          ss          ff          slow-cold
 ===================================  ==========  ==========  ==========  ==========
-Fewest adjacent bands, 2 to 4 GHz    5           2           5           4
-Band 0 top (GHz)                     7.08        5.39        8.69        6.28
-Band 15 bottom (GHz)                 1.29        1.00        1.69        0.70
-Fine range, smallest                 1.61        1.32        1.92        2.05
-Band and control for 4.0 GHz         4, -23 mV   2, +7 mV    8, +26 mV   not run
-KVCO at 4.0 GHz (GHz/V)              4.74        2.51        4.89        not run
-Quadrature error before mismatch     0.58°       0.69°       0.54°       not run
+Fewest adjacent bands, 2 to 4 GHz    5           2           8           3
+Band 0 top (GHz)                     7.13        5.39        8.82        6.32
+Band 15 bottom (GHz)                 0.86        0.71        1.07        0.36
+Fine range, smallest                 1.93        1.46        2.49        3.07
+Band and control for 4.0 GHz         3, -11 mV   1, -22 mV   6, -20 mV   not run
+KVCO at 4.0 GHz (GHz/V)              5.60        3.50        7.72        not run
+Quadrature error before mismatch     0.56°       0.69°       0.53°       not run
 Seeds latched after release          18          none        18, 20      not run
-Seeds with no band for 4.0 GHz       20          2, 7, 18,   none        not run
-                                                 19
-Spacing σ, running seeds             2.46°       2.01°       3.37°       not run
-Worst spacing, running seeds         8.25°       5.59°       13.7°       not run
-Bias restart to 63% (ns)             4.96        7.06        3.00        9.68
+Seeds with no band for 4.0 GHz       20          18          none        not run
+Spacing σ, running seeds             2.47°       2.01°       3.37°       not run
+Worst spacing, running seeds         7.66°       5.66°       13.51°      not run
+Bias restart to 63% (ns)             4.92        6.94        2.98        9.64
+CPU time (s)                         1581        1708        3596        558
 ===================================  ==========  ==========  ==========  ==========
 
-Bands 0 and 1 reach 4.0 GHz at ss and slow-cold, and bands 14 and 15 reach
-2.0 GHz at ff, inside the ±0.2 V window. In signoff sim at tt, 19 of the 20
-seeds tuned to 4.0 GHz within 2%, but seed 18 stayed latched after standby
-release in band 4 at -23 mV (its taps stopped at 0 and 0.7 V), so the bench
-gives no quadrature error over the seeds. Its stage 1 stopped half-way, at
-0.08 and 0.56 V, with its starve gates at 0.33 V against 0.46 V without
-mismatch: the bias block's single-device mirrors gave its V-to-I too little
-current, and the rail-fed latch beat the starved drive (a rerun of that seed
-with the stage nodes recorded, by hand). The bench counts such a seed, and a
-seed that no band tunes to 4.0 GHz, and reports the band ranges and the other
-seeds. The seed rows of the table come from the clean-clone signoff run of
-this version. At ff seeds 18 and 20 stayed latched, and the 18 others gave
-3.37° σ and 13.7° at worst (seed 13), far above the 6° limit. The design changes tried
-against it are in the design failures, section 3, and the row is open in
-signoff/pending.
+Bands 0 and 1 reach 4.0 GHz at ss, and bands 14 and 15 reach 2.0 GHz at ff,
+inside the ±0.2 V window. Seed 18 stays latched after standby release at tt
+and ff, and seed 20 at ff: the ring does not oscillate in the band for
+4.0 GHz (band 3 at -11 mV at tt, band 6 at -20 mV at ff). Seed 20 at tt
+and seed 18 at ss end the bench's band search with no band for 4.0 GHz, at
+2.45 GHz in band 3 and 2.05 GHz in band 1 at +0.2 V. In an earlier run of the latch at tt (a rerun
+of seed 18 with the stage nodes recorded, by hand, on the bank before this
+version's) its stage 1 stopped half-way, at 0.08 and 0.56 V, with its starve
+gates at 0.33 V against 0.46 V without mismatch: the bias block's
+single-device mirrors gave its V-to-I too little current, and the rail-fed
+latch beat the starved drive. The bench counts such seeds and reports the
+band ranges and the other seeds, so it gives no quadrature error over the
+seeds. Over the running seeds the worst spacing is 13.51° at ff, far above
+the 6° limit. The design changes tried against it are in the design
+failures, section 3, and the row is open in signoff/pending.
 
 The ring bench also takes the band edges where the loop holds its control
 in lock. For each control point of +0.2, 0 and -0.2 V it finds the common
@@ -352,54 +348,50 @@ leaves no net charge a cycle, each charge from a run of its own held at one
 common mode from its operating point. It then steps every band to both
 window edges again with vp and vn about those common modes, and holds the
 project's row band_coverage_lock_cm (at least 2 bands). The table gives the
-figures of ``python3 -m clewlock.ringbench --ranges`` of this version at each
-corner, by hand (schematic).
+figures of the same ``signoff sim`` runs of the ring bench (schematic).
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss          ff
 =============================================  ==========  ==========  ==========
 Common mode in lock above VCM (mV)             4.5 to 5.1  5.2 to 5.7  3.0 to 3.6
-Fewest adjacent bands at that common mode      4           2           4
-Bands that hold 2.0 GHz                        8           2           4
-Bands that hold 2.5 GHz                        6           3           8
-Bands that hold 3.0 GHz                        5           2           11
-Bands that hold 3.5 GHz                        5           3           12
-Bands that hold 4.0 GHz                        6           2           9
-CPU time of this step (s)                      571         407         558
+Fewest adjacent bands at that common mode      5           2           8
+Bands that hold 2.0 GHz                        8           4           9
+Bands that hold 2.5 GHz                        6           3           12
+Bands that hold 3.0 GHz                        6           2           12
+Bands that hold 3.5 GHz                        6           2           10
+Bands that hold 4.0 GHz                        5           2           8
+CPU time of this step (s)                      335         373         511
 =============================================  ==========  ==========  ==========
-
-At ss the weak point is near 2.05 GHz, where the bottom of band 6 rises
-with the common mode by about 2.5 MHz/mV, so about 12 mV above VCM leaves
-one band there.
 
 The ring bench also takes the band edges about VCM alone at every crossing
 of 0.665 and 0.735 V with -40 and 125 °C, with each corner's transistors and
 passives (``signoff`` bench ringrange, ``clewlock.ringbench --bands``), and
 holds the project's rows band_coverage_crossings and channel_2ghz_crossings,
-at least 2 bands each. The table gives the figures of the bench's own
-functions run by hand at each crossing on this version (schematic). At ff,
-0.735 V, 125 °C no band reaches 2.0 GHz, and at ff, 0.665 V, 125 °C one band
-does, so both rows are open (signoff/pending). Hot, the V-to-I's current
-from one end of the window to the other grows by 1.62 to 1.70 times against
-2.03 to 2.35 cold (DC sweeps by hand), and the ring's fine range falls to
-1.31 to 1.34 (design failures, section 2.16). The fine range is the
-smallest over the sixteen bands.
+at least 2 bands each. The table gives the figures of ``signoff sim
+signoff/clewlock.toml ringrange`` of this version at every corner and
+crossing (schematic), run eight at once with other benches beside them. Hot,
+the V-to-I's current from one end of the window to the other grows less
+than cold (design failures, section 2.16), so the fine range is 1.42 to 1.48 hot against 2.49 to 3.09 cold,
+and the bank's slowest bands are placed so that the fast, hot crossings
+still reach 2.0 GHz (band 14 from 1.79 GHz at ff, 0.735 V, 125 °C) and the
+slow, hot ones 4.0 GHz (band 1 up to 4.46 GHz at ss, 0.665 V, 125 °C). The
+fine range is the smallest over the sixteen bands.
 
 =======  ==========  ==========  ==============  ================  ====================  ====================  ================  ==========  =======
 Process  Supply (V)  Temp. (°C)  Adjacent bands  Bands at 2.0 GHz  Band 15 bottom (GHz)  Band 14 bottom (GHz)  Band 1 top (GHz)  Fine range  CPU (s)
 =======  ==========  ==========  ==============  ================  ====================  ====================  ================  ==========  =======
-tt       0.665       -40         7               11                0.964                 1.033                 6.121             2.10        302
-tt       0.665       125         2               6                 1.400                 1.494                 5.336             1.34        161
-tt       0.735       -40         6               9                 1.184                 1.267                 6.729             1.94        327
-tt       0.735       125         2               5                 1.599                 1.708                 5.858             1.31        170
-ss       0.665       -40         4               8                 0.697                 0.750                 5.168             2.06        651
-ss       0.665       125         2               2                 0.999                 1.076                 4.450             1.32        214
-ss       0.735       -40         5               8                 0.852                 0.918                 5.811             1.94        232
-ss       0.735       125         2               3                 1.153                 1.242                 5.017             1.31        215
-ff       0.665       -40         8               8                 1.374                 1.459                 7.100             2.09        313
-ff       0.665       125         1               1                 1.972                 2.096                 6.199             1.33        547
-ff       0.735       -40         5               5                 1.684                 1.783                 7.700             1.93        279
-ff       0.735       125         0               0                 2.239                 2.375                 6.740             1.32        282
+tt       0.665       -40         5               11                0.518                 0.547                 6.183             3.09        432
+tt       0.665       125         3               3                 1.016                 1.075                 5.349             1.47        181
+tt       0.735       -40         6               12                0.727                 0.765                 6.810             2.53        429
+tt       0.735       125         2               5                 1.186                 1.253                 5.905             1.43        189
+ss       0.665       -40         3               7                 0.364                 0.386                 5.206             3.07        558
+ss       0.665       125         2               4                 0.712                 0.753                 4.458             1.46        226
+ss       0.735       -40         4               7                 0.504                 0.534                 5.872             2.58        495
+ss       0.735       125         2               3                 0.838                 0.888                 5.036             1.42        233
+ff       0.665       -40         8               13                0.768                 0.807                 7.179             3.06        872
+ff       0.665       125         3               7                 1.475                 1.550                 6.218             1.48        277
+ff       0.735       -40         8               10                1.074                 1.123                 7.883             2.49        262
+ff       0.735       125         3               4                 1.707                 1.790                 6.842             1.43        269
 =======  ==========  ==========  ==============  ================  ====================  ====================  ================  ==========  =======
 
 4.6 Dividers
@@ -551,21 +543,21 @@ sim`` of this version at each corner (schematic blocks, model relock runs).
 =======================================  ======  ======  ======
 Figure                                   tt      ss      ff
 =======================================  ======  ======  ======
-Band for 4.0 GHz                         4       1       8
-KVCO fitted (GHz/V)                      4.58    2.90    4.91
-Static Icp (µA)                          104.1   82.6    137.2
-Charge per ps, lag (fC/ps)               0.1049  0.0849  0.1380
-Charge per ps, lead (fC/ps)              0.1092  0.0907  0.1417
+Band for 4.0 GHz                         3       1       7
+KVCO fitted (GHz/V)                      5.56    3.48    6.00
+Static Icp, up (µA)                      104.2   82.5    137.4
+Charge per ps, lag (fC/ps)               0.1049  0.0849  0.1381
+Charge per ps, lead (fC/ps)              0.1093  0.0908  0.1417
 Reset on-time τ (ps)                     78.4    106.9   59.8
 lockdet window beyond τ (ps)             18.9    27.0    13.9
 Bias restart to 63% (ns)                 4.32    5.57    2.79
-Crossover (MHz)                          11.29   7.09    12.87
-Phase margin (degrees)                   58.95   62.80   59.69
+Crossover (MHz)                          13.56   8.41    15.58
+Phase margin (degrees)                   55.25   60.32   56.85
 False lock flags                         0       0       0
-Relock, worst of 16 exits (ns)           143.7   151.7   143.7
+Relock, worst of 16 exits (ns)           143.7   147.7   143.7
 Worst exit's M                           5       8       5
 Worst exit's phase (degrees)             22.5    22.5    22.5
-CPU time (s)                             333     311     452
+CPU time (s)                             304     317     417
 =======================================  ======  ======  ======
 
 Relock after standby meets its 400 ns limit at every corner, at every exit
@@ -580,10 +572,10 @@ bench does. With R1 a decade low (the R1 fault patch) the
 phase margin falls to 10.96°, 11.24° and 7.99° at tt, ss and ff, the logic's
 failed-lock rule ends in cal_fail, and the loop never locks, so the bench
 prints its window as the relock and the fault fails relock_after_standby (600
-ns at tt, ``signoff sim`` on a patched copy of this version; ss and ff not
-rerun). With C1 a decade low the relock gave 175.7, 183.7 and 199.7 ns at tt,
-ss and ff (``signoff sim`` on a patched copy of this version), inside the
-limit, because the relock's decay does not depend on C1, so that fault is a
+ns at tt, ``signoff sim`` on a patched copy of the version before this one's
+V-to-I and bank; ss and ff not rerun). With C1 a decade low the relock gave
+175.7, 183.7 and 199.7 ns at tt, ss and ff (``signoff sim`` on a patched copy
+of that version), inside the limit, because the relock's decay does not depend on C1, so that fault is a
 listed miss in signoff/pending.
 
 7. Loop
@@ -618,7 +610,12 @@ of 4.0 GHz, taken over whole pairs of ring periods because the divider on
 ph0 makes alternate periods differ, and 30 ps of phase, count 16 ring
 cycles in each of ten divided
 cycles, and correct with the right sign in more than half of them with no
-wrong one. The settling run has the detector, pump, bias, filter and V-to-I on
+wrong one. A cycle is judged when its error exceeds 3 ps, and its correction
+is the move that its pulse leaves on the control once the filter has
+settled: the change of the filter's charge, C1 v(z) + C2 v(cp) + C3 v(vp) a
+side, differential, over C1 + C2 + C3, from 0.2 ns before the reference edge
+to 1.0 ns after it. Only the pump changes that charge, so the filter's own
+relaxation from earlier pulses does not enter it. The settling run has the detector, pump, bias, filter and V-to-I on
 transistors and the oscillator and divider behavioural, fitted at the corner,
 and steps the reference by 100 ps. It must settle within 1 ps for 10 cycles,
 at a final error inside the static phase error limit.
@@ -626,30 +623,30 @@ at a final error inside the static phase error limit.
 The loop bench picks the number of slices from the measured KVCO, round(8 ×
 3.5 / KVCO) between 1 and 8, so that the loop gain stays near its design
 value. This is a count of the bench's own, not the logic's, which enables all
-eight at 4.0 GHz (signoff/pending, rr2_loop_bench_slices). With all eight the
-ten-cycle run at ff judged only five of its ten cycles, so that version is
-kept out (design failures, section 2.13). The table gives the loop bench's
-figures at tt from ``signoff sim`` of this version.
+eight at 4.0 GHz (signoff/pending, rr2_loop_bench_slices). The table gives
+the loop bench's figures at tt from the bench run by hand on this version
+(``python3 -m clewlock.loopbench --corner tt``), beside other benches.
 
 =============================  =====================  ===============================
 Figure                         Value                  Run
 =============================  =====================  ===============================
-Band for 4.0 GHz               4                      static runs, schematic
-KVCO at 4.0 GHz                4.76 GHz/V             tuning run, schematic
-Slices on                      6                      from KVCO
-fc and phase margin            8.96 MHz, 62.2°        loop-gain formula (model)
-Start: frequency, phase error  -0.017%, +22.5 ps      ten-cycle run, schematic
+Band for 4.0 GHz               3                      static runs, schematic
+KVCO at 4.0 GHz                5.78 GHz/V             tuning run, schematic
+Slices on                      5                      from KVCO
+fc and phase margin            9.07 MHz, 62.1°        loop-gain formula (model)
+Start: frequency, phase error  -0.016%, +22.9 ps      ten-cycle run, schematic
 Ring cycles per divided cycle  16 in all ten           ten-cycle run, schematic
 Cycles judged, wrong signs     7, 0                   ten-cycle run, schematic
-Power locked at 4.0 GHz        1.72 mW                ten-cycle run, schematic
+Power locked at 4.0 GHz        1.69 mW                ten-cycle run, schematic
 Settling of 100 ps to 1 ps     277.1 ns               settling run, see 7.2
-Phase error after settling     -0.03 ps               settling run, see 7.2
+Phase error after settling     +0.02 ps               settling run, see 7.2
 Model settling to 1 ps         317.1 ns               model
-Model agreement                4.51%                  model against the settling run
+Model agreement                4.60%                  model against the settling run
 Locked                         1                      both runs
 =============================  =====================  ===============================
 
-The slow and fast corners come from ``signoff sim`` of this version. At ff
+The slow corner comes from ``signoff sim`` of this version and the fast one
+from the bench run by hand on it, beside other benches. At ff
 the tuning run starts from the
 ring bench's standby point, the held deck's operating point is found from a
 guess with the typical models, and the logic's run, clear and restart edges
@@ -657,28 +654,26 @@ are smooth sources, because a source breakpoint near 3 ns stopped the held
 run (design failures, section 2.4). The detector and pump gain run and the
 settling run's operating point are run again with a 1 Gohm node shunt when
 their operating point fails, as they did at ff with eight slices (design
-failures, sections 2.11 and 2.12). The ff run was made before the start
-frequency was taken over whole pairs of periods, and its start frequency in
-the table is taken from its waveform over the last six periods (it printed
-+0.007% over seven).
+failures, sections 2.11 and 2.12).
 
 =============================  ======================  ======================
 Figure                         ss                      ff
 =============================  ======================  ======================
-Band, KVCO at 4.0 GHz          1, 3.17 GHz/V           8, 5.01 GHz/V
-Slices on, fc, phase margin    8, 7.70 MHz, 61.7°      6, 10.02 MHz, 61.8°
-Start: frequency, phase error  +0.037%, +23.3 ps       -0.010%, +23.0 ps
-Power locked at 4.0 GHz        1.33 mW                 2.47 mW
-Settling of 100 ps to 1 ps     321.1 ns                221.1 ns
-Phase error after settling     -0.54 ps                +0.27 ps
-Model agreement                9.00%                   2.03%
+Band, KVCO at 4.0 GHz          1, 3.73 GHz/V           7, 6.12 GHz/V
+Slices on, fc, phase margin    8, 8.98 MHz, 59.2°      5, 10.19 MHz, 61.7°
+Start: frequency, phase error  +0.030%, +23.9 ps       -0.029%, +23.7 ps
+Cycles judged, wrong signs     8, 0                    7, 0
+Power locked at 4.0 GHz        1.34 mW                 2.42 mW
+Settling of 100 ps to 1 ps     293.1 ns                221.1 ns
+Phase error after settling     -0.41 ps                +0.26 ps
+Model agreement                8.49%                   2.14%
 Locked                         1                       1
-CPU time                       29.6 minutes            63.0 minutes
+CPU time                       31.0 minutes            61.6 minutes
 =============================  ======================  ======================
 
-The plot doc/img/lock_transient.png is from the settling run at tt of the
-run by hand of the earlier version named above, whose bias nodes the bench
-checked before the step.
+The plot doc/img/lock_transient.png is from the settling run at tt of a
+run by hand of an earlier version, whose bias nodes the bench checked
+before the step; it is not remade for this version's V-to-I and bank.
 
 loop.agreement_pct is the largest difference, cycle by cycle from the first
 stepped edge, between the model's and the transistors' phase error after the
@@ -689,43 +684,45 @@ step, as a share of the step.
 ------------------
 
 CPU times are of one thread, taken from each ngspice process as it ends. The
-table gives each bench's CPU at each corner from the clean-clone ``signoff
-run`` of this version (``bash .ci/run`` with an empty HOME) on this
-machine's 8 cores, in CPU-seconds. The loop bench's ten-cycle and settling
-runs go side by side, and the ring, ringrange and pump benches run two
-ngspice runs at a time. The ringrange figure is the sum of its four
-crossings at the corner.
+table gives each bench's CPU at each corner, in CPU-seconds, from the runs of
+this version named in sections 4 to 7: ``signoff sim`` of the ring,
+ringrange, pump, pumpedge and model benches at every corner and of the loop
+bench at ss, and the loop bench by hand at tt and ff, with up to ten runs at
+once on this machine's 8 cores. The logic figure is from the clean-clone
+``signoff run`` of the version before this one's V-to-I and bank, whose
+logic bench is unchanged. The loop bench's ten-cycle and settling runs go
+side by side, and the ring, ringrange and pump benches run two ngspice runs
+at a time. The ringrange figure is the sum of its four crossings at the
+corner.
 
 =========================  ======  ======  ======
 Bench                      tt      ss      ff
 =========================  ======  ======  ======
-loop                       2766    2710    4257
-loop, blocks               561     704     1120
-loop, ten-cycle run        1331    1137    2290
-loop, settling run         858     856     832
-ring                       2481    2536    3974
-ringrange, four crossings  1185    1530    1569
-pump                       920     979     1716
-pumpedge                   111     87      335
-model                      409     416     601
+loop                       1712    1861    3694
+loop, blocks               326     481     659
+loop, ten-cycle run        894     873     2167
+loop, settling run         481     498     860
+ring                       1581    1708    3596
+ringrange, four crossings  1231    1512    1680
+pump                       729     686     1233
+pumpedge                   92      75      103
+model                      304     317     417
 logic (no corners)         380
 =========================  ======  ======  ======
 
-Each fault reruns its bench at every corner: the R1 and C1 faults the model
-bench (1040 and 1110 CPU-seconds over the three corners), the CMFB fault
-the pumpedge bench (257) and the loss-of-reference fault the logic bench
-(311). In that run ``bash .ci/run`` took 98.1 minutes of wall time, and
-``signoff run`` spent 5012 s on the rows, set by the loop bench at ff, and
-844 s on the faults. It ended SIGNOFF OPEN. A by-hand loop bench at ff ran
-beside it on one core for its first 10 minutes. Benches and faults add up
-to 528 CPU-minutes, so a machine with two cores would need over four hours,
-past CI's 120 minutes; this is open in signoff/pending (ci_two_core_time),
-as is the loop bench at ff against its 35 CPU-minutes (loop_bench_cpu). In
-the earlier clean-clone runs a bench's CPU moved by up to about 20% from one
-run to the next on this machine. In that run the ringrange bench's run at
-tt, 0.735 V, -40 °C stopped at a 2.5 ps step, ran again at 1 ps and gave
-its figures, but the printed retry voids the run, so it gave no value
-(signoff/pending).
+Each fault reruns its bench at every corner. In the clean-clone ``signoff
+run`` of the version before this one's V-to-I and bank the R1 and C1 faults
+took 1040 and 1110 CPU-seconds of the model bench over the three corners,
+the CMFB fault 257 of the pumpedge bench and the loss-of-reference fault
+311 of the logic bench; they were not run on this version before its
+clean-clone run. With those, benches and faults add up to about 427
+CPU-minutes, so a machine with two cores would need over three and a half
+hours, past CI's 120 minutes; this is open in signoff/pending
+(ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes
+(loop_bench_cpu). On this machine's 8 cores the clean-clone CI run of the
+version before this one took 81.8 minutes of wall time. In earlier
+clean-clone runs a bench's CPU moved by up to about 20% from one run to the
+next on this machine.
 
 9. Open work
 ------------

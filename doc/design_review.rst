@@ -481,8 +481,8 @@ and the item is open in signoff/pending under the key given.
        benches; the model bench prints the phase margin as a row of the
        project's own configuration (phase_margin, at least 50°); R1 a decade
        low as the planted fault; C1 a decade low kept as a listed miss.
-     - The phase_margin row (58.95°, 62.80° and 59.69° at tt, ss and ff,
-       clean-clone signoff run); the R1 fault, with which the loop never
+     - The phase_margin row (55.25°, 60.32° and 56.85° at tt, ss and ff,
+       signoff sim); the R1 fault, with which the loop never
        locks and the model bench prints its 1.5 µs relock bound at every
        corner (signoff sim on the patched copy); tests of the netlist reader
        in tests/test_loopgain.py. C1 stays listed in signoff/pending.
@@ -635,5 +635,5 @@ yet, the table names its key in signoff/pending.
      - At ff, 0.735 V, 125 °C no band reaches 2.0 GHz: the V-to-I's range
        narrows hot.
      - A wider V-to-I range and a longer bank.
-     - Rows band_coverage_crossings and channel_2ghz_crossings; the fix is
-       not in this version (signoff/pending).
+     - Rows band_coverage_crossings and channel_2ghz_crossings at twelve
+       crossings; the loop bench judges each pulse by the filter's charge.

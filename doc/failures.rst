@@ -996,7 +996,7 @@ scaling met the simulated ranges of the form built whole within 4%.
   for the form built whole, but the V-to-I's gain at mid-window rose 35% at tt
   (DC) against 23%. Kept out for the phase margin.
 
-The form built whole and kept out: the V-to-I's floor at 2 x 5 fins (2.5
+Attempt 1, the form built whole and kept out at first: the V-to-I's floor at 2 x 5 fins (2.5
 times its bias, from 2 x 7 and 3.5) and its copy at 2 x 11 fins (2.75 times
 the pair's current, from 2 x 9 and 2.25), and a bank of 5.2, 9, 18 and
 45 fF (from 5.2, 6.1, 14.1 and 32) with switches of 5, 9, 18 and 45 fins
@@ -1021,10 +1021,34 @@ threshold) the control moved -0.010 mV, where the filter's relaxation from
 the earlier pulses outweighed the pulse. The settling run settled to
 -0.41 ps in 293 ns. At tt the same trajectory put its sixth error at 1.75 ps,
 below the threshold. So lock_corners, met before, failed at ss, and the form
-is kept out. The judgement by sign alone cannot tell lock near the plan's
-loop gain (signoff/pending, cr8_ten_cycle_judgement); the repair of the
-range waits for the judgement against the model, with which it is to be
-built and judged.
+was kept out.
+
+Attempt 2, in this version: the same form with one repair of the loop
+bench, built and judged together. The bench read a pulse's move as the
+control's change from 0.2 ns before the reference edge to 1.0 ns after it,
+and the control then still falls as C2 and C3 give the earlier pulses'
+charge to C1 (R1 C2 about 1.9 ns and R3 C3 about 1.8 ns at tt, against the
+1.2 ns window), so near zero error the earlier pulses outweighed the
+judged one. The bench now reads each pulse's move from the charge it leaves
+on the filter, C1 v(z) + C2 v(cp) + C3 v(vp) a side, differential, over
+C1 + C2 + C3: only the pump changes that sum. The judging threshold of
+3 ps, the count of more than half and the rule of no wrong cycle are as
+before. On the ss run of this version (signoff sim) the ten errors were
+23.85, 21.38, 16.93, 11.92, 7.34, 3.43, 0.54, -1.58, -3.03 and -3.98 ps,
+and the moves read from the charge +0.0372, +0.0339, +0.0280, +0.0210,
++0.0145, +0.0088, +0.0044, +0.0010, -0.0013 and -0.0029 mV, where the
+control's change gave +0.5431, +0.3822, +0.2193, +0.1070, +0.0354,
+-0.0103, -0.0344, -0.0469, -0.0518 and -0.0515 mV. The charge changes sign
+near -2 ps, the pump's static offset at ss. It judged 8 cycles with none
+wrong and locked (settled to -0.41 ps in 293.1 ns, agreement 8.49%, 8
+slices at 3.73 GHz/V, ratio 1.065). By hand the loop bench locked at tt
+(band 3, 5.78 GHz/V, 5 slices, 7 judged, 0 wrong, settled to +0.02 ps in
+277.1 ns) and at ff (band 7, 6.12 GHz/V, 5 slices, 7 judged, 0 wrong,
+settled to +0.26 ps in 221.1 ns). The rows band_coverage_crossings and
+channel_2ghz_crossings gave 2 to 8 and 3 to 13 over the twelve crossings
+(signoff sim), met. The judgement by sign, read from the charge, is still
+not the judgement against the model (signoff/pending,
+cr8_ten_cycle_judgement).
 
 The model bench's fit of the 4.0 GHz band stops at the first band within
 80 mV of mid-window. With that form at ff, started from band 4, it stopped
@@ -1122,5 +1146,8 @@ below with what was tried and the figure it gave.
 - band_coverage_crossings and channel_2ghz_crossings. Attempt 1 (section
   2.16): a wider V-to-I range and a longer bank gave at least 2 adjacent
   bands and 3 bands at 2.0 GHz at every crossing by hand, but the loop bench
-  at ss judged a wrong sign, so it is kept out. Best: 0 adjacent bands and
-  no band at 2.0 GHz at ff, 0.735 V, 125 °C (this version, by hand).
+  at ss judged a wrong sign, so it was kept out. Attempt 2 (section 2.16):
+  the same form with the loop bench reading each pulse's move from the
+  filter's charge: 2 to 8 adjacent bands and 3 to 13 bands at 2.0 GHz over
+  the twelve crossings (signoff sim), met, and the loop locked at tt, ss
+  and ff.

@@ -288,6 +288,39 @@ def test_judgement_needs_a_move_for_every_error():
 
 
 
+def filter_waves(charge_at=None, charge=0.0):
+    """One side relaxing from C2 into C1 through R1, the other side still, and a pulse's charge at charge_at."""
+    from clewlock.loopgain import Filter
+    network = Filter(1.2e3, 100e-12, 1.6e-12, 6e3, 0.3e-12)
+    times = np.linspace(0.0, 4e-9, 4001)
+    series = network.c1 * network.c2 / (network.c1 + network.c2)
+    step = 1e-3 * np.exp(-times / (network.r1 * series))
+    zp = 0.35 - step * network.c2 / (network.c1 + network.c2)
+    cpp = zp + step
+    vp = np.full_like(times, 0.35)
+    if charge_at is not None:
+        zp = zp + (times > charge_at) * charge / network.held_capacitance
+        cpp = cpp + (times > charge_at) * charge / network.held_capacitance
+        vp = vp + (times > charge_at) * charge / network.held_capacitance
+    columns = {"v(xip.xlpf.zp)": zp, "v(xip.cpp)": cpp, "v(xip.vp)": vp,
+               "v(xip.xlpf.zn)": np.full_like(times, 0.35), "v(xip.cpn)": np.full_like(times, 0.35),
+               "v(xip.vn)": np.full_like(times, 0.35)}
+    return times, columns, network
+
+
+def test_the_filters_relaxation_moves_no_charge():
+    times, columns, network = filter_waves()
+    moves = loopbench.pulse_moves(times, columns, np.array([0.5e-9, 2e-9]), network)
+    assert np.all(np.abs(moves) < 1e-9)
+
+
+def test_a_pulse_moves_the_control_by_its_charge_over_the_held_capacitance():
+    times, columns, network = filter_waves(charge_at=2e-9, charge=-10e-15)
+    moves = loopbench.pulse_moves(times, columns, np.array([0.5e-9, 2e-9]), network)
+    assert abs(moves[0]) < 1e-9
+    assert moves[1] == pytest.approx(-10e-15 / network.held_capacitance, rel=1e-6)
+
+
 # Band search
 
 def test_band_search_steps_towards_the_target():

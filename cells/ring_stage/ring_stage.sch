@@ -13,7 +13,7 @@ T {16 fins at 2x length: light starve} 140 290 0 0 0.15 0.15 {}
 T {cross-coupled latch, two repeated pairs} 360 -120 0 0 0.25 0.25 {}
 T {10/8 fins: sets the phase, not the delay} 360 -90 0 0 0.15 0.15 {}
 T {outn side: four repeated starved inverters} 700 -180 0 0 0.25 0.25 {}
-T {fixed 2 fF and a redundant bank near 0.23, 0.27, 0.63, 1.42 x C0 at ss} 160 660 0 0 0.25 0.25 {}
+T {fixed 2 fF and a redundant bank near 0.23, 0.40, 0.80, 2.0 x C0 at ss} 160 660 0 0 0.25 0.25 {}
 T {switch fins follow the capacitor, 1 fin per fF} 160 690 0 0 0.15 0.15 {}
 T {outn bank, the same} 380 960 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -20 150 0 0 {name=p1 lab=inp}
@@ -126,24 +126,24 @@ C {sym/nfet.sym} 280 590 0 0 {name=Nn11 model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 300 620 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 300 590 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 260 590 0 0 {name=l32 lab=b0}
-C {sym/cap.sym} 400 500 0 0 {name=CB1P value="\{6.1f*cap_scale\}"}
+C {sym/cap.sym} 400 500 0 0 {name=CB1P value="\{9f*cap_scale\}"}
 N 400 420 400 470 {lab=outp}
 N 400 530 400 560 {lab=c1p}
-C {sym/nfet.sym} 380 590 0 0 {name=Nn12 model=nmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 380 590 0 0 {name=Nn12 model=nmos_lvt l=20n nfin=9}
 C {devices/lab_pin.sym} 400 620 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 400 590 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 360 590 0 0 {name=l35 lab=b1}
-C {sym/cap.sym} 500 500 0 0 {name=CB2P value="\{14.1f*cap_scale\}"}
+C {sym/cap.sym} 500 500 0 0 {name=CB2P value="\{18f*cap_scale\}"}
 N 500 420 500 470 {lab=outp}
 N 500 530 500 560 {lab=c2p}
-C {sym/nfet.sym} 480 590 0 0 {name=Nn13 model=nmos_lvt l=20n nfin=14}
+C {sym/nfet.sym} 480 590 0 0 {name=Nn13 model=nmos_lvt l=20n nfin=18}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 500 590 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 460 590 0 0 {name=l38 lab=b2}
-C {sym/cap.sym} 600 500 0 0 {name=CB3P value="\{32f*cap_scale\}"}
+C {sym/cap.sym} 600 500 0 0 {name=CB3P value="\{45f*cap_scale\}"}
 N 600 420 600 470 {lab=outp}
 N 600 530 600 560 {lab=c3p}
-C {sym/nfet.sym} 580 590 0 0 {name=Nn14 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 580 590 0 0 {name=Nn14 model=nmos_lvt l=20n nfin=45}
 C {devices/lab_pin.sym} 600 620 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 600 590 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 560 590 0 0 {name=l41 lab=b3}
@@ -161,24 +161,24 @@ C {sym/nfet.sym} 680 890 0 0 {name=Nn15 model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 700 920 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 700 890 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 660 890 0 0 {name=l45 lab=b0}
-C {sym/cap.sym} 600 800 0 0 {name=CB1N value="\{6.1f*cap_scale\}"}
+C {sym/cap.sym} 600 800 0 0 {name=CB1N value="\{9f*cap_scale\}"}
 N 600 720 600 770 {lab=outn}
 N 600 830 600 860 {lab=c1n}
-C {sym/nfet.sym} 580 890 0 0 {name=Nn16 model=nmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 580 890 0 0 {name=Nn16 model=nmos_lvt l=20n nfin=9}
 C {devices/lab_pin.sym} 600 920 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 600 890 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 560 890 0 0 {name=l48 lab=b1}
-C {sym/cap.sym} 500 800 0 0 {name=CB2N value="\{14.1f*cap_scale\}"}
+C {sym/cap.sym} 500 800 0 0 {name=CB2N value="\{18f*cap_scale\}"}
 N 500 720 500 770 {lab=outn}
 N 500 830 500 860 {lab=c2n}
-C {sym/nfet.sym} 480 890 0 0 {name=Nn17 model=nmos_lvt l=20n nfin=14}
+C {sym/nfet.sym} 480 890 0 0 {name=Nn17 model=nmos_lvt l=20n nfin=18}
 C {devices/lab_pin.sym} 500 920 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 500 890 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 460 890 0 0 {name=l51 lab=b2}
-C {sym/cap.sym} 400 800 0 0 {name=CB3N value="\{32f*cap_scale\}"}
+C {sym/cap.sym} 400 800 0 0 {name=CB3N value="\{45f*cap_scale\}"}
 N 400 720 400 770 {lab=outn}
 N 400 830 400 860 {lab=c3n}
-C {sym/nfet.sym} 380 890 0 0 {name=Nn18 model=nmos_lvt l=20n nfin=32}
+C {sym/nfet.sym} 380 890 0 0 {name=Nn18 model=nmos_lvt l=20n nfin=45}
 C {devices/lab_pin.sym} 400 920 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 400 890 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 360 890 0 0 {name=l54 lab=b3}

@@ -9,11 +9,11 @@ T {bias sink input and tail reference} 60 -300 0 0 0.25 0.25 {}
 T {2+2 fin diode: two offsets average} 60 -120 0 0 0.15 0.15 {}
 T {4 fins: 1x copy to nbias} 460 -200 0 0 0.15 0.15 {}
 T {degenerated pair, each device repeated} 800 -300 0 0 0.25 0.25 {}
-T {7.5k per side: 15k between sources, fine range 1.33 at ss and 1.93 at ff} 920 150 0 0 0.15 0.15 {}
+T {7.5k per side: 15k between sources, fine range 1.46 at ss and 2.49 at ff} 920 150 0 0 0.15 0.15 {}
 T {16-fin tails: 2x Ibias per side} 1080 100 0 0 0.15 0.15 {}
 T {starve currents} 1600 -300 0 0 0.25 0.25 {}
-T {floor: 2x7 fins, 3.5x Ibias keeps the ring running at -0.2 V} 1600 -260 0 0 0.15 0.15 {}
-T {signal: 2x9 fins, 2.25x the dp current} 1880 -240 0 0 0.15 0.15 {}
+T {floor: 2x5 fins, 2.5x Ibias keeps the ring running at -0.2 V} 1600 -260 0 0 0.15 0.15 {}
+T {signal: 2x11 fins, 2.75x the dp current: range held hot} 1880 -240 0 0 0.15 0.15 {}
 T {masters of the ring's starve devices} 1760 100 0 0 0.15 0.15 {}
 T {standby: ibias, nbias and both starve nodes to their off rails} -160 -300 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 700 -50 0 0 {name=p1 lab=vp}
@@ -138,19 +138,19 @@ C {sym/nfet.sym} 1400 60 0 0 {name=Nn5 model=nmos_lvt l=40n nfin=16}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1420 60 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1380 60 0 0 {name=l40 lab=nbias}
-C {sym/pfet.sym} 1620 -200 0 0 {name=Np5a model=pmos_lvt l=40n nfin=7}
+C {sym/pfet.sym} 1620 -200 0 0 {name=Np5a model=pmos_lvt l=40n nfin=5}
 C {devices/lab_pin.sym} 1640 -230 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1640 -200 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1600 -200 0 0 {name=l43 lab=ibias}
-C {sym/pfet.sym} 1760 -200 0 0 {name=Np5b model=pmos_lvt l=40n nfin=7}
+C {sym/pfet.sym} 1760 -200 0 0 {name=Np5b model=pmos_lvt l=40n nfin=5}
 C {devices/lab_pin.sym} 1780 -230 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l46 lab=ibias}
-C {sym/pfet.sym} 1900 -200 0 0 {name=Np6a model=pmos_lvt l=40n nfin=9}
+C {sym/pfet.sym} 1900 -200 0 0 {name=Np6a model=pmos_lvt l=40n nfin=11}
 C {devices/lab_pin.sym} 1920 -230 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1880 -200 0 0 {name=l49 lab=dp}
-C {sym/pfet.sym} 2040 -200 0 0 {name=Np6b model=pmos_lvt l=40n nfin=9}
+C {sym/pfet.sym} 2040 -200 0 0 {name=Np6b model=pmos_lvt l=40n nfin=11}
 C {devices/lab_pin.sym} 2060 -230 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 2060 -200 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l52 lab=dp}

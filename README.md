@@ -16,26 +16,26 @@ The pump follows the fully-differential replica-matched structure of "Design and
 
 ## Results
 
-The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. They come from `signoff sim` of one bench at one corner on this version, except where the run names the band ranges by hand (`python3 -m clewlock.ringbench --ranges`), and the quadrature error before mismatch, from the clean-clone `signoff run` of the version before the class-B common-mode return, whose ring runs are unchanged. The loop bench enables round(8 × 3.5 / KVCO) slices, six at tt, where the product enables eight (signoff/pending, rr2_loop_bench_slices). Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
+The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25 °C), each with its run and whether it comes from the schematic or the model. They come from `signoff sim` of one bench at one corner on this version, except the loop bench's, which come from the same bench run by hand on this version (`python3 -m clewlock.loopbench --corner tt`). The loop bench enables round(8 × 3.5 / KVCO) slices, five at tt, where the product enables eight (signoff/pending, rr2_loop_bench_slices). Nothing is extracted from a layout, because no analog block of this design is drawn. The datasheet (doc/datasheet.rst) has the slow and fast corners and the block benches.
 
 | Figure | Value at tt | Run | Source |
 |---|---|---|---|
-| Band for 4.0 GHz, KVCO | 4, 4.76 GHz/V | loop bench, tuning run | schematic |
-| Slices on, fc and phase margin | 6, 8.96 MHz, 62.2° | loop bench, loop-gain formula | model |
-| Start: frequency, phase error | -0.017%, +22.5 ps | loop bench, ten-cycle run | schematic |
+| Band for 4.0 GHz, KVCO | 3, 5.78 GHz/V | loop bench, tuning run | schematic |
+| Slices on, fc and phase margin | 5, 9.07 MHz, 62.1° | loop bench, loop-gain formula | model |
+| Start: frequency, phase error | -0.016%, +22.9 ps | loop bench, ten-cycle run | schematic |
 | Ring cycles per divided cycle, cycles judged, wrong signs | 16 in all ten, 7, 0 | loop bench, ten-cycle run | schematic |
-| Power locked at 4.0 GHz (power) | 1.72 mW | loop bench, ten-cycle run | schematic |
-| Settling of 100 ps to 1 ps, final error | 277.1 ns, -0.03 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
-| Model agreement (model_agreement) | 4.51% | loop bench, model against the settling run | model and schematic |
+| Power locked at 4.0 GHz (power) | 1.69 mW | loop bench, ten-cycle run | schematic |
+| Settling of 100 ps to 1 ps, final error | 277.1 ns, +0.02 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
+| Model agreement (model_agreement) | 4.60% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
-| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.5 ps | pump bench | schematic |
+| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.6 ps | pump bench | schematic |
 | Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.37 ps | pumpedge bench | schematic |
-| Reference spur (reference_spur) | -68.9 dBc | pump bench | schematic |
-| Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench, band ranges by hand | schematic |
-| Common mode in lock above VCM, and adjacent bands covering 2 to 4 GHz there (band_coverage_lock_cm) | 4.5 to 5.1 mV, 4 | ring bench, band ranges by hand | schematic |
-| Fewest adjacent bands covering 2 to 4 GHz and fewest bands at 2.0 GHz at the four crossings of 0.665 and 0.735 V with -40 and 125 °C (band_coverage_crossings, channel_2ghz_crossings) | 2, 5 | ring bench, band edges by hand | schematic |
-| Quadrature error before mismatch | 0.58° | ring bench | schematic |
-| Phase margin from the measured gains and the lpf netlist (phase_margin) | 58.94° | model bench | schematic blocks, loop-gain formula |
+| Reference spur (reference_spur) | -67.3 dBc | pump bench | schematic |
+| Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
+| Common mode in lock above VCM, and adjacent bands covering 2 to 4 GHz there (band_coverage_lock_cm) | 4.5 to 5.1 mV, 5 | ring bench | schematic |
+| Fewest adjacent bands covering 2 to 4 GHz and fewest bands at 2.0 GHz at the four crossings of 0.665 and 0.735 V with -40 and 125 °C (band_coverage_crossings, channel_2ghz_crossings) | 2, 3 | ringrange bench | schematic |
+| Quadrature error before mismatch | 0.56° | ring bench | schematic |
+| Phase margin from the measured gains and the lpf netlist (phase_margin) | 55.25° | model bench | schematic blocks, loop-gain formula |
 | Relock after 10 µs of standby, worst of eight exit phases at M = 5 and 8 (relock_after_standby) | 143.7 ns (M = 5, 22.5°) | model bench | schematic blocks, model relock runs |
 | Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 

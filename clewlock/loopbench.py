@@ -1084,8 +1084,8 @@ def judge(final, settle, counts, errors, moves, started=True):
     lies inside the static phase error limit. Every one of the ten divided
     cycles must count DIVIDE ring cycles. A cycle whose error exceeds
     JUDGED_ERROR is judged: the charge of a lagging divided edge's pulse
-    must raise the control and a leading one's lower it (pulse_moves). More than half of the ten cycles must be
-    judged and none may be wrong.
+    must raise the control and a leading one's lower it (pulse_moves).
+    More than half of the ten cycles must be judged and none may be wrong.
     """
     if len(errors) != len(moves):
         raise BenchError("every judged cycle needs an error and a control move")

@@ -996,11 +996,11 @@ scaling met the simulated ranges of the form built whole within 4%.
   for the form built whole, but the V-to-I's gain at mid-window rose 35% at tt
   (DC) against 23%. Kept out for the phase margin.
 
-Attempt 1, the form built whole and kept out at first: the V-to-I's floor at 2 x 5 fins (2.5
-times its bias, from 2 x 7 and 3.5) and its copy at 2 x 11 fins (2.75 times
-the pair's current, from 2 x 9 and 2.25), and a bank of 5.2, 9, 18 and
-45 fF (from 5.2, 6.1, 14.1 and 32) with switches of 5, 9, 18 and 45 fins
-(from 5, 6, 14 and 32). With it the band edges about VCM at the twelve
+Attempt 1, the form built whole and at first kept out: the V-to-I's floor
+at 2 x 5 fins (2.5 times its bias, from 2 x 7 and 3.5) and its copy at
+2 x 11 fins (2.75 times the pair's current, from 2 x 9 and 2.25), and a
+bank of 5.2, 9, 18 and 45 fF (from 5.2, 6.1, 14.1 and 32) with switches of
+5, 9, 18 and 45 fins (from 5, 6, 14 and 32). With it the band edges about VCM at the twelve
 crossings (by hand) gave at least 2 adjacent bands and at least 3 bands
 holding 2.0 GHz everywhere: band 14 at ff, 0.735 V, 125 °C from 1.782 GHz
 and band 1 at ss, 0.665 V, 125 °C up to 4.458 GHz, a hot fine range of 1.43
@@ -1039,7 +1039,8 @@ and the moves read from the charge +0.0372, +0.0339, +0.0280, +0.0210,
 +0.0145, +0.0088, +0.0044, +0.0010, -0.0013 and -0.0029 mV, where the
 control's change gave +0.5431, +0.3822, +0.2193, +0.1070, +0.0354,
 -0.0103, -0.0344, -0.0469, -0.0518 and -0.0515 mV. The charge changes sign
-near -2 ps, the pump's static offset at ss. It judged 8 cycles with none
+between -1.58 and -3.03 ps, near the nominal pump's static phase error at
+ss (-1.49 ps, pump bench). It judged 8 cycles with none
 wrong and locked (settled to -0.41 ps in 293.1 ns, agreement 8.49%, 8
 slices at 3.73 GHz/V, ratio 1.065). By hand the loop bench locked at tt
 (band 3, 5.78 GHz/V, 5 slices, 7 judged, 0 wrong, settled to +0.02 ps in

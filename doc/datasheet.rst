@@ -57,7 +57,7 @@ control ports are driven by clewlock_ctrl in the product.
      - Counter modulus M - 1 (3 to 7 for M = 4 to 8)
    * - run
      - input
-     - High releases the ring, low holds it in a fixed state with div2 in reset
+     - High releases the ring; low holds div2 in reset, and holds the ring in a fixed state only while the V-to-I is off
    * - v2i_en
      - input
      - High runs the V-to-I, so the starving current flows before the ring's release
@@ -72,7 +72,7 @@ control ports are driven by clewlock_ctrl in the product.
      - High clears the detector and holds slip high
    * - restart
      - input
-     - High holds the counter at its start state
+     - High clears the counter to its start state on each clock; with no clock it keeps its count
    * - en0 to en7, bias_en
      - input
      - Pump slice enables and bias enable
@@ -236,28 +236,33 @@ offset sets, up to its full current, so each seed's error holds the side
 mismatch of that current. The table gives its figures from ``signoff sim`` of
 this version at each corner (schematic), run beside other benches.
 
-=============================================  ========  ========  ========
-Figure                                         tt        ss        ff
-=============================================  ========  ========  ========
-Band, KVCO at 4.0 GHz (GHz/V)                  3, 5.66   1, 3.71   7, 6.11
-Slices on                                      8         8         8
-Static phase error, worst over seeds (ps)      17.57     18.23     19.22
-Static phase error, nominal (ps)               -1.18     -1.49     -0.30
-Static phase error, σ over seeds (ps)          7.54      8.19      7.43
-Charge per ps, lag (fC/ps)                     0.1035    0.0864    0.1361
-Charge per ps, lead (fC/ps)                    0.1098    0.0920    0.1384
-Icp mean (µA)                                  97.5      81.3      126.7
-Icp spread over seeds (% σ)                    40.9      34.0      46.1
-Reference spur at 4.0 GHz (dBc)                -67.3     -73.7     -61.6
-lockdet cycles wrong, 25 ps / 60 ps / missing  0/0/0     0/0/0     24/0/0
-CPU time (s)                                   729       686       1233
-=============================================  ========  ========  ========
+=================================================  ========  ========  ========
+Figure                                             tt        ss        ff
+=================================================  ========  ========  ========
+Band, KVCO at 4.0 GHz (GHz/V)                      3, 5.66   1, 3.71   7, 6.11
+Slices on                                          8         8         8
+Static phase error, worst over seeds (ps)          17.57     18.23     19.22
+Static phase error, nominal (ps)                   -1.18     -1.49     -0.30
+Static phase error, σ over seeds (ps)              7.54      8.19      7.43
+Charge per ps, lag (fC/ps)                         0.1035    0.0864    0.1361
+Charge per ps, lead (fC/ps)                        0.1098    0.0920    0.1384
+Icp mean (µA)                                      97.5      81.3      126.7
+Icp spread over seeds (% σ)                        40.9      34.0      46.1
+Reference spur at 4.0 GHz, worst over seeds (dBc)  -67.3     -73.7     -61.6
+lockdet cycles wrong, 25 ps / 60 ps / missing      0/0/0     0/0/0     24/0/0
+CPU time (s)                                       729       686       1233
+=================================================  ========  ========  ========
 
-The static phase error and the reference spur meet their limits at every
-corner. The Icp spread misses its 5% budget (signoff/pending,
-pump_icp_spread), because the bias block's single-device mirrors set most of
-it. The error at four slices (2.0 GHz) is not run yet (signoff/pending,
-rr5_channels).
+With mismatch on the leaf cells alone the static phase error and the
+reference spur meet their limits at every corner. With mismatch on every
+device, as specified, the static phase error is 31.71 and 32.79 ps at tt and
+ff, which misses its limit (signoff/pending). Those two figures are the worst
+of seeds 1 to 20 from ``signoff sim`` of the pump bench with delvtrand on
+every device of cp.spice as well, on an earlier version with eight slices
+(schematic; ss not run; design failures, section 2.11). The Icp spread misses
+its 5% budget (signoff/pending, pump_icp_spread), because the bias block's
+single-device mirrors set most of it. The error at four slices (2.0 GHz) is
+not run yet (signoff/pending, rr5_channels).
 
 The pumpedge bench (``signoff`` bench pumpedge, ``clewlock.pumpbench
 --edges``) runs the nominal pump with all eight slices at zero control and at
@@ -295,7 +300,8 @@ inverters, a cross-coupled latch, a fixed 2 fF and a bank of 5.2, 9, 18
 and 45 fF on each output. Every phase has its own tap of two repeated
 inverters, and every tap carries the same load: the real div2 and output
 gates on the used taps and dummy copies on the others. Run low holds the ring
-in the state it stops in.
+only while the V-to-I is off. With the V-to-I running, as through the wake,
+the ring runs (signoff/pending, dr19_dr23_ring_hold).
 
 The ring bench (``signoff`` bench ring, clewlock/ringbench.py) runs the ring
 with the V-to-I, the real bias block and the top's tap loads, from uic at the
@@ -456,13 +462,12 @@ searches again from preset, and that is not counted.
 
 In standby the ring is held in its fixed state, the counter is in restart and
 the bias and the V-to-I are off. On exit the bias and the V-to-I restart at
-once (v2i_en follows bias_en), with the ring still held. After the wake time
-of 8 reference cycles, run rises and restart falls on the same rising
-reference edge, so the ring starts in phase with the reference and the
-counter's first divided edge comes one reference period later, late only by
-the ring's restart delay. The pump hold is released on that edge and the PFD
-clear half a cycle later, so the first divided edge pairs with the next
-reference edge. A ring that gives no divided edge within two reference
+once (v2i_en follows bias_en). After the wake time of 8 reference cycles,
+run rises and restart falls on the same rising reference edge. The ring runs
+through the wake, so its phase at the release, and the counter's first
+divided edge, are not fixed (signoff/pending, dr19_dr23_ring_hold). The
+pump hold is released on that edge and the PFD clear half a cycle later, so
+the first divided edge pairs with the next reference edge. A ring that gives no divided edge within two reference
 cycles of its release leads to a full start-up, which is not counted as a
 failed lock.
 
@@ -511,7 +516,9 @@ whatever phase it stopped at, and it gives its first edge a restart delay
 after run rises (30 ps, planned). The divider copies the counter gate for gate
 in XSPICE, and while the ring is held the counter sits with div high in the
 state before its rising edge, so its first rising edge after the release comes
-N ring cycles after the ring's first edge. The detector and lockdet are
+N ring cycles after the ring's first edge. On transistors the ring is not
+held through the wake and the counter keeps its count, so this part of the
+model does not follow the circuit. The detector and lockdet are
 XSPICE, and the pump is controlled sources with hold, leakage and preset into
 the real lpf netlist. At tt it runs about 270 ns of model time a CPU second
 with the outputs at the divided rate.
@@ -561,9 +568,11 @@ CPU time (s)                             304     317     417
 =======================================  ======  ======  ======
 
 Relock after standby meets its 400 ns limit at every corner, at every exit
-phase and at both M. The ring is released on the same reference edge for every
-exit phase of one period, so a later exit only shortens the wait for that
-edge, and the relock falls by 0.5 ns from each phase to the next. The first
+phase and at both M. These figures are for a ring held through the wake,
+which the transistor ring is not (signoff/pending, dr19_dr23_ring_hold).
+The ring is released on the same reference edge for every exit phase of one
+period, so a later exit only shortens the wait for that edge, and the relock
+falls by 0.5 ns from each phase to the next. The first
 divided edge comes about 50 ps after its reference edge at div_out (51 ps at
 tt and 48 ps at ff), the ring's restart delay and the bridges, against 0.4 to
 1.2 ns early before the wake in phase with the reference. The model runs all
@@ -720,7 +729,8 @@ CPU-minutes, so a machine with two cores would need over three and a half
 hours, past CI's 120 minutes; this is open in signoff/pending
 (ci_two_core_time), as is the loop bench at ff against its 35 CPU-minutes
 (loop_bench_cpu). On this machine's 8 cores the clean-clone CI run of the
-version before this one took 81.8 minutes of wall time. In earlier
+version before this one, whose circuits and benches this one keeps, took
+80.8 minutes of wall time. In earlier
 clean-clone runs a bench's CPU moved by up to about 20% from one run to the
 next on this machine.
 

@@ -443,8 +443,9 @@ and the item is open in signoff/pending under the key given.
      - The ring's hold and the counter's restart released together on a
        reference edge, judged over eight wake phases at M = 5 and 8.
      - The model bench's relock runs, one at M = 8 and one at M = 5, each
-       leaving standby at eight phases of the reference: worst 143.7, 151.7
-       and 143.7 ns at tt, ss and ff (signoff sim), against 298, 238 and
+       leaving standby at eight phases of the reference: worst 143.7, 147.7
+       and 143.7 ns at tt, ss and ff (signoff sim of this version, a ring
+       held through the wake, RR-10), against 298, 238 and
        126 ns at one phase and M = 8 before. The figure is printed, with its
        false lock flags, even when no lock comes.
    * - CR-11
@@ -517,8 +518,8 @@ and the item is open in signoff/pending under the key given.
        start-up.
      - The logic bench's cases wake_release (run and restart on the same
        rising reference edge, first divided edge one period later) and
-       dead_ring. The transistor ring's hold against the running V-to-I is
-       open (signoff/pending, dr19_dr23_ring_hold).
+       dead_ring. The transistor ring's hold against the running V-to-I
+       fails (RR-10; signoff/pending, dr19_dr23_ring_hold).
    * - DR-20
      - A resistor return strong enough for CR-1 leaks charge between the
        sides: 46 ps at the window edge.
@@ -546,9 +547,9 @@ and the item is open in signoff/pending under the key given.
        the reference together with the counter.
      - The logic's release and the model's held ring and counter, judged by
        the model bench's relock over eight exit phases at M = 5 and 8. The
-       transistor ring's hold against the running V-to-I, the transistor
-       counter's held state and the measured restart delay are open
-       (signoff/pending, dr19_dr23_ring_hold).
+       transistor ring's hold against the running V-to-I fails (RR-10), and
+       the measured restart delay is open (signoff/pending,
+       dr19_dr23_ring_hold).
 
 5. Review of the corner repairs and of the plan changed for them
 ----------------------------------------------------------------
@@ -637,3 +638,9 @@ yet, the table names its key in signoff/pending.
      - A wider V-to-I range and a longer bank.
      - Rows band_coverage_crossings and channel_2ghz_crossings at twelve
        crossings; the loop bench judges each pulse by the filter's charge.
+   * - RR-10
+     - With the V-to-I on and run low the transistor ring runs through the
+       wake; the counter keeps its count.
+     - Not built.
+     - Open (signoff/pending, dr19_dr23_ring_hold); the relock figures are
+       for a held ring.

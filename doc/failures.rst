@@ -1059,6 +1059,42 @@ bench's search found 4.0 GHz at +32.5 mV, it gave 6.00 GHz/V and 56.9°.
 The start bands of the model, loop and pump benches follow the bank, so
 they move with it.
 
+2.17 The ring in the wake, and the static phase error's mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet and the README stated two things that the circuit does not
+bear out.
+
+The ring's hold in the wake. On standby exit the logic restarts the bias
+and the V-to-I at once and keeps run low for the 8 reference cycles of the
+wake. The documents said that the ring stays held through the wake and
+starts in phase with the reference at the release. With run low and the
+V-to-I running the holds lose to the starved drive, and the ring runs at
+about its full frequency at tt, ss and ff; div2 is held by run, so the
+counter gets no clock and keeps the count at which it stopped. This comes
+from runs of the ring with the V-to-I on and run low that are not among the
+project's benches; they were not rerun in this version. Cause: the ring's
+hold on run was sized to beat its latches with the V-to-I off, and no bench
+ran the wake on transistors. The model holds its ring still through the
+wake and restarts it 30 ps after run rises, so the model bench's relock
+(143.7, 147.7 and 143.7 ns at tt, ss and ff) is for a held ring. A fitted
+model in which the ring runs through the wake and the counter keeps its
+count gave 224, 268 and 212 ns at tt, ss and ff, worst of M = 5 and 8 and
+four exit phases, against 140 ns at tt with the ring held, inside the
+400 ns limit; it is not a bench of the project and was not rerun here. Fix:
+none built yet. The datasheet (sections 4.5, 5 and 6), the README and the
+design review (RR-10) now say that the ring runs, and signoff/pending keeps
+it (dr19_dr23_ring_hold).
+
+The static phase error's mismatch. The datasheet said that the static phase
+error meets its limit at every corner, and the README gave its figure with
+no condition. The specification's mismatch is 15 mV σ on every device, but
+the signed-off pump bench puts it on the leaf cells alone. With delvtrand
+on every device of cp.spice as well, section 2.11 gave 31.71 and 32.79 ps
+at tt and ff against 25 ps. Cause: the condition of the bench was left out
+of the figure. Fix: the datasheet and the README give the condition, and
+signoff/pending lists the row as unmet beside cr5_parent_mismatch.
+
 3. Limits not met
 -----------------
 
@@ -1120,7 +1156,12 @@ below with what was tried and the figure it gave.
 - static_phase_error and reference_spur. Attempt 1 (pump bench, by hand):
   6.10 ps over two seeds at tt, -83.1 dBc. Attempt 2 (signoff sim over 20
   seeds): 15.31, 16.18 and 15.51 ps and -68.0, -82.1 and -58.2 dBc at tt, ss
-  and ff, met.
+  and ff, met. Both put mismatch on the leaf cells alone, as the pump bench
+  still does (17.57, 18.23 and 19.22 ps on this version, signoff sim).
+  Attempt 3 (section 2.11, mismatch on every device as specified, eight
+  slices, signoff sim over 20 seeds): 31.71 and 32.79 ps at tt and ff, ss
+  not run, unmet (section 2.17). Best with mismatch on every device:
+  31.71 ps at tt.
 - relock_after_standby. Attempt 1 (model bench, by hand at tt): the relock run
   slowed to a crawl near 5 µs. Attempt 2 (gear integration, signoff sim):
   122, 162 and 134 ns at tt, ss and ff, met; in the signoff run ff was voided
@@ -1128,6 +1169,10 @@ below with what was tried and the figure it gave.
   ``signoff sim`` gave 134.0 ns there, met. Attempt 3 (the model's pump on
   the measured charge per ps, signoff sim at each corner): 302, 242 and
   130 ns, met, with the cause of the longer relock at tt and ss not traced.
+  This version, with the ring released with the counter over eight exit
+  phases: 143.7, 147.7 and 143.7 ns (signoff sim), met. Every one of these
+  is for a ring held through the wake, which the transistor ring is not
+  (section 2.17).
 - model_agreement. Attempt 1 (loop bench at tt): 45.3%, and 45.9% in signoff
   run, from the settling run's start error. Attempt 2 (settling run started at
   the lock control, by hand): 4.67% at tt and 9.03% at ss; no figure at ff.

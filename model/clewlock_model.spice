@@ -73,7 +73,8 @@ Ain      [m0 m1 m2 run bias_en v2i_en pfd_clear restart gate_en0 gate_en1 gate_e
 * Oscillator
 * -----------------------------------------------------------------------------
 * The starving current flows only with the bias and the V-to-I both on.
-* run releases the ring from its held phase.
+* run releases the ring from its held phase. The transistor ring is not held
+* through the wake (signoff/pending, dr19_dr23_ring_hold).
 Astarve  [v2i_d bias_d] starve_d cl_and
 Astarveo [starve_d] [starving] cl_dac
 

@@ -580,10 +580,12 @@ module clewlock_ctrl (
     // falls, so it lands near the next rising reference edge and pairs with
     // it in a PFD that was cleared until then.
     //
-    // The wake is the exception. The held ring keeps the counter in restart
-    // through run, so restart leaves with the ring's release on the rising
-    // edge that ends S_WAKE, and the first divided edge comes one reference
-    // cycle later. The PFD clear is released half a cycle after the release.
+    // The wake is the exception. Low run holds div2 in reset, so the counter
+    // gets no clock and stays in restart through the wake, and restart leaves
+    // with run on the rising edge that ends S_WAKE. With the model's held ring
+    // the first divided edge comes one reference cycle later; the transistor
+    // ring runs through the wake (signoff/pending, dr19_dr23_ring_hold). The
+    // PFD clear is released half a cycle after the release.
     assign restart_request = state == S_OFF || state == S_POWER || state == S_RELEASE ||
                              state == S_STANDBY;
     assign clear_request   = state != S_CLOSE && state != S_TRACK;

@@ -30,7 +30,8 @@ Xstage3  s2p s2n  s3p s3n  starve_p starve_n b0 b1 b2 b3 vdd vss ring_stage
 * With run low every node is held in the state the ring reaches when it stops,
 * so only stage 0 disagrees with its input and a single edge starts the ring.
 * The holds must beat the latches only, because the V-to-I removes the starve
-* current in standby at the same time.
+* current in standby at the same time. Through the wake the V-to-I runs with
+* run low, and the ring runs (signoff/pending, dr19_dr23_ring_hold).
 Nrunbp   runb run  vdd vdd pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,1,1)}
 Nrunbn   runb run  vss vss nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,1,1)}
 Nhold0p  s0p run  vdd vdd pmos_lvt l=20n nfin=8   delvtrand={mismatch*agauss(0,1,1)}

@@ -28,7 +28,7 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Settling of 100 ps to 1 ps, final error | 277.1 ns, +0.02 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
 | Model agreement (model_agreement) | 4.60% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
-| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.6 ps | pump bench | schematic |
+| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.6 ps with mismatch on the leaf cells only; unmet with mismatch on every device (signoff/pending) | pump bench | schematic |
 | Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.37 ps | pumpedge bench | schematic |
 | Reference spur (reference_spur) | -67.3 dBc | pump bench | schematic |
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
@@ -36,7 +36,7 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Fewest adjacent bands covering 2 to 4 GHz and fewest bands at 2.0 GHz at the four crossings of 0.665 and 0.735 V with -40 and 125 °C (band_coverage_crossings, channel_2ghz_crossings) | 2, 3 | ringrange bench | schematic |
 | Quadrature error before mismatch | 0.56° | ring bench | schematic |
 | Phase margin from the measured gains and the lpf netlist (phase_margin) | 55.25° | model bench | schematic blocks, loop-gain formula |
-| Relock after 10 µs of standby, worst of eight exit phases at M = 5 and 8 (relock_after_standby) | 143.7 ns (M = 5, 22.5°) | model bench | schematic blocks, model relock runs |
+| Relock after 10 µs of standby, worst of eight exit phases at M = 5 and 8 (relock_after_standby) | 143.7 ns (M = 5, 22.5°). These figures are for a ring held through the wake, which the transistor ring is not (signoff/pending, dr19_dr23_ring_hold) | model bench | schematic blocks, model relock runs |
 | Logic bench failures, calibration failures flagged, unknowns after reset | 0, 2, 0 | logic bench | model (RTL in d_cosim around the behavioural top) |
 
 Every row still open is listed in signoff/pending with its reason and its best figure.

@@ -256,7 +256,8 @@ CPU time (s)                                       729       686       1233
 With mismatch on the leaf cells alone the static phase error and the
 reference spur meet their limits at every corner. With mismatch on every
 device, as specified, the static phase error is 31.71 and 32.79 ps at tt and
-ff, which misses its limit (signoff/pending). Those two figures are the worst
+ff, which misses its limit (signoff/pending,
+static_phase_error_every_device). Those two figures are the worst
 of seeds 1 to 20 from ``signoff sim`` of the pump bench with delvtrand on
 every device of cp.spice as well, on an earlier version with eight slices
 (schematic; ss not run; design failures, section 2.11). The Icp spread misses

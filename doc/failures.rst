@@ -1093,7 +1093,11 @@ the signed-off pump bench puts it on the leaf cells alone. With delvtrand
 on every device of cp.spice as well, section 2.11 gave 31.71 and 32.79 ps
 at tt and ff against 25 ps. Cause: the condition of the bench was left out
 of the figure. Fix: the datasheet and the README give the condition, and
-signoff/pending lists the row as unmet beside cr5_parent_mismatch.
+signoff/pending lists the row as unmet beside cr5_parent_mismatch, under
+the project's key static_phase_error_every_device. Under the row's own key
+(clewlock:spec:static_phase_error) the clean-clone CI run failed, because
+signoff judges the bench with mismatch on the leaf cells, whose row passes,
+and refuses a pending row with nothing failing under it.
 
 3. Limits not met
 -----------------

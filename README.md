@@ -28,7 +28,7 @@ The table gives the figures of the benches at the typical corner (tt, 0.70 V, 25
 | Settling of 100 ps to 1 ps, final error | 277.1 ns, +0.02 ps | loop bench, settling run | schematic detector, pump, filter and V-to-I, behavioural oscillator and divider |
 | Model agreement (model_agreement) | 4.60% | loop bench, model against the settling run | model and schematic |
 | Locked (lock_typical) | 1 | loop bench, ten-cycle and settling runs | schematic |
-| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.6 ps with mismatch on the leaf cells only; unmet with mismatch on every device (signoff/pending) | pump bench | schematic |
+| Static phase error over 20 seeds, 8 slices (static_phase_error) | 17.6 ps with mismatch on the leaf cells only; unmet with mismatch on every device (signoff/pending, static_phase_error_every_device) | pump bench | schematic |
 | Static phase error of the nominal pump at zero and both window edges (static_phase_error_window) | 2.37 ps | pumpedge bench | schematic |
 | Reference spur (reference_spur) | -67.3 dBc | pump bench | schematic |
 | Adjacent bands covering 2 to 4 GHz (band_coverage) | 5 | ring bench | schematic |
